@@ -1,0 +1,2 @@
+* test
+.param foo=1

@@ -1,0 +1,1 @@
+"""Sizing tool and generators for the qcirc quasi-circulator."""
