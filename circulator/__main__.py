@@ -4,11 +4,14 @@ import argparse
 import sys
 
 from . import kit, netlist, sizes
+from .raw import RawError
 
 
 def run_netlist(args):
     design = sizes.load(args.sizes)
     out = netlist.write(design, args.sizes, args.out or f"cells/{design.name}.spice")
+    print(f"netlist: wrote {out}")
+    out = netlist.write_bench_bias(design, args.sizes, args.bias or f"benches/{design.name}_bias.inc")
     print(f"netlist: wrote {out}")
 
 
@@ -21,7 +24,7 @@ def run_layout(args):
 
 def run_sparams(args):
     from . import sparams
-    sparams.report(args.folder, args.center)
+    sparams.report(args.folder)
 
 
 def main(argv=None):
@@ -31,6 +34,7 @@ def main(argv=None):
     step = steps.add_parser("netlist", help="write the cell schematic from a sizes file")
     step.add_argument("--sizes", default="design/qcirc_2g4.toml")
     step.add_argument("--out")
+    step.add_argument("--bias", help="bench bias stand-in to write")
     step.set_defaults(run=run_netlist)
 
     step = steps.add_parser("layout", help="draw the cell layout from a sizes file")
@@ -39,14 +43,13 @@ def main(argv=None):
     step.set_defaults(run=run_layout)
 
     step = steps.add_parser("sparams", help="S-parameter figures from the .ac runs of the sparam bench")
-    step.add_argument("folder", help="folder holding the raw files of the three port runs")
-    step.add_argument("--center", type=float, default=2.4e9, help="calibration frequency in Hz")
+    step.add_argument("folder", nargs="?", help="folder of the three port runs (default: $SIGNOFF_DIR)")
     step.set_defaults(run=run_sparams)
 
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (sizes.SizesError, kit.KitError) as error:
+    except (sizes.SizesError, kit.KitError, RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

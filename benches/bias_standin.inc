@@ -1,2 +1,0 @@
-* test
-.param foo=1
