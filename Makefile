@@ -1,0 +1,53 @@
+# qcirc_2g4 build and sign-off
+
+BLOCK      := qcirc_2g4
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
+STAMP      := $(VENV)/installed
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT ?= /opt/pdk
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+SOURCES    := $(wildcard circulator/*.py)
+SIZES      := design/$(BLOCK).toml
+NETLIST    := cells/$(BLOCK).spice benches/$(BLOCK)_bias.inc
+GDS        := build/gds/$(BLOCK).gds
+
+.PHONY: all netlist layout ringcheck signoff test clean FORCE
+
+all: signoff
+
+# set up the Python environment
+$(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# write the schematic and the bench bias stand-in, on every run because it takes a moment
+netlist: $(NETLIST)
+$(NETLIST) &: FORCE | $(STAMP)
+	$(PYTHON) -m circulator netlist --sizes $(SIZES)
+
+# draw the layout with the kit's PCells
+layout: $(GDS)
+$(GDS): $(NETLIST) $(SOURCES)
+	$(PYTHON_EXE) -m circulator layout --sizes $(SIZES) --out $@
+
+# find the guard rings, which DRC and LVS do not see
+ringcheck: $(GDS)
+	$(PYTHON_EXE) -m circulator.ringcheck $(GDS) $(BLOCK)
+
+# run every check of the sign-off
+signoff: ringcheck
+	signoff run signoff/$(BLOCK).toml
+
+# run the tests, then the sign-off
+test: ringcheck | $(STAMP)
+	$(PYTHON) -m pytest -v tests
+	signoff run signoff/$(BLOCK).toml
+
+clean:
+	rm -rf build
+
+FORCE:
