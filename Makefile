@@ -13,7 +13,7 @@ SIZES      := design/$(BLOCK).toml
 NETLIST    := cells/$(BLOCK).spice benches/$(BLOCK)_bias.inc
 GDS        := build/gds/$(BLOCK).gds
 
-.PHONY: all netlist layout ringcheck signoff test clean FORCE
+.PHONY: all netlist layout ringcheck schematic signoff test clean FORCE
 
 all: signoff
 
@@ -37,6 +37,11 @@ $(GDS): $(NETLIST) $(SOURCES)
 # find the guard rings, which DRC and LVS do not see
 ringcheck: $(GDS)
 	$(PYTHON_EXE) -m circulator.ringcheck $(GDS) $(BLOCK)
+
+# run the benches on the schematic at every locked corner
+schematic: $(NETLIST)
+	signoff sim signoff/$(BLOCK).toml power --schematic --samples 0
+	signoff sim signoff/$(BLOCK).toml sparam --schematic --samples 0
 
 # run every check of the sign-off
 signoff: ringcheck

@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from . import kit, netlist, sizes
+from .layout import LayoutError
 from .raw import RawError
 
 
@@ -49,7 +50,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (sizes.SizesError, kit.KitError, RawError) as error:
+    except (sizes.SizesError, kit.KitError, RawError, LayoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,7 +1,9 @@
 """Layout writer for the core."""
 
 import re
+import shutil
 import sys
+import tempfile
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
@@ -271,10 +273,18 @@ def _klayout():
         import klayout.db as db
     except ImportError:
         raise LayoutError("the klayout Python module is missing; run the layout step under $PYTHON_EXE") from None
+    # Give the PCell loader a temporary folder of its own. It writes preprocessed
+    # modules to the temporary folder and deletes them, which breaks a layout run
+    # that starts at the same time in the shared folder.
+    private = tempfile.mkdtemp(prefix="qcirc_pcells_")
+    tempfile.tempdir = private
     try:
         import sg13g2_pycell_lib  # noqa: F401
     except ImportError as error:
         raise LayoutError(f"cannot load the kit's PCells from {python}: {error}") from None
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
     if db.Library.library_by_name("SG13_dev") is None:
         raise LayoutError("the kit's PCell library SG13_dev did not register")
     return db

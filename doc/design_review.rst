@@ -15,7 +15,7 @@ The architecture was reviewed once before design work. Each finding below keeps 
    * - R1
      - A diode replica with an NMOS sink cannot make VB_CG, which sits near 0 V at tt and below it at ss_hot.
      - blocking
-     - Servo bias whose OTA output reaches 60 mV, a 1.2 V ± 5 % rail, and a headroom constraint in the sizing engine. Until the bias block lands, the benches hold the stack current with an ideal servo and print the VB_CG it needs (``vb_cg_v``). With the first-cut sizes it needs −0.12 V at ss_hot, so the sizing engine must widen the stack or lower its current.
+     - Servo bias whose OTA output reaches 60 mV, a 1.2 V ± 5 % rail, and a headroom constraint in the sizing engine. Until the bias block lands, the benches hold the stack current with an ideal servo and print the VB_CG it needs (``vb_cg_v``). With the first-cut sizes it needs −0.09 V at ss_hot (schematic, 2.2 mA), so the sizing engine must widen the stack or lower its current.
      - ``vb_cg_v`` of the sparam bench at every corner. The schematic run at ss_hot with the real bias comes with the bias block.
    * - R2
      - A doubled reference mirror ratio need not break 6 mW.
@@ -36,7 +36,7 @@ The architecture was reviewed once before design work. Each finding below keeps 
      - RL2 and RL3 fail at the rppd extremes, because the reference holds gm R_B and not gm.
      - serious
      - The sizing engine evaluates every corner with its own rppd, MIM and reference current.
-     - ``rl2_db`` and ``rl3_db`` of the sparam bench at ss_hot and ff_cold, on the schematic and the extracted view. The first-cut sizes give RL2 of 5.98 dB at ff_cold with the current held constant, which is listed as pending.
+     - ``rl2_db`` and ``rl3_db`` of the sparam bench at ss_hot and ff_cold, on the schematic and the extracted view. The feasibility point missed RL2 at ff_cold (5.94 dB) and RL3 at tt (5.90 dB) on the extracted view, so the first cut moved R_L and the bias currents. It meets both with 0.26 dB to spare.
    * - R6
      - A 1:1 CS mirror draws I_CS again from the bias budget.
      - serious
