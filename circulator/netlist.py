@@ -69,11 +69,15 @@ def render(sizes, source):
     return "\n".join(lines) + "\n"
 
 
-def write(sizes, source, out):
+def _save(text, out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(sizes, source))
+    out.write_text(text)
     return out
+
+
+def write(sizes, source, out):
+    return _save(render(sizes, source), out)
 
 
 def render_bench_bias(sizes, source):
@@ -108,7 +112,4 @@ def render_bench_bias(sizes, source):
 
 
 def write_bench_bias(sizes, source, out):
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render_bench_bias(sizes, source))
-    return out
+    return _save(render_bench_bias(sizes, source), out)
