@@ -13,7 +13,7 @@ SIZES      := design/$(BLOCK).toml
 NETLIST    := cells/$(BLOCK).spice benches/$(BLOCK)_bias.inc
 GDS        := build/gds/$(BLOCK).gds
 
-.PHONY: all netlist layout ringcheck schematic signoff test clean FORCE
+.PHONY: all netlist layout ringcheck schematic signoff test clean
 
 all: signoff
 
@@ -24,9 +24,9 @@ $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# write the schematic and the bench bias stand-in, on every run because it takes a moment
+# write the schematic and the bench bias stand-in
 netlist: $(NETLIST)
-$(NETLIST) &: FORCE | $(STAMP)
+$(NETLIST) &: $(SIZES) circulator/netlist.py circulator/sizes.py circulator/kit.py | $(STAMP)
 	$(PYTHON) -m circulator netlist --sizes $(SIZES)
 
 # draw the layout with the kit's PCells
@@ -54,5 +54,3 @@ test: ringcheck | $(STAMP)
 
 clean:
 	rm -rf build
-
-FORCE:

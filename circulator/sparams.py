@@ -1,7 +1,6 @@
 """S-parameters from the .ac runs of the sparam bench."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -79,6 +78,3 @@ def report(folder=None):
     for name, value in figures(s_matrix(voltages)).items():
         print(f"{name} = {value:.4f}")
 
-
-if __name__ == "__main__":
-    report(sys.argv[1] if len(sys.argv) > 1 else None)
