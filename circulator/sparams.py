@@ -77,4 +77,3 @@ def report(folder=None):
     print(f"sparams: {len(frequency)} points from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
     for name, value in figures(s_matrix(voltages)).items():
         print(f"{name} = {value:.4f}")
-
