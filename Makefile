@@ -12,8 +12,9 @@ SOURCES    := $(wildcard circulator/*.py)
 SIZES      := design/$(BLOCK).toml
 NETLIST    := cells/$(BLOCK).spice benches/$(BLOCK)_bias.inc
 GDS        := build/gds/$(BLOCK).gds
+WELL       := build/well
 
-.PHONY: all netlist layout ringcheck schematic signoff test clean
+.PHONY: all netlist layout ringcheck well schematic signoff test clean
 
 all: signoff
 
@@ -38,17 +39,24 @@ $(GDS): $(NETLIST) $(SOURCES)
 ringcheck: $(GDS)
 	$(PYTHON_EXE) -m circulator.ringcheck $(GDS) $(BLOCK)
 
+# add P_CG's well capacitance, which the extraction lacks, and run the sparam bench again
+# signoff sim exits 1 whenever a row misses, so the last step reads and judges the runs itself.
+well: $(GDS) | $(STAMP)
+	$(PYTHON_EXE) -m circulator well-area $(GDS) --cell $(BLOCK) --out $(WELL)/geometry.toml
+	-signoff sim signoff/$(BLOCK).toml sparam --samples 0 --out $(WELL)/extracted
+	$(PYTHON) -m circulator well --geometry $(WELL)/geometry.toml --runs $(WELL)/extracted/spec/sparam --out $(WELL)/added
+
 # run the benches on the schematic at every locked corner
 schematic: $(NETLIST)
 	signoff sim signoff/$(BLOCK).toml power --schematic --samples 0
 	signoff sim signoff/$(BLOCK).toml sparam --schematic --samples 0
 
 # run every check of the sign-off
-signoff: ringcheck
+signoff: ringcheck well
 	signoff run signoff/$(BLOCK).toml
 
 # run the tests, then the sign-off
-test: ringcheck | $(STAMP)
+test: ringcheck well | $(STAMP)
 	$(PYTHON) -m pytest -v tests
 	signoff run signoff/$(BLOCK).toml
 

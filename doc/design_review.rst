@@ -15,18 +15,18 @@ The architecture was reviewed once before design work. Each finding below keeps 
    * - R1
      - A diode replica with an NMOS sink cannot make VB_CG, which sits near 0 V at tt and below it at ss_hot.
      - blocking
-     - Servo bias whose OTA output reaches 60 mV, a 1.2 V ± 5 % rail, and a headroom constraint in the sizing engine. Until the bias block lands, the benches hold the stack current with an ideal servo and print the VB_CG it needs (``vb_cg_v``). With the first-cut sizes it needs −0.09 V at ss_hot (schematic, 2.2 mA), so the sizing engine must widen the stack or lower its current.
-     - ``vb_cg_v`` of the sparam bench at every corner. The schematic run at ss_hot with the real bias comes with the bias block.
+     - A 1.2 V ± 5 % rail, and a headroom constraint in the sizing engine. The first fix, a servo on VB_CG with a 60 mV floor, proved infeasible (L1), so P_CG's gate is now on VSS and the servo moves M_CD's gate (R10). The bench stand-in still holds the stack current with an ideal servo on VB_CG and prints the VB_CG it needs (``vb_cg_v``), −0.09 V at ss_hot and −0.15 V at ss_room on the extracted first cut.
+     - ``vb_cg_v`` of the sparam bench at every corner, and ``tests/test_railed_bias.py`` for the revised bias. The schematic run at ss_hot with the real bias comes with the bias block (issue 11).
    * - R2
      - A doubled reference mirror ratio need not break 6 mW.
      - serious
      - The fault is planted in the output mirror, and the sizing engine predicts the faulted power. An uncaught fault is listed.
-     - The sizing engine's prediction (issue 4), and the [[fault]] entry that comes with the bias block.
+     - The sizing engine's prediction (issue 9), and the [[fault]] entry that comes with the bias block (issue 11).
    * - R3
      - A halved CS device may still pass IS31.
      - serious
      - The fault is planted in M_CS alone. The trim range comes from the computed spread, and the engine predicts the trimmed IS31.
-     - The sizing engine's prediction (issue 4), and the [[fault]] entry that comes with the trim.
+     - The sizing engine's prediction (issue 9), and the [[fault]] entry that comes with the trim (issue 12).
    * - R4
      - The calibration loop and the 16-code sweep can pick different codes.
      - serious
@@ -36,7 +36,7 @@ The architecture was reviewed once before design work. Each finding below keeps 
      - RL2 and RL3 fail at the rppd extremes, because the reference holds gm R_B and not gm.
      - serious
      - The sizing engine evaluates every corner with its own rppd, MIM and reference current.
-     - ``rl2_db`` and ``rl3_db`` of the sparam bench at ss_hot and ff_cold, on the schematic and the extracted view. The feasibility point missed RL2 at ff_cold (5.94 dB) and RL3 at tt (5.90 dB) on the extracted view, so the first cut moved R_L and the bias currents. It meets both with 0.26 dB to spare.
+     - ``rl2_db`` and ``rl3_db`` of the sparam bench at every locked corner, on the schematic and the extracted view. The feasibility point missed RL2 at ff_cold (5.94 dB) and RL3 at tt (5.90 dB) on the extracted view, so the first cut moved R_L and the bias currents. With wire resistance and P_CG's well it reaches 7.18 dB of RL2 at ff_cold and 6.13 dB of RL3 at tt (``make well``).
    * - R6
      - A 1:1 CS mirror draws I_CS again from the bias budget.
      - serious
@@ -57,3 +57,88 @@ The architecture was reviewed once before design work. Each finding below keeps 
      - minor
      - The rows stay as stretch goals, and the hand figures go in the datasheet as expected values.
      - The noise and p1db benches at tt, which come with the benches step.
+
+Revision after the first cut
+----------------------------
+
+The first cut was measured on the schematic and the extracted view, and the plan was revised. These findings keep the IDs of that revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - L1
+     - With VB_CG held at 60 mV the first cut needs −93 mV at ss_hot and fails t32 (−9.3 dB), so the floor of R1 cannot be met by any sizes.
+     - blocking
+     - The servo may rail, and every binding row must hold at the railed current. The sizing engine and the bench stand-in take the stack current at VB_CD = VDD − 50 mV.
+     - The clamped stand-in comes with the sizing engine (issue 9). Until then ``tests/test_railed_bias.py`` runs the sparam bench with VB_CG at VSS and VB_CD at VDD − 50 mV.
+   * - L2
+     - Slow silicon at 27 °C and 1.14 V loses the most headroom, and no locked corner tested it.
+     - blocking
+     - ss_room is a locked corner. The datasheet will state the lowest temperature at which slow silicon meets every row.
+     - ss_room runs in every sign-off run. ``test_railed_bias[ss_room]`` fails on the first cut (listed as ``tests:ss_room_railed_bias``). The study at ss and −40 °C has not run yet.
+   * - L3
+     - A start-up row judged against the run's own final value passes a reference that stays at zero current.
+     - serious
+     - A run that ends below half the predicted I_REF prints a startup_us longer than its transient, which fails the row.
+     - The reference bench and a planted case without the start-up device come with the bias block (issue 11). The startup row stays pending until then.
+   * - L4
+     - The extraction had no wire resistance, and Magic's IHP rules give n-wells no capacitance, so P_CG's well on X (about 35 to 40 fF) is missing from the extracted netlist.
+     - serious
+     - The cell is extracted with ``parasitics = "rc"``. ``make well`` measures the drawn well, computes its capacitance from the kit's junction data at each corner's V(X) and temperature, adds it to a copy of each corner's extracted run and runs the sparam bench again. A 'tool:' row in ``signoff/pending`` names the gap.
+     - ``tests/test_well.py`` (a hand value, and the kit's diode in an ngspice .ac at three temperatures), and ``make well`` in every CI run.
+   * - R10
+     - A servo on VB_CG needs a decoupling cap at P_CG's gate, and only about 11 pF keeps t32 above −8 dB at ss_hot with bcs passives.
+     - serious
+     - P_CG's gate is tied to VSS, and the servo moves M_CD's gate through R_GD.
+     - The sparam bench at every locked corner with the real bias (issue 11).
+   * - R11
+     - A CS current that is a plain fraction of the stack lets RXI fall under M_CS's V_DSsat when the stack rails.
+     - serious
+     - The CS reference is f I_rep − I_0 plus the trim. The engine checks M_CS and the mirrors in saturation with 50 mV to spare at the railed current and at codes 0 and 15.
+     - The sizing engine's saturation report (issue 9). ``tests/test_railed_bias.py`` prints M_CS's V_DS − V_DSsat from the PSP model's ``vdss``.
+   * - R12
+     - Between the OTA's 10 mV floor and 40 mV above it the loop has little gain, so the current at the rail is optimistic.
+     - serious
+     - The engine and the stand-in take the current at VDD − 50 mV until the bias bench measures the real curve.
+     - The bias bench's stack current against target near the rail (issue 11).
+   * - R13
+     - A 5 % window around the predicted current fails a working reference 7 % off, and a first entry into the window passes an overshoot.
+     - minor
+     - The zero-current test is against half the prediction, and startup_us is the last entry into 5 % of the run's own final value.
+     - The startup_us measurement tests with a settling, an overshooting and a dead ramp (issue 11).
+   * - R14
+     - Four locked corners push CI past 60 minutes once the calibration transient lands.
+     - minor
+     - The budget is recounted, and the time is measured when the transient lands.
+     - The CI time with four corners and RC extraction is given in the closing note of issue 8. The transient is timed in issue 12.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, without simulation, reported the cases below. Both held for the plan and are covered by the revision above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - C1
+     - At ff_cold a weak start-up leaves the beta multiplier with leakage only, and a start-up row measured against the run's own final value still passes.
+     - serious
+     - As L3. The reference is not built yet, so the rule stands in the startup row of ``signoff/pending``.
+     - The reference bench (issue 11).
+   * - C2
+     - Slow silicon at 27 °C with a railed bias carries too little stack current, RXI falls and M_CS leaves saturation, and no row or study case tested it.
+     - serious
+     - As L2. Measured on the first cut at ss_room with VB_CG at VSS and VB_CD at VDD − 50 mV: 0.64 mA of stack current, RXI at 0.049 V, M_CS 130 mV short of saturation, t21 −8.62 dB and t32 −10.66 dB on the schematic. IS31 stays at 30.1 dB, so the cancellation itself still meets its row.
+     - ``test_railed_bias[ss_room]``, listed as ``tests:ss_room_railed_bias`` until the sizing engine re-sizes the block (issue 9).

@@ -12,6 +12,7 @@ MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 CORNERS = {
     "tt": ("tt", "typ", 27, 1.2),
     "ss_hot": ("ss", "wcs", 85, 1.14),
+    "ss_room": ("ss", "typ", 27, 1.14),
     "ff_cold": ("ff", "bcs", -40, 1.26),
 }
 

@@ -10,7 +10,7 @@ You need two commands, run from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the 2.4 GHz block (Python environment, netlist, layout, guard-ring check) and runs `signoff run signoff/qcirc_2g4.toml` |
+| `make` | builds the 2.4 GHz block (Python environment, netlist, layout, guard-ring check, well check) and runs `signoff run signoff/qcirc_2g4.toml` |
 | `make test` | the same build, the tests, and the same sign-off run |
 
 Both set up everything they use: the first run creates a virtual environment in `build/venv` and installs numpy, scipy, scikit-rf and pytest from PyPI, all of which are served, so no package was replaced.
@@ -21,7 +21,7 @@ Both set up everything they use: the first run creates a virtual environment in 
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches over corners |
 | ngspice 45 with the IHP OSDI models | benches and tests |
-| KLayout's Python module in `$PYTHON_EXE` | the layout generator and the guard-ring check |
+| KLayout's Python module in `$PYTHON_EXE` | the layout generator, the guard-ring check and the well measurement |
 | Magic and Netgen | used by `signoff` for LVS and extraction |
 | IHP SG13G2 under `$PDK_ROOT` | models, PCells and rule decks |
 
@@ -36,6 +36,7 @@ Each step reads files and writes files, so make rebuilds only what changed.
 | netlist | `python -m circulator netlist` | `cells/qcirc_2g4.spice` and the bench bias stand-in `benches/qcirc_2g4_bias.inc` |
 | layout | `$PYTHON_EXE -m circulator layout` | `build/gds/qcirc_2g4.gds` |
 | guard-ring check | `make ringcheck` | a pass or a list of gates outside a closed tap loop |
+| well check | `make well` | `build/well/added/report.md`, the sparam figures with P_CG's well capacitance added |
 | S-parameters | `python -m circulator sparams FOLDER` | the figures of the sparam bench from its three .ac runs |
 
 The gm/ID tables, the sizing engine, the bias block with its trim and calibration loop, and the hand-over views are not built yet. Until the sizing engine lands, `design/qcirc_2g4.toml` holds first-cut sizes from the feasibility point of the architecture.
@@ -57,26 +58,49 @@ The benches in `benches/` are plain ngspice decks that `signoff` runs at every c
 
 The sparam bench drives each port in turn from a 1 V source behind 50 Ω, and `python -m circulator sparams` computes the S-matrix as S_ij = 2 V_i − δ_ij. Each figure is the worst point of the band from `fstart` to `fstop` in 10 MHz steps. The tests compare this matrix with ngspice's own `.sp` and with scikit-rf's conversion of the Y-matrix of the same cell.
 
+## Extraction and the well of P_CG
+
+The cell is extracted with wire resistance (`parasitics = "rc"`), because the gate feeds and the X and RXI straps are tens of micrometres long. Magic's IHP extraction rules give n-wells no capacitance to the substrate, so the well of P_CG, which sits on X, is missing from the extracted netlist. `make well` stands in for it, and CI runs it:
+
+1. `$PYTHON_EXE -m circulator well-area` measures the merged NWell of the GDS. The step accepts exactly one well, because P_CG's is the only one drawn so far.
+2. `signoff sim ... sparam --samples 0` runs the sparam bench on the extracted netlist at every locked corner.
+3. `python -m circulator well` computes the well's capacitance at each corner's V(X) and temperature, adds it between the PMOS bulk net and VSS in a copy of each run's netlist, runs ngspice again and judges the binding sparam rows. It fails on a missed row that is not in `signoff/pending`.
+
+The capacitance comes from the kit's n-well junction data in `diodes.lib`, the area, sidewall and corner terms of the isolation box's n-well (`ddnwpsub` at xd = 0), with SPICE's temperature update. The kit has no plain n-well diode with area and perimeter terms. The ESD cells' substrate diode gives about 0.4 times as much for the same well, so the figure errs high. `tests/test_well.py` compares the formula with a hand value and with an ngspice .ac of the kit's diode.
+
+| Corner | V(X) | Temperature | Well capacitance |
+|---|---|---|---|
+| tt | 0.633 V | 27 °C | 38.5 fF |
+| ss_hot | 0.558 V | 85 °C | 40.1 fF |
+| ss_room | 0.531 V | 27 °C | 39.7 fF |
+| ff_cold | 0.704 V | −40 °C | 34.9 fF |
+
+The first cut's well is 229.4 µm² with a perimeter of 60.6 µm.
+
 ## Status
 
-The figures below come from `signoff run signoff/qcirc_2g4.toml` on the extracted view, and from `signoff sim` with `--schematic`, both on the first-cut sizes. Power includes the CS reference current of the bench stand-in but not the servo, reference and trim of the bias block, which are not built yet.
+The figures below are on the first-cut sizes, from three runs on 2026-12-20: `signoff run signoff/qcirc_2g4.toml` as landed (capacitance only), the same with `parasitics = "rc"`, and `make well` on the RC view. Power includes the CS reference current of the bench stand-in but not the servo, reference and trim of the bias block, which are not built yet. Each cell gives the landed, RC and RC-with-well figures.
 
-| Figure | Limit | tt (sch / ext) | ss_hot (sch / ext) | ff_cold (sch / ext) |
-|---|---|---|---|---|
-| t21_db | ≥ −8 | −6.02 / −6.20 | −5.77 / −5.96 | −6.25 / −6.43 |
-| t32_db | ≥ −8 | −7.26 / −7.38 | −7.62 / −7.73 | −6.94 / −7.05 |
-| is31_db, untrimmed | ≥ 15 | 36.2 / 35.2 | 42.2 / 36.8 | 28.3 / 28.6 |
-| rl1_db | ≥ 6 | 7.10 / 6.78 | 6.48 / 6.20 | 7.80 / 7.44 |
-| rl2_db | ≥ 6 | 6.92 / 6.87 | 7.50 / 7.43 | 6.31 / 6.26 |
-| rl3_db | ≥ 6 | 6.76 / 6.43 | 6.62 / 6.30 | 7.24 / 6.86 |
-| power_mw at 1.2 V | ≤ 6 | 2.78 / 2.78 | 2.77 / 2.77 | 2.78 / 2.78 |
-| vb_cg_v of the stand-in | ≥ 0.06 with a real bias | 0.037 | −0.093 | 0.151 |
+| Figure | Limit | tt | ss_hot | ss_room | ff_cold |
+|---|---|---|---|---|---|
+| t21_db | ≥ −8 | −6.20 / −6.27 / −6.28 | −5.96 / −6.05 / −6.06 | −5.95 / −6.03 / −6.03 | −6.43 / −6.48 / −6.48 |
+| t32_db | ≥ −8 | −7.38 / −7.79 / −7.79 | −7.73 / **−8.17** / **−8.17** | −7.70 / **−8.13** / **−8.13** | −7.05 / −7.45 / −7.45 |
+| is31_db, untrimmed | ≥ 15 | 35.2 / 28.9 / 28.7 | 36.8 / 33.7 / 33.3 | 34.6 / 28.6 / 28.4 | 28.6 / 24.2 / 24.1 |
+| rl1_db | ≥ 6 | 6.78 / 6.49 / 6.49 | 6.20 / **5.96** / **5.95** | 6.79 / 6.50 / 6.49 | 7.44 / 7.10 / 7.09 |
+| rl2_db | ≥ 6 | 6.87 / 7.83 / 7.81 | 7.43 / 8.42 / 8.39 | 6.88 / 7.84 / 7.81 | 6.26 / 7.19 / 7.18 |
+| rl3_db | ≥ 6 | 6.43 / 6.14 / 6.13 | 6.30 / 6.14 / 6.13 | 6.76 / 6.53 / 6.52 | 6.86 / 6.47 / 6.47 |
+| power_mw at 1.2 V | ≤ 6 | 2.78 | 2.77 | 2.77 | 2.78 |
+| vb_cg_v of the stand-in | ≥ 0.06 with a real bias | 0.034 | −0.096 | −0.152 | 0.149 |
+
+Wire resistance takes t32 below its limit at ss_hot and ss_room and rl1 at ss_hot. Both rows stay in `signoff/pending` until the sizing engine re-sizes the block. The well moves no figure by more than 0.45 dB (is31 at ss_hot) and t32 by less than 0.01 dB.
 
 The layout is 186.6 µm square (34,834 µm², limit 40,000 µm²) and passes DRC, LVS and extraction. The three layout faults (TX shorted to a bias net, a Metal5 spacing cut, the guard ring deleted) are each caught by LVS, DRC and the guard-ring check.
 
-The binding rows that are still open are listed in `signoff/pending`. Some open items cannot stand there, because `signoff` refuses a pending row under which nothing fails:
+With the revised plan's bias at its rail (VB_CG at VSS, VB_CD at VDD − 50 mV), the first cut fails at ss_room on the schematic: the stack carries 0.64 mA of its 2.2 mA target, RXI falls to 0.049 V, M_CS is 130 mV short of saturation, and t21 and t32 reach −8.62 dB and −10.66 dB. `tests/test_railed_bias.py` holds this case, and it is listed as `tests:ss_room_railed_bias` until the sizing engine re-sizes the block.
+
+The rows and faults that are still open are listed in `signoff/pending`. Some open items cannot stand there, because `signoff` refuses a pending row under which nothing fails:
 
 - The is31 row is met at every corner without trim, so it is not listed, although the calibration loop that the row names does not exist yet.
 - The p1db, nf, iref and yield stretch rows have no bench yet and are reported as not measured.
-- The faults "CS width halved" and "reference mirror ratio doubled" are not built, because the trim and the reference they need do not exist yet.
-- `signoff sim --schematic` exits with an error on the sparam bench while the trim rows are not measured, so the schematic view is checked with `make schematic`, which CI does not run yet.
+- `signoff sim` exits 1 whenever a row misses or is not measured, so `make schematic` stops after its first bench while the trim rows are open, and CI does not run it yet. The schematic figures come from `signoff sim ... sparam --schematic --samples 0`, run by hand.
+- The schematic view has no n-well capacitance either, because the kit's MOS model has none for the well to the substrate.
