@@ -271,15 +271,19 @@ def write_geometry(wells, gds, cell_name, out):
     return out
 
 
+def _toml(path, kind):
+    if not path.is_file():
+        raise WellError(f"{path}: no such {kind}")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise WellError(f"{path}: not a readable TOML file ({error})") from None
+
+
 def read_geometry(path):
     """The one n-well of the cell; P_CG's is the only one drawn so far."""
     path = Path(path)
-    if not path.is_file():
-        raise WellError(f"{path}: no such well file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise WellError(f"{path}: not a readable TOML file ({error})") from None
+    data = _toml(path, "well file")
     wells = data.get("well", [])
     if not isinstance(wells, list) or len(wells) != 1:
         count = len(wells) if isinstance(wells, list) else "no"
@@ -376,12 +380,7 @@ def rerun(source, folder, cell_name, farads):
 def limits(path):
     """Corners and the binding sparam rows at the corners, from the locked limits."""
     path = Path(path)
-    if not path.is_file():
-        raise WellError(f"{path}: no such limits file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise WellError(f"{path}: not a readable TOML file ({error})") from None
+    data = _toml(path, "limits file")
     corners = {}
     for corner in data.get("corner", []):
         if "name" not in corner or isinstance(corner.get("temp"), bool) or not isinstance(corner.get("temp"), (int, float)):

@@ -102,5 +102,6 @@ The rows and faults that are still open are listed in `signoff/pending`. Some op
 
 - The is31 row is met at every corner without trim, so it is not listed, although the calibration loop that the row names does not exist yet.
 - The p1db, nf, iref and yield stretch rows have no bench yet and are reported as not measured.
+- The faults "CS width halved" and "reference mirror ratio doubled" are not built, because the trim and the reference they need do not exist yet. With no [[fault]] entry nothing fails under their rows, so `signoff` refuses to list them.
 - `signoff sim` exits 1 whenever a row misses or is not measured, so `make schematic` stops after its first bench while the trim rows are open, and CI does not run it yet. The schematic figures come from `signoff sim ... sparam --schematic --samples 0`, run by hand.
 - The schematic view has no n-well capacitance either, because the kit's MOS model has none for the well to the substrate.
