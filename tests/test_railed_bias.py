@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from circulator import sparams
+from circulator import sparams, well
 
 from . import spice
 
@@ -13,7 +13,11 @@ STAND_IN = spice.ROOT / "benches" / "qcirc_2g4_bias.inc"
 M_CS = "@n.xdut.xm_cs.nsg13_lv_nmos"
 
 MARGIN_V = 0.05
-LIMITS = {"t21_db": -8, "t32_db": -8, "is31_db": 15, "rl1_db": 6, "rl2_db": 6, "rl3_db": 6}
+
+# lower limits of the binding sparam rows that this bench prints
+ROWS = ("t21", "t32", "is31", "rl1", "rl2", "rl3")
+LIMITS = {figure: low for name, figure, low, _ in well.limits(spice.ROOT / "signoff/qcirc_2g4.limits.toml")[1]
+          if name in ROWS}
 
 # PSP103 reports vsat as vds - vdss, so it is printed as a cross-check
 PROBES = f"""let cs_vds_v = {M_CS}[vds]
@@ -60,6 +64,11 @@ def _measure(corner, folder):
     for name in LIMITS:
         print(f"{corner}: {name} = {figures[name]:.2f}")
     return margin, figures
+
+
+def test_rows_read_from_the_limits():
+    print(f"limits of the locked rows: {LIMITS}")
+    assert len(LIMITS) == len(ROWS) and all(value is not None for value in LIMITS.values())
 
 
 def test_stand_in_feeds_match():
