@@ -13,10 +13,13 @@ SIZES      := design/$(BLOCK).toml
 NETLIST    := cells/$(BLOCK).spice benches/$(BLOCK)_bias.inc
 GDS        := build/gds/$(BLOCK).gds
 WELL       := build/well
+TABLES     := build/tables
+HEADROOM   := $(TABLES)/headroom.md
+LIMITS     := signoff/$(BLOCK).limits.toml
 
-.PHONY: all netlist layout ringcheck well schematic signoff test clean
+.PHONY: all tables netlist layout ringcheck well schematic signoff test clean
 
-all: signoff
+all: tables signoff
 
 # set up the Python environment
 $(STAMP): pyproject.toml
@@ -24,6 +27,12 @@ $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
+
+# run the gm/ID sweeps at every corner, then compare the stack current with the architecture
+tables: $(HEADROOM)
+$(HEADROOM): circulator/tables.py circulator/headroom.py circulator/raw.py circulator/kit.py $(LIMITS) | $(STAMP)
+	$(PYTHON) -m circulator tables --out $(TABLES) --limits $(LIMITS)
+	$(PYTHON) -m circulator headroom --tables $(TABLES) --out $@
 
 # write the schematic and the bench bias stand-in
 netlist: $(NETLIST)
@@ -56,7 +65,7 @@ signoff: ringcheck well
 	signoff run signoff/$(BLOCK).toml
 
 # run the tests, then the sign-off
-test: ringcheck well | $(STAMP)
+test: tables ringcheck well | $(STAMP)
 	$(PYTHON) -m pytest -v tests
 	signoff run signoff/$(BLOCK).toml
 

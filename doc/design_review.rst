@@ -16,7 +16,7 @@ The architecture was reviewed once before design work. Each finding below keeps 
      - A diode replica with an NMOS sink cannot make VB_CG, which sits near 0 V at tt and below it at ss_hot.
      - blocking
      - A 1.2 V ± 5 % rail, and a headroom constraint in the sizing engine. The first fix, a servo on VB_CG with a 60 mV floor, proved infeasible (L1), so P_CG's gate is now on VSS and the servo moves M_CD's gate (R10). The bench stand-in still holds the stack current with an ideal servo on VB_CG and prints the VB_CG it needs (``vb_cg_v``), −0.09 V at ss_hot and −0.15 V at ss_room on the extracted first cut.
-     - ``vb_cg_v`` of the sparam bench at every corner, and ``tests/test_railed_bias.py`` for the revised bias. The schematic run at ss_hot with the real bias comes with the bias block (issue 11).
+     - ``vb_cg_v`` of the sparam bench at every corner, and ``tests/test_railed_bias.py`` for the revised bias. ``python -m circulator headroom`` gives the stack current from the gm/ID tables at each corner (T1). The schematic run at ss_hot with the real bias comes with the bias block (issue 11).
    * - R2
      - A doubled reference mirror ratio need not break 6 mW.
      - serious
@@ -117,6 +117,24 @@ The first cut was measured on the schematic and the extracted view, and the plan
      - minor
      - The budget is recounted, and the time is measured when the transient lands.
      - The CI time with four corners and RC extraction is given in the closing note of issue 8. The transient is timed in issue 12.
+
+Findings of the gm/ID tables
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - T1
+     - The kit's current per width depends on the finger width (at tt and VGS = VDS = 0.61 V, NMOS 32.6 µA/µm with 10 µm fingers and 27.6 µA/µm with 5 µm, PMOS 13.8 µA/µm with 10 µm and 7.0 µA/µm with 20 µm), so a table of one finger width misjudges a device drawn with another. The architecture's Headroom table matches 5 µm fingers and lies 6 % to 22 % below the 10 µm figures.
+     - serious
+     - The tables hold 10 µm fingers, the finger of M_CD and P_CG, and refuse a lookup check for any other. The sizing engine must draw every device in 10 µm fingers, including M_CS, whose first cut has 5 µm fingers (issue 9).
+     - ``test_table_holds_ten_micron_fingers_and_refuses_others``, ``test_stack_with_five_micron_fingers_carries_less`` and the headroom report of ``make tables``.
 
 Second review of the plan
 -------------------------

@@ -10,7 +10,7 @@ You need two commands, run from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the 2.4 GHz block (Python environment, netlist, layout, guard-ring check, well check) and runs `signoff run signoff/qcirc_2g4.toml` |
+| `make` | builds the gm/ID tables and the 2.4 GHz block (Python environment, netlist, layout, guard-ring check, well check) and runs `signoff run signoff/qcirc_2g4.toml` |
 | `make test` | the same build, the tests, and the same sign-off run |
 
 Both set up everything they use: the first run creates a virtual environment in `build/venv` and installs numpy, scipy, scikit-rf and pytest from PyPI, all of which are served, so no package was replaced.
@@ -33,13 +33,61 @@ Each step reads files and writes files, so make rebuilds only what changed.
 
 | Step | Command | Output |
 |---|---|---|
+| gm/ID tables | `python -m circulator tables` | `build/tables/CORNER.npz` for each locked corner and crossing |
+| headroom | `python -m circulator headroom` | `build/tables/headroom.md`, the stack current from the tables against the architecture's table |
 | netlist | `python -m circulator netlist` | `cells/qcirc_2g4.spice` and the bench bias stand-in `benches/qcirc_2g4_bias.inc` |
 | layout | `$PYTHON_EXE -m circulator layout` | `build/gds/qcirc_2g4.gds` |
 | guard-ring check | `make ringcheck` | a pass or a list of gates outside a closed tap loop |
 | well check | `make well` | `build/well/added/report.md`, the sparam figures with P_CG's well capacitance added |
 | S-parameters | `python -m circulator sparams FOLDER` | the figures of the sparam bench from its three .ac runs |
 
-The gm/ID tables, the sizing engine, the bias block with its trim and calibration loop, and the hand-over views are not built yet. Until the sizing engine lands, `design/qcirc_2g4.toml` holds first-cut sizes from the feasibility point of the architecture.
+The sizing engine, the bias block with its trim and calibration loop, and the hand-over views are not built yet. Until the sizing engine lands, `design/qcirc_2g4.toml` holds first-cut sizes from the feasibility point of the architecture.
+
+## gm/ID tables
+
+`python -m circulator tables` runs ngspice DC sweeps of `sg13_lv_nmos` and `sg13_lv_pmos` at eight corners: the four locked corners and the study's crossings ss at −40 °C (`ss_cold`), ff at 85 °C (`ff_hot`), and sf and fs at 27 °C. Each run uses the kit's `.spiceinit` with `PDK=ihp-sg13g2`, one thread, its own folder under `build/tables/runs`, and the corner's sections of cornerMOSlv, cornerRES and cornerCAP. The crossings take the typical passive sections, which do not enter a MOS sweep. One sweep covers one device type and length, so the 160 sweeps spread over one worker per core.
+
+| Axis | Grid |
+|---|---|
+| L | 0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7 and 1.0 µm |
+| VSB | −0.6 V to 0.8 V in 0.1 V steps (negative is forward body bias) |
+| VDS | 25 mV to 1.3 V in 25 mV steps |
+| VGS | 0 V to 1.3 V in 25 mV steps |
+
+PMOS voltages are stored as magnitudes (VSG, VSD, VBS). Every device is 20 µm wide in two 10 µm fingers, and the table stores per µm of width: ID, gm, gmb, g_ds, cgg, cgs, cgd, cdb, csb and the threshold voltage. The capacitances are the sums that load each node, because PSP reports the intrinsic terms apart from the overlap (`cgsol`, `cgdol`) and junction (`cjd`, `cjs`) terms. The fT of the lookup, gm / (2π cgg), therefore equals PSP's own `fug`.
+
+The lookup (`circulator.tables.load(corner).point(device, l_um, vds, vsb, vgs=... or gm_id=...)`) returns the current density, gm/ID, gm/g_ds, fT and the capacitances per width. It interpolates a cubic B-spline along the bias axes within each length and a not-a-knot cubic spline in 1/L across lengths. Currents and conductances are interpolated as asinh(x / scale), which is logarithmic above the leakage floor. A point outside the grid, including a gm/ID that the curve does not reach, is an error.
+
+The current per width of the kit's models depends on the finger width. At VGS = VDS = 0.61 V and VSB = 0.05 V at tt, an NMOS carries 32.6 µA/µm with 10 µm fingers and 27.6 µA/µm with 5 µm fingers, and a PMOS 13.8 µA/µm with 10 µm fingers and 7.0 µA/µm with 20 µm fingers (`test_table_holds_ten_micron_fingers_and_refuses_others`). The tables therefore hold only 10 µm fingers, the finger of M_CD and P_CG, and `Table.check_finger` refuses any other. The first cut's M_CS has 5 µm fingers, so the sizing engine must draw it again.
+
+### Accuracy
+
+`tests/test_tables.py` compares the tables with fresh ngspice operating points halfway between the grid lines of VGS, VDS and VSB, for both devices at tt and ss_hot, at three grid lengths (0.13, 0.3 and 1 µm) and two lengths between them (0.165 and 0.45 µm), six bias points each. The tolerance is 1 % on ID, gm and cgg and 2 % on g_ds. A 1 % error in ID or gm moves T21, T32 or S31 by under 0.09 dB, and g_ds enters the port conductances at about a tenth of gm, so 2 % there is 0.2 % of G_X. The worst errors in the run of 2026-12-20 were:
+
+| Device | ID | gm | g_ds | cgg |
+|---|---|---|---|---|
+| sg13_lv_nmos, tt / ss_hot | 0.14 / 0.13 % | 0.16 / 0.15 % | 0.18 / 0.17 % | 0.15 / 0.16 % |
+| sg13_lv_pmos, tt / ss_hot | 0.05 / 0.07 % | 0.15 / 0.15 % | 0.66 / 0.66 % | 0.12 / 0.12 % |
+
+The table's gm at one point is 0.47 % above a central difference of ID (±2 mV), and its fT equals PSP's `fug` to 0.01 % for both devices.
+
+### Generation time
+
+The tables are built from source in every CI run and are not committed, because each corner's file holds 33 MB. The sweeps took 273 s with two workers (4 min 35 s in all) and 92 s with eight on 2026-12-20. The tt and fs tables of the two runs were compared array by array and are identical.
+
+### Headroom
+
+`python -m circulator headroom` solves the stack for the current that M_CD (gate and drain at VDD, body at VSS) and P_CG (well at X, drain at 0.3 V, equal widths, L = 0.13 µm) carry for a given VB_CG, and compares it with the Headroom table of the architecture. The tables are per width, so 400 and 800 µm carry two and four times the 200 µm figure. From the run of 2026-12-20:
+
+| Corner | VDD | Tables, VB_CG 0 / 0.1 V (mA) | Architecture (mA) | Difference | ngspice, 5 µm fingers (mA) |
+|---|---|---|---|---|---|
+| tt, 27 °C | 1.20 V | 2.61 / 1.49 | 2.4 / 1.4 | +9 / +6 % | 2.39 / 1.34 |
+| ss, 85 °C | 1.14 V | 1.30 / 0.65 | 1.2 / 0.6 | +9 / +9 % | 1.17 / 0.57 |
+| ss, 27 °C | 1.14 V | 0.82 / 0.33 | 0.7 / 0.3 | +17 / +11 % | 0.72 / 0.28 |
+| ss, −40 °C | 1.14 V | 0.43 / 0.11 | 0.4 / 0.1 | +7 / +14 % | 0.35 / 0.09 |
+| ss, 85 °C | 1.08 V | 0.88 / 0.40 | 0.8 / none | +10 % | not run |
+
+The tables give 6 % to 22 % more current than the architecture's table, and 14 of its 27 figures differ by more than 10 %. The direct ngspice stack with 10 µm fingers agrees with the tables to 0.01 mA and 1 mV at tt and ss_room (`test_headroom_against_the_stack_in_ngspice`). The same stack with 5 µm fingers (`test_stack_with_five_micron_fingers_carries_less`) comes within the rounding (0.05 mA) of seven of the eight figures it was run for, all but 1.34 mA against 1.4 mA at tt with VB_CG = 0.1 V, so that table was most likely taken with 5 µm fingers. The headroom is then a little better than the architecture states, by the finger width alone.
 
 ## Block
 
