@@ -17,7 +17,7 @@ TABLES     := build/tables
 HEADROOM   := $(TABLES)/headroom.md
 LIMITS     := signoff/$(BLOCK).limits.toml
 
-.PHONY: all tables netlist layout ringcheck well schematic signoff test clean
+.PHONY: all tables size netlist layout ringcheck well schematic signoff test clean
 
 all: tables signoff
 
@@ -33,6 +33,10 @@ tables: $(HEADROOM)
 $(HEADROOM): circulator/tables.py circulator/headroom.py circulator/raw.py circulator/kit.py $(LIMITS) | $(STAMP)
 	$(PYTHON) -m circulator tables --out $(TABLES) --limits $(LIMITS)
 	$(PYTHON) -m circulator headroom --tables $(TABLES) --out $@
+
+# size the block for least area; this takes about 20 minutes, so neither make nor CI runs it
+size: $(HEADROOM) | $(STAMP)
+	$(PYTHON) -m circulator size --spec specs/$(BLOCK).toml --out $(SIZES)
 
 # write the schematic and the bench bias stand-in
 netlist: $(NETLIST)

@@ -22,7 +22,9 @@ let vb_cg_v = v(VB_CG)
 let vx_v = v(xdut.X)
 let vrxi_v = v(xdut.RXI)
 let istack_ma = 1000 * i(VSTACK)
+let vb_cd_v = v(VB_CD)
 print vb_cg_v vx_v vrxi_v istack_ma
+print vb_cd_v
 
 * step the band in 10 MHz points so that its centre is one of them
 let points = floor((fstop - fstart) / 10e6 + 0.5) + 1

@@ -53,15 +53,23 @@ def run_well(args):
         log = source / "run.log"
         if not log.is_file():
             raise well.WellError(f"{source}: no run.log, so the sparam bench did not run at {corner}")
-        volts = well.printed(log.read_text(), "vx_v", log)
+        # the bench prints the voltage of each net that the well can sit on
+        cells = source / "cells.spice"
+        if not cells.is_file():
+            raise well.WellError(f"{source}: no cells.spice, so the well's net is unknown")
+        # an extracted net carries the schematic's name ahead of its node suffix
+        tie = well.well_net(cells.read_text(), args.cell).split("__")[0].upper()
+        if tie not in well.PRINTED:
+            raise well.WellError(f"{source}: the well sits on {tie}, and the bench prints no voltage for it")
+        volts = well.printed(log.read_text(), well.PRINTED[tie], log)
         farads = well.capacitance(area, perimeter, volts, temp, data)
         plain[corner] = sparams.figures(sparams.s_matrix(sparams.load(source)[1]))
         net, added[corner] = well.rerun(source, Path(args.out) / corner, args.cell, farads)
         lines.append(f"| {corner} | {volts:.3f} | {temp:g} | {farads * 1e15:.2f} | {net} |")
-        print(f"well: {corner}, V(X) {volts:.3f} V at {temp:g} C, {farads * 1e15:.2f} fF on {net}")
+        print(f"well: {corner}, {volts:.3f} V on the well at {temp:g} C, {farads * 1e15:.2f} fF on {net}")
 
     # judge the binding rows
-    report = ["| Corner | V(X) (V) | Temperature (C) | Well (fF) | Net |", "|---|---|---|---|---|", *lines, "",
+    report = ["| Corner | Well voltage (V) | Temperature (C) | Well (fF) | Net |", "|---|---|---|---|---|", *lines, "",
               "| Row | " + " | ".join(f"{corner} extracted / with well" for corner in corners) + " | Status |",
               "|---|" + "---|" * len(corners) + "---|"]
     failures = 0
@@ -104,6 +112,65 @@ def run_headroom(args):
                    "M_CD has its gate and drain at VDD and its body at VSS. P_CG has its well at X and its drain "
                    f"at {headroom.DRAIN_V:g} V. Both are {headroom.LENGTH_UM:g} um long.\n\n" + text)
     print(f"headroom: wrote {out}, {len(flagged)} figure(s) more than 10 % from the architecture's table")
+
+
+def run_size(args):
+    from . import engine, model
+    spec = engine.load_spec(args.spec)
+    corners = engine.locked_corners(spec, args.tables, args.passives)
+    crossings = engine.crossing_corners(spec, args.tables, args.passives)
+    print(f"size: {len(corners)} locked corners, {len(crossings)} crossings, {len(engine.VARIABLES)} variables")
+    first = None
+    if args.start:
+        first = engine.point_from_sizes(sizes.load(args.start))
+        print(f"size: starting from {args.start}")
+    try:
+        point = engine.size(spec, corners, iterations=args.iterations, first=first)
+    except engine.Infeasible as error:
+        print(f"size: infeasible: {error}")
+        for value, label in error.binding:
+            print(f"size:   {label} misses by {-value:.3f}" if value < 0 else f"size:   {label} holds by {value:.3f}")
+        return 1
+    centre = float(engine.band(spec).mean())
+    untrimmed = point
+    point, wanted = engine.with_trim(point, corners, centre)
+    for corner, (code, spread) in zip(corners, wanted):
+        print(f"size: {corner.name} wants code {code:.2f}, mismatch adds {spread:.2f} codes at 3 sigma")
+
+    # a wide trim range can take M_CS or P_CG out of saturation at code 0 or 15, so it is narrowed until
+    # every constraint holds again
+    low, high = 0.0, 1.0
+    if not engine.check(spec, point, corners, engine.band(spec)):
+        low = 1.0
+    for _ in range(0 if low == 1.0 else 6):
+        share = (low + high) / 2
+        if engine.check(spec, engine.narrowed(untrimmed, point, share), corners, engine.band(spec)):
+            high = share
+        else:
+            low = share
+    point = engine.narrowed(untrimmed, point, low)
+    if low < 1.0:
+        print(f"size: the trim range is narrowed to {low * 100:.0f} % of the spread, LSB {point.trim_lsb:.4f} I_REF")
+    misses = engine.check(spec, point, corners, engine.band(spec))
+    if misses:
+        print("size: the trimmed point misses " + ", ".join(f"{label} by {-value:.3f}" for label, value in misses))
+        return 1
+    text, predicted, _ = engine.report(spec, point, corners, crossings)
+    out = Path(args.out)
+    out.write_text(engine.sizes_text(spec, point, predicted, args.start) + "\n")
+    report = Path(args.report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(f"# Predicted figures of {out}\n\nArea {engine.area(point):.0f} um2 of gates and MIM, "
+                      f"cell {engine.cell_side(point):.1f} um square.\n\n" + text)
+    print(text, end="")
+    print(f"size: wrote {out} and {report}, area {engine.area(point):.0f} um2, cell {engine.cell_side(point):.1f} um")
+    return 0
+
+
+def run_parasitics(args):
+    from . import parasitics
+    grounded, coupled = parasitics.measure(args.netlist, args.cell)
+    print(parasitics.toml(grounded, coupled, args.netlist), end="")
 
 
 def main(argv=None):
@@ -153,12 +220,32 @@ def main(argv=None):
     step.add_argument("--out", default="build/tables/headroom.md")
     step.set_defaults(run=run_headroom)
 
+    step = steps.add_parser("size", help="size the block for least area at every locked corner")
+    step.add_argument("--spec", default="specs/qcirc_2g4.toml")
+    step.add_argument("--tables", default="build/tables")
+    step.add_argument("--passives", default="build/passives")
+    step.add_argument("--out", default="design/qcirc_2g4.toml")
+    step.add_argument("--report", default="build/size/report.md")
+    step.add_argument("--iterations", type=int, default=60)
+    step.add_argument("--start", help="a sizes file to start from instead of the built-in start point")
+    step.set_defaults(run=run_size)
+
+    step = steps.add_parser("parasitics", help="wiring capacitance by net of an extracted cell, for the specification")
+    step.add_argument("netlist")
+    step.add_argument("--cell", default="qcirc_2g4")
+    step.set_defaults(run=run_parasitics)
+
     args = parser.parse_args(argv)
+    from .engine import SpecError
+    from .parasitics import ParasiticsError
+    from .model import ModelError
+    from .passives import PassivesError
     from .tables import TableError
     from .well import WellError
     try:
         return args.run(args) or 0
-    except (sizes.SizesError, kit.KitError, RawError, LayoutError, WellError, TableError) as error:
+    except (sizes.SizesError, kit.KitError, RawError, LayoutError, WellError, TableError, SpecError, ModelError,
+            PassivesError, ParasiticsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -6,8 +6,9 @@ from pathlib import Path
 KITS = ("ihp-sg13g2",)
 
 # rppd: R = rsh * l / (w + dw) + 2 * rz / w, typical sheet
+# The subcircuit widens w by 6 nm and its model card by 6 nm more.
 RPPD_SHEET_OHM = 260.0
-RPPD_DW_UM = 0.006
+RPPD_DW_UM = 0.012
 RPPD_END_OHM_UM = 35.0
 RPPD_MIN_L_UM = 0.5
 RPPD_MIN_W_UM = 0.5

@@ -78,7 +78,7 @@ DRAWN = {
     "R_GD": ("VB_CD", "GCD", "VSS"),
     "R_GS": ("VB_CS", "GCS", "VSS"),
 }
-WELLS = ("X", "VDD")
+WELLS = ("X", "RXI", "VDD")
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
 
 
@@ -300,7 +300,8 @@ def _elements(design):
         wanted = DRAWN[group]
         if name == "P_CG":
             if nets[3] not in WELLS:
-                raise LayoutError(f"P_CG's well is on {nets[3]}, and the layout can tie it to {' or '.join(WELLS)} only")
+                raise LayoutError(f"P_CG's well is on {nets[3]}, and the layout can tie it to "
+                                  f"{', '.join(WELLS[:-1])} or {WELLS[-1]} only")
             wanted = wanted[:3] + (nets[3],)
         if tuple(nets) != wanted:
             raise LayoutError(f"{name} joins {' '.join(nets)} in the schematic, but the layout joins {' '.join(wanted)}")
@@ -434,12 +435,10 @@ def _core(parts, elements):
         raise LayoutError("the X bars of M_CD and P_CG do not line up")
     sheet.box("Metal2", x_bar)
 
-    # P_CG's well, its ntap ring and the tie to X or VDD
+    # P_CG's well and its ntap ring
     well_inner = Box(x_cg - WELL_CLEAR, y_cg - WELL_CLEAR, x_cg + w_cg + WELL_CLEAR, h_cd + WELL_CLEAR)
     well_inner, ntap = _ring(sheet, parts, "ntap1", well_inner)
     well_box = sheet.box("NWell", well_inner.grow(TAP + WELL_EDGE))
-    tie = x_bar if well == "X" else sheet.box("Metal2", Box(w_cd - 100, drain.y0, ntap["left"].x1, drain.y1))
-    sheet.cuts("Via1", Box(ntap["left"].x0, tie.y0, ntap["left"].x1, tie.y1))
 
     # P_CG's gate out over the ring to the VB_CG route
     gate = m_cg["gate"]
@@ -454,8 +453,17 @@ def _core(parts, elements):
     # RXI column right of the well
     p_drain = m_cg["drain"]
     rxi = Box(well_box.x1 + 600, p_drain.y0, well_box.x1 + 600 + STACK, p_drain.y1)
-    sheet.box("Metal2", Box(p_drain.x1 - 100, p_drain.y0, rxi.x1, p_drain.y1))
+    rxi_bar = sheet.box("Metal2", Box(p_drain.x1 - 100, p_drain.y0, rxi.x1, p_drain.y1))
     sheet.stack("Metal2", "Metal5", rxi)
+
+    # tie the ring to X or VDD on its left side, or to RXI where the drain bar crosses its right side
+    if well == "X":
+        side, tie = ntap["left"], x_bar
+    elif well == "RXI":
+        side, tie = ntap["right"], rxi_bar
+    else:
+        side, tie = ntap["left"], sheet.box("Metal2", Box(w_cd - 100, drain.y0, ntap["left"].x1, drain.y1))
+    sheet.cuts("Via1", Box(side.x0, tie.y0, side.x1, tie.y1))
 
     # M_CS under P_CG, its gate fed from the left
     y_cs = well_box.y0 - NBL_CLEAR - 600 - h_cs
@@ -531,10 +539,11 @@ def _draw(db, layout, design):
     side = max(max(part.size) for _, part, _ in pieces)
     pitch = side + SLOT_GAP
     plates = defaultdict(list)
+    # centre each piece in its slot, so that the straps through the slot centres reach the small ones
     for group, part, (column, row) in pieces:
-        x, y = column * pitch, row * pitch
-        sheet.place(part, x, y)
         width, height = part.size
+        x, y = column * pitch + snap((side - width) // 2), row * pitch + snap((side - height) // 2)
+        sheet.place(part, x, y)
         plates[group].append((Box(x, y, x + width, y + height), bounds(part.boxes("TopMetal1")).moved(x, y)))
     width = 2 * pitch + side
 
@@ -568,7 +577,15 @@ def _draw(db, layout, design):
     x_stack, rxi, gcs, vss = ends["x"], ends["rxi"], ends["gcs"], ends["vss"]
     sheet.box("Metal5", Box(x_stack.x0, x_stack.y0, x_stack.x1, plate("C_ANT").y0 + 500))
     sheet.box("Metal5", Box(rxi.x0, rxi.y0, plate("C_RX").x0 + 500, rxi.y1))
-    sheet.box("Metal5", Box(plate("C_TXS").x1 - 500, gcs.y0, gcs.x1, gcs.y1))
+    txs = plate("C_TXS")
+    if gcs.y0 >= txs.y0 + 500 and gcs.y1 <= txs.y1 - 500:
+        sheet.box("Metal5", Box(txs.x1 - 500, gcs.y0, gcs.x1, gcs.y1))
+    else:
+        # a small C_TXS does not face GCS, so the feed jogs in the gap beside the centre slot
+        jog = snap(side + SLOT_GAP // 2)
+        sheet.box("Metal5", Box(txs.x1 - 500, txs.cy - 1000, jog + 1000, txs.cy + 1000))
+        sheet.box("Metal5", Box(jog - 1000, min(gcs.y0, txs.cy - 1000), jog + 1000, max(gcs.y1, txs.cy + 1000)))
+        sheet.box("Metal5", Box(jog - 1000, gcs.y0, gcs.x1, gcs.y1))
     sheet.box("Metal5", Box(vss.x0, plate("C_BYP").y1 - 500, vss.x1, vss.y1))
 
     # bring GCD round the corner of the centre slot
@@ -605,6 +622,7 @@ def _draw(db, layout, design):
 
     # drop TX and VDD into the core
     tx, vdd = ends["tx"], ends["vdd"]
+    sheet.box("TopMetal2", Box(tx_band.x0, min(tx.y0, tx_band.y0), tx_band.x1, max(tx.y1, tx_band.y1)))
     sheet.box("TopMetal2", Box(tx_band.x0, tx.y0, tx.x1, tx.y1))
     sheet.box("TopMetal2", Box(vdd.x0, vdd_band.y0, vdd.x1, vdd.y1))
 

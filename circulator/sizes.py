@@ -49,7 +49,7 @@ CORE_MOS = ("M_CD", "P_CG", "M_CS")
 CORE_CAP = ("C_ANT", "C_RX", "C_TXD", "C_TXS", "C_BYP")
 CORE_RES = ("R_T", "R_L", "R_GD", "R_GS")
 MOS_TYPE = {"M_CD": "sg13_lv_nmos", "P_CG": "sg13_lv_pmos", "M_CS": "sg13_lv_nmos"}
-WELLS = ("X", "VDD")
+WELLS = ("X", "RXI", "VDD")
 
 
 def _number(table, key, where, positive=True):
@@ -120,10 +120,15 @@ def load(path):
         where = f"{path} [res.{name}]"
         sizes.res[name] = Res(name, _number(table, "ohm", where), _number(table, "w_um", where))
 
-    # bench bias targets
+    # bias of the bench stand-in
     bias = data.get("bias")
     if not isinstance(bias, dict):
         raise SizesError(f"{path}: missing table [bias]")
-    for key in ("stack_ma", "cs_ma"):
+    for key in ("stack_ma", "cs_share", "trim_lsb", "ref_ua", "r_b_ohm"):
         sizes.bias[key] = _number(bias, key, f"{path} [bias]")
+    sizes.bias["cs_offset"] = _number(bias, "cs_offset", f"{path} [bias]", positive=False)
+    code = bias.get("trim_code")
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 15:
+        raise SizesError(f"{path} [bias].trim_code: expected a code from 0 to 15, got {code!r}")
+    sizes.bias["trim_code"] = code
     return sizes

@@ -16,8 +16,11 @@ from . import kit, raw
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
-# per unit width, in A, S and F per um, and V
-QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "vth")
+# per unit width, in A, S and F per um, except the voltages
+QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "vth", "vdss")
+
+# stored as they are, not per unit width
+VOLTAGES = ("vth", "vdss")
 
 # PSP reports the intrinsic charges apart from the overlap and junction terms,
 # so each stored capacitance is the sum that loads the node.
@@ -32,6 +35,7 @@ TERMS = {
     "cdb": ("cdb", "cjd"),
     "csb": ("csb", "cjs"),
     "vth": ("vth",),
+    "vdss": ("vdss",),
 }
 
 # Currents and conductances span nine decades, so they are interpolated as
@@ -223,7 +227,7 @@ def read_sweep(folder, device):
                 total = total + vector
             # PSP reports a PMOS current and threshold as magnitudes already
             total = np.reshape(total, shape)
-            data[name][index] = total if name == "vth" else total / WIDTH_UM
+            data[name][index] = total if name in VOLTAGES else total / WIDTH_UM
     return data
 
 
@@ -374,10 +378,13 @@ class Table:
         # interpolate each length's slice, then across lengths
         coordinates = np.array([np.interp(point[axis].ravel(), self.axes[axis], np.arange(len(self.axes[axis])))
                                 + GHOSTS for axis in AXES[1:]])
-        slices = np.array([self.ndimage.map_coordinates(part, coordinates, order=3, mode="mirror", prefilter=False)
-                           for part in self.coefficients[f"{device}_{quantity}"]])
+        # skip the slices that carry no weight, as at a length of the grid
         weights = self.length_basis(-1.0 / point["l_um"].ravel())
-        values = np.einsum("pk,kp->p", weights, slices).reshape(shape)
+        used = np.flatnonzero(np.any(np.abs(weights) > 1e-12, axis=0))
+        parts = self.coefficients[f"{device}_{quantity}"]
+        slices = np.array([self.ndimage.map_coordinates(parts[index], coordinates, order=3, mode="mirror",
+                                                        prefilter=False) for index in used])
+        values = np.einsum("pk,kp->p", weights[:, used], slices).reshape(shape)
         if quantity in SCALES:
             values = SCALES[quantity] * np.sinh(values)
         return values if shape else float(values)

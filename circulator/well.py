@@ -15,6 +15,9 @@ from .raw import RawError
 
 NWELL = (31, 0)
 
+# the sparam bench's figure for the voltage of each net that P_CG's well can sit on
+PRINTED = {"X": "vx_v", "RXI": "vrxi_v"}
+
 # Magic's IHP extraction gives n-wells no capacitance to the substrate. The kit
 # models no plain n-well diode with area and perimeter terms, so the n-well of
 # its isolation box (ddnwpsub, with the buried layer's distance xd at 0) stands

@@ -136,6 +136,34 @@ Findings of the gm/ID tables
      - The tables hold 10 µm fingers, the finger of M_CD and P_CG, and refuse a lookup check for any other. The sizing engine must draw every device in 10 µm fingers, including M_CS, whose first cut has 5 µm fingers (issue 9).
      - ``test_table_holds_ten_micron_fingers_and_refuses_others``, ``test_stack_with_five_micron_fingers_carries_less`` and the headroom report of ``make tables``.
 
+Findings of the sizing engine
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - E1
+     - With P_CG's well on X, no sizes meet every row at ss_room with the railed bias inside the floorplan: every engine run with that tie ended with t32, rl3 and is31 short at ss_room and the cell over the area limit.
+     - blocking
+     - P_CG's well is tied to RXI (forward body bias, bounded at 0.45 V), which the layout draws as Via1 cuts where P_CG's drain bar crosses the ntap ring.
+     - ``python -m circulator size`` tries both ties and reports the misses of the X tie. ``test_layout.py::test_well_tied_to_its_net`` and sign-off LVS check the RXI tie.
+   * - E2
+     - The engine's cell lost up to 0.9 dB of t32, rl1 and rl3 between the schematic and the extracted view, about twice the first cut's loss, because the wider devices and the RXI tie lengthen the X and RXI straps.
+     - serious
+     - ``python -m circulator parasitics`` measures the wiring capacitance by net on the extracted view, and the specification carries it into the model. The margins cover wire resistance, which the model leaves out.
+     - The sign-off run on the generated sizes, and ``tests/test_parasitics.py``.
+   * - E3
+     - M_CD's body at X needs an isolated p-well. A test cell passes the kit's DRC and signoff's LVS with the body as its own net, but Magic extracts no p-well or buried-layer junction, so the extracted view would miss their capacitance on X.
+     - minor
+     - The engine does not offer the tie yet. It needs the core drawn with the isolated p-well and a step like ``make well`` that adds both junctions.
+     - The test cell of ``circulator/isolated.py`` (doc/isolated_pwell.md), run by hand on 2026-12-20.
+
 Second review of the plan
 -------------------------
 

@@ -38,6 +38,60 @@ for index in layout.layer_indexes():
 print(json.dumps({"top": top.name, "texts": found}))
 """
 
+# where the ntap ring of P_CG's well is tied, and which half of P_CG's active the tie's Metal2 reaches
+TIE = """
+import json, sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+
+def region(number):
+    index = layout.find_layer(number, 0)
+    return db.Region(top.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+activ, psd, nwell, via1, metal2 = region(1), region(14), region(31), region(19), region(10)
+ring = (activ & nwell) - psd
+device = (activ & nwell & psd).bbox()
+halves = {"source": db.Region(db.Box(device.left, device.center().y, device.right, device.top)),
+          "drain": db.Region(db.Box(device.left, device.bottom, device.right, device.center().y))}
+cuts = via1.inside(ring)
+centre = nwell.bbox().center().x
+reached = sorted(name for name, half in halves.items() if not metal2.interacting(cuts).interacting(half).is_empty())
+print(json.dumps({"left": sum(1 for cut in cuts.each() if cut.bbox().center().x < centre),
+                  "right": sum(1 for cut in cuts.each() if cut.bbox().center().x > centre),
+                  "reached": reached}))
+"""
+
+# layers on which two layouts differ
+CHANGED = """
+import sys
+import klayout.db as db
+first, second = db.Layout(), db.Layout()
+first.read(sys.argv[1])
+second.read(sys.argv[2])
+for index in first.layer_indexes():
+    info = first.get_info(index)
+    other = second.find_layer(info)
+    mine = db.Region(first.top_cell().begin_shapes_rec(index))
+    theirs = db.Region(second.top_cell().begin_shapes_rec(other)) if other is not None else db.Region()
+    if not (mine ^ theirs).is_empty():
+        print(info.layer, info.datatype)
+"""
+
+# the layout's own check of P_CG's well net, past the sizes reader
+UNTIED = """
+import sys
+from circulator import layout, sizes
+design = sizes.load(sys.argv[1])
+design.mos["P_CG"].well = sys.argv[3]
+try:
+    layout.write(design, sys.argv[2])
+except layout.LayoutError as error:
+    print(error)
+    sys.exit(1)
+"""
+
 
 def draw(out, sizes_file=DESIGN):
     result = subprocess.run([PYTHON_EXE, "-m", "circulator", "layout", "--sizes", str(sizes_file), "--out", str(out)],
@@ -77,11 +131,64 @@ def test_every_port_labelled_on_metal(gds):
     assert set(ports()) <= labelled
 
 
-def test_well_on_vdd_draws(tmp_path):
-    print("drawing P_CG with its well on VDD")
+def well_variant(folder, well):
     text = DESIGN.read_text()
-    assert re.search(r'^well = "X"$', text, re.M)
-    variant = tmp_path / "well_vdd.toml"
-    variant.write_text(re.sub(r'^well = "X"$', 'well = "VDD"', text, flags=re.M))
-    out = draw(tmp_path / "well_vdd.gds", variant)
-    assert out.stat().st_size > 0
+    assert len(re.findall(r'^well = "\w+"$', text, re.M)) == 1
+    variant = folder / f"well_{well.lower()}.toml"
+    variant.write_text(re.sub(r'^well = "\w+"$', f'well = "{well}"', text, flags=re.M))
+    return variant
+
+
+def tie(gds):
+    result = subprocess.run([PYTHON_EXE, "-c", TIE, str(gds)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
+@pytest.mark.parametrize("well, side, reached", [
+    ("X", "left", ["source"]),
+    ("RXI", "right", ["drain"]),
+    ("VDD", "left", []),
+])
+def test_well_tied_to_its_net(tmp_path, well, side, reached):
+    print(f"drawing P_CG with its well on {well}")
+    out = draw(tmp_path / f"well_{well.lower()}.gds", well_variant(tmp_path, well))
+    found = tie(out)
+    print(f"well on {well}: {found['left']} cut(s) on the ring's left side, {found['right']} on its right, "
+          f"P_CG's bars on the tie: {', '.join(found['reached']) or 'none'}")
+    other = "right" if side == "left" else "left"
+    assert found[side] > 0 and found[other] == 0
+    assert found["reached"] == reached
+
+
+def test_rxi_tie_changes_only_the_cuts(tmp_path):
+    print("comparing the layouts with the well on X and on RXI")
+    x = draw(tmp_path / "well_x.gds", well_variant(tmp_path, "X"))
+    rxi = draw(tmp_path / "well_rxi.gds", well_variant(tmp_path, "RXI"))
+    result = subprocess.run([PYTHON_EXE, "-c", CHANGED, str(x), str(rxi)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    changed = result.stdout.splitlines()
+    print(f"layers that differ: {', '.join(changed) or 'none'}")
+    assert changed == ["19 0"]
+
+
+def test_well_the_layout_cannot_tie_fails(tmp_path):
+    print("drawing P_CG with its well on VSS, past the sizes reader")
+    out = tmp_path / "well_vss.gds"
+    result = subprocess.run([PYTHON_EXE, "-c", UNTIED, str(DESIGN), str(out), "VSS"],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout.strip())
+    assert result.returncode == 1, result.stderr
+    assert "P_CG's well is on VSS, and the layout can tie it to X, RXI or VDD only" in result.stdout
+    assert not out.exists()
+
+
+def test_sizes_with_an_untied_well_fail(tmp_path):
+    print("drawing from a sizes file with P_CG's well on VSS")
+    variant = well_variant(tmp_path, "VSS")
+    result = subprocess.run([PYTHON_EXE, "-m", "circulator", "layout", "--sizes", str(variant),
+                             "--out", str(tmp_path / "well_vss.gds")], cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert result.stderr.startswith("error: ") and "well" in result.stderr and "Traceback" not in result.stderr
+    assert not (tmp_path / "well_vss.gds").exists()

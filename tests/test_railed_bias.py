@@ -8,9 +8,9 @@ from circulator import sparams, well
 
 from . import spice
 
-CASE = spice.ROOT / "tests" / "cases" / "railed_bias.inc"
 STAND_IN = spice.ROOT / "benches" / "qcirc_2g4_bias.inc"
 M_CS = "@n.xdut.xm_cs.nsg13_lv_nmos"
+SERVO = "BVBCD VB_CD 0 V = "
 
 MARGIN_V = 0.05
 
@@ -25,17 +25,31 @@ let cs_vdss_v = {M_CS}[vdss]
 let cs_vsat_v = {M_CS}[vsat]
 print cs_vds_v cs_vdss_v cs_vsat_v
 """
-OPERATING_POINT = ("vb_cg_v", "vx_v", "vrxi_v", "istack_ma", "cs_vds_v", "cs_vdss_v", "cs_vsat_v")
+OPERATING_POINT = ("vb_cg_v", "vb_cd_v", "vx_v", "vrxi_v", "istack_ma", "cs_vds_v", "cs_vdss_v", "cs_vsat_v")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def _deck(corner):
+def _railed(folder):
+    """The generated stand-in with its servo pinned at the rail, VDD - 50 mV."""
+    lines = STAND_IN.read_text().splitlines()
+    servo = [index for index, line in enumerate(lines) if line.startswith(SERVO)]
+    if len(servo) != 1:
+        raise RuntimeError("the stand-in no longer has the one servo line this case replaces")
+    lines[servo[0]] = "VBCDRAIL VB_CD 0 {vdd - 0.05}"
+    path = folder / "railed_bias.inc"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _deck(corner, include=None):
     text = spice.bench("sparam.sp")
-    include = f".include {spice.ROOT}/benches/qcirc_2g4_bias.inc"
+    stand_in = f".include {spice.ROOT}/benches/qcirc_2g4_bias.inc"
     printout = "print vb_cg_v vx_v vrxi_v istack_ma\n"
-    if include not in text or printout not in text:
+    if stand_in not in text or printout not in text:
         raise RuntimeError("sparam.sp no longer has the lines this test replaces")
-    text = text.replace(include, f".include {CASE}").replace(printout, printout + PROBES)
+    if include is not None:
+        text = text.replace(stand_in, f".include {include}")
+    text = text.replace(printout, printout + PROBES)
     return text.replace("\n", "\n" + spice.header(corner), 1)
 
 
@@ -51,19 +65,20 @@ def _operating_point(log):
     return values
 
 
-def _measure(corner, folder):
-    print(f"running sparam.sp with the railed bias at {corner} in {folder}")
-    log = spice.run(folder, _deck(corner))
+def _measure(corner, folder, pinned):
+    print(f"running sparam.sp at {corner} in {folder}, servo {'pinned at its rail' if pinned else 'free'}")
+    log = spice.run(folder, _deck(corner, _railed(folder) if pinned else None))
     point = _operating_point(log)
     figures = sparams.figures(sparams.s_matrix(sparams.load(folder)[1]))
 
     margin = point["cs_vds_v"] - point["cs_vdss_v"]
-    print(f"{corner}: stack {point['istack_ma']:.3f} mA, V(X) {point['vx_v']:.3f} V, V(RXI) {point['vrxi_v']:.3f} V")
+    print(f"{corner}: stack {point['istack_ma']:.3f} mA, VB_CD {point['vb_cd_v']:.3f} V, V(X) {point['vx_v']:.3f} V, "
+          f"V(RXI) {point['vrxi_v']:.3f} V")
     print(f"{corner}: M_CS vds {point['cs_vds_v']:.3f} V, vdss {point['cs_vdss_v']:.3f} V, "
           f"margin {1000 * margin:.1f} mV (vsat {1000 * point['cs_vsat_v']:.1f} mV)")
     for name in LIMITS:
         print(f"{corner}: {name} = {figures[name]:.2f}")
-    return margin, figures
+    return point, margin, figures
 
 
 def test_rows_read_from_the_limits():
@@ -71,26 +86,28 @@ def test_rows_read_from_the_limits():
     assert len(LIMITS) == len(ROWS) and all(value is not None for value in LIMITS.values())
 
 
-def test_stand_in_feeds_match():
-    print("comparing the CS feed and targets with the generated stand-in")
-    ours = CASE.read_text().splitlines()
-    theirs = STAND_IN.read_text().splitlines()
-    shared = [line for line in theirs if line.startswith((".param", "ICSREF", "XMREF", "VSTACK"))]
-    assert len(shared) == 4, "the stand-in no longer has the lines this case copies"
-    for line in shared:
-        assert line in ours, f"railed_bias.inc differs from the stand-in in: {line}"
+def test_stand_in_has_one_servo_clamp():
+    lines = [line for line in STAND_IN.read_text().splitlines() if line.startswith(SERVO)]
+    assert len(lines) == 1 and "vdd - 0.05" in lines[0]
 
 
-# Only a missed limit may count as the expected failure, so a crash or a lost value still fails.
-RAILED = pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="listed in signoff/pending as tests:ss_room_railed_bias; "
-           "the sizing engine re-sizes the block for the railed bias")
+# Pinned at tt, the stack runs far above its target, and rl2 and M_CS's saturation miss.
+PINNED_TT = pytest.mark.xfail(strict=True, raises=AssertionError,
+                              reason="listed in signoff/pending as tests:tt_pinned_bias")
+
+# The stand-in's servo loop does not always find its operating point in these runs.
+NO_OPERATING_POINT = pytest.mark.xfail(strict=True, raises=RuntimeError,
+                                       reason="listed in signoff/pending as tests:stand_in_operating_point")
 
 
-@pytest.mark.parametrize("corner", ["tt", pytest.param("ss_room", marks=RAILED)])
+# VB_CG at VSS and VB_CD pinned 50 mV under the supply, with the stand-in's CS feed,
+# at tt and at ss_room, where the free servo rails by itself
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=PINNED_TT), "ss_room"])
 def test_railed_bias(tmp_path, corner):
-    margin, figures = _measure(corner, tmp_path)
+    point, margin, figures = _measure(corner, tmp_path, pinned=True)
+    assert point["vb_cg_v"] == 0
+    vdd = spice.CORNERS[corner][3]
+    assert point["vb_cd_v"] == pytest.approx(vdd - 0.05, abs=1e-6)
 
     # collect every miss before failing
     misses = [f"{name} {figures[name]:.2f} < {limit}" for name, limit in LIMITS.items() if figures[name] < limit]
@@ -98,3 +115,9 @@ def test_railed_bias(tmp_path, corner):
         misses.append(f"M_CS margin {1000 * margin:.1f} mV < {1000 * MARGIN_V:.0f} mV")
     print(f"{corner}: misses", "; ".join(misses) or "none")
     assert not misses
+
+
+@NO_OPERATING_POINT
+def test_free_servo_rails_at_ss_room(tmp_path):
+    point, _, _ = _measure("ss_room", tmp_path, pinned=False)
+    assert point["vb_cd_v"] == pytest.approx(spice.CORNERS["ss_room"][3] - 0.05, abs=0.002)

@@ -48,6 +48,9 @@ def model_header(corner):
     ])
 
 
+TERMS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "fug", "vth", "vdss")
+
+
 def operating_points(folder, corner, device, points, width_um=20.0, fingers=2):
     """PSP's own operating point of each (L, VGS, VDS, VSB), one instance each, per unit width."""
     model = tables.DEVICES[device]
@@ -59,8 +62,7 @@ def operating_points(folder, corner, device, points, width_um=20.0, fingers=2):
         else:
             lines += [f"vg{index} 0 g{index} {vgs}", f"vd{index} 0 d{index} {vds}", f"vb{index} b{index} 0 {vsb}"]
         lines.append(f"xm{index} d{index} g{index} 0 b{index} {model} w={width_um}u l={l_um}u ng={fingers}")
-        prints += [f"print @n.xm{index}.n{model}[{term}]" for term in ("ids", "gm", "gds", "cgg", "cgsol", "cgdol",
-                                                                         "fug")]
+        prints += [f"print @n.xm{index}.n{model}[{term}]" for term in TERMS]
     lines += [".control", "op", *prints, ".endc", ".end"]
     log = spice.run(folder, "\n".join(lines) + "\n")
     found = {}
@@ -71,13 +73,15 @@ def operating_points(folder, corner, device, points, width_um=20.0, fingers=2):
     results = []
     for index in range(len(points)):
         prefix = f"@n.xm{index}.n{model}"
-        value = {term: found[f"{prefix}[{term}]"] for term in ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "fug")}
+        value = {term: found[f"{prefix}[{term}]"] for term in TERMS}
         results.append({
             "id": value["ids"] / width_um,
             "gm": value["gm"] / width_um,
             "gds": value["gds"] / width_um,
             "cgg": (value["cgg"] + value["cgsol"] + value["cgdol"]) / width_um,
             "fug": value["fug"],
+            "vth": value["vth"],
+            "vdss": value["vdss"],
         })
     return results
 
@@ -101,6 +105,20 @@ def test_interpolation_between_grid_lines(tmp_path, corner, device):
                 failures.append(f"{quantity} at L {l_um}, VGS {vgs}, VDS {vds}, VSB {vsb}: {error * 100:+.2f} %")
     print(f"{corner} {device} worst: " + ", ".join(f"{name} {value * 100:.3f} %" for name, value in worst.items()))
     assert not failures, failures
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_voltages_are_not_per_width(tmp_path, device):
+    # a threshold and a saturation voltage must not scale with the device's width
+    points = [(0.13, *bias) for bias in POINTS[1:]]
+    fresh = operating_points(tmp_path, "tt", device, points, 40.0, 4)
+    for (l_um, vgs, vds, vsb), reference in zip(points, fresh):
+        vth = table("tt").raw(device, "vth", l_um, vgs, vds, vsb)
+        vdss = table("tt").raw(device, "vdss", l_um, vgs, vds, vsb)
+        print(f"{device} VGS {vgs} VDS {vds} VSB {vsb}: vth {vth:.4f} / {reference['vth']:.4f} V, "
+              f"vdss {vdss:.4f} / {reference['vdss']:.4f} V (table / model)")
+        assert vth == pytest.approx(reference["vth"], abs=0.002)
+        assert vdss == pytest.approx(reference["vdss"], rel=0.02)
 
 
 def test_gm_against_a_difference_of_currents(tmp_path):

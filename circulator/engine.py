@@ -1,0 +1,615 @@
+"""Sizing engine: least area at every locked corner."""
+
+import math
+import os
+import time
+import tomllib
+from dataclasses import asdict, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, model, netlist, passives, sparams, tables
+
+# variables of the optimisation, in the order of the vector
+VARIABLES = ("fingers_cd", "fingers_cg", "fingers_cs", "r_t", "r_l", "c_ant", "c_rx", "c_txd", "c_txs",
+             "stack_ma", "cs_share", "cs_offset")
+ROWS = ("t21", "t32", "is31", "rl1", "rl2", "rl3")
+SLACKS = ROWS + ("power", "cs_saturation", "cg_saturation", "forward")
+CROSSINGS = [
+    ("ss_cold", "ss_cold", 1.14, -40.0, "typ", "typ"),
+    ("ff_hot", "ff_hot", 1.14, 85.0, "typ", "typ"),
+    ("sf", "sf", 1.2, 27.0, "typ", "typ"),
+    ("fs", "fs", 1.2, 27.0, "typ", "typ"),
+    ("ss_hot_bcs", "ss_hot", 1.14, 85.0, "bcs", "bcs"),
+    ("ff_cold_wcs", "ff_cold", 1.26, -40.0, "wcs", "wcs"),
+    ("tt_wcs_res", "tt", 1.2, 27.0, "wcs", "typ"),
+    ("tt_bcs_res", "tt", 1.2, 27.0, "bcs", "typ"),
+]
+GENERATOR = "python -m circulator size"
+
+
+class SpecError(Exception):
+    pass
+
+
+class Infeasible(Exception):
+    def __init__(self, message, binding):
+        super().__init__(message)
+        self.binding = binding
+
+
+# specification
+
+def _toml(path, kind):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: no such {kind}")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SpecError(f"{path}: not a readable TOML file ({error})") from None
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{where}: '{key}' must be a number, got {value!r}")
+    return float(value)
+
+
+def load_spec(path):
+    """The engine's specification: the locked limits, the band, the margins and the bounds."""
+    path = Path(path)
+    data = _toml(path, "specification")
+    limits_path = data.get("limits")
+    if not isinstance(limits_path, str):
+        raise SpecError(f"{path}: 'limits' must name the locked limits file")
+    root = path.resolve().parent.parent
+    limits = _toml(root / limits_path, "limits file")
+
+    # corners and rows from the lock
+    corners = []
+    for corner in limits.get("corner", []):
+        where = f"{limits_path} corner {corner.get('name')}"
+        params = corner.get("params", {})
+        corners.append({"name": corner.get("name"), "process": corner.get("process"), "vdd": _number(corner, "vdd", where),
+                        "temp": _number(corner, "temp", where), "res": corner.get("res"), "cap": corner.get("cap"),
+                        "fstart": _number(params, "fstart", where), "fstop": _number(params, "fstop", where)})
+    rows = {}
+    for row in limits.get("spec", []):
+        if row.get("stretch") or row.get("samples"):
+            continue
+        figure = str(row.get("figure", ""))
+        rows[row.get("name")] = (figure, row.get("min"), row.get("max"))
+    for name in ROWS + ("power", "area"):
+        if name not in rows:
+            raise SpecError(f"{limits_path}: no binding row {name}")
+    if not corners:
+        raise SpecError(f"{limits_path}: no corners")
+
+    margins = data.get("margin")
+    if not isinstance(margins, dict):
+        raise SpecError(f"{path}: no [margin] table")
+    spec = {"path": path, "limits": limits_path, "corners": corners, "rows": rows, "margin": {}}
+    for name in ROWS + ("power", "area", "saturation", "forward"):
+        spec["margin"][name] = _number(margins, name, f"{path} [margin]")
+        if name != "forward" and spec["margin"][name] < 0:
+            raise SpecError(f"{path} [margin]: '{name}' must not be negative")
+
+    bounds = data.get("bounds")
+    if not isinstance(bounds, dict):
+        raise SpecError(f"{path}: no [bounds] table")
+    spec["bounds"] = {}
+    for name in VARIABLES:
+        pair = bounds.get(name)
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(v, (int, float)) and not
+                                                                  isinstance(v, bool) for v in pair)
+                and pair[0] < pair[1]):
+            raise SpecError(f"{path} [bounds]: '{name}' must be [low, high] with low < high")
+        spec["bounds"][name] = (float(pair[0]), float(pair[1]))
+    wells = data.get("wells", ["X", "RXI"])
+    if not isinstance(wells, list) or not wells or any(item not in ("X", "RXI") for item in wells):
+        raise SpecError(f"{path}: 'wells' must list X and/or RXI")
+    spec["wells"] = wells
+    spec["points"] = int(_number(data, "points", str(path)))
+
+    # wiring capacitance of the drawn cell, by model net or pair of nets
+    wiring = data.get("parasitics", {})
+    if not isinstance(wiring, dict):
+        raise SpecError(f"{path}: [parasitics] must be a table")
+    spec["parasitics"] = {}
+    for name, value in wiring.items():
+        nets = name.split("-")
+        if len(nets) > 2 or any(net not in model.NODES for net in nets):
+            raise SpecError(f"{path} [parasitics]: '{name}' is not a net or a pair of nets of the model")
+        spec["parasitics"][name] = _number(wiring, name, f"{path} [parasitics]")
+        if spec["parasitics"][name] < 0:
+            raise SpecError(f"{path} [parasitics]: '{name}' must not be negative")
+    spec["trim_codes"] = 16
+    return spec
+
+
+# corners
+
+def make_corner(name, table_name, vdd, temp, res, cap, tables_folder, passives_folder, wiring=None):
+    values = passives.characterize(res, cap, temp, passives_folder)
+    return model.Corner(
+        name=name, table=tables.load(table_name, tables_folder), vdd=vdd, temp=temp, passives=values,
+        parasitics=dict(wiring or {}),
+        resistance=lambda ohm, w_um=4.0: passives.resistance(values, ohm, w_um),
+        capacitance=lambda pf, count=1: passives.capacitance(values, pf, count))
+
+
+def locked_corners(spec, tables_folder="build/tables", passives_folder="build/passives"):
+    return [make_corner(c["name"], c["name"], c["vdd"], c["temp"], c["res"], c["cap"], tables_folder,
+                        passives_folder, spec["parasitics"]) for c in spec["corners"]]
+
+
+def crossing_corners(spec, tables_folder="build/tables", passives_folder="build/passives"):
+    return [make_corner(*entry, tables_folder, passives_folder, spec["parasitics"]) for entry in CROSSINGS]
+
+
+# evaluation
+
+# The floorplan is a 3 x 3 grid of equal slots around the core, so the cell's
+# side is three times the largest MIM piece plus 13.6 um of gaps and edges.
+# The core's width was measured on drawn cells: 50.78 um at 20 + 20 fingers of
+# M_CD and P_CG and 60.98 um at 30 + 30.
+FLOOR_EDGE_UM = 13.6
+CORE_BASE_UM = 30.38
+CORE_FINGER_UM = 0.51
+BYPASS_PF = 10.0
+
+
+def pieces(point):
+    """(group, pieces, pF) of every MIM of the cell."""
+    return [("C_ANT", 2, point.c_ant), ("C_RX", 2, point.c_rx), ("C_TXD", 1, point.c_txd),
+            ("C_TXS", 1, point.c_txs), ("C_BYP", 2, BYPASS_PF)]
+
+
+def area(point):
+    """Summed gate and MIM area in um2."""
+    gates = sum(point.widths().values()) * model.CORE_L_UM
+    mim = 0.0
+    for name, count, picofarads in pieces(point)[:4]:
+        count, side = netlist.cap_pieces(picofarads, count)
+        mim += count * side * side
+    return gates + mim
+
+
+def core_width(point):
+    return CORE_BASE_UM + CORE_FINGER_UM * (point.fingers_cd + point.fingers_cg)
+
+
+def cell_side(point):
+    """Side of the drawn cell in um, from the largest MIM piece and the core."""
+    side = max(netlist.cap_pieces(picofarads, count)[1] for _, count, picofarads in pieces(point))
+    return 3 * max(side, core_width(point)) + FLOOR_EDGE_UM
+
+
+def band(spec, points=None):
+    corner = spec["corners"][0]
+    return np.linspace(corner["fstart"], corner["fstop"], points or spec["points"])
+
+
+def evaluate(point, corner, frequencies, codes=(0, 15), layout=True):
+    """Figures, bias and the saturation margins of one point at one corner."""
+    op = model.operating_point(point, corner)
+    figures = sparams.figures(model.s_parameters(point, corner, op, frequencies, layout=layout))
+    result = {name: figures[f"{name}_db"] for name in ROWS}
+    result.update({"power_mw": op["power"] * 1e3, "bench_power_mw": op["bench_power"] * 1e3, "op": op,
+                   "cs_margin": op["cs_margin"], "cg_margin": op["cg_margin"], "forward": op["forward"]})
+    for code in codes:
+        other = model.operating_point(point, corner, code=code)
+        result["cs_margin"] = min(result["cs_margin"], other["cs_margin"])
+        result["cg_margin"] = min(result["cg_margin"], other["cg_margin"])
+    return result
+
+
+def slacks(spec, result):
+    """Slack of every constraint at one corner; negative misses."""
+    margin = spec["margin"]
+    found = {}
+    for name in ROWS:
+        _, low, high = spec["rows"][name]
+        if low is not None:
+            found[name] = result[name] - (low + margin[name])
+        if high is not None:
+            found[name] = (high - margin[name]) - result[name]
+    power_limit = spec["rows"]["power"][2]
+    found["power"] = (power_limit - margin["power"]) - result["power_mw"]
+    found["cs_saturation"] = result["cs_margin"] - margin["saturation"]
+    found["cg_saturation"] = result["cg_margin"] - margin["saturation"]
+    found["forward"] = margin["forward"] - result["forward"]
+    return found
+
+
+def worst(items):
+    """The least of (value, label) pairs; the first of equal values wins."""
+    best = None
+    for value, label in items:
+        if best is None or value < best[0]:
+            best = (value, label)
+    if best is None:
+        raise ValueError("nothing to pick from")
+    return best
+
+
+def least(candidates):
+    """The candidate of least area among (area, label, item); the first of equal areas wins."""
+    best = None
+    for entry in candidates:
+        if best is None or entry[0] < best[0]:
+            best = entry
+    if best is None:
+        raise ValueError("nothing to pick from")
+    return best
+
+
+# optimisation
+
+def to_point(base, vector, names=VARIABLES):
+    return replace(base, **dict(zip(names, (float(value) for value in vector))))
+
+
+def start(spec, well):
+    """The architecture's body-tie trial, in the table's 10 um fingers and inside the floorplan."""
+    point = model.Point(fingers_cd=25, fingers_cg=25, fingers_cs=6, r_t=130, r_l=220, c_ant=10, c_rx=10,
+                        c_txd=5, c_txs=5, stack_ma=1.6, cs_share=0.41, cs_offset=4.0, well=well)
+    values = []
+    for name in VARIABLES:
+        low, high = spec["bounds"][name]
+        values.append(min(max(getattr(point, name), low), high))
+    return to_point(point, values)
+
+
+# what the workers of a pool share, set before the pool forks
+SHARED = {}
+
+
+def corner_slacks(spec, point, corner, frequencies):
+    try:
+        return slacks(spec, evaluate(point, corner, frequencies))
+    except (model.ModelError, tables.TableError, ValueError):
+        return dict.fromkeys(SLACKS, -1.0)
+
+
+def _shared_slacks(job):
+    point, index = job
+    return corner_slacks(SHARED["spec"], point, SHARED["corners"][index], SHARED["frequencies"])
+
+
+def constraints_at(spec, point, corners, frequencies, pool=None):
+    """Every slack at every corner, as a flat list with labels."""
+    labels = ["cell:area", "cell:core_fit"]
+    side = max(netlist.cap_pieces(picofarads, count)[1] for _, count, picofarads in pieces(point))
+    # the area's slack is counted in thousands of um2, to weigh like a dB
+    values = [(spec["rows"]["area"][2] - spec["margin"]["area"] - cell_side(point) ** 2) / 1000,
+              side - core_width(point) - 1.0]
+    if pool is None:
+        founds = [corner_slacks(spec, point, corner, frequencies) for corner in corners]
+    else:
+        founds = pool.map(_shared_slacks, [(point, index) for index in range(len(corners))])
+    for corner, found in zip(corners, founds):
+        for name, value in found.items():
+            labels.append(f"{corner.name}:{name}")
+            values.append(value)
+    return labels, np.array(values)
+
+
+def optimise(spec, corners, base, log=print, iterations=60, fixed=(), reserve=0.0):
+    """Least area from a start point by SLSQP on scaled variables; fixed names keep their values."""
+    from scipy import optimize
+    names = [name for name in VARIABLES if name not in fixed]
+    bounds = [spec["bounds"][name] for name in names]
+    scale = np.array([high for _, high in bounds])
+    frequencies = band(spec)
+    cache = {}
+
+    def objective(scaled):
+        return area(to_point(base, scaled * scale, names)) / 1e4
+
+    # evaluate the corners in parallel, one process each
+    import multiprocessing
+    SHARED.update(spec=spec, corners=corners, frequencies=frequencies)
+    x0 = np.array([getattr(base, name) for name in names]) / scale
+    started = time.monotonic()
+    # SLSQP ends on its last iterate, which need not meet the constraints, so the least-area point that
+    # met them on the way is kept
+    kept = []
+    with multiprocessing.get_context("fork").Pool(min(len(corners), os.cpu_count() or 1)) as pool:
+        def slack(scaled):
+            key = tuple(np.round(scaled, 12))
+            if key not in cache:
+                point = to_point(base, scaled * scale, names)
+                cache[key] = constraints_at(spec, point, corners, frequencies, pool)[1] - reserve
+                if np.min(cache[key]) + reserve >= 0:
+                    kept.append((area(point), len(kept), point))
+            return cache[key]
+
+        result = optimize.minimize(objective, x0, method="SLSQP", bounds=[(low / s, high / s) for (low, high), s in
+                                                                           zip(bounds, scale)],
+                                   constraints=[{"type": "ineq", "fun": slack}],
+                                   options={"maxiter": iterations, "ftol": 1e-5, "eps": 1e-3})
+        missed = np.min(slack(result.x)) < 0
+    point = to_point(base, result.x * scale, names)
+    log(f"size: well at {base.well}, {len(names)} variables: {result.message} after {result.nit} iterations, "
+        f"{time.monotonic() - started:.0f} s, area {area(point):.0f} um2")
+    if missed and kept:
+        point = least(kept)[2]
+        log(f"size: the last iterate misses, so the least area that met every constraint, {area(point):.0f} um2, "
+            f"is kept")
+    return point
+
+
+def rounded(spec, point, corners, fingers=None):
+    """Whole fingers, and passives on a 1 fF and 0.1 ohm grid."""
+    changes = fingers or {name: float(round(getattr(point, name))) for name in FINGERS}
+    for name in ("c_ant", "c_rx", "c_txd", "c_txs"):
+        changes[name] = math.ceil(getattr(point, name) * 1000 - 1e-6) / 1000
+    for name in ("r_t", "r_l"):
+        changes[name] = round(getattr(point, name), 1)
+    changes["stack_ma"] = round(point.stack_ma, 3)
+    changes["cs_share"] = round(point.cs_share, 4)
+    changes["cs_offset"] = round(point.cs_offset, 4)
+    return replace(point, **changes)
+
+
+def whole_fingers(spec, point, corners, frequencies):
+    """Of the finger counts next to the optimum, the one with the largest least slack."""
+    import itertools
+    options = [sorted({math.floor(getattr(point, name)), math.ceil(getattr(point, name))}) for name in FINGERS]
+    found = []
+    for counts in itertools.product(*options):
+        candidate = rounded(spec, point, corners, dict(zip(FINGERS, map(float, counts))))
+        values = constraints_at(spec, candidate, corners, frequencies)[1]
+        found.append((-float(np.min(values)), counts, candidate))
+    return worst(((value, index) for index, (value, _, _) in enumerate(found)))[1], found
+
+
+def restore(spec, corners, point, log=print, iterations=40, fixed=()):
+    """Raise the least slack to zero or above by moving the variables that are not fixed."""
+    from scipy import optimize
+    names = [name for name in VARIABLES if name not in fixed]
+    bounds = [spec["bounds"][name] for name in names]
+    scale = np.array([high for _, high in bounds])
+    frequencies = band(spec)
+
+    import multiprocessing
+    SHARED.update(spec=spec, corners=corners, frequencies=frequencies)
+    x0 = np.array([getattr(point, name) for name in names]) / scale
+    started = time.monotonic()
+    with multiprocessing.get_context("fork").Pool(min(len(corners), os.cpu_count() or 1)) as pool:
+        def least_slack(scaled):
+            candidate = to_point(point, scaled * scale, names)
+            return float(np.min(constraints_at(spec, candidate, corners, frequencies, pool)[1]))
+
+        before = least_slack(x0)
+        result = optimize.minimize(lambda scaled: -least_slack(scaled), x0, method="Nelder-Mead",
+                                   bounds=[(low / s, high / s) for (low, high), s in zip(bounds, scale)],
+                                   options={"maxfev": iterations * len(names), "xatol": 1e-4, "fatol": 1e-4})
+    moved = to_point(point, result.x * scale, names)
+    log(f"size: restored the least slack from {before:.3f} to {-result.fun:.3f} in {result.nfev} "
+        f"evaluations, {time.monotonic() - started:.0f} s")
+    return moved
+
+
+def check(spec, point, corners, frequencies):
+    labels, values = constraints_at(spec, point, corners, frequencies)
+    return [(label, value) for label, value in zip(labels, values) if value < 0]
+
+
+FINGERS = ("fingers_cd", "fingers_cg", "fingers_cs")
+
+# slack held back while optimising, so that rounding to whole fingers and to the grid does not undo it
+RESERVE = 0.02
+RESTORES = 3
+
+
+def size(spec, corners, log=print, iterations=60, first=None):
+    """The least-area point over the well ties that meets every constraint after rounding."""
+    frequencies = band(spec)
+    candidates, last = [], None
+    for well in spec["wells"]:
+        base = start(spec, well) if first is None else replace(first, well=well)
+        base.r_b = model.reference_resistor(corners[0])
+
+        # SLSQP keeps to the constraints far better from a point that meets them
+        base = restore(spec, corners, base, log)
+        best = optimise(spec, corners, base, log, iterations, reserve=RESERVE)
+
+        # whole fingers move the optimum, so the other variables settle again around them
+        index, found = whole_fingers(spec, best, corners, frequencies)
+        point = found[index][2]
+        misses = check(spec, point, corners, frequencies)
+        for _ in range(RESTORES):
+            if not misses:
+                break
+            log(f"size: well at {well}: fingers {found[index][1]} miss "
+                + ", ".join(f"{label} by {-value:.3f}" for label, value in misses))
+            point = rounded(spec, restore(spec, corners, point, log, fixed=FINGERS), corners,
+                            {name: getattr(point, name) for name in FINGERS})
+            misses = check(spec, point, corners, frequencies)
+        last = point
+        if misses:
+            log(f"size: well at {well}: misses " + ", ".join(f"{label} by {-value:.3f}" for label, value in misses))
+            continue
+        candidates.append((area(point), well, point))
+    if not candidates:
+        labels, values = constraints_at(spec, last, corners, frequencies)
+        binding = sorted(zip(values, labels))[:8]
+        raise Infeasible("no well tie meets every constraint", binding)
+    return least(candidates)[2]
+
+
+# trim, balance and faults
+
+def best_code(point, corner, frequency, codes=range(16), cs_units=None):
+    """The code of least |S31| at one frequency, ties to the lower code, and its S31 in dB."""
+    found = []
+    for code in codes:
+        op = model.operating_point(point, corner, code=code, cs_units=cs_units)
+        s31 = abs(model.s_parameters(point, corner, op, [frequency])[0, 2, 0])
+        found.append((s31, code))
+    s31, code = worst(found)
+    return code, -20 * math.log10(s31)
+
+
+def trim_range(point, corners, frequency, sigma):
+    """The LSB (in I_REF) whose 16 codes cover the corners' best currents and 3 sigma of the CS mirror."""
+    from scipy import optimize
+    wanted = []
+    for corner in corners:
+        def residual(code):
+            op = model.operating_point(point, corner, code=code)
+            return abs(model.s_parameters(point, corner, op, [frequency])[0, 2, 0])
+        best = optimize.minimize_scalar(residual, bounds=(-40, 60), method="bounded", options={"xatol": 0.01})
+        op = model.operating_point(point, corner)
+        spread = 3 * sigma * op["cs_reference"] / (point.trim_lsb * op["iref"])
+        wanted.append((best.x, spread))
+    reach = max(abs(code - point.trim_code) + spread for code, spread in wanted)
+    return point.trim_lsb * max(reach, 1.0) / 7.0, wanted
+
+
+def mirror_sigma(point):
+    """1 sigma of M_CS's current against its diode unit, from the kit's mismatch parameters."""
+    # sg13g2_lv_nmos: 3.9 mV um and 0.5 % um of threshold and mobility, per device
+    area_unit = model.FINGER_UM * model.CORE_L_UM
+    area_cs = point.widths()["cs"] * model.CORE_L_UM
+    gm_id = 8.0
+    threshold = 3.9e-3 * math.sqrt(1 / area_unit + 1 / area_cs) * gm_id
+    mobility = 0.005 * math.sqrt(1 / area_unit + 1 / area_cs)
+    return math.hypot(threshold, mobility)
+
+
+def with_trim(point, corners, frequency):
+    """The point with its LSB set to the spread and I_0 moved so that the nominal code keeps its current."""
+    lsb, wanted = trim_range(point, corners, frequency, mirror_sigma(point))
+    offset = point.cs_offset + point.trim_code * (lsb - point.trim_lsb)
+    return replace(point, trim_lsb=round(lsb, 4), cs_offset=round(offset, 4)), wanted
+
+
+def narrowed(untrimmed, trimmed, share):
+    """The trim of a share of the way from the untrimmed LSB to the wanted one, at the same nominal current."""
+    lsb = untrimmed.trim_lsb + share * (trimmed.trim_lsb - untrimmed.trim_lsb)
+    offset = untrimmed.cs_offset + untrimmed.trim_code * (lsb - untrimmed.trim_lsb)
+    return replace(untrimmed, trim_lsb=round(lsb, 4), cs_offset=round(offset, 4))
+
+
+def report(spec, point, corners, crossings):
+    """Predicted figures, bias, path balance and faults at every corner, as Markdown."""
+    frequencies = band(spec, 21)
+    centre = float(np.mean(frequencies))
+    lines = ["| Corner | I_REF (uA) | Target (mA) | Stack (mA) | Railed | V(X) | V(RXI) | VB_CD | t21 | t32 | "
+             "is31 | rl1 | rl2 | rl3 | Power (mW) | M_CS sat. | P_CG sat. | Forward (V) |",
+             "|---" * 18 + "|"]
+    predicted = {}
+    for corner in corners:
+        result = evaluate(point, corner, frequencies)
+        op = result["op"]
+        predicted[corner.name] = result
+        lines.append(f"| {corner.name} | {op['iref'] * 1e6:.2f} | {op['target'] * 1e3:.3f} | {op['stack'] * 1e3:.3f} | "
+                     f"{'yes' if op['railed'] else 'no'} | {op['vx']:.3f} | {op['vrxi']:.3f} | {op['vb_cd']:.3f} | "
+                     + " | ".join(f"{result[name]:.2f}" for name in ROWS)
+                     + f" | {result['bench_power_mw']:.2f} | {result['cs_margin'] * 1e3:.0f} mV | "
+                       f"{result['cg_margin'] * 1e3:.0f} mV | {op['forward']:.3f} |")
+
+    # path balance at the band centre
+    lines += ["", "| Corner | Path A (dB) | Path A (deg) | Path B (dB) | Path B (deg) | Apart (deg) | S31 (dB) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        op = predicted[corner.name]["op"]
+        path_a, path_b, both = model.path_balance(point, corner, op, centre)
+        apart = (math.degrees(np.angle(path_a) - np.angle(path_b)) + 360) % 360
+        lines.append(f"| {corner.name} | {20 * math.log10(abs(path_a)):.2f} | {math.degrees(np.angle(path_a)):.1f} | "
+                     f"{20 * math.log10(abs(path_b)):.2f} | {math.degrees(np.angle(path_b)):.1f} | {apart:.1f} | "
+                     f"{20 * math.log10(abs(both)):.2f} |")
+
+    # faults
+    lines += ["", "| Corner | Best code | is31 at it | Best code, M_CS halved | is31 at it | Power, mirror doubled (mW) |",
+              "|---|---|---|---|---|---|"]
+    faults = {}
+    for corner in corners:
+        code, is31 = best_code(point, corner, centre)
+        half_code, half_is31 = best_code(point, corner, centre, cs_units=point.fingers_cs / 2)
+        try:
+            doubled = model.operating_point(point, corner, mirror=2.0)["bench_power"] * 1e3
+            doubled_text = f"{doubled:.2f}"
+        except model.ModelError as error:
+            doubled, doubled_text = None, f"no operating point ({error})"
+        faults[corner.name] = (code, is31, half_code, half_is31, doubled)
+        lines.append(f"| {corner.name} | {code} | {is31:.1f} | {half_code} | {half_is31:.1f} | {doubled_text} |")
+
+    # crossings, judged against the limits alone
+    lines += ["", "| Crossing | Stack (mA) | Railed | " + " | ".join(ROWS) + " | Power (mW) | Misses |",
+              "|---" * (len(ROWS) + 4) + "|"]
+    for corner in crossings:
+        try:
+            result = evaluate(point, corner, frequencies, codes=())
+        except (model.ModelError, tables.TableError) as error:
+            lines.append(f"| {corner.name} | no operating point: {error} |" + " |" * (len(ROWS) + 2))
+            continue
+        misses = []
+        for name in ROWS:
+            _, low, high = spec["rows"][name]
+            if (low is not None and result[name] < low) or (high is not None and result[name] > high):
+                misses.append(name)
+        op = result["op"]
+        lines.append(f"| {corner.name} | {op['stack'] * 1e3:.3f} | {'yes' if op['railed'] else 'no'} | "
+                     + " | ".join(f"{result[name]:.2f}" for name in ROWS)
+                     + f" | {result['bench_power_mw']:.2f} | {', '.join(misses) or 'none'} |")
+    return "\n".join(lines) + "\n", predicted, faults
+
+
+# sizes file
+
+def sizes_text(spec, point, predicted, first=None):
+    widths = point.widths()
+    origin = f"{spec['path'].parent.name}/{spec['path'].name}" + ("" if first is None else f", started from {first}")
+    lines = [
+        "# Sizes of qcirc_2g4",
+        f"# Generated by '{GENERATOR}' from {origin}; do not edit.",
+        "",
+        "[block]", 'name = "qcirc_2g4"', 'kit = "ihp-sg13g2"', "",
+    ]
+    for name, kind, key in (("M_CD", "sg13_lv_nmos", "cd"), ("P_CG", "sg13_lv_pmos", "cg"),
+                            ("M_CS", "sg13_lv_nmos", "cs")):
+        lines += [f"[mos.{name}]", f'type = "{kind}"', f"w_um = {widths[key]:.1f}", f"l_um = {model.CORE_L_UM}",
+                  f"fingers = {int(getattr(point, 'fingers_' + key))}"]
+        if name == "P_CG":
+            lines.append(f'well = "{point.well}"')
+        lines.append("")
+    for name, value in (("C_ANT", point.c_ant), ("C_RX", point.c_rx), ("C_TXD", point.c_txd), ("C_TXS", point.c_txs),
+                        ("C_BYP", BYPASS_PF)):
+        lines += [f"[cap.{name}]", f"pf = {value:.3f}", ""]
+    for name, value, width in (("R_T", point.r_t, point.r_w_um), ("R_L", point.r_l, point.r_w_um),
+                               ("R_GD", point.r_gd, 0.5), ("R_GS", point.r_gs, 0.5)):
+        lines += [f"[res.{name}]", f"ohm = {value:.1f}", f"w_um = {width}", ""]
+    lines += ["[bias]", f"stack_ma = {point.stack_ma:.4f}", f"cs_share = {point.cs_share:.4f}",
+              f"cs_offset = {point.cs_offset:.4f}", f"trim_lsb = {point.trim_lsb:.4f}",
+              f"trim_code = {point.trim_code}", f"ref_ua = {model.REF_UA}", f"r_b_ohm = {point.r_b:.1f}", ""]
+    for corner, result in predicted.items():
+        lines += [f"[predicted.{corner}]"] + [f"{name}_db = {result[name]:.3f}" for name in ROWS]
+        lines += [f"stack_ma = {result['op']['stack'] * 1e3:.4f}", f"power_mw = {result['bench_power_mw']:.3f}", ""]
+    return "\n".join(lines)
+
+
+def point_from_sizes(design):
+    """The engine's point of a sizes file, to predict its figures again."""
+    mos, cap, res, bias = design.mos, design.cap, design.res, design.bias
+    for name in ("M_CD", "P_CG", "M_CS"):
+        finger = mos[name].w_um / mos[name].fingers
+        if abs(finger - model.FINGER_UM) > 1e-6 or mos[name].l_um != model.CORE_L_UM:
+            raise SpecError(f"{name} has {finger:g} um fingers {mos[name].l_um:g} um long; the engine models "
+                            f"{model.FINGER_UM:g} um by {model.CORE_L_UM:g} um")
+    if cap["C_BYP"].pf != BYPASS_PF:
+        raise SpecError(f"C_BYP is {cap['C_BYP'].pf:g} pF; the engine's floorplan assumes {BYPASS_PF:g} pF")
+    if mos["P_CG"].well not in ("X", "RXI"):
+        raise SpecError(f"P_CG's well on {mos['P_CG'].well} is not a tie that the engine models")
+    return model.Point(
+        fingers_cd=mos["M_CD"].fingers, fingers_cg=mos["P_CG"].fingers, fingers_cs=mos["M_CS"].fingers,
+        r_t=res["R_T"].ohm, r_l=res["R_L"].ohm, c_ant=cap["C_ANT"].pf, c_rx=cap["C_RX"].pf, c_txd=cap["C_TXD"].pf,
+        c_txs=cap["C_TXS"].pf, stack_ma=bias["stack_ma"], cs_share=bias["cs_share"], cs_offset=bias["cs_offset"],
+        trim_lsb=bias["trim_lsb"], trim_code=bias["trim_code"], well=mos["P_CG"].well, r_gd=res["R_GD"].ohm,
+        r_gs=res["R_GS"].ohm, r_w_um=res["R_T"].w_um, r_b=bias["r_b_ohm"])

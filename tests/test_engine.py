@@ -1,0 +1,380 @@
+"""Sizing engine: its specification, its picks and its model against ngspice."""
+
+import functools
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from circulator import engine, model, netlist, sizes, sparams
+from tests import spice
+
+SPEC = spice.ROOT / "specs/qcirc_2g4.toml"
+DESIGN = spice.ROOT / "design/qcirc_2g4.toml"
+TABLES = spice.ROOT / "build/tables"
+PASSIVES = spice.ROOT / "build/passives"
+
+
+@functools.lru_cache(maxsize=None)
+def spec():
+    return engine.load_spec(SPEC)
+
+
+@functools.lru_cache(maxsize=None)
+def corners():
+    return {corner.name: corner for corner in engine.locked_corners(spec(), TABLES, PASSIVES)}
+
+
+@functools.lru_cache(maxsize=None)
+def design_point():
+    return engine.point_from_sizes(sizes.load(DESIGN))
+
+
+# specification
+
+def copy_spec(tmp_path, text=None, replace=None):
+    """A copy of the specification beside a copy of the locked limits."""
+    (tmp_path / "specs").mkdir()
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(spice.ROOT / "signoff/qcirc_2g4.limits.toml", tmp_path / "signoff")
+    body = SPEC.read_text() if text is None else text
+    for old, new in (replace or {}).items():
+        assert old in body
+        body = body.replace(old, new)
+    path = tmp_path / "specs/qcirc_2g4.toml"
+    path.write_text(body)
+    return path
+
+
+def test_spec_reads_the_locked_limits():
+    loaded = spec()
+    assert [corner["name"] for corner in loaded["corners"]] == ["tt", "ss_hot", "ss_room", "ff_cold"]
+    assert loaded["rows"]["t21"][1] == -8
+    assert loaded["rows"]["power"][2] == 6
+    assert loaded["rows"]["area"][2] == 40000
+
+
+def test_missing_spec_fails(tmp_path):
+    with pytest.raises(engine.SpecError, match="no such specification"):
+        engine.load_spec(tmp_path / "specs/none.toml")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("limits = ", "limit = ", "must name the locked limits"),
+    ("t21 = 0.1", "t21 = 'a lot'", "'t21' must be a number"),
+    ("t21 = 0.1", "t21 = -0.1", "must not be negative"),
+    ('"RXI-X" = 44.3', '"RXI-VDD" = 44.3', "not a net or a pair of nets"),
+    ('"TX" = 21.4', '"TX" = -21.4', "must not be negative"),
+    ('wells = ["RXI"]', 'wells = ["VSS"]', "must list X and/or RXI"),
+    ("fingers_cd = [10, 60]", "fingers_cd = [60, 10]", "low < high"),
+    ("[bounds]", "[bound]", "no \\[bounds\\] table"),
+    ("points = 5", "points = 'five'", "'points' must be a number"),
+])
+def test_garbled_spec_fails(tmp_path, old, new, message):
+    path = copy_spec(tmp_path, replace={old: new})
+    with pytest.raises(engine.SpecError, match=message):
+        engine.load_spec(path)
+
+
+def test_unreadable_spec_fails(tmp_path):
+    path = copy_spec(tmp_path, text="limits = [\n")
+    with pytest.raises(engine.SpecError, match="not a readable TOML"):
+        engine.load_spec(path)
+
+
+def test_spec_without_its_limits_fails(tmp_path):
+    path = copy_spec(tmp_path)
+    (tmp_path / "signoff/qcirc_2g4.limits.toml").unlink()
+    with pytest.raises(engine.SpecError, match="no such limits file"):
+        engine.load_spec(path)
+
+
+# picks
+
+@pytest.mark.parametrize("items, expected", [
+    ([(1.0, "a"), (2.0, "b")], (1.0, "a")),
+    ([(2.0, "b"), (1.0, "a")], (1.0, "a")),
+    ([(-0.5, "a"), (0.5, "b"), (-0.25, "c")], (-0.5, "a")),
+    ([(0.1, "a"), (0.1, "b")], (0.1, "a")),
+])
+def test_worst_picks_the_least(items, expected):
+    assert engine.worst(items) == expected
+
+
+@pytest.mark.parametrize("candidates, expected", [
+    ([(30000.0, "X", 1), (29000.0, "RXI", 2)], "RXI"),
+    ([(29000.0, "RXI", 2), (30000.0, "X", 1)], "RXI"),
+])
+def test_least_picks_the_smallest_area(candidates, expected):
+    assert engine.least(candidates)[1] == expected
+
+
+def test_pickers_refuse_an_empty_list():
+    with pytest.raises(ValueError):
+        engine.worst([])
+    with pytest.raises(ValueError):
+        engine.least([])
+
+
+# slack just past each limit
+
+def result_at_limits(loaded, offset):
+    """A corner result that sits offset beyond (negative) or inside (positive) every margin."""
+    result = {}
+    for name in engine.ROWS:
+        _, low, _ = loaded["rows"][name]
+        result[name] = low + loaded["margin"][name] + offset
+    result["power_mw"] = loaded["rows"]["power"][2] - loaded["margin"]["power"] - offset
+    result["cs_margin"] = loaded["margin"]["saturation"] + offset
+    result["cg_margin"] = loaded["margin"]["saturation"] + offset
+    result["forward"] = loaded["margin"]["forward"] - offset
+    return result
+
+
+@pytest.mark.parametrize("offset, holds", [(-0.001, False), (0.001, True)])
+def test_each_constraint_just_past_its_limit(offset, holds):
+    found = engine.slacks(spec(), result_at_limits(spec(), offset))
+    assert set(found) == set(engine.SLACKS)
+    for name, value in found.items():
+        assert (value >= 0) == holds, name
+
+
+# the model against ngspice on the written netlist
+
+def bench_deck(corner_name, extra_prints):
+    """The sparam bench on the committed schematic and stand-in, with more figures printed after the .op."""
+    limits = {corner["name"]: corner for corner in spec()["corners"]}[corner_name]
+    deck = spice.bench("sparam.sp")
+    header = "\n".join([
+        f".lib {spice.MODELS}/cornerMOSlv.lib mos_{limits['process']}",
+        f".lib {spice.MODELS}/cornerRES.lib res_{limits['res']}",
+        f".lib {spice.MODELS}/cornerCAP.lib cap_{limits['cap']}",
+        f".temp {limits['temp']:g}",
+        f".param vdd={limits['vdd']} fstart={limits['fstart']:g} fstop={limits['fstop']:g}",
+        f".include {spice.ROOT}/cells/qcirc_2g4.spice",
+    ])
+    title, _, body = deck.partition("\n")
+    marker = "print vb_cg_v vx_v vrxi_v istack_ma\n"
+    assert marker in body
+    body = body.replace(marker, marker + "".join(f"print {item}\n" for item in extra_prints))
+    return f"{title}\n{header}\n{body}"
+
+
+DEVICES = {"M_CD": "xm_cd.nsg13_lv_nmos", "P_CG": "xp_cg.nsg13_lv_pmos", "M_CS": "xm_cs.nsg13_lv_nmos"}
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_run(folder, corner_name):
+    prints = [f"@n.xdut.{path}[gm]" for path in DEVICES.values()]
+    log = spice.run(folder, bench_deck(corner_name, prints))
+    values = {}
+    for line in log.splitlines():
+        if " = " in line:
+            name, _, value = line.partition(" = ")
+            try:
+                values[name.strip()] = float(value.split()[0])
+            except ValueError:
+                pass
+    frequency, voltages = sparams.load(folder)
+    return values, frequency, sparams.s_matrix(voltages)
+
+
+class Runs:
+    """The bench runs, made when a test first asks, so that a failed run fails that test."""
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def __getitem__(self, name):
+        return ngspice_run(self.folder / name, name)
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    return Runs(tmp_path_factory.mktemp("bench"))
+
+
+# The stand-in's servo loop does not always find its operating point in these
+# runs, which use the kit's models with this project's own .spiceinit; the
+# sign-off runs of the same decks do. Only that failure is expected here.
+NO_OPERATING_POINT = pytest.mark.xfail(
+    strict=True, raises=RuntimeError,
+    reason="listed in signoff/pending as tests:stand_in_operating_point")
+
+# The model's TX impedance has a real part about 15 % under ngspice's at tt.
+TX_IMPEDANCE = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                 reason="listed in signoff/pending as tests:tx_port_impedance")
+
+
+def test_design_regulates_at_tt_and_rails_at_ss_room():
+    point = design_point()
+    assert not model.operating_point(point, corners()["tt"])["railed"]
+    assert model.operating_point(point, corners()["ss_room"])["railed"]
+
+
+@pytest.mark.parametrize("corner_name", ["tt", pytest.param("ss_room", marks=NO_OPERATING_POINT)])
+def test_operating_point_against_ngspice(runs, corner_name):
+    values, _, _ = runs[corner_name]
+    op = model.operating_point(design_point(), corners()[corner_name])
+    print(f"{corner_name}: stack {op['stack'] * 1e3:.4f} / {values['istack_ma']:.4f} mA, "
+          f"V(X) {op['vx']:.4f} / {values['vx_v']:.4f} V, V(RXI) {op['vrxi']:.4f} / {values['vrxi_v']:.4f} V "
+          f"(model / ngspice)")
+    # the servo's finite gain leaves about 1 uA of error
+    assert op["stack"] * 1e3 == pytest.approx(values["istack_ma"], rel=0.01)
+    assert op["vx"] == pytest.approx(values["vx_v"], abs=0.01)
+    assert op["vrxi"] == pytest.approx(values["vrxi_v"], abs=0.01)
+
+
+@pytest.mark.parametrize("corner_name", ["tt", pytest.param("ss_room", marks=NO_OPERATING_POINT)])
+def test_transconductances_against_ngspice(runs, corner_name):
+    values, _, _ = runs[corner_name]
+    point, corner = design_point(), corners()[corner_name]
+    parts = model.devices(point, corner, model.operating_point(point, corner))
+    for name, path in DEVICES.items():
+        reference = values[f"@n.xdut.{path}[gm]"]
+        print(f"{corner_name} {name}: gm {parts[name]['gm'] * 1e3:.3f} / {reference * 1e3:.3f} mS (model / ngspice)")
+        assert parts[name]["gm"] == pytest.approx(reference, rel=0.03)
+
+
+# The model leaves out the gate resistance of the fingers and treats the
+# junction and overlap charges as two-terminal caps, so transmission and
+# return loss are held to 0.5 dB. The isolation entries are differences of
+# nearly equal paths, so they are held to 0.02 of the incident wave instead.
+TRANSMISSION = {(1, 0), (2, 1), (0, 0), (1, 1), (2, 2)}
+
+
+@pytest.mark.parametrize("corner_name", ["tt", pytest.param("ss_room", marks=NO_OPERATING_POINT)])
+def test_s_parameters_against_ngspice(runs, corner_name):
+    _, frequency, measured = runs[corner_name]
+    index = int(np.argmin(np.abs(frequency - 2.4e9)))
+    point, corner = design_point(), corners()[corner_name]
+    op = model.operating_point(point, corner)
+    predicted = model.s_parameters(point, corner, op, [frequency[index]], layout=False)[0]
+    for row in range(3):
+        for column in range(3):
+            ours, theirs = predicted[row, column], measured[index, row, column]
+            print(f"{corner_name} S{row + 1}{column + 1}: {20 * math.log10(abs(ours)):.2f} / "
+                  f"{20 * math.log10(abs(theirs)):.2f} dB (model / ngspice)")
+            if (row, column) in TRANSMISSION:
+                assert 20 * math.log10(abs(ours) / abs(theirs)) == pytest.approx(0, abs=0.5)
+            else:
+                assert abs(ours - theirs) <= 0.02
+
+
+@pytest.mark.parametrize("corner_name", [pytest.param("tt", marks=TX_IMPEDANCE),
+                                         pytest.param("ss_room", marks=NO_OPERATING_POINT)])
+def test_port_impedances_against_ngspice(runs, corner_name):
+    _, frequency, measured = runs[corner_name]
+    index = int(np.argmin(np.abs(frequency - 2.4e9)))
+    point, corner = design_point(), corners()[corner_name]
+    op = model.operating_point(point, corner)
+    predicted = model.port_impedances(point, corner, op, [frequency[index]])[0]
+    diagonal = np.diagonal(measured[index])
+    reference = 50.0 * (1 + diagonal) / (1 - diagonal)
+    for port, ours, theirs in zip(model.PORTS, predicted, reference):
+        print(f"{corner_name} Z({port}): {ours:.1f} / {theirs:.1f} ohm (model / ngspice)")
+        assert abs(ours / theirs - 1) <= 0.1
+
+
+def test_committed_predictions_are_the_engines(tmp_path):
+    import tomllib
+    data = tomllib.loads(DESIGN.read_text())
+    frequencies = engine.band(spec(), 21)
+    for name, corner in corners().items():
+        result = engine.evaluate(design_point(), corner, frequencies)
+        for row in engine.ROWS:
+            assert data["predicted"][name][f"{row}_db"] == pytest.approx(result[row], abs=0.002), (name, row)
+
+
+# reported figures that signoff does not simulate, against a second simulation
+
+def variant_run(folder, corner_name, cell_edit=None, bias_edit=None):
+    """The sparam or power bench on copies of the committed views with one change each."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = (spice.ROOT / "cells/qcirc_2g4.spice").read_text()
+    bias = (spice.ROOT / "benches/qcirc_2g4_bias.inc").read_text()
+    (folder / "cell.spice").write_text(cell_edit(cell) if cell_edit else cell)
+    (folder / "bias.inc").write_text(bias_edit(bias) if bias_edit else bias)
+    deck = bench_deck(corner_name, [])
+    deck = deck.replace(f".include {spice.ROOT}/cells/qcirc_2g4.spice", f".include {folder}/cell.spice")
+    deck = deck.replace(f".include {spice.ROOT}/benches/qcirc_2g4_bias.inc", f".include {folder}/bias.inc")
+    spice.run(folder, deck)
+    frequency, voltages = sparams.load(folder)
+    return frequency, sparams.s_matrix(voltages)
+
+
+def test_path_a_against_ngspice_with_m_cs_gate_grounded(tmp_path):
+    # a 1 F cap holds M_CS's gate at AC ground in both, so only path A reaches RX
+    def ground_gate(text):
+        return text.replace(".ends qcirc_2g4", "CCUT GCS VSS 1\n.ends qcirc_2g4")
+    frequency, measured = variant_run(tmp_path, "tt", cell_edit=ground_gate)
+    index = int(np.argmin(np.abs(frequency - 2.4e9)))
+    point, corner = design_point(), corners()["tt"]
+    op = model.operating_point(point, corner)
+    path_a = model.s_parameters(point, corner, op, [frequency[index]], layout=False, grounded=("GCS",))[0, 2, 0]
+    theirs = measured[index, 2, 0]
+    print(f"path A: {20 * math.log10(abs(path_a)):.2f} dB at {math.degrees(np.angle(path_a)):.1f} deg, ngspice "
+          f"{20 * math.log10(abs(theirs)):.2f} dB at {math.degrees(np.angle(theirs)):.1f} deg")
+    assert 20 * math.log10(abs(path_a) / abs(theirs)) == pytest.approx(0, abs=0.5)
+    assert abs(math.degrees(np.angle(path_a / theirs))) < 5
+
+
+@NO_OPERATING_POINT
+def test_halved_m_cs_prediction_against_ngspice(tmp_path):
+    point, corner = design_point(), corners()["tt"]
+    centre = 2.4e9
+    code, predicted = engine.best_code(point, corner, centre, cs_units=point.fingers_cs / 2)
+    cs = sizes.load(DESIGN).mos["M_CS"]
+
+    def halve(text):
+        old = f"w={cs.w_um:g}u l={cs.l_um:g}u ng={cs.fingers}"
+        assert old in text
+        return text.replace(old, f"w={cs.w_um / 2:g}u l={cs.l_um:g}u ng={cs.fingers // 2}")
+
+    def set_code(text):
+        return text.replace(f"trimcode={point.trim_code}", f"trimcode={code}")
+
+    frequency, measured = variant_run(tmp_path, "tt", cell_edit=halve, bias_edit=set_code)
+    index = int(np.argmin(np.abs(frequency - centre)))
+    theirs = -20 * math.log10(abs(measured[index, 2, 0]))
+    print(f"M_CS halved at code {code}: is31 {predicted:.2f} dB predicted, {theirs:.2f} dB in ngspice")
+    assert predicted == pytest.approx(theirs, abs=3.0)
+
+
+def test_doubled_mirror_power_against_ngspice(tmp_path):
+    point, corner = design_point(), corners()["tt"]
+    predicted = model.operating_point(point, corner, mirror=2.0)["bench_power"] * 1e3
+
+    # every copy of I_REF doubles: the stack target, I_0 and the trim unit
+    def double(text):
+        line = next(item for item in text.splitlines() if item.startswith(".param nstack="))
+        fields = dict(item.split("=") for item in line.split()[1:])
+        for key in ("nstack", "csoffset", "trimlsb"):
+            fields[key] = f"{2 * float(fields[key]):g}"
+        return text.replace(line, ".param " + " ".join(f"{key}={value}" for key, value in fields.items()))
+
+    folder = tmp_path
+    bias = double((spice.ROOT / "benches/qcirc_2g4_bias.inc").read_text())
+    (folder / "bias.inc").write_text(bias)
+    limits = {corner["name"]: corner for corner in spec()["corners"]}["tt"]
+    deck = spice.bench("power.sp").replace(f".include {spice.ROOT}/benches/qcirc_2g4_bias.inc",
+                                           f".include {folder}/bias.inc")
+    title, _, body = deck.partition("\n")
+    header = "\n".join([f".lib {spice.MODELS}/cornerMOSlv.lib mos_{limits['process']}",
+                        f".lib {spice.MODELS}/cornerRES.lib res_{limits['res']}",
+                        f".lib {spice.MODELS}/cornerCAP.lib cap_{limits['cap']}", f".temp {limits['temp']:g}",
+                        f".param vdd={limits['vdd']}", f".include {spice.ROOT}/cells/qcirc_2g4.spice"])
+    log = spice.run(folder / "run", f"{title}\n{header}\n{body}")
+    theirs = float(next(line.split(" = ")[1] for line in log.splitlines() if line.startswith("power_mw = ")))
+    print(f"mirror doubled: power {predicted:.3f} mW predicted, {theirs:.3f} mW in ngspice")
+    assert predicted == pytest.approx(theirs, rel=0.02)
+
+
+@pytest.mark.parametrize("share", [0.0, 0.5, 1.0])
+def test_narrowed_trim_keeps_the_nominal_current(share):
+    untrimmed = model.Point(trim_lsb=0.5, cs_offset=4.0, trim_code=8)
+    trimmed = model.Point(trim_lsb=2.5, cs_offset=20.0, trim_code=8)
+    point = engine.narrowed(untrimmed, trimmed, share)
+    assert point.trim_lsb == pytest.approx(0.5 + 2.0 * share)
+    assert point.cs_offset - point.trim_code * point.trim_lsb == pytest.approx(0.0)

@@ -40,8 +40,10 @@ Each step reads files and writes files, so make rebuilds only what changed.
 | guard-ring check | `make ringcheck` | a pass or a list of gates outside a closed tap loop |
 | well check | `make well` | `build/well/added/report.md`, the sparam figures with P_CG's well capacitance added |
 | S-parameters | `python -m circulator sparams FOLDER` | the figures of the sparam bench from its three .ac runs |
+| sizing | `make size` (`python -m circulator size`) | `design/qcirc_2g4.toml` with the predicted figures, and `build/size/report.md` |
+| wiring capacitance | `python -m circulator parasitics NETLIST` | the wiring capacitance by net of an extracted cell, in the form of the specification's `[parasitics]` table |
 
-The sizing engine, the bias block with its trim and calibration loop, and the hand-over views are not built yet. Until the sizing engine lands, `design/qcirc_2g4.toml` holds first-cut sizes from the feasibility point of the architecture.
+The bias block with its trim and calibration loop and the hand-over views are not built yet.
 
 ## gm/ID tables
 
@@ -58,7 +60,7 @@ PMOS voltages are stored as magnitudes (VSG, VSD, VBS). Every device is 20 µm w
 
 The lookup (`circulator.tables.load(corner).point(device, l_um, vds, vsb, vgs=... or gm_id=...)`) returns the current density, gm/ID, gm/g_ds, fT and the capacitances per width. It interpolates a cubic B-spline along the bias axes within each length and a not-a-knot cubic spline in 1/L across lengths. Currents and conductances are interpolated as asinh(x / scale), which is logarithmic above the leakage floor. A point outside the grid, including a gm/ID that the curve does not reach, is an error.
 
-The current per width of the kit's models depends on the finger width. At VGS = VDS = 0.61 V and VSB = 0.05 V at tt, an NMOS carries 32.6 µA/µm with 10 µm fingers and 27.6 µA/µm with 5 µm fingers, and a PMOS 13.8 µA/µm with 10 µm fingers and 7.0 µA/µm with 20 µm fingers (`test_table_holds_ten_micron_fingers_and_refuses_others`). The tables therefore hold only 10 µm fingers, the finger of M_CD and P_CG, and `Table.check_finger` refuses any other. The first cut's M_CS has 5 µm fingers, so the sizing engine must draw it again.
+The current per width of the kit's models depends on the finger width. At VGS = VDS = 0.61 V and VSB = 0.05 V at tt, an NMOS carries 32.6 µA/µm with 10 µm fingers and 27.6 µA/µm with 5 µm fingers, and a PMOS 13.8 µA/µm with 10 µm fingers and 7.0 µA/µm with 20 µm fingers (`test_table_holds_ten_micron_fingers_and_refuses_others`). The tables therefore hold only 10 µm fingers, the finger of M_CD and P_CG, and `Table.check_finger` refuses any other. The sizing engine draws every device in 10 µm fingers.
 
 ### Accuracy
 
@@ -89,6 +91,41 @@ The tables are built from source in every CI run and are not committed, because 
 
 The tables give 6 % to 22 % more current than the architecture's table, and 14 of its 27 figures differ by more than 10 %. The direct ngspice stack with 10 µm fingers agrees with the tables to 0.01 mA and 1 mV at tt and ss_room (`test_headroom_against_the_stack_in_ngspice`). The same stack with 5 µm fingers (`test_stack_with_five_micron_fingers_carries_less`) comes within the rounding (0.05 mA) of seven of the eight figures it was run for, all but 1.34 mA against 1.4 mA at tt with VB_CG = 0.1 V, so that table was most likely taken with 5 µm fingers. The headroom is then a little better than the architecture states, by the finger width alone.
 
+## Sizing engine
+
+`python -m circulator size` (or `make size`) sizes the block for the least summed gate and MIM area that meets every binding row at the four locked corners, and writes `design/qcirc_2g4.toml` with the predicted figures. It takes about 20 minutes on 8 cores, so neither `make` nor CI runs it. The sizes file is committed with the line that names its generator, and `tests/test_engine.py` checks that the engine still predicts the committed figures.
+
+The specification is `specs/qcirc_2g4.toml`. It reads the corners, the band and the limits from the locked file and adds only the engine's margins, the bounds of its variables and the wiring capacitance of the drawn cell.
+
+| Variable | Meaning |
+|---|---|
+| fingers_cd, fingers_cg, fingers_cs | 10 µm fingers of M_CD, P_CG and M_CS (the tables hold only 10 µm fingers) |
+| r_t, r_l | R_T and R_L at the typical sheet |
+| c_ant, c_rx, c_txd, c_txs | coupling caps; C_ANT and C_RX are drawn as two pieces each |
+| stack_ma | stack target at tt, N times I_REF of the reference |
+| cs_share, cs_offset | the CS reference f I_stack − I_0, with I_0 in units of I_REF |
+
+The model solves the operating point of the stack from the gm/ID tables at each corner: the beta-multiplier reference (M1 one finger and M2 four fingers, 1 µm long, R_B of rppd) gives I_REF at the corner's sheet resistance and temperature, the servo holds N I_REF or rails with M_CD's gate at VDD − 50 mV, P_CG's gate is at VSS, and the CS reference follows the stack. The small-signal model is a nodal solve with gm, gmb, g_ds and the capacitances of every device from the tables, the resistors and MIM caps at the corner's kit values (`circulator/passives.py`, fitted to ngspice runs of the kit's rppd and cap_cmim), P_CG's well from the kit's junction data, and the wiring capacitance of the drawn cell. The 3-port Y-matrix is converted to S-parameters with scikit-rf.
+
+Each binding row must hold at every locked corner with the margin of the specification, M_CS and P_CG must stay 50 mV into saturation at the nominal trim code and at codes 0 and 15, the forward bias of P_CG's well is bounded, and the cell must fit the floorplan under the area limit. scipy's SLSQP minimises the area for each well tie, the finger counts are rounded to the neighbour with the most slack, and a Nelder-Mead pass restores any slack that rounding lost. The trim LSB is then set so that the 16 codes cover the best CS current of every locked corner and 3 sigma of the CS mirror's mismatch.
+
+### Results
+
+The run of 2026-12-20 (`make size`, about 17 minutes on 8 cores) reached 15,472 µm² of gate and MIM area in a cell of 189.7 µm square. P_CG's well on X met no point in any run (doc/design_review.rst, E1). SLSQP stops at its iteration limit, so the engine keeps the least-area point that met every constraint on the way. The trim range that covers every corner's best current and 3 sigma of mismatch would take M_CS or P_CG out of saturation at code 0 or 15, so the engine narrowed it to 56 % of that spread (LSB 1.53 I_REF). The full report is `build/size/report.md`.
+
+| Corner | Path A | Path B | Apart | S31 | Best code, is31 | M_CS halved, best code, is31 | Power, output mirror doubled |
+|---|---|---|---|---|---|---|---|
+| tt | −8.20 dB | −8.42 dB | 185.5° | −28.4 dB | 9, 28.6 dB | 6, 28.8 dB | 3.69 mW |
+| ss_hot | −9.22 dB | −10.19 dB | 187.8° | −24.8 dB | 11, 26.6 dB | 11, 26.5 dB | no operating point |
+| ss_room | −11.01 dB | −15.83 dB | 189.8° | −18.0 dB | 15, 25.1 dB | 15, 25.4 dB | no operating point |
+| ff_cold | −8.65 dB | −9.55 dB | 185.2° | −26.3 dB | 13, 29.5 dB | 10, 29.6 dB | 4.55 mW |
+
+Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. With M_CS halved the best code still gives over 25 dB, so the fault "CS width halved" would not fail the is31 row when it is built. With the output mirror doubled, the CS reference goes negative at ss_hot and ss_room, because I_0 doubles while the railed stack cannot follow, and the model finds no operating point there.
+
+At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.78 dB) and rl3 (5.38 dB) with the stack railed at 0.75 mA, ff at 85 °C misses rl2 (5.91 dB), and tt with bcs resistors misses rl2 (5.76 dB). sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with wcs resistors meet every row.
+
+The engine's model is compared with ngspice on the written netlist in `tests/test_engine.py`: at tt the stack current, V(X), V(RXI), the transconductances and every S-parameter agree within their tolerances, but the TX port impedance is 15 % off (`tests:tx_port_impedance`), and at ss_room the stand-in's servo does not find its operating point in the tests' own runs (`tests:stand_in_operating_point`), although signoff's runs of the same deck do.
+
 ## Block
 
 | Port | Direction | Function |
@@ -102,54 +139,61 @@ The tables give 6 % to 22 % more current than the architecture's table, and 14 o
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks that `signoff` runs at every corner. Until the bias block exists, the benches bias the cell from `benches/qcirc_2g4_bias.inc`, which is generated from the sizes file. It holds the stack current with an ideal servo on VB_CG, feeds the CS current divided by the unit count into one M_CS unit as a diode, and ties VB_CD to VDD. The servo's VB_CG is printed as `vb_cg_v`, so you can see where a real bias would run out of headroom.
+The benches in `benches/` are plain ngspice decks that `signoff` runs at every locked corner. Until the bias block exists, the benches bias the cell from `benches/qcirc_2g4_bias.inc`, which is generated from the sizes file and follows the sizing engine's model:
+
+| Part | Stand-in |
+|---|---|
+| reference | a beta multiplier of kit devices (M1 one 10 µm finger, M2 four, 1 µm long, R_B of rppd) with an ideal 1:1 mirror and a start-up that injects current only below 0.2 V |
+| VB_CD | an ideal servo that holds the stack at N times I_REF, clamped 50 mV under VDD with a soft minimum |
+| VB_CG | VSS |
+| VB_CS | one M_CS unit as a diode, fed with (f I_stack − I_0 + code LSB) / M, where I_0 and the LSB are multiples of I_REF |
+
+The bench prints `vb_cd_v`, `vx_v`, `vrxi_v` and `istack_ma`, so you can see where the servo rails. The trim code is the sizes file's nominal code until the calibration loop lands.
 
 The sparam bench drives each port in turn from a 1 V source behind 50 Ω, and `python -m circulator sparams` computes the S-matrix as S_ij = 2 V_i − δ_ij. Each figure is the worst point of the band from `fstart` to `fstop` in 10 MHz steps. The tests compare this matrix with ngspice's own `.sp` and with scikit-rf's conversion of the Y-matrix of the same cell.
 
 ## Extraction and the well of P_CG
 
-The cell is extracted with wire resistance (`parasitics = "rc"`), because the gate feeds and the X and RXI straps are tens of micrometres long. Magic's IHP extraction rules give n-wells no capacitance to the substrate, so the well of P_CG, which sits on X, is missing from the extracted netlist. `make well` stands in for it, and CI runs it:
+The cell is extracted with wire resistance (`parasitics = "rc"`), because the gate feeds and the X and RXI straps are tens of micrometres long. Magic's IHP extraction rules give n-wells no capacitance to the substrate, so the well of P_CG, which sits on RXI, is missing from the extracted netlist. `make well` stands in for it, and CI runs it:
 
 1. `$PYTHON_EXE -m circulator well-area` measures the merged NWell of the GDS. The step accepts exactly one well, because P_CG's is the only one drawn so far.
 2. `signoff sim ... sparam --samples 0` runs the sparam bench on the extracted netlist at every locked corner.
-3. `python -m circulator well` computes the well's capacitance at each corner's V(X) and temperature, adds it between the PMOS bulk net and VSS in a copy of each run's netlist, runs ngspice again and judges the binding sparam rows. It fails on a missed row that is not in `signoff/pending`.
+3. `python -m circulator well` computes the well's capacitance at each corner's voltage on the well's net (`vx_v` or `vrxi_v` of the bench) and temperature, adds it between the PMOS bulk net and VSS in a copy of each run's netlist, runs ngspice again and judges the binding sparam rows. It fails on a missed row that is not in `signoff/pending`.
 
 The capacitance comes from the kit's n-well junction data in `diodes.lib`, the area, sidewall and corner terms of the isolation box's n-well (`ddnwpsub` at xd = 0), with SPICE's temperature update. The kit has no plain n-well diode with area and perimeter terms. The ESD cells' substrate diode gives about 0.4 times as much for the same well, so the figure errs high. `tests/test_well.py` compares the formula with a hand value and with an ngspice .ac of the kit's diode.
 
-| Corner | V(X) | Temperature | Well capacitance |
+| Corner | V(RXI) | Temperature | Well capacitance |
 |---|---|---|---|
-| tt | 0.633 V | 27 °C | 38.5 fF |
-| ss_hot | 0.558 V | 85 °C | 40.1 fF |
-| ss_room | 0.531 V | 27 °C | 39.7 fF |
-| ff_cold | 0.704 V | −40 °C | 34.9 fF |
+| tt | 0.262 V | 27 °C | 49.7 fF |
+| ss_hot | 0.273 V | 85 °C | 51.4 fF |
+| ss_room | 0.202 V | 27 °C | 51.0 fF |
+| ff_cold | 0.209 V | −40 °C | 45.5 fF |
 
-The first cut's well is 229.4 µm² with a perimeter of 60.6 µm.
+The well is 282.0 µm² with a perimeter of 67.7 µm (`make well` on 2026-12-20).
 
 ## Status
 
-The figures below are on the first-cut sizes, from three runs on 2026-12-20: `signoff run signoff/qcirc_2g4.toml` as landed (capacitance only), the same with `parasitics = "rc"`, and `make well` on the RC view. Power includes the CS reference current of the bench stand-in but not the servo, reference and trim of the bias block, which are not built yet. Each cell gives the landed, RC and RC-with-well figures.
+The figures below are on the sizes that `python -m circulator size` wrote on 2026-12-20 (`design/qcirc_2g4.toml`: M_CD 26, P_CG 27 and M_CS 15 fingers of 10 µm, P_CG's well on RXI, R_T 116.1 Ω, R_L 188.2 Ω, C_ANT 7.29 pF, C_RX 10.36 pF, C_TXD 4.68 pF, C_TXS 0.79 pF, a 2.03 mA stack target). Each cell gives the engine's prediction (with the wiring capacitance and P_CG's well) and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view in the same `make test` run.
 
 | Figure | Limit | tt | ss_hot | ss_room | ff_cold |
 |---|---|---|---|---|---|
-| t21_db | ≥ −8 | −6.20 / −6.27 / −6.28 | −5.96 / −6.05 / −6.06 | −5.95 / −6.03 / −6.03 | −6.43 / −6.48 / −6.48 |
-| t32_db | ≥ −8 | −7.38 / −7.79 / −7.79 | −7.73 / **−8.17** / **−8.17** | −7.70 / **−8.13** / **−8.13** | −7.05 / −7.45 / −7.45 |
-| is31_db, untrimmed | ≥ 15 | 35.2 / 28.9 / 28.7 | 36.8 / 33.7 / 33.3 | 34.6 / 28.6 / 28.4 | 28.6 / 24.2 / 24.1 |
-| rl1_db | ≥ 6 | 6.78 / 6.49 / 6.49 | 6.20 / **5.96** / **5.95** | 6.79 / 6.50 / 6.49 | 7.44 / 7.10 / 7.09 |
-| rl2_db | ≥ 6 | 6.87 / 7.83 / 7.81 | 7.43 / 8.42 / 8.39 | 6.88 / 7.84 / 7.81 | 6.26 / 7.19 / 7.18 |
-| rl3_db | ≥ 6 | 6.43 / 6.14 / 6.13 | 6.30 / 6.14 / 6.13 | 6.76 / 6.53 / 6.52 | 6.86 / 6.47 / 6.47 |
-| power_mw at 1.2 V | ≤ 6 | 2.78 | 2.77 | 2.77 | 2.78 |
-| vb_cg_v of the stand-in | ≥ 0.06 with a real bias | 0.034 | −0.096 | −0.152 | 0.149 |
+| t21_db | ≥ −8 | −7.37 / −7.34 | −7.27 / −7.27 | −7.88 / −7.83 | −7.88 / −7.80 |
+| t32_db | ≥ −8 | −7.46 / −7.98 | −7.63 / **−8.13** | −7.68 / **−8.19** | −7.27 / −7.80 |
+| is31_db, untrimmed | ≥ 15 | 27.8 / 32.1 | 24.4 / 25.9 | 18.0 / 18.0 | 26.0 / 27.0 |
+| rl1_db | ≥ 6 | 6.90 / 6.80 | 6.37 / 6.27 | 6.97 / 6.83 | 7.50 / 7.39 |
+| rl2_db | ≥ 6 | 6.28 / 7.46 | 7.15 / 8.53 | 8.05 / 9.68 | 6.30 / 7.52 |
+| rl3_db | ≥ 6 | 7.69 / 7.84 | 6.71 / 6.94 | 6.11 / 6.37 | 7.87 / 7.96 |
+| stack current (mA) | | 2.03 / 2.02 | 1.79 railed / 1.76 | 1.25 railed / 1.23 | 1.75 / 1.74 |
+| power_mw | ≤ 6 | 2.52 / 2.51 | 2.11 / 2.77 | 1.47 / 2.23 | 2.28 / 2.16 |
 
-Wire resistance takes t32 below its limit at ss_hot and ss_room and rl1 at ss_hot. Both rows stay in `signoff/pending` until the sizing engine re-sizes the block. The well moves no figure by more than 0.45 dB (is31 at ss_hot) and t32 by less than 0.01 dB.
+The power bench runs every corner at the bench's VDD of 1.2 V, while the engine predicts at the corner's own supply. t32 misses by 0.13 dB at ss_hot and 0.19 dB at ss_room, because wire resistance costs more than the engine's 0.3 dB margin, and it stays in `signoff/pending`. With P_CG's well added (`make well`) t32 reaches −8.21 and −8.27 dB there, and rl3 loses up to 0.3 dB. The cell is 189.7 µm square (36,003 µm², limit 40,000 µm²) and passes DRC, LVS and extraction, and the three layout faults are each caught by LVS, DRC and the guard-ring check.
 
-The layout is 186.6 µm square (34,834 µm², limit 40,000 µm²) and passes DRC, LVS and extraction. The three layout faults (TX shorted to a bias net, a Metal5 spacing cut, the guard ring deleted) are each caught by LVS, DRC and the guard-ring check.
-
-With the revised plan's bias at its rail (VB_CG at VSS, VB_CD at VDD − 50 mV), the first cut fails at ss_room on the schematic: the stack carries 0.64 mA of its 2.2 mA target, RXI falls to 0.049 V, M_CS is 130 mV short of saturation, and t21 and t32 reach −8.62 dB and −10.66 dB. `tests/test_railed_bias.py` holds this case, and it is listed as `tests:ss_room_railed_bias` until the sizing engine re-sizes the block.
+Under the railed bias at ss_room the stack carries 1.23 mA of its 2.05 mA target and every row but t32 holds on the extracted view. With VB_CD pinned at VDD − 50 mV at tt, where the servo normally regulates, the stack runs at 3.2 mA and rl2 and M_CS's saturation miss (`tests:tt_pinned_bias`).
 
 The rows and faults that are still open are listed in `signoff/pending`. Some open items cannot stand there, because `signoff` refuses a pending row under which nothing fails:
 
 - The is31 row is met at every corner without trim, so it is not listed, although the calibration loop that the row names does not exist yet.
-- The p1db, nf, iref and yield stretch rows have no bench yet and are reported as not measured.
-- The faults "CS width halved" and "reference mirror ratio doubled" are not built, because the trim and the reference they need do not exist yet. With no [[fault]] entry nothing fails under their rows, so `signoff` refuses to list them.
-- `signoff sim` exits 1 whenever a row misses or is not measured, so `make schematic` stops after its first bench while the trim rows are open, and CI does not run it yet. The schematic figures come from `signoff sim ... sparam --schematic --samples 0`, run by hand.
+- The p1db, nf, iref and yield stretch rows have no bench yet and are reported as not measured. is23 misses its stretch limit (18.2 dB against 20 dB).
+- The faults "CS width halved" and "reference mirror ratio doubled" are not built, because the trim and the reference they need do not exist yet. The engine's predictions for them are in `build/size/report.md`.
+- `signoff sim` exits 1 whenever a row misses or is not measured, so `make schematic` stops after its first bench while the trim rows are open, and CI does not run it yet.
 - The schematic view has no n-well capacitance either, because the kit's MOS model has none for the well to the substrate.
