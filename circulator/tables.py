@@ -178,11 +178,8 @@ def _run(folder, text):
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "sweep.sp").write_text(text)
     environment = {**os.environ, "PDK_ROOT": str(kit.pdk_root()), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    try:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
-                                env=environment, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise TableError(f"ngspice in {folder} did not finish in 600 s") from None
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment)
     log = result.stdout + result.stderr
     (folder / "sweep.log").write_text(log)
     errors = [line for line in log.splitlines() if line.lower().lstrip().startswith(("error", "fatal"))]

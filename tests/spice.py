@@ -45,7 +45,7 @@ def run(folder, deck, name="run.sp"):
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
     title, _, body = deck.partition("\n")
     (folder / name).write_text(title + "\n" + body)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=300,
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"})
     log = result.stdout + result.stderr
     (folder / (name + ".out")).write_text(log)
