@@ -115,7 +115,7 @@ def run_headroom(args):
 
 
 def run_size(args):
-    from . import engine, model
+    from . import engine
     spec = engine.load_spec(args.spec)
     corners = engine.locked_corners(spec, args.tables, args.passives)
     crossings = engine.crossing_corners(spec, args.tables, args.passives)

@@ -4,12 +4,12 @@ import math
 import os
 import time
 import tomllib
-from dataclasses import asdict, replace
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, model, netlist, passives, sparams, tables
+from . import model, netlist, passives, sparams, tables
 
 # variables of the optimisation, in the order of the vector
 VARIABLES = ("fingers_cd", "fingers_cg", "fingers_cs", "r_t", "r_l", "c_ant", "c_rx", "c_txd", "c_txs",

@@ -2,9 +2,8 @@
 
 import argparse
 import sys
-from pathlib import Path
 
-from .layout import TAP, WELL_EDGE, Box, LayoutError, Parts, Sheet, _klayout, _mos, _ring
+from .layout import TAP, WELL_EDGE, Box, LayoutError, Parts, Sheet, _klayout, _mos, _ring, save
 
 CELL = "isolated_nmos"
 NMOS = {"w": "20u", "l": "0.13u", "ng": "2"}
@@ -82,16 +81,7 @@ def write(out):
     sheet.write(db, layout, top)
     top.shapes(layout.layer(*NBULAY)).insert(db.Box(nbulay.x0, nbulay.y0, nbulay.x1, nbulay.y1))
     layout.cleanup()
-
-    # write with no timestamp and no PCell context
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.gds2_write_timestamps = False
-    options.write_context_info = False
-    layout.write(str(out), options)
-    return out
+    return save(db, layout, out)
 
 
 def main(argv=None):

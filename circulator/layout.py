@@ -647,8 +647,11 @@ def write(design, out):
     top = layout.create_cell(design.name)
     _draw(db, layout, design).write(db, layout, top)
     layout.cleanup()
+    return save(db, layout, out)
 
-    # write with no timestamp and no PCell context, so two runs agree byte for byte
+
+def save(db, layout, out):
+    """Write GDS with no timestamp and no PCell context, so two runs agree byte for byte."""
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()

@@ -1,7 +1,7 @@
 """Operating point and small-signal model of the core."""
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -374,6 +374,3 @@ def port_impedances(point, corner, op, frequencies):
     diagonal = np.diagonal(s, axis1=1, axis2=2)
     return 50.0 * (1 + diagonal) / (1 - diagonal)
 
-
-def with_changes(point, **changes):
-    return replace(point, **changes)

@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from circulator import engine, model, netlist, sizes, sparams
+from circulator import engine, model, sizes, sparams
 from tests import spice
 
 SPEC = spice.ROOT / "specs/qcirc_2g4.toml"

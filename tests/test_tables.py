@@ -1,9 +1,7 @@
 """gm/ID tables against fresh ngspice operating points."""
 
 import functools
-import math
 import os
-import shutil
 from pathlib import Path
 
 import numpy as np
