@@ -1,6 +1,6 @@
 * qcirc_2g4 S-parameters from three .ac runs
 
-Xdut TX ANT RX VDDSTACK 0 VB_CD VB_CG VB_CS qcirc_2g4
+Xdut TX ANT RX VDDSTACK 0 VB_CD VB_CS qcirc_2g4
 .include benches/qcirc_2g4_bias.inc
 VDD VDD 0 {vdd}
 
@@ -17,13 +17,37 @@ R3 P3 RX 50
 
 .control
 set filetype = binary
+* servo search: the stack current rises with VB_CD, so where the stack carries more
+* than N I_REF with VB_CD at its rail, 20 halvings of the interval from 0 V to the
+* rail hold it to N I_REF within the rail over 2^20 (about 1 uV); otherwise VB_CD
+* stays at the rail, as the servo would rail
 op
-let vb_cg_v = v(VB_CG)
+if i(VSTACK) > nstack * i(VREF)
+  set lo = 0
+  set hi = $&vbrail
+  repeat 20
+    let mid = ($lo + $hi) / 2
+    set mid = $&mid
+    alter @VBCD[dc] = $mid
+    op
+    if i(VSTACK) > nstack * i(VREF)
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+  end
+  let mid = ($lo + $hi) / 2
+  set mid = $&mid
+  alter @VBCD[dc] = $mid
+end
+* end of the servo search
+
+op
 let vx_v = v(xdut.X)
 let vrxi_v = v(xdut.RXI)
 let istack_ma = 1000 * i(VSTACK)
 let vb_cd_v = v(VB_CD)
-print vb_cg_v vx_v vrxi_v istack_ma
+print vx_v vrxi_v istack_ma
 print vb_cd_v
 
 * step the band in 10 MHz points so that its centre is one of them

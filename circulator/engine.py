@@ -193,17 +193,26 @@ def band(spec, points=None):
     return np.linspace(corner["fstart"], corner["fstop"], points or spec["points"])
 
 
-def evaluate(point, corner, frequencies, codes=(0, 15), layout=True):
-    """Figures, bias and the saturation margins of one point at one corner."""
+def bias(point, corner, codes=(0, 15)):
+    """The operating point at the nominal code, and the least saturation margins over it and codes.
+
+    The caps do not enter it, so points that differ only in their caps share it."""
     op = model.operating_point(point, corner)
+    margins = {"cs_margin": op["cs_margin"], "cg_margin": op["cg_margin"]}
+    for code in codes:
+        other = model.operating_point(point, corner, code=code)
+        margins["cs_margin"] = min(margins["cs_margin"], other["cs_margin"])
+        margins["cg_margin"] = min(margins["cg_margin"], other["cg_margin"])
+    return op, margins
+
+
+def evaluate(point, corner, frequencies, codes=(0, 15), layout=True, biased=None):
+    """Figures, bias and the saturation margins of one point at one corner; biased is bias()'s answer."""
+    op, margins = biased or bias(point, corner, codes)
     figures = sparams.figures(model.s_parameters(point, corner, op, frequencies, layout=layout))
     result = {name: figures[f"{name}_db"] for name in ROWS}
     result.update({"power_mw": op["power"] * 1e3, "bench_power_mw": op["bench_power"] * 1e3, "op": op,
-                   "cs_margin": op["cs_margin"], "cg_margin": op["cg_margin"], "forward": op["forward"]})
-    for code in codes:
-        other = model.operating_point(point, corner, code=code)
-        result["cs_margin"] = min(result["cs_margin"], other["cs_margin"])
-        result["cg_margin"] = min(result["cg_margin"], other["cg_margin"])
+                   "forward": op["forward"], **margins})
     return result
 
 
@@ -280,13 +289,17 @@ def _shared_slacks(job):
     return corner_slacks(SHARED["spec"], point, SHARED["corners"][index], SHARED["frequencies"])
 
 
-def constraints_at(spec, point, corners, frequencies, pool=None):
-    """Every slack at every corner, as a flat list with labels."""
-    labels = ["cell:area", "cell:core_fit"]
+def cell_constraints(spec, point):
+    """Slacks of the area limit (in thousands of um2, to weigh like a dB) and of the core's fit."""
     side = max(netlist.cap_pieces(picofarads, count)[1] for _, count, picofarads in pieces(point))
-    # the area's slack is counted in thousands of um2, to weigh like a dB
     values = [(spec["rows"]["area"][2] - spec["margin"]["area"] - cell_side(point) ** 2) / 1000,
               side - core_width(point) - 1.0]
+    return ["cell:area", "cell:core_fit"], values
+
+
+def constraints_at(spec, point, corners, frequencies, pool=None):
+    """Every slack at every corner, as a flat list with labels."""
+    labels, values = cell_constraints(spec, point)
     if pool is None:
         founds = [corner_slacks(spec, point, corner, frequencies) for corner in corners]
     else:
@@ -298,8 +311,10 @@ def constraints_at(spec, point, corners, frequencies, pool=None):
     return labels, np.array(values)
 
 
-def optimise(spec, corners, base, log=print, iterations=60, fixed=(), reserve=0.0):
-    """Least area from a start point by SLSQP on scaled variables; fixed names keep their values."""
+def optimise(spec, corners, base, log=print, iterations=60, fixed=(), reserve=0.0, counter=None):
+    """Least area from a start point by SLSQP on scaled variables; fixed names keep their values.
+
+    counter, a dict, counts the constraint evaluations in its key 'n'."""
     from scipy import optimize
     names = [name for name in VARIABLES if name not in fixed]
     bounds = [spec["bounds"][name] for name in names]
@@ -324,6 +339,8 @@ def optimise(spec, corners, base, log=print, iterations=60, fixed=(), reserve=0.
             if key not in cache:
                 point = to_point(base, scaled * scale, names)
                 cache[key] = constraints_at(spec, point, corners, frequencies, pool)[1] - reserve
+                if counter is not None:
+                    counter["n"] = counter.get("n", 0) + 1
                 if np.min(cache[key]) + reserve >= 0:
                     kept.append((area(point), len(kept), point))
             return cache[key]
@@ -462,7 +479,12 @@ def trim_range(point, corners, frequency, sigma):
     wanted = []
     for corner in corners:
         def residual(code):
-            op = model.operating_point(point, corner, code=code)
+            # a code that drives the CS reference negative has no operating point, so it scores as a
+            # total reflection, |S31| = 1, worse than any code that has one
+            try:
+                op = model.operating_point(point, corner, code=code)
+            except model.ModelError:
+                return 1.0
             return abs(model.s_parameters(point, corner, op, [frequency])[0, 2, 0])
         best = optimize.minimize_scalar(residual, bounds=(-40, 60), method="bounded", options={"xatol": 0.01})
         op = model.operating_point(point, corner)
@@ -576,7 +598,7 @@ def sizes_text(spec, point, predicted, first=None):
     for name, kind, key in (("M_CD", "sg13_lv_nmos", "cd"), ("P_CG", "sg13_lv_pmos", "cg"),
                             ("M_CS", "sg13_lv_nmos", "cs")):
         lines += [f"[mos.{name}]", f'type = "{kind}"', f"w_um = {widths[key]:.1f}", f"l_um = {model.CORE_L_UM}",
-                  f"fingers = {int(getattr(point, 'fingers_' + key))}"]
+                  f"fingers = {max(1, round(getattr(point, 'fingers_' + key)))}"]
         if name == "P_CG":
             lines.append(f'well = "{point.well}"')
         lines.append("")

@@ -53,6 +53,8 @@ STACK = 2200
 TOP_STACK = 2800
 TRACK = 500
 TRACK_PITCH = 1000
+# X's Metal5 plane starts this far right of M_CD's activ, clear of the gate feed's stack
+X_PLANE_INSET = 500
 
 # MIM pieces by slot (column, row) of the 3 x 3 grid, whose centre holds the core
 SLOTS = {
@@ -66,7 +68,7 @@ SLOTS = {
 # nets that the drawing joins, in the schematic's terminal order
 DRAWN = {
     "M_CD": ("VDD", "GCD", "X", "VSS"),
-    "P_CG": ("RXI", "VB_CG", "X", None),
+    "P_CG": ("RXI", "VSS", "X", None),
     "M_CS": ("RXI", "GCS", "VSS", "VSS"),
     "C_ANT": ("ANT", "X"),
     "C_RX": ("RX", "RXI"),
@@ -427,6 +429,10 @@ def _core(parts, elements):
     source = m_cd["source"]
     x_stack = Box(w_cd + 600, source.y0, w_cd + 600 + STACK, source.y1)
     sheet.stack("Metal2", "Metal5", x_stack)
+    # and from the length of M_CD's source bar, under a Metal5 plane that runs on to C_ANT
+    x_plane = Box(X_PLANE_INSET, source.y0, x_stack.x1, source.y1)
+    sheet.stack("Metal2", "Metal5", Box(x_plane.x0, source.y0, w_cd, source.y1))
+    sheet.box("Metal5", x_plane)
     x_cg = x_stack.x1 + 600 + TAP + WELL_CLEAR
     y_cg = h_cd - h_cg
     m_cg = _mos(sheet, cg, x_cg, y_cg, source_high=True)
@@ -440,15 +446,11 @@ def _core(parts, elements):
     well_inner, ntap = _ring(sheet, parts, "ntap1", well_inner)
     well_box = sheet.box("NWell", well_inner.grow(TAP + WELL_EDGE))
 
-    # P_CG's gate out over the ring to the VB_CG route
-    gate = m_cg["gate"]
-    pad = Box(x_cg + w_cg + 250, gate.cy - 195, x_cg + w_cg + 640, gate.cy + 195)
-    sheet.box("Metal1", Box(gate.x1 - 50, gate.y0, pad.x0 + 50, gate.y1))
-    sheet.box("Metal1", pad)
-    sheet.cuts("Via1", pad)
-    y_route = h_cd + 1500
-    riser = sheet.box("Metal2", Box(pad.x0, pad.y0, pad.x1, y_route + 200))
-    sheet.cuts("Via2", Box(riser.x0, y_route - 200, riser.x1, y_route + 200))
+    # P_CG's gate up to Metal4 over the span of M_CS, which sits under P_CG's right edge; a Metal4
+    # strap drops from here to M_CS's VSS stack, so that no track lies between the common gate and VSS
+    x_cs = x_cg + w_cg - w_cs
+    gate_pad = Box(x_cs, m_cg["gate"].y0, x_cg + w_cg, h_cd + 800)
+    sheet.stack("Metal1", "Metal4", gate_pad)
 
     # RXI column right of the well
     p_drain = m_cg["drain"]
@@ -467,7 +469,6 @@ def _core(parts, elements):
 
     # M_CS under P_CG, its gate fed from the left
     y_cs = well_box.y0 - NBL_CLEAR - 600 - h_cs
-    x_cs = x_cg + w_cg - w_cs
     m_cs = _mos(sheet, cs, x_cs, y_cs, source_high=False)
     gcs = Box(x_cs - CLEAR - STACK, y_cs + h_cs - 1600, x_cs - CLEAR, y_cs + h_cs + 460)
     sheet.stack("Metal1", "Metal5", gcs)
@@ -497,16 +498,16 @@ def _core(parts, elements):
     bottom_t, top_t, outline_t = resistor("R_T", x_t, tx.y0 + 300 - r_t.heads()[1].y1)
     sheet.stack("Metal1", "TopMetal2", tx)
 
-    # bias routes to tracks at the far left, VB_CG outermost
+    # bias routes to tracks at the far left, VB_CD outermost
     right = min(outline_t.x0, tx.x0, outline_gs.x0, outline_gd.x0) - CLEAR
-    tracks = [right - TRACK - TRACK_PITCH * (2 - index) for index in range(3)]
-    starts = [(riser.x1, y_route), (bottom_gd.cx + 200, bottom_gd.cy), (bottom_gs.cx + 200, bottom_gs.cy)]
+    starts = [(bottom_gd.cx + 200, bottom_gd.cy), (bottom_gs.cx + 200, bottom_gs.cy)]
+    tracks = [right - TRACK - TRACK_PITCH * (len(starts) - 1 - index) for index in range(len(starts))]
     for track, (x, y) in zip(tracks, starts):
         sheet.box("Metal3", Box(track, y - 200, x, y + 200))
 
     # ptap ring round all of it
     content = bounds([outline_gd, outline_gs, outline_t, outline_l, well_box, m_cs["active"], tx, rxi, gcs, vdd,
-                      Box(tracks[0], y_route - 200, rxi.x1, y_route + 200)]).grow(RING_CLEAR)
+                      Box(tracks[0], bottom_gd.cy - 200, tracks[-1] + TRACK, bottom_gd.cy + 200)]).grow(RING_CLEAR)
     inner = Box(content.x0 - content.x0 % 10, content.y0 - content.y0 % 10,
                 content.x1 + (-content.x1) % 10, content.y1 + (-content.y1) % 10)
     inner, ptap = _ring(sheet, parts, "ptap1", inner)
@@ -519,12 +520,13 @@ def _core(parts, elements):
     vss = Box(c_source.x0, floor.y0 - 600, c_source.x0 + max(c_source.w, STACK), floor.y1)
     sheet.box("Metal2", Box(c_source.x0, vss.y0, c_source.x1, c_source.y1))
     sheet.stack("Metal1", "Metal5", vss)
+    sheet.box("Metal4", Box(vss.x0, vss.y0, gate_pad.x1, gate_pad.y1))
 
     # run the tracks down out of the ring
     bottom = min(floor.y0, vss.y0) - 1000
     lines = [sheet.box("Metal3", Box(track, bottom, track + TRACK, y + 200)) for track, (_, y) in zip(tracks, starts)]
 
-    return sheet, {"ring": inner.grow(TAP), "gcd": gcd, "vdd": vdd, "x": x_stack, "rxi": rxi, "gcs": gcs,
+    return sheet, {"ring": inner.grow(TAP), "gcd": gcd, "vdd": vdd, "x": x_plane, "rxi": rxi, "gcs": gcs,
                    "tx": tx, "vss": vss, "tracks": lines}
 
 
@@ -628,7 +630,7 @@ def _draw(db, layout, design):
 
     # run the bias lines down the channel between the bypass pieces, nested so that none crosses another
     channel = min(corner.x1, below.x1)
-    for index, (net, track) in enumerate(zip(("VB_CG", "VB_CD", "VB_CS"), ends["tracks"])):
+    for index, (net, track) in enumerate(zip(("VB_CD", "VB_CS"), ends["tracks"])):
         turn = track.y0 - 1000 * index
         lane_x = channel + LANES[index]
         sheet.box("Metal3", Box(lane_x - LANE // 2, turn - LANE // 2, track.x1, turn + LANE // 2))

@@ -243,6 +243,7 @@ def operating_point(point, corner, code=None, cs_units=None, mirror=1.0):
     return {
         "iref": iref, "target": target, "stack": stack, "railed": railed, "vb_cd": vb_cd, "vx": vx, "vrxi": vrxi,
         "cs": cs, "cs_reference": reference, "vgs_cs": vgs_cs, "forward": -vsb_cg, "code": code,
+        "cs_units": cs_units,
         "cs_margin": vrxi - table.raw("nmos", "vdss", CORE_L_UM, vgs_cs, vrxi, 0.0),
         "cg_margin": vsd - table.raw("pmos", "vdss", CORE_L_UM, vx, max(vsd, table.axes["vds"][0]), vsb_cg),
         "power": corner.vdd * (stack + unit + iref + BIAS_BUDGET_MA * 1e-3),
@@ -274,7 +275,8 @@ def devices(point, corner, op):
     return {
         "M_CD": _device(table, "nmos", widths["cd"], op["vb_cd"] - op["vx"], corner.vdd - op["vx"], op["vx"]),
         "P_CG": _device(table, "pmos", widths["cg"], op["vx"], vsd, 0.0 if point.well == "X" else -vsd),
-        "M_CS": _device(table, "nmos", widths["cs"], op["vgs_cs"], op["vrxi"], 0.0),
+        # M_CS as many fingers as the operating point was found with, so that a halved M_CS is half as wide
+        "M_CS": _device(table, "nmos", FINGER_UM * op["cs_units"], op["vgs_cs"], op["vrxi"], 0.0),
         "unit": _device(table, "nmos", FINGER_UM, op["vgs_cs"], op["vgs_cs"], 0.0),
     }
 
@@ -368,9 +370,9 @@ def path_balance(point, corner, op, frequency, layout=True):
     return path_a, both - path_a, both
 
 
-def port_impedances(point, corner, op, frequencies):
+def port_impedances(point, corner, op, frequencies, layout=True):
     """Impedance looking into each port with the other two terminated in 50 ohm."""
-    s = s_parameters(point, corner, op, frequencies)
+    s = s_parameters(point, corner, op, frequencies, layout=layout)
     diagonal = np.diagonal(s, axis1=1, axis2=2)
     return 50.0 * (1 + diagonal) / (1 - diagonal)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import kit
 
-PORTS = ("TX", "ANT", "RX", "VDD", "VSS", "VB_CD", "VB_CG", "VB_CS")
+PORTS = ("TX", "ANT", "RX", "VDD", "VSS", "VB_CD", "VB_CS")
 
 # coupling caps: top plate (PLUS) on the port side, bottom plate on the device side
 CAP_NETS = {
@@ -26,7 +26,8 @@ RES_NETS = {
 def mos_nets(sizes):
     return {
         "M_CD": ("VDD", "GCD", "X", "VSS"),
-        "P_CG": ("RXI", "VB_CG", "X", sizes.mos["P_CG"].well),
+        # P_CG's gate is on VSS in the cell, so that its common gate has no track between it and ground
+        "P_CG": ("RXI", "VSS", "X", sizes.mos["P_CG"].well),
         "M_CS": ("RXI", "GCS", "VSS", "VSS"),
     }
 
@@ -119,22 +120,20 @@ def render_bench_bias(sizes, source):
         "* sense the stack current",
         "VSTACK VDD VDDSTACK 0",
         "",
-        "* servo M_CD's gate on N times I_REF, clamped 50 mV under the supply; the 1 F cap grounds it at RF",
-        "BSERVO 0 SERVO I = 0.1 * (nstack * i(VREF) - i(VSTACK))",
-        "RSERVO SERVO 0 1e6",
-        "CSERVO SERVO 0 1",
-        "* The clamp is a soft minimum, because a hard one stalls the operating point at tt.",
-        "BVBCD VB_CD 0 V = vdd - 0.05 - 0.02 * ln(1 + exp((vdd - 0.05 - v(SERVO)) / 0.02))",
-        ".nodeset v(SERVO)=1",
-        "* The servo loop needs more Newton steps than the default to find its operating point at every corner.",
+        "* M_CD's gate, which the bench's servo search moves; it starts at the rail, 50 mV under the supply",
+        "VBCD VB_CD 0 {vdd - 0.05}",
+        ".csparam vbrail = {vdd - 0.05}",
+        ".csparam nstack = {nstack}",
+        "* Without more Newton steps than the default, some operating points of the search fall back to",
+        "* ngspice's transient stepping, whose results mislead the search by about 1 % of the stack current.",
         ".options itl1=500 itl6=500",
-        "",
-        "* P_CG's gate on VSS",
-        "VBCG VB_CG 0 0",
         "",
         "* CS reference f I_stack - I_0 plus the trim, into one M_CS unit as a diode",
         "BCSREF VDD VB_CS I = max(csshare * i(VSTACK) - (csoffset - trimcode * trimlsb) * i(VREF), 1n) / csunits",
         f"XMREF VB_CS VB_CS 0 0 {cs.type} w={unit_um:g}u l={cs.l_um:g}u ng=1",
+        "* Newton starts the diode near its working VGS; from 0 V, some mismatch samples' first operating",
+        "* point falls back to ngspice's transient stepping.",
+        ".nodeset v(VB_CS)=0.45",
     ]
     return "\n".join(lines) + "\n"
 

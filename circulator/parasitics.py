@@ -6,7 +6,7 @@ from pathlib import Path
 
 # nets that the small-signal model knows; the rest are AC ground or bias
 MODEL_NETS = ("TX", "ANT", "RX", "GCD", "GCS", "X", "RXI", "VBCS")
-GROUND_NETS = ("VSS", "VDD", "VB_CD", "VB_CG")
+GROUND_NETS = ("VSS", "VDD", "VB_CD")
 ALIASES = {"VB_CS": "VBCS"}
 
 

@@ -15,8 +15,8 @@ The architecture was reviewed once before design work. Each finding below keeps 
    * - R1
      - A diode replica with an NMOS sink cannot make VB_CG, which sits near 0 V at tt and below it at ss_hot.
      - blocking
-     - A 1.2 V ± 5 % rail, and a headroom constraint in the sizing engine. The first fix, a servo on VB_CG with a 60 mV floor, proved infeasible (L1), so P_CG's gate is now on VSS and the servo moves M_CD's gate (R10). The bench stand-in still holds the stack current with an ideal servo on VB_CG and prints the VB_CG it needs (``vb_cg_v``), −0.09 V at ss_hot and −0.15 V at ss_room on the extracted first cut.
-     - ``vb_cg_v`` of the sparam bench at every corner, and ``tests/test_railed_bias.py`` for the revised bias. ``python -m circulator headroom`` gives the stack current from the gm/ID tables at each corner (T1). The schematic run at ss_hot with the real bias comes with the bias block (issue 11).
+     - A 1.2 V ± 5 % rail, and a headroom constraint in the sizing engine. The first fix, a servo on VB_CG with a 60 mV floor, proved infeasible (L1), so P_CG's gate is now on VSS and the servo moves M_CD's gate (R10). On the extracted first cut, an ideal servo on VB_CG needed −0.09 V at ss_hot and −0.15 V at ss_room. Since 2026-12-21 P_CG's gate is tied to VSS inside the cell (E4), and the bench's servo search sets VB_CD.
+     - ``vb_cd_v`` and ``istack_ma`` of the sparam bench at every corner, and ``tests/test_railed_bias.py`` for the revised bias. ``python -m circulator headroom`` gives the stack current from the gm/ID tables at each corner (T1). The schematic run at ss_hot with the real bias comes with the bias block (issue 11).
    * - R2
      - A doubled reference mirror ratio need not break 6 mW.
      - serious
@@ -163,6 +163,16 @@ Findings of the sizing engine
      - minor
      - The engine does not offer the tie yet. It needs the core drawn with the isolated p-well and a step like ``make well`` that adds both junctions.
      - The test cell of ``circulator/isolated.py`` (doc/isolated_pwell.md), run by hand on 2026-12-20.
+   * - E4
+     - Wire resistance of the extracted view cost t32 0.5 dB beyond the model at ss_hot and ss_room, so t32 missed by up to 0.19 dB. Shorting the extracted resistors net by net at ss_room put 0.23 dB on X (2.1 ohm from the devices to C_ANT, most of it a 2.2 um Metal5 run) and 0.4 dB on the 50 ohm VB_CG track, which left P_CG's common gate short of an AC ground.
+     - serious
+     - P_CG's gate is tied to VSS inside the cell on a Metal4 strap to M_CS's VSS stack, and the VB_CG port is gone; X is driven from M_CD's source bar through a Metal5 plane as wide as M_CD that runs on to C_ANT. The extracted t32 at ss_room rose from -8.19 dB to -7.65 dB.
+     - ``signoff run`` of 2026-12-21 on the extracted view, and the binding rows of every CI run.
+   * - E5
+     - The engine's fault prediction for M_CS at half width kept M_CS's full width in the small-signal model, so it predicted 28.8 dB of trimmed is31 at tt where ngspice gives 17.7 dB.
+     - serious
+     - The small-signal model now takes M_CS's width from the finger count of its operating point.
+     - ``test_halved_m_cs_prediction_against_ngspice`` (17.67 dB predicted, 17.71 dB in ngspice at tt, 2026-12-21).
 
 Second review of the plan
 -------------------------

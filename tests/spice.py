@@ -35,6 +35,18 @@ def bench(name):
     return text.replace(".include benches/", f".include {ROOT}/benches/")
 
 
+SEARCH_START = "* servo search:"
+SEARCH_END = "* end of the servo search\n"
+
+
+def servo_search():
+    """The sparam bench's search for VB_CD, for decks that must bias the block as the bench does."""
+    text = (ROOT / "benches" / "sparam.sp").read_text()
+    if text.count(SEARCH_START) != 1 or text.count(SEARCH_END) != 1:
+        raise RuntimeError("sparam.sp no longer has the one servo search that the tests copy")
+    return text[text.index(SEARCH_START):text.index(SEARCH_END) + len(SEARCH_END)]
+
+
 def run(folder, deck, name="run.sp"):
     """Run one deck single-threaded in its own folder; fail on any ngspice error."""
     folder = Path(folder)

@@ -64,8 +64,8 @@ def test_missing_spec_fails(tmp_path):
     ("limits = ", "limit = ", "must name the locked limits"),
     ("t21 = 0.1", "t21 = 'a lot'", "'t21' must be a number"),
     ("t21 = 0.1", "t21 = -0.1", "must not be negative"),
-    ('"RXI-X" = 44.3', '"RXI-VDD" = 44.3', "not a net or a pair of nets"),
-    ('"TX" = 21.4', '"TX" = -21.4', "must not be negative"),
+    ('"RXI-X" = 42.3', '"RXI-VDD" = 42.3', "not a net or a pair of nets"),
+    ('"TX" = 20.9', '"TX" = -20.9', "must not be negative"),
     ('wells = ["RXI"]', 'wells = ["VSS"]', "must list X and/or RXI"),
     ("fingers_cd = [10, 60]", "fingers_cd = [60, 10]", "low < high"),
     ("[bounds]", "[bound]", "no \\[bounds\\] table"),
@@ -155,7 +155,7 @@ def bench_deck(corner_name, extra_prints):
         f".include {spice.ROOT}/cells/qcirc_2g4.spice",
     ])
     title, _, body = deck.partition("\n")
-    marker = "print vb_cg_v vx_v vrxi_v istack_ma\n"
+    marker = "print vx_v vrxi_v istack_ma\n"
     assert marker in body
     body = body.replace(marker, marker + "".join(f"print {item}\n" for item in extra_prints))
     return f"{title}\n{header}\n{body}"
@@ -195,17 +195,6 @@ def runs(tmp_path_factory):
     return Runs(tmp_path_factory.mktemp("bench"))
 
 
-# The stand-in's servo loop does not always find its operating point in these
-# runs, which use the kit's models with this project's own .spiceinit; the
-# sign-off runs of the same decks do. Only that failure is expected here.
-NO_OPERATING_POINT = pytest.mark.xfail(
-    strict=True, raises=RuntimeError,
-    reason="listed in signoff/pending as tests:stand_in_operating_point")
-
-# The model's TX impedance has a real part about 15 % under ngspice's at tt.
-TX_IMPEDANCE = pytest.mark.xfail(strict=True, raises=AssertionError,
-                                 reason="listed in signoff/pending as tests:tx_port_impedance")
-
 
 def test_design_regulates_at_tt_and_rails_at_ss_room():
     point = design_point()
@@ -213,20 +202,20 @@ def test_design_regulates_at_tt_and_rails_at_ss_room():
     assert model.operating_point(point, corners()["ss_room"])["railed"]
 
 
-@pytest.mark.parametrize("corner_name", ["tt", pytest.param("ss_room", marks=NO_OPERATING_POINT)])
+@pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
 def test_operating_point_against_ngspice(runs, corner_name):
     values, _, _ = runs[corner_name]
     op = model.operating_point(design_point(), corners()[corner_name])
     print(f"{corner_name}: stack {op['stack'] * 1e3:.4f} / {values['istack_ma']:.4f} mA, "
           f"V(X) {op['vx']:.4f} / {values['vx_v']:.4f} V, V(RXI) {op['vrxi']:.4f} / {values['vrxi_v']:.4f} V "
           f"(model / ngspice)")
-    # the servo's finite gain leaves about 1 uA of error
+    # the bench's servo search holds the stack within about 0.1 uA of its target
     assert op["stack"] * 1e3 == pytest.approx(values["istack_ma"], rel=0.01)
     assert op["vx"] == pytest.approx(values["vx_v"], abs=0.01)
     assert op["vrxi"] == pytest.approx(values["vrxi_v"], abs=0.01)
 
 
-@pytest.mark.parametrize("corner_name", ["tt", pytest.param("ss_room", marks=NO_OPERATING_POINT)])
+@pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
 def test_transconductances_against_ngspice(runs, corner_name):
     values, _, _ = runs[corner_name]
     point, corner = design_point(), corners()[corner_name]
@@ -244,7 +233,7 @@ def test_transconductances_against_ngspice(runs, corner_name):
 TRANSMISSION = {(1, 0), (2, 1), (0, 0), (1, 1), (2, 2)}
 
 
-@pytest.mark.parametrize("corner_name", ["tt", pytest.param("ss_room", marks=NO_OPERATING_POINT)])
+@pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
 def test_s_parameters_against_ngspice(runs, corner_name):
     _, frequency, measured = runs[corner_name]
     index = int(np.argmin(np.abs(frequency - 2.4e9)))
@@ -262,14 +251,13 @@ def test_s_parameters_against_ngspice(runs, corner_name):
                 assert abs(ours - theirs) <= 0.02
 
 
-@pytest.mark.parametrize("corner_name", [pytest.param("tt", marks=TX_IMPEDANCE),
-                                         pytest.param("ss_room", marks=NO_OPERATING_POINT)])
+@pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
 def test_port_impedances_against_ngspice(runs, corner_name):
     _, frequency, measured = runs[corner_name]
     index = int(np.argmin(np.abs(frequency - 2.4e9)))
     point, corner = design_point(), corners()[corner_name]
     op = model.operating_point(point, corner)
-    predicted = model.port_impedances(point, corner, op, [frequency[index]])[0]
+    predicted = model.port_impedances(point, corner, op, [frequency[index]], layout=False)[0]
     diagonal = np.diagonal(measured[index])
     reference = 50.0 * (1 + diagonal) / (1 - diagonal)
     for port, ours, theirs in zip(model.PORTS, predicted, reference):
@@ -320,7 +308,6 @@ def test_path_a_against_ngspice_with_m_cs_gate_grounded(tmp_path):
     assert abs(math.degrees(np.angle(path_a / theirs))) < 5
 
 
-@NO_OPERATING_POINT
 def test_halved_m_cs_prediction_against_ngspice(tmp_path):
     point, corner = design_point(), corners()["tt"]
     centre = 2.4e9
@@ -378,3 +365,17 @@ def test_narrowed_trim_keeps_the_nominal_current(share):
     point = engine.narrowed(untrimmed, trimmed, share)
     assert point.trim_lsb == pytest.approx(0.5 + 2.0 * share)
     assert point.cs_offset - point.trim_code * point.trim_lsb == pytest.approx(0.0)
+
+
+def test_trim_search_passes_over_codes_without_an_operating_point():
+    # with I_0 raised by 5 LSB, the lowest codes drive the CS reference negative at ss_room
+    point, corner = design_point(), corners()["ss_room"]
+    shifted = engine.replace(point, cs_offset=point.cs_offset + 5 * point.trim_lsb)
+    with pytest.raises(model.ModelError, match="CS reference"):
+        model.operating_point(shifted, corner, code=0)
+    _, wanted = engine.trim_range(shifted, [corner], 2.4e9, 0.01)
+    (code, _), = wanted
+    unshifted, = engine.trim_range(point, [corner], 2.4e9, 0.01)[1]
+    print(f"ss_room: best code {code:.2f} with I_0 raised by 5 LSB, {unshifted[0]:.2f} without")
+    # the same CS current, 5 codes higher
+    assert code == pytest.approx(unshifted[0] + 5, abs=0.1)

@@ -93,7 +93,7 @@ def test_cell_has_core_devices_and_no_ideal_element():
     models = {card[0]: next(word for word in card if word in kit_models) for card in cards}
     assert all(name.startswith("X") for name in models)
     assert {"XM_CD", "XP_CG", "XM_CS", "XR_T", "XR_L", "XR_GD", "XR_GS", "XC_TXD", "XC_TXS"} <= set(models)
-    assert text.splitlines()[2] == ".subckt qcirc_2g4 TX ANT RX VDD VSS VB_CD VB_CG VB_CS"
+    assert text.splitlines()[2] == ".subckt qcirc_2g4 TX ANT RX VDD VSS VB_CD VB_CS"
 
 
 def test_large_caps_are_split():

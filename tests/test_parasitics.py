@@ -16,9 +16,9 @@ def test_sums_by_net_against_a_hand_count():
     assert coupled == pytest.approx({"RXI-X": 5.0})
 
 
-def test_bias_to_bias_caps_are_left_out():
+def test_caps_between_ground_nets_are_left_out():
     grounded, coupled = parasitics.measure(CASE, "qcirc_2g4")
-    assert "VB_CG" not in grounded and "VB_CD" not in grounded
+    assert "VB_CD" not in grounded and "VDD" not in grounded
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -10,7 +10,7 @@ from . import spice
 
 STAND_IN = spice.ROOT / "benches" / "qcirc_2g4_bias.inc"
 M_CS = "@n.xdut.xm_cs.nsg13_lv_nmos"
-SERVO = "BVBCD VB_CD 0 V = "
+RAIL = "VBCD VB_CD 0 {vdd - 0.05}"
 
 MARGIN_V = 0.05
 
@@ -25,30 +25,28 @@ let cs_vdss_v = {M_CS}[vdss]
 let cs_vsat_v = {M_CS}[vsat]
 print cs_vds_v cs_vdss_v cs_vsat_v
 """
-OPERATING_POINT = ("vb_cg_v", "vb_cd_v", "vx_v", "vrxi_v", "istack_ma", "cs_vds_v", "cs_vdss_v", "cs_vsat_v")
+OPERATING_POINT = ("vb_cd_v", "vx_v", "vrxi_v", "istack_ma", "cs_vds_v", "cs_vdss_v", "cs_vsat_v")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def _railed(folder):
-    """The generated stand-in with its servo pinned at the rail, VDD - 50 mV."""
-    lines = STAND_IN.read_text().splitlines()
-    servo = [index for index, line in enumerate(lines) if line.startswith(SERVO)]
-    if len(servo) != 1:
-        raise RuntimeError("the stand-in no longer has the one servo line this case replaces")
-    lines[servo[0]] = "VBCDRAIL VB_CD 0 {vdd - 0.05}"
-    path = folder / "railed_bias.inc"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+SEARCH_START, SEARCH_END = spice.SEARCH_START, spice.SEARCH_END
 
 
-def _deck(corner, include=None):
+def _pinned(text):
+    """The bench without its servo search, so that VB_CD stays at the rail, VDD - 50 mV."""
+    if text.count(SEARCH_START) != 1 or text.count(SEARCH_END) != 1:
+        raise RuntimeError("the bench no longer has the one servo search this case removes")
+    start, end = text.index(SEARCH_START), text.index(SEARCH_END) + len(SEARCH_END)
+    return text[:start] + text[end:]
+
+
+def _deck(corner, pinned):
     text = spice.bench("sparam.sp")
-    stand_in = f".include {spice.ROOT}/benches/qcirc_2g4_bias.inc"
-    printout = "print vb_cg_v vx_v vrxi_v istack_ma\n"
-    if stand_in not in text or printout not in text:
+    printout = "print vx_v vrxi_v istack_ma\n"
+    if printout not in text:
         raise RuntimeError("sparam.sp no longer has the lines this test replaces")
-    if include is not None:
-        text = text.replace(stand_in, f".include {include}")
+    if pinned:
+        text = _pinned(text)
     text = text.replace(printout, printout + PROBES)
     return text.replace("\n", "\n" + spice.header(corner), 1)
 
@@ -67,7 +65,7 @@ def _operating_point(log):
 
 def _measure(corner, folder, pinned):
     print(f"running sparam.sp at {corner} in {folder}, servo {'pinned at its rail' if pinned else 'free'}")
-    log = spice.run(folder, _deck(corner, _railed(folder) if pinned else None))
+    log = spice.run(folder, _deck(corner, pinned))
     point = _operating_point(log)
     figures = sparams.figures(sparams.s_matrix(sparams.load(folder)[1]))
 
@@ -86,26 +84,34 @@ def test_rows_read_from_the_limits():
     assert len(LIMITS) == len(ROWS) and all(value is not None for value in LIMITS.values())
 
 
-def test_stand_in_has_one_servo_clamp():
-    lines = [line for line in STAND_IN.read_text().splitlines() if line.startswith(SERVO)]
-    assert len(lines) == 1 and "vdd - 0.05" in lines[0]
+def test_stand_in_starts_vb_cd_at_the_rail():
+    lines = STAND_IN.read_text().splitlines()
+    assert lines.count(RAIL) == 1 and not [line for line in lines if line.startswith("BVBCD")]
+
+
+@pytest.mark.parametrize("name", ["sparam.sp", "power.sp"])
+def test_each_bench_searches_vb_cd_once(name):
+    text = spice.bench(name)
+    assert text.count(SEARCH_START) == 1 and text.count(SEARCH_END) == 1
+    assert SEARCH_START not in _pinned(text)
+
+
+def test_pinning_needs_the_search():
+    with pytest.raises(RuntimeError, match="servo search"):
+        _pinned("* title\n.control\nop\n.endc\n")
 
 
 # Pinned at tt, the stack runs far above its target, and rl2 and M_CS's saturation miss.
 PINNED_TT = pytest.mark.xfail(strict=True, raises=AssertionError,
                               reason="listed in signoff/pending as tests:tt_pinned_bias")
 
-# The stand-in's servo loop does not always find its operating point in these runs.
-NO_OPERATING_POINT = pytest.mark.xfail(strict=True, raises=RuntimeError,
-                                       reason="listed in signoff/pending as tests:stand_in_operating_point")
 
 
-# VB_CG at VSS and VB_CD pinned 50 mV under the supply, with the stand-in's CS feed,
+# P_CG's gate on VSS and VB_CD pinned 50 mV under the supply, with the stand-in's CS feed,
 # at tt and at ss_room, where the free servo rails by itself
 @pytest.mark.parametrize("corner", [pytest.param("tt", marks=PINNED_TT), "ss_room"])
 def test_railed_bias(tmp_path, corner):
     point, margin, figures = _measure(corner, tmp_path, pinned=True)
-    assert point["vb_cg_v"] == 0
     vdd = spice.CORNERS[corner][3]
     assert point["vb_cd_v"] == pytest.approx(vdd - 0.05, abs=1e-6)
 
@@ -117,7 +123,6 @@ def test_railed_bias(tmp_path, corner):
     assert not misses
 
 
-@NO_OPERATING_POINT
 def test_free_servo_rails_at_ss_room(tmp_path):
     point, _, _ = _measure("ss_room", tmp_path, pinned=False)
     assert point["vb_cd_v"] == pytest.approx(spice.CORNERS["ss_room"][3] - 0.05, abs=0.002)

@@ -270,9 +270,9 @@ def test_geometry_needs_exactly_one_well(drawn, tmp_path):
 # well net and the added capacitor
 
 NETLIST = """* extracted qcirc_2g4
-.subckt qcirc_2g4 TX ANT RX VDD VSS VB_CD VB_CG VB_CS
-X0 rxi VB_CG x_a x_well sg13_lv_pmos w=10u l=0.13u
-X1 x_b VB_CG rxi x_well sg13_lv_pmos w=10u l=0.13u
+.subckt qcirc_2g4 TX ANT RX VDD VSS VB_CD VB_CS
+X0 rxi VSS x_a x_well sg13_lv_pmos w=10u l=0.13u
+X1 x_b VSS rxi x_well sg13_lv_pmos w=10u l=0.13u
 X2 x_a VB_CS VSS VSS sg13_lv_nmos w=4u l=0.13u
 C0 x_a VSS 1.2f
 .ends qcirc_2g4

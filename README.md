@@ -111,20 +111,20 @@ Each binding row must hold at every locked corner with the margin of the specifi
 
 ### Results
 
-The run of 2026-12-20 (`make size`, about 17 minutes on 8 cores) reached 15,472 µm² of gate and MIM area in a cell of 189.7 µm square. P_CG's well on X met no point in any run (doc/design_review.rst, E1). SLSQP stops at its iteration limit, so the engine keeps the least-area point that met every constraint on the way. The trim range that covers every corner's best current and 3 sigma of mismatch would take M_CS or P_CG out of saturation at code 0 or 15, so the engine narrowed it to 56 % of that spread (LSB 1.53 I_REF). The full report is `build/size/report.md`.
+The run of 2026-12-21 (`python -m circulator size --start design/qcirc_2g4.toml`, about 17 minutes on 8 cores, started from the first run's sizes after the specification took the wiring capacitance of the cell with X's Metal5 plane and P_CG's gate on VSS) reached 16,490 µm² of gate and MIM area in a cell of 197.5 µm square. Only P_CG's well on RXI is sized, because the tie at X met no point in any run of 2026-12-20 (doc/design_review.rst, E1). SLSQP stops at its iteration limit, so the engine keeps the least-area point that met every constraint on the way. The trim range that covers every corner's best current and 3 sigma of mismatch would take M_CS or P_CG out of saturation at code 0 or 15, so the engine narrowed it to 2 % of the way from the untrimmed LSB to that spread (LSB 1.55 I_REF), and ss_room wants code 18.9 against the 15 that the DAC has. The full report is `build/size/report.md`.
 
 | Corner | Path A | Path B | Apart | S31 | Best code, is31 | M_CS halved, best code, is31 | Power, output mirror doubled |
 |---|---|---|---|---|---|---|---|
-| tt | −8.20 dB | −8.42 dB | 185.5° | −28.4 dB | 9, 28.6 dB | 6, 28.8 dB | 3.69 mW |
-| ss_hot | −9.22 dB | −10.19 dB | 187.8° | −24.8 dB | 11, 26.6 dB | 11, 26.5 dB | no operating point |
-| ss_room | −11.01 dB | −15.83 dB | 189.8° | −18.0 dB | 15, 25.1 dB | 15, 25.4 dB | no operating point |
-| ff_cold | −8.65 dB | −9.55 dB | 185.2° | −26.3 dB | 13, 29.5 dB | 10, 29.6 dB | 4.55 mW |
+| tt | −8.20 dB | −8.92 dB | 185.7° | −26.3 dB | 12, 28.2 dB | 15, 17.0 dB | 3.76 mW |
+| ss_hot | −9.15 dB | −10.42 dB | 188.0° | −23.7 dB | 12, 26.3 dB | 15, 17.6 dB | no operating point |
+| ss_room | −10.91 dB | −15.64 dB | 190.0° | −18.0 dB | 15, 24.5 dB | 15, 16.8 dB | no operating point |
+| ff_cold | −8.65 dB | −10.10 dB | 185.4° | −23.7 dB | 15, 28.9 dB | 15, 16.4 dB | 4.57 mW |
 
-Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. With M_CS halved the best code still gives over 25 dB, so the fault "CS width halved" would not fail the is31 row when it is built. With the output mirror doubled, the CS reference goes negative at ss_hot and ss_room, because I_0 doubles while the railed stack cannot follow, and the model finds no operating point there.
+Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. With M_CS halved the best code still gives 16.4 to 17.6 dB, so the fault "CS width halved" would not fail the is31 row when it is built; the prediction at tt agrees with ngspice to 0.04 dB (`test_halved_m_cs_prediction_against_ngspice`, 17.67 dB predicted and 17.71 dB in ngspice on the sizes of 2026-12-20). Before 2026-12-21 the engine kept M_CS's full width in its small-signal model under this fault and predicted over 25 dB (doc/design_review.rst, E5). With the output mirror doubled, the CS reference goes negative at ss_hot and ss_room, because I_0 doubles while the railed stack cannot follow, and the model finds no operating point there.
 
-At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.78 dB) and rl3 (5.38 dB) with the stack railed at 0.75 mA, ff at 85 °C misses rl2 (5.91 dB), and tt with bcs resistors misses rl2 (5.76 dB). sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with wcs resistors meet every row.
+At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.79 dB) and rl3 (5.37 dB) with the stack railed at 0.77 mA, ff at 85 °C misses rl2 (5.91 dB), and tt with bcs resistors misses rl2 (5.75 dB). sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with wcs resistors meet every row.
 
-The engine's model is compared with ngspice on the written netlist in `tests/test_engine.py`: at tt the stack current, V(X), V(RXI), the transconductances and every S-parameter agree within their tolerances, but the TX port impedance is 15 % off (`tests:tx_port_impedance`), and at ss_room the stand-in's servo does not find its operating point in the tests' own runs (`tests:stand_in_operating_point`), although signoff's runs of the same deck do.
+The engine's model is compared with ngspice on the written netlist in `tests/test_engine.py`, at tt, where the servo regulates, and at ss_room, where it rails: the stack current within 1 %, V(X) and V(RXI) within 10 mV, the transconductances within 3 %, the transmission and return-loss entries of S within 0.5 dB and the isolation entries within 0.02 of the incident wave, and the port impedances within 10 %. The impedance test compares the model without the wiring capacitance against the schematic; until 2026-12-21 it compared the model with the wiring against the schematic and missed by 15 % at TX.
 
 ## Block
 
@@ -135,7 +135,9 @@ The engine's model is compared with ngspice on the written netlist in `tests/tes
 | RX | out | receiver, 50 Ω, AC-coupled |
 | VDD | supply | 1.2 V ± 5 % from a regulated rail |
 | VSS | supply | ground and substrate |
-| VB_CD, VB_CG, VB_CS | in | gate biases, driven from the benches until the bias block lands |
+| VB_CD, VB_CS | in | gate biases of M_CD and M_CS, driven from the benches until the bias block lands |
+
+P_CG's gate is tied to VSS inside the cell, on a Metal4 strap to M_CS's VSS stack.
 
 ## Benches
 
@@ -144,11 +146,10 @@ The benches in `benches/` are plain ngspice decks that `signoff` runs at every l
 | Part | Stand-in |
 |---|---|
 | reference | a beta multiplier of kit devices (M1 one 10 µm finger, M2 four, 1 µm long, R_B of rppd) with an ideal 1:1 mirror and a start-up that injects current only below 0.2 V |
-| VB_CD | an ideal servo that holds the stack at N times I_REF, clamped 50 mV under VDD with a soft minimum |
-| VB_CG | VSS |
+| VB_CD | a DC source that starts at the rail, VDD − 50 mV; where the stack carries more than N times I_REF there, the bench's servo search moves it to where the stack carries N I_REF |
 | VB_CS | one M_CS unit as a diode, fed with (f I_stack − I_0 + code LSB) / M, where I_0 and the LSB are multiples of I_REF |
 
-The bench prints `vb_cd_v`, `vx_v`, `vrxi_v` and `istack_ma`, so you can see where the servo rails. The trim code is the sizes file's nominal code until the calibration loop lands.
+The servo search is in the `.control` block of both benches, between the lines `* servo search:` and `* end of the servo search`. The stack current rises with VB_CD, so the search runs one operating point at the rail and, if the stack carries more than its target there, halves the interval from 0 V to the rail 20 times, which holds VB_CD to about 1 µV. Each step is a plain operating point with VB_CD fixed, so there is no loop for ngspice's Newton solver to find, and a bench never falls back to ngspice's transient stepping (in `signoff run` of 2026-12-21, none of the 4 corner runs and 40 mismatch samples did). An earlier stand-in with an ideal integrating servo found no operating point at ss_room in some runs, and its 1 F integrator left the fallback's answer unsettled. The bench prints `vb_cd_v`, `vx_v`, `vrxi_v` and `istack_ma`, so you can see where the servo rails. The trim code is the sizes file's nominal code until the calibration loop lands.
 
 The sparam bench drives each port in turn from a 1 V source behind 50 Ω, and `python -m circulator sparams` computes the S-matrix as S_ij = 2 V_i − δ_ij. Each figure is the worst point of the band from `fstart` to `fstop` in 10 MHz steps. The tests compare this matrix with ngspice's own `.sp` and with scikit-rf's conversion of the Y-matrix of the same cell.
 
@@ -164,36 +165,40 @@ The capacitance comes from the kit's n-well junction data in `diodes.lib`, the a
 
 | Corner | V(RXI) | Temperature | Well capacitance |
 |---|---|---|---|
-| tt | 0.262 V | 27 °C | 49.7 fF |
-| ss_hot | 0.273 V | 85 °C | 51.4 fF |
-| ss_room | 0.202 V | 27 °C | 51.0 fF |
-| ff_cold | 0.209 V | −40 °C | 45.5 fF |
+| tt | 0.264 V | 27 °C | 50.6 fF |
+| ss_hot | 0.273 V | 85 °C | 52.4 fF |
+| ss_room | 0.200 V | 27 °C | 52.0 fF |
+| ff_cold | 0.211 V | −40 °C | 46.3 fF |
 
-The well is 282.0 µm² with a perimeter of 67.7 µm (`make well` on 2026-12-20).
+The well is 290.2 µm² with a perimeter of 68.8 µm (`make well` on 2026-12-21).
+
+### Wire resistance
+
+Shorting the extracted resistors net by net in copies of the ss_room run of 2026-12-21 (on the sizes of 2026-12-20, before the fixes below) showed where the wire resistance went: X's resistors cost 0.23 dB of t32 (2.1 Ω from M_CD's and P_CG's sources to C_ANT, most of it in a 2.2 µm Metal5 run), and the 50 Ω VB_CG track cost 0.4 dB, because P_CG's common gate had no AC ground closer than the bench. Adding 10 to 20 fF to X cost at most 0.01 dB. The generator now drops vias from the length of M_CD's source bar to a Metal5 plane as wide as M_CD that runs on to C_ANT, and ties P_CG's gate to VSS inside the cell on a Metal4 strap to M_CS's VSS stack; the VB_CG port is gone. On the same sizes the extracted t32 at ss_room rose from −8.19 dB to −7.65 dB.
 
 ## Status
 
-The figures below are on the sizes that `python -m circulator size` wrote on 2026-12-20 (`design/qcirc_2g4.toml`: M_CD 26, P_CG 27 and M_CS 15 fingers of 10 µm, P_CG's well on RXI, R_T 116.1 Ω, R_L 188.2 Ω, C_ANT 7.29 pF, C_RX 10.36 pF, C_TXD 4.68 pF, C_TXS 0.79 pF, a 2.03 mA stack target). Each cell gives the engine's prediction (with the wiring capacitance and P_CG's well) and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view in the same `make test` run.
+The figures below are on the sizes that `python -m circulator size` wrote on 2026-12-21 (`design/qcirc_2g4.toml`: M_CD 26, P_CG 28 and M_CS 16 fingers of 10 µm, P_CG's well on RXI, R_T 114.7 Ω, R_L 185.4 Ω, C_ANT 8.01 pF, C_RX 11.29 pF, C_TXD 4.66 pF, C_TXS 0.69 pF, a 2.04 mA stack target). Each cell gives the engine's prediction (with the wiring capacitance and P_CG's well) and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view, run on 2026-12-21; `make well` adds P_CG's well to the extracted runs, and its figure follows in brackets where it changes the row by more than 0.02 dB.
 
 | Figure | Limit | tt | ss_hot | ss_room | ff_cold |
 |---|---|---|---|---|---|
-| t21_db | ≥ −8 | −7.37 / −7.34 | −7.27 / −7.27 | −7.88 / −7.83 | −7.88 / −7.80 |
-| t32_db | ≥ −8 | −7.46 / −7.98 | −7.63 / **−8.13** | −7.68 / **−8.19** | −7.27 / −7.80 |
-| is31_db, untrimmed | ≥ 15 | 27.8 / 32.1 | 24.4 / 25.9 | 18.0 / 18.0 | 26.0 / 27.0 |
-| rl1_db | ≥ 6 | 6.90 / 6.80 | 6.37 / 6.27 | 6.97 / 6.83 | 7.50 / 7.39 |
-| rl2_db | ≥ 6 | 6.28 / 7.46 | 7.15 / 8.53 | 8.05 / 9.68 | 6.30 / 7.52 |
-| rl3_db | ≥ 6 | 7.69 / 7.84 | 6.71 / 6.94 | 6.11 / 6.37 | 7.87 / 7.96 |
-| stack current (mA) | | 2.03 / 2.02 | 1.79 railed / 1.76 | 1.25 railed / 1.23 | 1.75 / 1.74 |
-| power_mw | ≤ 6 | 2.52 / 2.51 | 2.11 / 2.77 | 1.47 / 2.23 | 2.28 / 2.16 |
+| t21_db | ≥ −8 | −7.37 / −7.13 | −7.26 / −7.09 | −7.88 / −7.69 | −7.87 / −7.61 |
+| t32_db | ≥ −8 | −7.48 / −7.44 (−7.50) | −7.64 / −7.58 (−7.65) | −7.68 / −7.62 (−7.69) | −7.29 / −7.25 (−7.30) |
+| is31_db, untrimmed | ≥ 15 | 25.9 / 25.7 | 23.4 / 23.0 (23.1) | 18.0 / 17.6 (17.7) | 23.5 / 23.2 |
+| rl1_db | ≥ 6 | 6.97 / 6.86 | 6.43 / 6.33 | 7.03 / 6.90 | 7.57 / 7.46 |
+| rl2_db | ≥ 6 | 6.28 / 6.63 | 7.10 / 7.61 | 8.00 / 8.66 | 6.31 / 6.68 |
+| rl3_db | ≥ 6 | 7.63 / 8.26 (7.93) | 6.69 / 7.19 (6.92) | 6.10 / 6.56 (6.32) | 7.81 / 8.41 (8.10) |
+| stack current (mA) | | 2.04 / 2.04 | 1.82 railed / 1.79 | 1.28 railed / 1.26 | 1.76 / 1.76 |
+| power_mw | ≤ 6 | 2.54 / 2.54 | 2.14 / 2.80 | 1.50 / 2.26 | 2.30 / 2.19 |
 
-The power bench runs every corner at the bench's VDD of 1.2 V, while the engine predicts at the corner's own supply. t32 misses by 0.13 dB at ss_hot and 0.19 dB at ss_room, because wire resistance costs more than the engine's 0.3 dB margin, and it stays in `signoff/pending`. With P_CG's well added (`make well`) t32 reaches −8.21 and −8.27 dB there, and rl3 loses up to 0.3 dB. The cell is 189.7 µm square (36,003 µm², limit 40,000 µm²) and passes DRC, LVS and extraction, and the three layout faults are each caught by LVS, DRC and the guard-ring check.
+The power bench runs every corner at the bench's VDD of 1.2 V, while the engine predicts at the corner's own supply. Every binding row holds at the four locked corners on the extracted view, with and without the well; the least margins are t32 0.31 dB and rl3 0.32 dB at ss_room with the well, and rl1 0.33 dB at ss_hot. The cell is 197.5 µm square (38,994 µm², limit 40,000 µm²) and passes DRC, LVS and extraction, and the three layout faults are each caught by LVS, DRC and the guard-ring check. The wiring capacitance of this cell, measured again with `python -m circulator parasitics`, is within 7 % of the figures in the specification, which came from the cell drawn from the previous sizes.
 
-Under the railed bias at ss_room the stack carries 1.23 mA of its 2.05 mA target and every row but t32 holds on the extracted view. With VB_CD pinned at VDD − 50 mV at tt, where the servo normally regulates, the stack runs at 3.2 mA and rl2 and M_CS's saturation miss (`tests:tt_pinned_bias`).
+Under the railed bias at ss_room the stack carries 1.26 mA of its 2.06 mA target. With VB_CD pinned at VDD − 50 mV at tt, where the servo normally regulates, the stack runs far above its target and rl2 and M_CS's saturation miss (`tests:tt_pinned_bias`).
 
 The rows and faults that are still open are listed in `signoff/pending`. Some open items cannot stand there, because `signoff` refuses a pending row under which nothing fails:
 
 - The is31 row is met at every corner without trim, so it is not listed, although the calibration loop that the row names does not exist yet.
-- The p1db, nf, iref and yield stretch rows have no bench yet and are reported as not measured. is23 misses its stretch limit (18.2 dB against 20 dB).
+- The p1db, nf, iref and yield stretch rows have no bench yet and are reported as not measured. is23 misses its stretch limit (19.06 dB against 20 dB at ss_hot, 2026-12-21).
 - The faults "CS width halved" and "reference mirror ratio doubled" are not built, because the trim and the reference they need do not exist yet. The engine's predictions for them are in `build/size/report.md`.
 - `signoff sim` exits 1 whenever a row misses or is not measured, so `make schematic` stops after its first bench while the trim rows are open, and CI does not run it yet.
 - The schematic view has no n-well capacitance either, because the kit's MOS model has none for the well to the substrate.
