@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, netlist, passives, sparams, tables
+from . import model, netlist, passives, sparams, tables, well
 
 # variables of the optimisation, in the order of the vector
 VARIABLES = ("fingers_cd", "fingers_cg", "fingers_cs", "r_t", "r_l", "c_ant", "c_rx", "c_txd", "c_txs",
@@ -136,7 +136,7 @@ def make_corner(name, table_name, vdd, temp, res, cap, tables_folder, passives_f
     values = passives.characterize(res, cap, temp, passives_folder)
     return model.Corner(
         name=name, table=tables.load(table_name, tables_folder), vdd=vdd, temp=temp, passives=values,
-        parasitics=dict(wiring or {}),
+        parasitics=dict(wiring or {}), junction=well.junction(),
         resistance=lambda ohm, w_um=4.0: passives.resistance(values, ohm, w_um),
         capacitance=lambda pf, count=1: passives.capacitance(values, pf, count))
 
@@ -194,22 +194,23 @@ def band(spec, points=None):
 
 
 def bias(point, corner, codes=(0, 15)):
-    """The operating point at the nominal code, and the least saturation margins over it and codes.
+    """The operating point at the nominal code, the least saturation margins over it and codes, and the
+    devices' small-signal parameters.
 
-    The caps do not enter it, so points that differ only in their caps share it."""
+    The caps enter none of them, so points that differ only in their caps share them."""
     op = model.operating_point(point, corner)
     margins = {"cs_margin": op["cs_margin"], "cg_margin": op["cg_margin"]}
     for code in codes:
         other = model.operating_point(point, corner, code=code)
         margins["cs_margin"] = min(margins["cs_margin"], other["cs_margin"])
         margins["cg_margin"] = min(margins["cg_margin"], other["cg_margin"])
-    return op, margins
+    return op, margins, model.devices(point, corner, op)
 
 
 def evaluate(point, corner, frequencies, codes=(0, 15), layout=True, biased=None):
     """Figures, bias and the saturation margins of one point at one corner; biased is bias()'s answer."""
-    op, margins = biased or bias(point, corner, codes)
-    figures = sparams.figures(model.s_parameters(point, corner, op, frequencies, layout=layout))
+    op, margins, parts = biased or bias(point, corner, codes)
+    figures = sparams.figures(model.s_parameters(point, corner, op, frequencies, layout=layout, parts=parts))
     result = {name: figures[f"{name}_db"] for name in ROWS}
     result.update({"power_mw": op["power"] * 1e3, "bench_power_mw": op["bench_power"] * 1e3, "op": op,
                    "forward": op["forward"], **margins})

@@ -281,11 +281,11 @@ def devices(point, corner, op):
     }
 
 
-def admittance(point, corner, op, frequencies, cut=(), layout=True, grounded=()):
+def admittance(point, corner, op, frequencies, cut=(), layout=True, grounded=(), parts=None):
     """Three-port Y-matrix (TX, ANT, RX) of the core at each frequency.
 
-    cut names gm terms set to zero, grounded names inner nodes held at AC ground, and layout adds the
-    well and wiring capacitance."""
+    cut names gm terms set to zero, grounded names inner nodes held at AC ground, layout adds the
+    well and wiring capacitance, and parts are devices()'s answer for this point and operating point."""
     nodes = [name for name in NODES if name not in grounded]
     index = {name: number for number, name in enumerate(nodes)}
     well_node = "X" if point.well == "X" else "RXI"
@@ -328,7 +328,7 @@ def admittance(point, corner, op, frequencies, cut=(), layout=True, grounded=())
         stamp(drain, bulk, 1j * omega * values["cdb"])
         stamp(source_node, bulk, 1j * omega * values["csb"])
 
-    parts = devices(point, corner, op)
+    parts = parts or devices(point, corner, op)
     mos("M_CD", None, "GCD", "X", None, parts["M_CD"])
     mos("P_CG", "RXI", None, "X", well_node, parts["P_CG"])
     mos("M_CS", "RXI", "GCS", None, None, parts["M_CS"])
@@ -358,9 +358,9 @@ def admittance(point, corner, op, frequencies, cut=(), layout=True, grounded=())
     return ypp - ypi @ np.linalg.solve(yii, yip)
 
 
-def s_parameters(point, corner, op, frequencies, cut=(), layout=True, grounded=()):
+def s_parameters(point, corner, op, frequencies, cut=(), layout=True, grounded=(), parts=None):
     import skrf
-    return skrf.network.y2s(admittance(point, corner, op, frequencies, cut, layout, grounded), z0=50.0)
+    return skrf.network.y2s(admittance(point, corner, op, frequencies, cut, layout, grounded, parts), z0=50.0)
 
 
 def path_balance(point, corner, op, frequency, layout=True):

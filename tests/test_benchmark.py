@@ -1,0 +1,187 @@
+"""The brute-force grid, the ngspice loop's slacks and the bench runner of the benchmark."""
+
+import functools
+import re
+
+import numpy as np
+import pytest
+
+from circulator import __main__ as cli
+from circulator import bench, engine, grid, loop, sizes
+
+from . import spice
+from .test_engine import copy_spec
+
+ROOT = spice.ROOT
+SPEC = ROOT / "specs/qcirc_2g4.toml"
+DESIGN = ROOT / "design/qcirc_2g4.toml"
+
+
+@functools.lru_cache(maxsize=None)
+def spec():
+    return engine.load_spec(SPEC)
+
+
+@functools.lru_cache(maxsize=None)
+def corners():
+    return engine.locked_corners(spec(), ROOT / "build/tables", ROOT / "build/passives")
+
+
+def centre():
+    return engine.point_from_sizes(sizes.load(DESIGN))
+
+
+# the grid's picker
+
+VALUES = (1.0, 2.0, 0.5, 0.5, 20.0, 20.0)
+
+
+@pytest.mark.parametrize("rows, expected", [
+    ([(12000.0, VALUES, 0.2, "tt:t21"), (11000.0, VALUES, 0.1, "tt:t32")], 11000.0),
+    ([(11000.0, VALUES, 0.1, "tt:t32"), (12000.0, VALUES, 0.2, "tt:t21")], 11000.0),
+    ([(11000.0, VALUES, 0.1, "tt:t32"), (11000.0, VALUES[::-1], 0.3, "tt:t21")], 11000.0),
+])
+def test_best_picks_the_least_area(rows, expected):
+    area, values, _, _ = grid.best(rows)
+    assert area == expected and values == VALUES
+
+
+def test_best_rejects_a_point_just_short_of_one_row():
+    rows = [(10000.0, VALUES, -0.001, "ss_room:t32"), (12000.0, VALUES[::-1], 0.0, "tt:rl1")]
+    area, values, _, _ = grid.best(rows)
+    assert area == 12000.0 and values == VALUES[::-1]
+
+
+def test_best_of_a_grid_with_no_feasible_point_fails():
+    rows = [(10000.0, VALUES, -0.5, "ss_room:t32"), (12000.0, VALUES, -0.01, "tt:rl1")]
+    with pytest.raises(grid.GridError, match=r"no point of the 2 in the grid .* closest misses tt:rl1 by 0.010"):
+        grid.best(rows)
+    with pytest.raises(grid.GridError, match="no point of the 0"):
+        grid.best([])
+
+
+def test_axes_hold_the_centre_inside_the_bounds():
+    point = centre()
+    axes = grid.axes(spec(), point)
+    for name in grid.VARIABLES:
+        low, high = spec()["bounds"][name]
+        assert getattr(point, name) in axes[name] or round(getattr(point, name), 3) in axes[name]
+        assert all(low <= value <= high for value in axes[name])
+        # values clipped to a bound merge, so an axis holds at most six
+        assert 2 <= len(axes[name]) <= 6 and axes[name] == sorted(set(axes[name]))
+
+
+def test_grid_agrees_with_the_engines_constraints():
+    # the grid shares one bias between points that differ in their caps; a point off the centre must get
+    # the same least slack as the engine's own evaluation
+    point = centre()
+    axes = grid.axes(spec(), point, (0.9, 1.1), (2,))
+    rows = grid.search(spec(), corners(), point, axes, workers=2)
+    assert len(rows) == 16
+    for area, values, least, label in rows[::5]:
+        labels, slacks = engine.constraints_at(spec(), grid.point_of(point, values), corners(), engine.band(spec()))
+        index = int(np.argmin(slacks))
+        print(f"{grid.format_values(values)}: grid {least:.4f} ({label}), engine {slacks[index]:.4f} ({labels[index]})")
+        assert least == pytest.approx(slacks[index], abs=1e-9) and label == labels[index]
+        assert area == pytest.approx(engine.area(grid.point_of(point, values)))
+
+
+def test_grid_command_with_no_feasible_point_exits_non_zero(tmp_path, capsys):
+    path = copy_spec(tmp_path, replace={"t21 = 0.1": "t21 = 5.0"})
+    code = cli.main(["grid", "--spec", str(path), "--sizes", str(DESIGN), "--tables", str(ROOT / "build/tables"),
+                     "--passives", str(ROOT / "build/passives"), "--cap-shares", "1.0", "--finger-steps", "0",
+                     "--workers", "1"])
+    out = capsys.readouterr().out
+    print(out)
+    assert code == 1
+    assert re.search(r"no point of the 1 in the grid meets every constraint; the closest misses \S+:t21", out)
+
+
+# the loop's slacks
+
+def figures(**changes):
+    values = {"t21": -7.0, "t32": -7.0, "is31": 20.0, "rl1": 7.0, "rl2": 7.0, "rl3": 7.0, "power_mw": 3.0}
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("name, limit", [("t21", -8.0), ("t32", -8.0), ("is31", 15.0), ("rl1", 6.0), ("rl2", 6.0),
+                                         ("rl3", 6.0)])
+@pytest.mark.parametrize("offset, holds", [(-0.001, False), (0.001, True)])
+def test_loop_slack_just_past_each_row(name, limit, offset, holds):
+    margin = spec()["margin"][name]
+    found = loop.slacks(spec(), figures(**{name: limit + margin + offset}))
+    assert (found[name] >= 0) == holds
+
+
+@pytest.mark.parametrize("offset, holds", [(0.001, False), (-0.001, True)])
+def test_loop_slack_just_past_the_power(offset, holds):
+    limit = spec()["rows"]["power"][2] - spec()["margin"]["power"]
+    assert (loop.slacks(spec(), figures(power_mw=limit + offset))["power"] >= 0) == holds
+
+
+def test_loop_constraints_name_every_corner():
+    labels, values = loop.constraints(spec(), centre(), {"tt": figures(), "ss_room": figures(t32=-9.0)})
+    assert labels[:2] == ["cell:area", "cell:core_fit"]
+    assert "tt:t32" in labels and "ss_room:power" in labels
+    assert values[labels.index("ss_room:t32")] < 0 < values[labels.index("tt:t32")]
+
+
+def test_loop_slacks_fail_on_a_missing_figure():
+    values = figures()
+    del values["rl2"]
+    with pytest.raises(KeyError):
+        loop.slacks(spec(), values)
+
+
+# the bench runner
+
+def test_layout_caps_name_the_schematic_nets():
+    point = centre()
+    cards = bench.layout_caps(spec(), point, corners()[0])
+    nodes = {tuple(card.split()[1:3]) for card in cards}
+    assert ("VB_CS", "VSS") in nodes and ("RXI", "X") in nodes and ("X", "VSS") in nodes
+    assert len(cards) == len(spec()["parasitics"]) + 1
+    well = next(card for card in cards if card.startswith("CWELL"))
+    assert well.split()[1] == "RXI" and 40e-15 < float(well.split()[3]) < 60e-15
+
+
+def test_printed_needs_exactly_one_value():
+    assert bench.printed("power_mw = 2.5\n", "power_mw") == 2.5
+    with pytest.raises(bench.BenchError, match="0 times"):
+        bench.printed("power = 2.5\n", "power_mw")
+    with pytest.raises(bench.BenchError, match="2 times"):
+        bench.printed("power_mw = 2.5\npower_mw = 2.6\n", "power_mw")
+
+
+def test_bench_runner_against_the_tests_own_run(tmp_path):
+    # the runner writes its own views from the sizes; at tt it must give what the committed views give
+    point = centre()
+    tt = [corner for corner in spec()["corners"] if corner["name"] == "tt"]
+    measured = bench.simulate(spec(), point, tmp_path / "runner", tt, workers=2)["tt"]
+    from circulator import sparams
+    folder = tmp_path / "committed"
+    spice.run(folder, spice.bench("sparam.sp").replace("\n", "\n" + spice.header("tt"), 1))
+    reference = sparams.figures(sparams.s_matrix(sparams.load(folder)[1]))
+    for name in bench.FIGURES:
+        print(f"tt {name}: runner {measured[name]:.4f}, committed views {reference[name + '_db']:.4f}")
+        assert measured[name] == pytest.approx(reference[name + "_db"], abs=0.02)
+
+
+# the grid's finding of 2026-12-21
+
+CASE = ROOT / "tests/cases/grid_least.toml"
+# Around the engine's sizes of 2026-12-21 (commit 5916dd7, 16,490 um2), a grid of 2 % cap steps and single
+# fingers found this point, with C_TXD 2 % smaller, at 16,428 um2 and with every constraint met.
+GRID_FINDING = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                 reason="listed in signoff/pending as tests:grid_beats_engine")
+
+
+@GRID_FINDING
+def test_engine_needs_no_more_area_than_the_grid_case():
+    case = engine.point_from_sizes(sizes.load(CASE))
+    _, values = engine.constraints_at(spec(), case, corners(), engine.band(spec()))
+    print(f"grid case: {engine.area(case):.0f} um2, least slack {np.min(values):.4f}; "
+          f"engine: {engine.area(centre()):.0f} um2")
+    assert np.min(values) >= 0
+    assert engine.area(centre()) <= engine.area(case) + 1e-6
