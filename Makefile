@@ -17,7 +17,7 @@ TABLES     := build/tables
 HEADROOM   := $(TABLES)/headroom.md
 LIMITS     := signoff/$(BLOCK).limits.toml
 
-.PHONY: all tables size netlist layout ringcheck well schematic signoff test clean
+.PHONY: all tables size benchmark scaling netlist layout ringcheck well schematic signoff test clean
 
 all: tables signoff
 
@@ -37,6 +37,14 @@ $(HEADROOM): circulator/tables.py circulator/headroom.py circulator/raw.py circu
 # size the block for least area; this takes about 20 minutes, so neither make nor CI runs it
 size: $(HEADROOM) | $(STAMP)
 	$(PYTHON) -m circulator size --spec specs/$(BLOCK).toml --out $(SIZES)
+
+# the engine against a brute-force grid and an ngspice loop, timed; a benchmark, which CI does not run
+benchmark: $(HEADROOM) | $(STAMP)
+	$(PYTHON) -m circulator benchmark --spec specs/$(BLOCK).toml --sizes $(SIZES) --out build/benchmark
+
+# how the engine's cost grows with its corners and variables; CI does not run it either
+scaling: $(HEADROOM) | $(STAMP)
+	$(PYTHON) -m circulator scaling --spec specs/$(BLOCK).toml --sizes $(SIZES) --out build/benchmark/scaling.md
 
 # write the schematic and the bench bias stand-in
 netlist: $(NETLIST)

@@ -130,7 +130,8 @@ def simulate(spec, point, folder, corners, model_corners=None, workers=None):
 
     With model_corners (the engine's corners, by name), each corner's netlist carries the spec's wiring
     caps and P_CG's well at that corner, as the engine's model does."""
-    folder = Path(folder)
+    # ngspice runs in each bench's folder, so the views are included by absolute paths
+    folder = Path(folder).resolve()
     jobs = []
     for corner in corners:
         where = folder / corner["name"]

@@ -1,5 +1,6 @@
 """The engine against brute force and against an ngspice loop, and how its cost grows."""
 
+import os
 import time
 from dataclasses import replace
 from pathlib import Path
@@ -34,23 +35,25 @@ def misses(spec, measured):
     return found
 
 
-def run_grid(spec, corners, centre, folder, workers=None, log=print):
-    """The grid around the engine's point; returns the report lines, the best point and its area."""
-    axes = grid.axes(spec, centre)
+def run_grid(spec, corners, centre, shares, steps, workers=None, log=print):
+    """A grid around the engine's point; returns the report lines and the best row, or the lines and None."""
+    axes = grid.axes(spec, centre, shares, steps)
     started = time.monotonic()
     rows = grid.search(spec, corners, centre, axes, workers)
     wall = time.monotonic() - started
     log(f"grid: {grid.summary(rows, axes)}, {wall:.0f} s")
-    area, values, least, label = grid.best(rows)
-    point = grid.point_of(centre, values)
-    engine_area = engine.area(centre)
-    log(f"grid: least area {area:.0f} um2 at {grid.format_values(values)}; the engine's point has {engine_area:.0f} um2")
-    lines = [f"Grid: {grid.summary(rows, axes)}, {wall:.0f} s on the engine's model.", "",
-             "| Variable | Values |", "|---|---|"]
-    lines += [f"| {name} | {', '.join(f'{value:g}' for value in axes[name])} |" for name in grid.VARIABLES]
-    lines += ["", f"The engine's point: {engine_area:.0f} um2. The grid's least: {area:.0f} um2 at "
-                  f"{grid.format_values(values)}, least slack {least:.3f} ({label}).", ""]
-    return lines, point, area
+    lines = [f"Grid of {', '.join(f'{share:g}' for share in shares)} times each cap and {', '.join(map(str, steps))} "
+             f"fingers: {grid.summary(rows, axes)}, {wall:.0f} s on the engine's model.", ""]
+    try:
+        row = grid.best(rows)
+    except grid.GridError as error:
+        log(f"grid: {error}")
+        return lines + [f"{error}.", ""], None
+    area, values, least, label = row
+    log(f"grid: least area {area:.0f} um2 at {grid.format_values(values)}; the engine's point has "
+        f"{engine.area(centre):.0f} um2")
+    lines += [f"The least area: {area:.0f} um2 at {grid.format_values(values)}, least slack {least:.3f} ({label}).", ""]
+    return lines, row
 
 
 def resimulate(spec, corners, points, folder, workers=None, log=print):
@@ -76,52 +79,73 @@ def start_point(centre):
 
 
 def run_race(spec, corners, centre, folder, iterations, workers=None, log=print):
-    """The engine and the ngspice loop from the same start over the same variables, timed."""
+    """The engine and the ngspice loop from the same start over the same variables, timed; the loop stops
+    at the engine's area, or at the same iteration limit."""
     from . import loop
     start = start_point(centre)
     fixed = [name for name in engine.VARIABLES if name not in grid.VARIABLES]
+    counter = {}
     started = time.monotonic()
-    ours = engine.optimise(spec, corners, start, log, iterations, fixed=fixed)
+    ours = engine.optimise(spec, corners, start, log, iterations, fixed=fixed, counter=counter)
     engine_wall = time.monotonic() - started
-    theirs, measured, evaluations, loop_wall = loop.run(spec, corners, start, Path(folder) / "loop", iterations,
-                                                        workers, log)
+    target = engine.area(ours)
+    theirs, measured, evaluations, loop_wall, met = loop.run(spec, corners, start, Path(folder) / "loop",
+                                                             iterations, workers, log, target_area=target)
     by_name = {corner.name: corner for corner in corners}
     ours_measured = bench.simulate(spec, ours, Path(folder) / "engine_6", spec["corners"], by_name, workers)
     ratio = loop_wall / engine_wall
-    log(f"benchmark: engine {engine.area(ours):.0f} um2 in {engine_wall:.0f} s, loop {engine.area(theirs):.0f} um2 "
+    reached = met and engine.area(theirs) <= target
+    log(f"benchmark: engine {target:.0f} um2 in {engine_wall:.0f} s, loop {engine.area(theirs):.0f} um2 "
         f"in {loop_wall:.0f} s ({evaluations} evaluations); the loop took {ratio:.1f} times as long")
-    lines = [f"Both start from {engine.area(start):.0f} um2 (the engine's point with every cap 20 % larger and four more "
-             f"fingers on M_CD and P_CG) and run SLSQP over {', '.join(grid.VARIABLES)} for at most {iterations} "
-             "iterations, with the same options; the other variables keep the engine's values.", "",
+    lines = [f"Both start from {engine.area(start):.0f} um2 (the engine's point with every cap 20 % larger and four "
+             f"more fingers on M_CD and P_CG) and run SLSQP with the same options over {', '.join(grid.VARIABLES)}; "
+             "the other variables keep the engine's values. The engine runs at most "
+             f"{iterations} iterations on its model. The loop runs the sparam and power benches at the four locked "
+             "corners for every evaluation, on netlists with the specification's wiring caps and P_CG's well, "
+             f"{workers or 'one a core'} ngspice runs at once, each on one thread, and stops at the first step that "
+             "meets every row with the specification's margins at no more than the engine's area, or at the same "
+             "iteration limit. The loop checks the rows and the power; the saturation and forward-bias constraints "
+             "of the engine come from its model and have no bench yet.", "",
              "| Optimiser | Area (um2) | Wall time (s) | Evaluations |", "|---|---|---|---|",
-             f"| engine (model) | {engine.area(ours):.0f} | {engine_wall:.0f} | |",
-             f"| ngspice loop | {engine.area(theirs):.0f} | {loop_wall:.0f} | {evaluations} |", "",
+             f"| engine (model) | {target:.0f} | {engine_wall:.1f} | {counter.get('n', 0)} |",
+             f"| ngspice loop | {engine.area(theirs):.0f} | {loop_wall:.1f} | {evaluations} |", "",
+             f"The loop {'reached' if reached else 'did not reach'} the engine's area"
+             f"{'' if met else ', and no step of it met every constraint'}. "
              f"Ratio of wall times, loop to engine: {ratio:.1f}.", ""]
     lines += figures_table("engine, six variables, in ngspice", ours_measured)
-    lines += ["", f"Misses: {', '.join(misses(spec, ours_measured)) or 'none'}.", ""]
+    lines += ["", f"Misses against the limits: {', '.join(misses(spec, ours_measured)) or 'none'}.", ""]
     lines += figures_table("ngspice loop", measured)
-    lines += ["", f"Misses: {', '.join(misses(spec, measured)) or 'none'}.", ""]
+    lines += ["", f"Misses against the limits: {', '.join(misses(spec, measured)) or 'none'}.", ""]
     return lines, ratio
 
 
+def cpu_seconds():
+    """User and system time of this process and of its ended children."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def run_scaling(spec, corners, crossings, centre, iterations, log=print):
-    """Wall time of the engine's SLSQP for 1, 2, 4 and 8 corners and 3 and 6 variables, at a fixed iteration count."""
+    """Wall and CPU time of the engine's SLSQP for 1, 2, 4 and 8 corners and 3 and 6 variables, at a fixed
+    iteration count from the common start."""
     sets = {1: corners[:1], 2: corners[:2], 4: corners, 8: corners + crossings[:4]}
     variable_sets = {3: ("c_ant", "c_rx", "c_txd"), 6: grid.VARIABLES}
     start = start_point(centre)
-    lines = [f"Wall time of {iterations} SLSQP iterations from the common start, each constraint evaluation "
-             "running the corners in parallel, one process a corner.", "",
-             "| Corners | Variables | Wall time (s) | Evaluations | Seconds an evaluation |", "|---|---|---|---|---|"]
+    lines = [f"{iterations} SLSQP iterations from the common start on {os.cpu_count()} cores; each constraint "
+             "evaluation runs its corners in parallel, one process a corner. The 8-corner set adds the crossings "
+             f"{', '.join(corner.name for corner in crossings[:4])} to the locked corners.", "",
+             "| Corners | Variables | Evaluations | Wall time (s) | CPU time (s) | CPU seconds an evaluation |",
+             "|---|---|---|---|---|---|"]
     for count, chosen in sets.items():
         for number, names in variable_sets.items():
             fixed = [name for name in engine.VARIABLES if name not in names]
-            counter = {"n": 0}
-
-            def quiet(message, counter=counter):
-                counter["last"] = message
-            started = time.monotonic()
-            engine.optimise(spec, chosen, start, quiet, iterations, fixed=fixed, counter=counter)
-            wall = time.monotonic() - started
-            lines.append(f"| {count} | {number} | {wall:.1f} | {counter['n']} | {wall / max(counter['n'], 1):.2f} |")
-            log(f"scaling: {count} corners, {number} variables: {wall:.1f} s, {counter['n']} evaluations")
+            counter = {}
+            started, cpu = time.monotonic(), cpu_seconds()
+            engine.optimise(spec, chosen, start, lambda message: None, iterations, fixed=fixed, counter=counter)
+            wall, cpu = time.monotonic() - started, cpu_seconds() - cpu
+            evaluations = counter.get("n", 0)
+            lines.append(f"| {count} | {number} | {evaluations} | {wall:.1f} | {cpu:.1f} | "
+                         f"{cpu / max(evaluations, 1):.3f} |")
+            log(f"scaling: {count} corners, {number} variables: {evaluations} evaluations, {wall:.1f} s wall, "
+                f"{cpu:.1f} s CPU")
     return lines

@@ -15,6 +15,9 @@ VARIABLES = CAPS + FINGERS
 # values each, so that the centre is a grid point
 CAP_SHARES = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 FINGER_STEPS = (-6, -4, -2, 0, 2, 4)
+# a fine grid: 2 % cap steps and single fingers
+FINE_CAP_SHARES = (0.94, 0.96, 0.98, 1.0, 1.02, 1.04)
+FINE_FINGER_STEPS = (-3, -2, -1, 0, 1, 2)
 
 
 class GridError(Exception):

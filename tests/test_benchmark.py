@@ -168,20 +168,56 @@ def test_bench_runner_against_the_tests_own_run(tmp_path):
         assert measured[name] == pytest.approx(reference[name + "_db"], abs=0.02)
 
 
-# the grid's finding of 2026-12-21
+# the grid's findings of 2026-12-21
 
-CASE = ROOT / "tests/cases/grid_least.toml"
 # Around the engine's sizes of 2026-12-21 (commit 5916dd7, 16,490 um2), a grid of 2 % cap steps and single
-# fingers found this point, with C_TXD 2 % smaller, at 16,428 um2 and with every constraint met.
+# fingers found grid_least.toml, with C_TXD 2 % smaller, at 16,428 um2 and with every constraint met. The
+# engine then polished its caps one by one (engine.polish) and reached 15,728 um2, around which the same grid
+# found grid_least_polished.toml, with C_ANT 4 % larger and C_RX 4 % smaller, at 15,638 um2. The engine's
+# sizes must need no more area than either point.
 GRID_FINDING = pytest.mark.xfail(strict=True, raises=AssertionError,
                                  reason="listed in signoff/pending as tests:grid_beats_engine")
 
 
-@GRID_FINDING
-def test_engine_needs_no_more_area_than_the_grid_case():
-    case = engine.point_from_sizes(sizes.load(CASE))
-    _, values = engine.constraints_at(spec(), case, corners(), engine.band(spec()))
-    print(f"grid case: {engine.area(case):.0f} um2, least slack {np.min(values):.4f}; "
+@pytest.mark.parametrize("case", ["grid_least.toml", pytest.param("grid_least_polished.toml", marks=GRID_FINDING)])
+def test_engine_needs_no_more_area_than_the_grid_case(case):
+    found = engine.point_from_sizes(sizes.load(ROOT / "tests/cases" / case))
+    _, values = engine.constraints_at(spec(), found, corners(), engine.band(spec()))
+    print(f"{case}: {engine.area(found):.0f} um2, least slack {np.min(values):.4f}; "
           f"engine: {engine.area(centre()):.0f} um2")
     assert np.min(values) >= 0
-    assert engine.area(centre()) <= engine.area(case) + 1e-6
+    assert engine.area(centre()) <= engine.area(found) + 1e-6
+
+
+# the loop's control, on made-up bench figures
+
+def made_up_simulate(spec, point, folder, corners, model_corners=None, workers=None):
+    """Figures that meet every row while the summed coupling caps stay above 20 pF."""
+    surplus = point.c_ant + point.c_rx + point.c_txd + point.c_txs - 20.0
+    values = figures(t21=-7.9 + surplus / 10)
+    return {corner["name"]: dict(values) for corner in corners}
+
+
+def test_loop_keeps_the_least_area_that_met_every_row(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.bench, "simulate", made_up_simulate)
+    start = grid.point_of(centre(), (8.0, 10.0, 4.0, 1.0, 26.0, 28.0))
+    point, measured, evaluations, wall, met = loop.run(spec(), corners(), start, tmp_path, iterations=20,
+                                                       workers=1, log=print)
+    caps = point.c_ant + point.c_rx + point.c_txd + point.c_txs
+    print(f"{evaluations} evaluations, caps {caps:.3f} pF, area {engine.area(point):.0f} um2")
+    assert met and caps >= 20.0 - 1e-9
+    assert engine.area(point) < engine.area(start)
+    assert min(loop.constraints(spec(), point, measured)[1]) >= 0
+
+
+def test_loop_stops_at_the_target_area(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.bench, "simulate", made_up_simulate)
+    start = grid.point_of(centre(), (8.0, 10.0, 4.0, 1.0, 26.0, 28.0))
+    target = engine.area(start) - 1.0
+    point, _, evaluations, _, met = loop.run(spec(), corners(), start, tmp_path, iterations=20, workers=1,
+                                             log=print, target_area=target)
+    free = loop.run(spec(), corners(), start, tmp_path / "free", iterations=20, workers=1, log=print)
+    print(f"stopped after {evaluations} evaluations at {engine.area(point):.0f} um2; unstopped "
+          f"{free[2]} evaluations, {engine.area(free[0]):.0f} um2")
+    assert met and engine.area(point) <= target
+    assert evaluations < free[2]

@@ -379,3 +379,51 @@ def test_trim_search_passes_over_codes_without_an_operating_point():
     print(f"ss_room: best code {code:.2f} with I_0 raised by 5 LSB, {unshifted[0]:.2f} without")
     # the same CS current, 5 codes higher
     assert code == pytest.approx(unshifted[0] + 5, abs=0.1)
+
+
+# polishing the caps
+
+FLOORS = {"c_ant": 5.0004, "c_rx": 7.25, "c_txd": 3.1, "c_txs": 0.5}
+
+
+def fake_check(spec, point, corners, frequencies):
+    """Misses wherever a cap is under its floor."""
+    return [(f"tt:{name}", getattr(point, name) - floor) for name, floor in FLOORS.items()
+            if getattr(point, name) < floor]
+
+
+def test_polish_shrinks_each_cap_to_its_floor_on_the_grid(monkeypatch):
+    monkeypatch.setattr(engine, "check", fake_check)
+    point = model.Point(c_ant=9.0, c_rx=11.0, c_txd=4.6, c_txs=0.7)
+    polished = engine.polish(spec(), [], point, [])
+    found = {name: getattr(polished, name) for name in FLOORS}
+    print(found)
+    # on the 1 fF grid, at or above each floor, and within the bisection's last interval (about 2 fF) and
+    # the rounding above it; c_txs's floor is its lower bound, which holds at once
+    for name, floor in FLOORS.items():
+        assert round(found[name] * 1000) == pytest.approx(found[name] * 1000, abs=1e-6)
+        assert floor <= found[name] <= floor + 0.003
+    assert found["c_txs"] == 0.5
+    assert engine.area(polished) < engine.area(point)
+
+
+def test_polish_keeps_a_point_that_cannot_shrink(monkeypatch):
+    monkeypatch.setattr(engine, "check", fake_check)
+    point = model.Point(c_ant=5.001, c_rx=7.25, c_txd=3.1, c_txs=0.5)
+    assert engine.polish(spec(), [], point, []) == point
+
+
+def test_polish_ends_an_off_grid_cap_on_the_grid(monkeypatch):
+    monkeypatch.setattr(engine, "check", fake_check)
+    point = model.Point(c_ant=FLOORS["c_ant"], c_rx=7.25, c_txd=3.1, c_txs=0.5)
+    assert engine.polish(spec(), [], point, []).c_ant == 5.001
+
+
+def test_polish_takes_no_value_that_misses(monkeypatch):
+    # feasible only on two islands of c_ant, so bisection can land between them; every taken value is checked
+    def islands(spec, point, corners, frequencies):
+        ok = 6.0 <= point.c_ant <= 6.5 or point.c_ant >= 8.0
+        return [] if ok else [("tt:c_ant", -1.0)]
+    monkeypatch.setattr(engine, "check", islands)
+    polished = engine.polish(spec(), [], model.Point(c_ant=9.0, c_rx=11.0, c_txd=4.6, c_txs=0.7), [])
+    assert not islands(None, polished, None, None)
