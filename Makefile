@@ -40,7 +40,8 @@ size: $(HEADROOM) | $(STAMP)
 
 # the engine against a brute-force grid and an ngspice loop, timed; a benchmark, which CI does not run
 benchmark: $(HEADROOM) | $(STAMP)
-	$(PYTHON) -m circulator benchmark --spec specs/$(BLOCK).toml --sizes $(SIZES) --out build/benchmark
+	$(PYTHON) -m circulator benchmark --spec specs/$(BLOCK).toml --sizes $(SIZES) --out build/benchmark \
+		--sizes-out build/benchmark/loop.toml
 
 # how the engine's cost grows with its corners and variables; CI does not run it either
 scaling: $(HEADROOM) | $(STAMP)

@@ -151,6 +151,8 @@ def run_size(args):
     point = engine.narrowed(untrimmed, point, low)
     if low < 1.0:
         print(f"size: the trim range is narrowed to {low * 100:.0f} % of the spread, LSB {point.trim_lsb:.4f} I_REF")
+    # the checks and the predictions are of the point as the sizes file holds it
+    point = engine.as_written(spec, point)
     misses = engine.check(spec, point, corners, engine.band(spec))
     if misses:
         print("size: the trimmed point misses " + ", ".join(f"{label} by {-value:.3f}" for label, value in misses))
@@ -203,12 +205,18 @@ def run_benchmark(args):
     resim, _ = benchmark.resimulate(spec, corners, {"engine": centre, "grid": point}, out / "resim", args.workers)
     lines += ["Both points in ngspice, on the written netlist with the specification's wiring caps and P_CG's "
               "well added, at the locked corners (the power bench at each corner's own supply):", ""] + resim
-    race, ratio = benchmark.run_race(spec, corners, centre, out, args.iterations, args.workers)
+    race, ratios, ended = benchmark.run_race(spec, corners, centre, out, args.iterations, args.workers)
     lines += ["## ngspice loop", ""] + race
+    if args.sizes_out:
+        whole = grid.point_of(ended, [getattr(ended, name) for name in grid.CAPS]
+                              + [float(round(getattr(ended, name))) for name in grid.FINGERS])
+        Path(args.sizes_out).write_text(grid.sizes_text(spec, whole, "python -m circulator benchmark (the loop's end, "
+                                                                     "fingers rounded)") + "\n")
     report = out / "report.md"
     report.write_text("\n".join(lines) + "\n")
-    print(f"benchmark: engine {engine.area(centre):.0f} um2, grid {best[0]:.0f} um2; the loop took {ratio:.1f} "
-          f"times the engine's wall time; wrote {report}")
+    print(f"benchmark: engine {engine.area(centre):.0f} um2, grid {best[0]:.0f} um2; the loop took {ratios[0]:.2f} "
+          f"times the engine's wall time to reach its six-variable area and {ratios[1]:.2f} times to its own end; "
+          f"wrote {report}")
     return 0
 
 
@@ -333,6 +341,8 @@ def main(argv=None):
         step.add_argument("--out", default=out)
         step.add_argument("--iterations", type=int, default=iterations)
         step.add_argument("--workers", type=int, help="processes or ngspice runs at once (default: one a core)")
+        if name == "benchmark":
+            step.add_argument("--sizes-out", help="write the loop's last point, with whole fingers, as a sizes file")
         step.set_defaults(run=run)
 
     step = steps.add_parser("grid", help="the brute-force grid alone, on the engine's model, around --sizes")

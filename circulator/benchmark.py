@@ -70,53 +70,68 @@ def resimulate(spec, corners, points, folder, workers=None, log=print):
     return lines, found
 
 
+# caps that the common start makes larger; a larger C_RX, whose pieces set the cell's side, breaks the area limit
+GROWN = ("c_ant", "c_txd", "c_txs")
+GROWTH = 1.2
+
+
 def start_point(centre):
-    """A common start for the engine and the loop: the engine's point with every cap 20 % larger and four
-    more fingers on M_CD and P_CG."""
-    changes = {name: round(getattr(centre, name) * 1.2, 3) for name in grid.CAPS}
-    changes.update({name: getattr(centre, name) + 4 for name in grid.FINGERS})
-    return replace(centre, **changes)
+    """A common start for the engine and the loop: the engine's point with C_ANT, C_TXD and C_TXS 20 % larger."""
+    return replace(centre, **{name: round(getattr(centre, name) * GROWTH, 3) for name in GROWN})
 
 
 def run_race(spec, corners, centre, folder, iterations, workers=None, log=print):
-    """The engine and the ngspice loop from the same start over the same variables, timed; the loop stops
-    at the engine's area, or at the same iteration limit."""
+    """The engine and the ngspice loop from the same start over the same variables, timed. The loop runs
+    twice: once stopping at the first step that meets every row at no more than the engine's area, and once
+    to SLSQP's own end, with the engine's options and iteration limit."""
     from . import loop
     start = start_point(centre)
+    frequencies = engine.band(spec)
+    start_misses = engine.check(spec, start, corners, frequencies)
     fixed = [name for name in engine.VARIABLES if name not in grid.VARIABLES]
     counter = {}
     started = time.monotonic()
     ours = engine.optimise(spec, corners, start, log, iterations, fixed=fixed, counter=counter)
     engine_wall = time.monotonic() - started
     target = engine.area(ours)
-    theirs, measured, evaluations, loop_wall, met = loop.run(spec, corners, start, Path(folder) / "loop",
-                                                             iterations, workers, log, target_area=target)
+    ours_misses = engine.check(spec, ours, corners, frequencies)
+    stopped = loop.run(spec, corners, start, Path(folder) / "loop_to_target", iterations, workers, log,
+                       target_area=target)
+    ended = loop.run(spec, corners, start, Path(folder) / "loop_to_end", iterations, workers, log)
     by_name = {corner.name: corner for corner in corners}
     ours_measured = bench.simulate(spec, ours, Path(folder) / "engine_6", spec["corners"], by_name, workers)
-    ratio = loop_wall / engine_wall
-    reached = met and engine.area(theirs) <= target
-    log(f"benchmark: engine {target:.0f} um2 in {engine_wall:.0f} s, loop {engine.area(theirs):.0f} um2 "
-        f"in {loop_wall:.0f} s ({evaluations} evaluations); the loop took {ratio:.1f} times as long")
-    lines = [f"Both start from {engine.area(start):.0f} um2 (the engine's point with every cap 20 % larger and four "
-             f"more fingers on M_CD and P_CG) and run SLSQP with the same options over {', '.join(grid.VARIABLES)}; "
-             "the other variables keep the engine's values. The engine runs at most "
-             f"{iterations} iterations on its model. The loop runs the sparam and power benches at the four locked "
-             "corners for every evaluation, on netlists with the specification's wiring caps and P_CG's well, "
-             f"{workers or 'one a core'} ngspice runs at once, each on one thread, and stops at the first step that "
-             "meets every row with the specification's margins at no more than the engine's area, or at the same "
-             "iteration limit. The loop checks the rows and the power; the saturation and forward-bias constraints "
-             "of the engine come from its model and have no bench yet.", "",
-             "| Optimiser | Area (um2) | Wall time (s) | Evaluations |", "|---|---|---|---|",
-             f"| engine (model) | {target:.0f} | {engine_wall:.1f} | {counter.get('n', 0)} |",
-             f"| ngspice loop | {engine.area(theirs):.0f} | {loop_wall:.1f} | {evaluations} |", "",
-             f"The loop {'reached' if reached else 'did not reach'} the engine's area"
-             f"{'' if met else ', and no step of it met every constraint'}. "
-             f"Ratio of wall times, loop to engine: {ratio:.1f}.", ""]
+    runs = f"{workers} ngspice runs" if workers else f"as many ngspice runs as there are cores ({os.cpu_count()})"
+
+    def verdict(found):
+        return "meets every constraint" if not found else "misses " + ", ".join(
+            f"{label} by {-value:.4f}" for label, value in found)
+
+    def row(name, point, wall, evaluations, met):
+        return (f"| {name} | {engine.area(point):.0f} | {'yes' if met else 'no'} | {wall:.1f} | {evaluations} | "
+                f"{wall / engine_wall:.2f} |")
+
+    lines = [f"Both start from {engine.area(start):.0f} um2, the engine's point with C_ANT, C_TXD and C_TXS 20 % "
+             f"larger, which on the model {verdict(start_misses)}, and run SLSQP with the same options (at most "
+             f"{iterations} iterations) over {', '.join(grid.VARIABLES)}, with the finger counts continuous; the "
+             "other variables keep the engine's values. The loop runs the sparam and power benches at the four "
+             "locked corners for every evaluation, on netlists with the specification's wiring caps and P_CG's "
+             f"well, {runs} at once, each on one thread. It judges the rows and the power with the specification's "
+             "margins; the engine's saturation and forward-bias constraints come from its model and have no bench "
+             f"yet. On its model the engine's point {verdict(ours_misses)}.", "",
+             "| Optimiser | Area (um2) | Met every constraint | Wall time (s) | Evaluations | Wall time / engine's |",
+             "|---|---|---|---|---|---|",
+             row("engine, on its model", ours, engine_wall, counter.get("n", 0), not ours_misses),
+             row("ngspice loop, stopped at the engine's area", stopped[0], stopped[3], stopped[2], stopped[4]),
+             row("ngspice loop, to SLSQP's end", ended[0], ended[3], ended[2], ended[4]), ""]
     lines += figures_table("engine, six variables, in ngspice", ours_measured)
     lines += ["", f"Misses against the limits: {', '.join(misses(spec, ours_measured)) or 'none'}.", ""]
-    lines += figures_table("ngspice loop", measured)
-    lines += ["", f"Misses against the limits: {', '.join(misses(spec, measured)) or 'none'}.", ""]
-    return lines, ratio
+    for name, result in (("ngspice loop, stopped", stopped), ("ngspice loop, to its end", ended)):
+        lines += figures_table(name, result[1])
+        lines += ["", f"Misses against the limits: {', '.join(misses(spec, result[1])) or 'none'}.", ""]
+    log(f"benchmark: engine {target:.0f} um2 in {engine_wall:.0f} s; loop to the engine's area "
+        f"{engine.area(stopped[0]):.0f} um2 in {stopped[3]:.0f} s; loop to its end {engine.area(ended[0]):.0f} um2 "
+        f"in {ended[3]:.0f} s")
+    return lines, (stopped[3] / engine_wall, ended[3] / engine_wall), ended[0]
 
 
 def cpu_seconds():

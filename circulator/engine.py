@@ -4,7 +4,7 @@ import math
 import os
 import time
 import tomllib
-from dataclasses import replace
+from dataclasses import fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -207,9 +207,26 @@ def bias(point, corner, codes=(0, 15)):
     return op, margins, model.devices(point, corner, op)
 
 
+# bias() by the point's variables other than the caps, its corner and its codes, so that the steps of an
+# optimiser that move only the caps reuse it; each entry keeps its corner, whose id is in the key
+BIASES = {}
+BIAS_ENTRIES = 4096
+
+
+def cached_bias(point, corner, codes):
+    key = (tuple(getattr(point, item.name) for item in fields(point) if item.name not in CAPS), id(corner),
+           tuple(codes))
+    entry = BIASES.get(key)
+    if entry is None or entry[0] is not corner:
+        if len(BIASES) >= BIAS_ENTRIES:
+            BIASES.clear()
+        entry = BIASES[key] = (corner, bias(point, corner, codes))
+    return entry[1]
+
+
 def evaluate(point, corner, frequencies, codes=(0, 15), layout=True, biased=None):
     """Figures, bias and the saturation margins of one point at one corner; biased is bias()'s answer."""
-    op, margins, parts = biased or bias(point, corner, codes)
+    op, margins, parts = biased or cached_bias(point, corner, codes)
     figures = sparams.figures(model.s_parameters(point, corner, op, frequencies, layout=layout, parts=parts))
     result = {name: figures[f"{name}_db"] for name in ROWS}
     result.update({"power_mw": op["power"] * 1e3, "bench_power_mw": op["bench_power"] * 1e3, "op": op,
@@ -681,6 +698,16 @@ def sizes_text(spec, point, predicted, first=None):
         lines += [f"[predicted.{corner}]"] + [f"{name}_db = {result[name]:.3f}" for name in ROWS]
         lines += [f"stack_ma = {result['op']['stack'] * 1e3:.4f}", f"power_mw = {result['bench_power_mw']:.3f}", ""]
     return "\n".join(lines)
+
+
+def as_written(spec, point):
+    """The point with every value rounded as sizes_text writes it."""
+    import tempfile
+    from . import sizes
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "sizes.toml"
+        path.write_text(sizes_text(spec, point, {}) + "\n")
+        return point_from_sizes(sizes.load(path))
 
 
 def point_from_sizes(design):

@@ -173,13 +173,12 @@ def test_bench_runner_against_the_tests_own_run(tmp_path):
 # Around the engine's sizes of 2026-12-21 (commit 5916dd7, 16,490 um2), a grid of 2 % cap steps and single
 # fingers found grid_least.toml, with C_TXD 2 % smaller, at 16,428 um2 and with every constraint met. The
 # engine then polished its caps one by one (engine.polish) and reached 15,728 um2, around which the same grid
-# found grid_least_polished.toml, with C_ANT 4 % larger and C_RX 4 % smaller, at 15,638 um2. The engine's
-# sizes must need no more area than either point.
-GRID_FINDING = pytest.mark.xfail(strict=True, raises=AssertionError,
-                                 reason="listed in signoff/pending as tests:grid_beats_engine")
+# found grid_least_polished.toml, with C_ANT 4 % larger and C_RX 4 % smaller, at 15,638 um2. The engine now
+# also searches the segment towards SLSQP's last iterate and runs SLSQP over the caps alone before it polishes
+# them. Its sizes must need no more area than either point.
 
 
-@pytest.mark.parametrize("case", ["grid_least.toml", pytest.param("grid_least_polished.toml", marks=GRID_FINDING)])
+@pytest.mark.parametrize("case", ["grid_least.toml", "grid_least_polished.toml"])
 def test_engine_needs_no_more_area_than_the_grid_case(case):
     found = engine.point_from_sizes(sizes.load(ROOT / "tests/cases" / case))
     _, values = engine.constraints_at(spec(), found, corners(), engine.band(spec()))
@@ -221,3 +220,27 @@ def test_loop_stops_at_the_target_area(monkeypatch, tmp_path):
           f"{free[2]} evaluations, {engine.area(free[0]):.0f} um2")
     assert met and engine.area(point) <= target
     assert evaluations < free[2]
+
+
+# the ngspice loop's finding of 2026-12-21
+
+# From the common start around the engine's sizes of 2026-12-21 (15,472 um2), the ngspice loop ended at
+# 13,517 um2. With its fingers rounded and C_ANT 2 % larger (loop_least.toml, 13,596 um2) it meets every row
+# with the specification's margins in ngspice on the schematic with the wiring caps and P_CG's well, and the
+# rounded point before C_ANT grew met every binding row on its extracted view (signoff run of the drawn cell in
+# a scratch copy, 2026-12-21). The engine's model puts that point's t21 0.18 dB and its is31 0.10 dB under
+# the margins, and has S21 0.16 to 0.18 dB under ngspice on the bare schematic.
+LOOP_FINDING = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                 reason="listed in signoff/pending as tests:loop_beats_engine")
+
+
+@LOOP_FINDING
+def test_engine_needs_no_more_area_than_the_loop_case(tmp_path):
+    case = engine.point_from_sizes(sizes.load(ROOT / "tests/cases/loop_least.toml"))
+    by_name = {corner.name: corner for corner in corners()}
+    measured = bench.simulate(spec(), case, tmp_path, spec()["corners"], by_name, workers=4)
+    _, values = loop.constraints(spec(), case, measured)
+    print(f"loop case: {engine.area(case):.0f} um2, least slack in ngspice {np.min(values[2:]):.3f}; "
+          f"engine: {engine.area(centre()):.0f} um2")
+    assert np.min(values[2:]) >= 0
+    assert engine.area(centre()) <= engine.area(case) + 1e-6

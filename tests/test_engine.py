@@ -427,3 +427,31 @@ def test_polish_takes_no_value_that_misses(monkeypatch):
     monkeypatch.setattr(engine, "check", islands)
     polished = engine.polish(spec(), [], model.Point(c_ant=9.0, c_rx=11.0, c_txd=4.6, c_txs=0.7), [])
     assert not islands(None, polished, None, None)
+
+
+# the bias cache
+
+def test_bias_is_shared_only_by_points_that_differ_in_their_caps(monkeypatch):
+    calls = []
+    monkeypatch.setattr(engine, "bias", lambda point, corner, codes: calls.append(point) or ("op", point, corner))
+    monkeypatch.setattr(engine, "BIASES", {})
+    first, second = corners()["tt"], corners()["ss_room"]
+    point = design_point()
+    assert engine.cached_bias(point, first, (0, 15))[1] is point
+    engine.cached_bias(engine.replace(point, c_ant=point.c_ant * 0.9, c_txs=0.6), first, (0, 15))
+    assert len(calls) == 1
+    for other, corner, codes in ((engine.replace(point, fingers_cd=point.fingers_cd + 1), first, (0, 15)),
+                                 (engine.replace(point, stack_ma=point.stack_ma + 0.01), first, (0, 15)),
+                                 (point, second, (0, 15)), (point, first, (0,))):
+        engine.cached_bias(other, corner, codes)
+    assert len(calls) == 5
+    # a corner object of the same name but built again is not the cached one
+    twin = engine.replace(first)
+    assert engine.cached_bias(point, twin, (0, 15))[2] is twin and len(calls) == 6
+
+
+def test_a_point_as_written_survives_the_sizes_file():
+    point = engine.replace(design_point(), c_ant=7.90612345, cs_offset=39.434812345, r_t=114.9444)
+    written = engine.as_written(spec(), point)
+    assert (written.c_ant, written.cs_offset, written.r_t) == (7.906, 39.4348, 114.9)
+    assert engine.as_written(spec(), written) == written

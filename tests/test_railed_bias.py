@@ -101,7 +101,7 @@ def test_pinning_needs_the_search():
         _pinned("* title\n.control\nop\n.endc\n")
 
 
-# Pinned at tt, the stack runs far above its target, and rl2 and M_CS's saturation miss.
+# Pinned at tt, the stack runs far above its target, and rl2 misses.
 PINNED_TT = pytest.mark.xfail(strict=True, raises=AssertionError,
                               reason="listed in signoff/pending as tests:tt_pinned_bias")
 

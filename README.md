@@ -42,6 +42,9 @@ Each step reads files and writes files, so make rebuilds only what changed.
 | S-parameters | `python -m circulator sparams FOLDER` | the figures of the sparam bench from its three .ac runs |
 | sizing | `make size` (`python -m circulator size`) | `design/qcirc_2g4.toml` with the predicted figures, and `build/size/report.md` |
 | wiring capacitance | `python -m circulator parasitics NETLIST` | the wiring capacitance by net of an extracted cell, in the form of the specification's `[parasitics]` table |
+| brute force | `python -m circulator grid [--cap-shares ...] [--finger-steps=...] [--out FILE]` | the least area of a grid around the sizes that meets every constraint of the engine's model; exits 1 when no grid point does |
+| benchmark | `make benchmark` (`python -m circulator benchmark`) | `build/benchmark/report.md`: the engine against two grids and an ngspice loop, timed; CI does not run it |
+| scaling | `make scaling` (`python -m circulator scaling`) | `build/benchmark/scaling.md`: the engine's time with 1 to 8 corners and 3 or 6 variables; CI does not run it |
 
 The bias block with its trim and calibration loop and the hand-over views are not built yet.
 
@@ -107,24 +110,82 @@ The specification is `specs/qcirc_2g4.toml`. It reads the corners, the band and 
 
 The model solves the operating point of the stack from the gm/ID tables at each corner: the beta-multiplier reference (M1 one finger and M2 four fingers, 1 µm long, R_B of rppd) gives I_REF at the corner's sheet resistance and temperature, the servo holds N I_REF or rails with M_CD's gate at VDD − 50 mV, P_CG's gate is at VSS, and the CS reference follows the stack. The small-signal model is a nodal solve with gm, gmb, g_ds and the capacitances of every device from the tables, the resistors and MIM caps at the corner's kit values (`circulator/passives.py`, fitted to ngspice runs of the kit's rppd and cap_cmim), P_CG's well from the kit's junction data, and the wiring capacitance of the drawn cell. The 3-port Y-matrix is converted to S-parameters with scikit-rf.
 
-Each binding row must hold at every locked corner with the margin of the specification, M_CS and P_CG must stay 50 mV into saturation at the nominal trim code and at codes 0 and 15, the forward bias of P_CG's well is bounded, and the cell must fit the floorplan under the area limit. scipy's SLSQP minimises the area for each well tie, the finger counts are rounded to the neighbour with the most slack, and a Nelder-Mead pass restores any slack that rounding lost. The trim LSB is then set so that the 16 codes cover the best CS current of every locked corner and 3 sigma of the CS mirror's mismatch.
+Each binding row must hold at every locked corner with the margin of the specification, M_CS and P_CG must stay 50 mV into saturation at the nominal trim code and at codes 0 and 15, the forward bias of P_CG's well is bounded, and the cell must fit the floorplan under the area limit. scipy's SLSQP minimises the area for each well tie; where its last iterate misses, the engine halves the segment from the least-area point that met every constraint towards that iterate 12 times and keeps the least area that holds. The finger counts are then rounded to the neighbour with the most slack, a Nelder-Mead pass restores any slack that rounding lost, SLSQP runs again over the four coupling caps alone (with the fingers whole it converges where it did not over all twelve variables), and each cap is finally shrunk in turn, by 12 halvings of its interval, as far as every constraint holds, and put on the 1 fF grid. The last three steps came from the brute-force grid of the benchmark, which found smaller points than the engine twice (below). The trim LSB is then set so that the 16 codes cover the best CS current of every locked corner and 3 sigma of the CS mirror's mismatch.
 
 ### Results
 
-The run of 2026-12-21 (`python -m circulator size --start design/qcirc_2g4.toml`, about 17 minutes on 8 cores, started from the first run's sizes after the specification took the wiring capacitance of the cell with X's Metal5 plane and P_CG's gate on VSS) reached 16,490 µm² of gate and MIM area in a cell of 197.5 µm square. Only P_CG's well on RXI is sized, because the tie at X met no point in any run of 2026-12-20 (doc/design_review.rst, E1). SLSQP stops at its iteration limit, so the engine keeps the least-area point that met every constraint on the way. The trim range that covers every corner's best current and 3 sigma of mismatch would take M_CS or P_CG out of saturation at code 0 or 15, so the engine narrowed it to 2 % of the way from the untrimmed LSB to that spread (LSB 1.55 I_REF), and ss_room wants code 18.9 against the 15 that the DAC has. The full report is `build/size/report.md`.
+The last run of 2026-12-21 (`python -m circulator size --start design/qcirc_2g4.toml`, about 10 minutes on 8 cores) reached 15,395 µm² of gate and MIM area in a cell of 191.9 µm square. It started from the sizes of the previous run of that day; the runs of that day followed the specification's new wiring capacitance (the cell with X's Metal5 plane and P_CG's gate on VSS), the segment search, the caps-only SLSQP and the cap polish, and the last one checks and predicts the point as the sizes file rounds it. Only P_CG's well on RXI is sized, because the tie at X met no point in any run of 2026-12-20 (doc/design_review.rst, E1). The trim range that covers every corner's best current and 3 sigma of mismatch would take M_CS or P_CG out of saturation at code 0 or 15, so the engine kept the untrimmed LSB (1.55 I_REF, 0 % of the way to that spread), and ss_room wants code 19.8 against the 15 that the DAC has. The full report is `build/size/report.md`.
 
 | Corner | Path A | Path B | Apart | S31 | Best code, is31 | M_CS halved, best code, is31 | Power, output mirror doubled |
 |---|---|---|---|---|---|---|---|
-| tt | −8.20 dB | −8.92 dB | 185.7° | −26.3 dB | 12, 28.2 dB | 15, 17.0 dB | 3.76 mW |
-| ss_hot | −9.15 dB | −10.42 dB | 188.0° | −23.7 dB | 12, 26.3 dB | 15, 17.6 dB | no operating point |
-| ss_room | −10.91 dB | −15.64 dB | 190.0° | −18.0 dB | 15, 24.5 dB | 15, 16.8 dB | no operating point |
-| ff_cold | −8.65 dB | −10.10 dB | 185.4° | −23.7 dB | 15, 28.9 dB | 15, 16.4 dB | 4.57 mW |
+| tt | −8.21 dB | −9.21 dB | 185.1° | −25.4 dB | 14, 29.2 dB | 15, 16.7 dB | 3.82 mW |
+| ss_hot | −9.10 dB | −10.55 dB | 187.3° | −23.4 dB | 13, 27.1 dB | 15, 17.3 dB | no operating point |
+| ss_room | −10.88 dB | −15.63 dB | 189.1° | −18.0 dB | 15, 24.3 dB | 15, 16.7 dB | no operating point |
+| ff_cold | −8.68 dB | −10.41 dB | 184.9° | −22.8 dB | 15, 28.4 dB | 15, 16.2 dB | 4.61 mW |
 
-Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. With M_CS halved the best code still gives 16.4 to 17.6 dB, so the fault "CS width halved" would not fail the is31 row when it is built; the prediction at tt agrees with ngspice to 0.04 dB (`test_halved_m_cs_prediction_against_ngspice`, 17.67 dB predicted and 17.71 dB in ngspice on the sizes of 2026-12-20). Before 2026-12-21 the engine kept M_CS's full width in its small-signal model under this fault and predicted over 25 dB (doc/design_review.rst, E5). With the output mirror doubled, the CS reference goes negative at ss_hot and ss_room, because I_0 doubles while the railed stack cannot follow, and the model finds no operating point there.
+Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. With M_CS halved the best code still gives 16.2 to 17.3 dB, so the fault "CS width halved" would not fail the is31 row when it is built; the prediction at tt agreed with ngspice to 0.04 dB on the sizes of 2026-12-20 (`test_halved_m_cs_prediction_against_ngspice`, 17.67 dB predicted and 17.71 dB in ngspice). Before 2026-12-21 the engine kept M_CS's full width in its small-signal model under this fault and predicted over 25 dB (doc/design_review.rst, E5). With the output mirror doubled, the CS reference goes negative at ss_hot and ss_room, because I_0 doubles while the railed stack cannot follow, and the model finds no operating point there.
 
-At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.79 dB) and rl3 (5.37 dB) with the stack railed at 0.77 mA, ff at 85 °C misses rl2 (5.91 dB), and tt with bcs resistors misses rl2 (5.75 dB). sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with wcs resistors meet every row.
+At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.79 dB) and rl3 (5.40 dB) with the stack railed at 0.78 mA, ff at 85 °C misses rl2 (5.86 dB), and tt with bcs resistors misses rl2 (5.71 dB). sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with wcs resistors meet every row.
 
 The engine's model is compared with ngspice on the written netlist in `tests/test_engine.py`, at tt, where the servo regulates, and at ss_room, where it rails: the stack current within 1 %, V(X) and V(RXI) within 10 mV, the transconductances within 3 %, the transmission and return-loss entries of S within 0.5 dB and the isolation entries within 0.02 of the incident wave, and the port impedances within 10 %. The impedance test compares the model without the wiring capacitance against the schematic; until 2026-12-21 it compared the model with the wiring against the schematic and missed by 15 % at TX.
+
+## The engine against brute force and an ngspice loop
+
+`make benchmark` (`python -m circulator benchmark`) measures the engine on this block; it is a benchmark, and CI does not run it. The last run of 2026-12-21 on 8 cores took about 9 minutes and wrote `build/benchmark/report.md`; the figures below are from it, on the sizes of `design/qcirc_2g4.toml` (15,395 µm²).
+
+**Brute force.** `python -m circulator grid` judges every point of a grid over the coupling caps and the finger counts of M_CD and P_CG, with the other variables at the engine's values, by the engine's own model at the four locked corners and with the specification's margins, and keeps the least area that meets every constraint. Each finger pair's operating points are shared by its cap combinations. The bypass cap is not a variable: the floorplan fixes it at 10 pF, and the engine's area leaves it out.
+
+| Grid | Points | Meet every constraint | Least area | Time |
+|---|---|---|---|---|
+| each cap 0.7 to 1.2 times the engine's in steps of 0.1, fingers −6 to +4 in steps of 2 | 38,880 | 9 | 15,395 µm², the engine's point | 56 s |
+| each cap 0.94 to 1.04 times in steps of 0.02, fingers −3 to +2 | 46,656 | 35 | 15,395 µm², the engine's point | 69 s |
+
+Values clipped to a bound merge, so an axis may hold fewer than six. No grid point of less area than the engine's meets every constraint. The engine's point in ngspice, with both benches on the written netlist with the specification's wiring caps and P_CG's well at each corner (the power bench at the corner's own supply), meets every row:
+
+| Corner | t21 | t32 | is31 | rl1 | rl2 | rl3 | Power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | −7.21 | −7.43 | 26.87 | 7.14 | 6.28 | 7.95 | 2.56 |
+| ss_hot | −7.07 | −7.58 | 24.69 | 6.57 | 7.10 | 7.02 | 2.18 |
+| ss_room | −7.70 | −7.63 | 18.26 | 7.18 | 8.11 | 6.40 | 1.52 |
+| ff_cold | −7.73 | −7.24 | 23.42 | 7.77 | 6.33 | 8.11 | 2.31 |
+
+The grid beat the engine twice on the way, and both cases are kept in `tests/cases/` with a test that the engine's sizes need no more area: around the engine's sizes of 16,490 µm² the fine grid found 16,428 µm² with C_TXD 2 % smaller (`grid_least.toml`), which led to the cap polish; around the polished 15,728 µm² it found 15,638 µm² by trading C_ANT against C_RX (`grid_least_polished.toml`), which led to the segment search and the caps-only SLSQP (doc/design_review.rst, E6).
+
+**ngspice loop.** `circulator/loop.py` runs SLSQP over the same six variables (the finger counts continuous, the netlist's fingers rounded) with both benches at the four locked corners for every evaluation, on netlists with the specification's wiring caps and P_CG's well, one ngspice run a core at most and one thread a run. It judges the rows and the power with the specification's margins; the saturation and forward-bias constraints of the engine come from its model and have no bench yet. The engine and the loop start from the same point (the engine's, with C_ANT, C_TXD and C_TXS 20 % larger: 17,045 µm², which meets every constraint of the model), with the same SLSQP options and at most 30 iterations:
+
+| Optimiser | Area | Wall time | Evaluations | Wall time against the engine's |
+|---|---|---|---|---|
+| engine, on its model | 14,908 µm² | 144 s | 475 | 1 |
+| ngspice loop, stopped at the first step that meets every row at no more than the engine's area | 14,680 µm² | 6 s | 9 | 0.04 |
+| ngspice loop, to SLSQP's end | 13,426 µm² | 251 s | 380 | 1.74 |
+
+| Point | Corner | t21 | t32 | is31 | rl1 | rl2 | rl3 | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| engine, six variables | tt | −7.22 | −7.42 | 27.44 | 7.13 | 6.16 | 7.89 | 2.56 |
+| | ss_hot | −7.09 | −7.57 | 25.03 | 6.57 | 6.98 | 6.97 | 2.18 |
+| | ss_room | −7.71 | −7.62 | 18.27 | 7.17 | 7.93 | 6.36 | 1.52 |
+| | ff_cold | −7.73 | −7.24 | 23.70 | 7.76 | 6.18 | 8.05 | 2.31 |
+| loop, to its end | tt | −7.36 | −7.49 | 26.57 | 7.18 | 6.10 | 7.98 | 2.56 |
+| | ss_hot | −7.24 | −7.63 | 24.14 | 6.60 | 7.01 | 6.98 | 2.13 |
+| | ss_room | −7.90 | −7.70 | 18.00 | 7.22 | 7.91 | 6.35 | 1.49 |
+| | ff_cold | −7.90 | −7.32 | 22.98 | 7.83 | 6.10 | 8.14 | 2.31 |
+
+The engine does not earn its keep on this block yet. The loop reached the engine's six-variable area in 9 evaluations, because ngspice gives 0.1 to 0.3 dB more on most rows than the engine's model at the same point, and its own end, 13,426 µm², is 13 % below the engine's sizes. The loop's end of an earlier run (13,517 µm², around the sizes of 15,472 µm²) was drawn with its fingers rounded and extracted in a scratch copy, and it met every binding row on the extracted view (signoff run of 2026-12-21: t21 −7.80 dB and t32 −7.68 dB at ss_room, rl1 6.36 dB at ss_hot). The engine's model has S21 0.16 to 0.18 dB under ngspice on the bare schematic (`test_s_parameters_against_ngspice`), and it puts that point's t21 0.18 dB under its margin. The likely cause is the model's two-terminal capacitances: a one-off ngspice .ac of one 20 µm M_CD at its tt operating point gives its source 13.0 fF of charge per volt on the gate and 20.0 fF on itself, where the model stamps 14.9 and 21.8 fF (doc/design_review.rst, E7); the tables do not hold the derivatives that the full matrix needs yet. One evaluation of the model costs about 0.65 s of CPU for the four corners and six variables (scaling table below) against about 5 s for the eight ngspice runs (251 s on 8 cores for 380 evaluations), so the engine's lead is about eight times an evaluation, and SLSQP needs about as many evaluations on either. This stays open as `tests:loop_beats_engine`, with that earlier loop end, C_ANT 2 % larger so that every row keeps its margin with whole fingers, in `tests/cases/loop_least.toml` (13,596 µm²).
+
+**Scaling.** `make scaling` (`python -m circulator scaling`) times 5 SLSQP iterations of the engine from the common start, with each evaluation running its corners in parallel, one process a corner (last run of 2026-12-21 on 8 cores, `build/benchmark/scaling.md`). The 8-corner set adds the crossings ss_cold, ff_hot, sf and fs.
+
+| Corners | Variables | Evaluations | Wall time (s) | CPU time (s) | CPU seconds an evaluation |
+|---|---|---|---|---|---|
+| 1 | 3 | 36 | 0.6 | 1.3 | 0.037 |
+| 1 | 6 | 55 | 5.6 | 6.3 | 0.115 |
+| 2 | 3 | 36 | 1.2 | 2.5 | 0.069 |
+| 2 | 6 | 55 | 11.1 | 17.2 | 0.313 |
+| 4 | 3 | 55 | 2.4 | 5.6 | 0.102 |
+| 4 | 6 | 55 | 14.5 | 35.8 | 0.650 |
+| 8 | 3 | 8 | 2.4 | 9.1 | 1.140 |
+| 8 | 6 | 23 | 7.3 | 29.8 | 1.296 |
+
+With six variables the CPU cost of an evaluation grows about linearly with the corners (doubling them multiplies it by 2.0 to 2.7), and the wall time grows less, because the corners run in parallel on the 8 cores. With three variables, all caps, the operating points are cached after the first evaluation, so an evaluation costs a sixth of one with six. With eight corners the start misses the crossings' rows (at the engine's sizes ss_cold misses t21 and rl3), so SLSQP stops after fewer evaluations, each dominated by the operating points of new corners. SLSQP's finite-difference gradient takes one evaluation a variable, so the evaluations an iteration grow with the variables.
 
 ## Block
 
@@ -178,22 +239,22 @@ Shorting the extracted resistors net by net in copies of the ss_room run of 2026
 
 ## Status
 
-The figures below are on the sizes that `python -m circulator size` wrote on 2026-12-21 (`design/qcirc_2g4.toml`: M_CD 26, P_CG 28 and M_CS 16 fingers of 10 µm, P_CG's well on RXI, R_T 114.7 Ω, R_L 185.4 Ω, C_ANT 8.01 pF, C_RX 11.29 pF, C_TXD 4.66 pF, C_TXS 0.69 pF, a 2.04 mA stack target). Each cell gives the engine's prediction (with the wiring capacitance and P_CG's well) and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view, run on 2026-12-21; `make well` adds P_CG's well to the extracted runs, and its figure follows in brackets where it changes the row by more than 0.02 dB.
+The figures below are on the sizes that `python -m circulator size` wrote last on 2026-12-21 (`design/qcirc_2g4.toml`: M_CD 27, P_CG 28 and M_CS 15 fingers of 10 µm, P_CG's well on RXI, R_T 115.1 Ω, R_L 185.2 Ω, C_ANT 7.95 pF, C_RX 10.62 pF, C_TXD 3.85 pF, C_TXS 0.58 pF, a 2.05 mA stack target). Each cell gives the engine's prediction (with the wiring capacitance and P_CG's well) and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view, run on 2026-12-21; `make well` adds P_CG's well to the extracted runs, and its figure follows in brackets where it changes the row by more than 0.02 dB.
 
 | Figure | Limit | tt | ss_hot | ss_room | ff_cold |
 |---|---|---|---|---|---|
-| t21_db | ≥ −8 | −7.37 / −7.13 | −7.26 / −7.09 | −7.88 / −7.69 | −7.87 / −7.61 |
-| t32_db | ≥ −8 | −7.48 / −7.44 (−7.50) | −7.64 / −7.58 (−7.65) | −7.68 / −7.62 (−7.69) | −7.29 / −7.25 (−7.30) |
-| is31_db, untrimmed | ≥ 15 | 25.9 / 25.7 | 23.4 / 23.0 (23.1) | 18.0 / 17.6 (17.7) | 23.5 / 23.2 |
-| rl1_db | ≥ 6 | 6.97 / 6.86 | 6.43 / 6.33 | 7.03 / 6.90 | 7.57 / 7.46 |
-| rl2_db | ≥ 6 | 6.28 / 6.63 | 7.10 / 7.61 | 8.00 / 8.66 | 6.31 / 6.68 |
-| rl3_db | ≥ 6 | 7.63 / 8.26 (7.93) | 6.69 / 7.19 (6.92) | 6.10 / 6.56 (6.32) | 7.81 / 8.41 (8.10) |
-| stack current (mA) | | 2.04 / 2.04 | 1.82 railed / 1.79 | 1.28 railed / 1.26 | 1.76 / 1.76 |
-| power_mw | ≤ 6 | 2.54 / 2.54 | 2.14 / 2.80 | 1.50 / 2.26 | 2.30 / 2.19 |
+| t21_db | ≥ −8 | −7.38 / −7.12 | −7.26 / −7.06 | −7.89 / −7.67 | −7.90 / −7.61 |
+| t32_db | ≥ −8 | −7.51 / −7.46 (−7.53) | −7.67 / −7.60 (−7.67) | −7.70 / −7.63 (−7.70) | −7.32 / −7.27 (−7.33) |
+| is31_db, untrimmed | ≥ 15 | 25.2 / 24.8 (24.8) | 23.2 / 22.6 (22.7) | 18.0 / 17.5 (17.6) | 22.7 / 22.2 (22.3) |
+| rl1_db | ≥ 6 | 6.98 / 6.88 | 6.43 / 6.34 | 7.04 / 6.91 | 7.60 / 7.49 |
+| rl2_db | ≥ 6 | 6.22 / 6.57 | 7.00 / 7.50 | 7.89 / 8.54 | 6.26 / 6.62 |
+| rl3_db | ≥ 6 | 7.69 / 8.34 (8.01) | 6.77 / 7.29 (7.01) | 6.15 / 6.63 (6.39) | 7.86 / 8.49 (8.18) |
+| stack current (mA) | | 2.05 / 2.05 | 1.85 railed / 1.81 | 1.29 railed / 1.27 | 1.77 / 1.77 |
+| power_mw | ≤ 6 | 2.56 / 2.56 | 2.18 / 2.82 | 1.52 / 2.29 | 2.31 / 2.20 |
 
-The power bench runs every corner at the bench's VDD of 1.2 V, while the engine predicts at the corner's own supply. Every binding row holds at the four locked corners on the extracted view, with and without the well; the least margins are t32 0.31 dB and rl3 0.32 dB at ss_room with the well, and rl1 0.33 dB at ss_hot. The cell is 197.5 µm square (38,994 µm², limit 40,000 µm²) and passes DRC, LVS and extraction, and the three layout faults are each caught by LVS, DRC and the guard-ring check. The wiring capacitance of this cell, measured again with `python -m circulator parasitics`, is within 7 % of the figures in the specification, which came from the cell drawn from the previous sizes.
+The power bench runs every corner at the bench's VDD of 1.2 V, while the engine predicts at the corner's own supply. Every binding row holds at the four locked corners on the extracted view, with and without the well; the least margins are t32 0.30 dB at ss_room and rl3 0.39 dB there with the well, and rl1 0.34 dB at ss_hot. The cell is 191.9 µm square (36,839 µm², limit 40,000 µm²) and passes DRC, LVS and extraction, and the three layout faults are each caught by LVS, DRC and the guard-ring check. The wiring capacitance of this cell, measured again with `python -m circulator parasitics`, is within 9 % of the specification's to AC ground on every net; of the couplings, ANT to X is 20 % lower, GCS to TX 18 % lower and RX to RXI 16 % higher, all under 3 fF apart. The specification's figures came from the cell drawn from the sizes before the last three engine runs.
 
-Under the railed bias at ss_room the stack carries 1.26 mA of its 2.06 mA target. With VB_CD pinned at VDD − 50 mV at tt, where the servo normally regulates, the stack runs far above its target and rl2 and M_CS's saturation miss (`tests:tt_pinned_bias`).
+Under the railed bias at ss_room the stack carries 1.29 mA of its 2.06 mA target (`test_railed_bias[ss_room]`, schematic). With VB_CD pinned at VDD − 50 mV at tt, where the servo normally regulates, the stack runs at 3.38 mA and rl2 falls to 4.73 dB (`tests:tt_pinned_bias`).
 
 The rows and faults that are still open are listed in `signoff/pending`. Some open items cannot stand there, because `signoff` refuses a pending row under which nothing fails:
 
