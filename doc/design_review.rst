@@ -179,10 +179,10 @@ Findings of the sizing engine
      - The engine searches the segment from the least-area point that met every constraint towards SLSQP's last iterate, runs SLSQP again over the caps alone once the fingers are whole, and shrinks each cap in turn as far as every constraint holds. It then reached 15,472 um2 and, with the point checked as the sizes file rounds it, 15,395 um2, under both grid cases; both grids of the benchmark of 2026-12-21 found no point of less area.
      - ``test_engine_needs_no_more_area_than_the_grid_case`` on ``tests/cases/grid_least.toml`` and ``grid_least_polished.toml``, and ``make benchmark`` (2026-12-21).
    * - E7
-     - The ngspice loop of the benchmark ended at 13,517 um2 around the sizes of 15,472 um2, and at 13,426 um2 around the sizes of 15,395 um2, and the first met every binding row on its extracted view. The engine's model is pessimistic: S21 is 0.16 to 0.18 dB under ngspice on the bare schematic. It stamps each device as two-terminal capacitances from the gate charge's derivatives, while the charge model is not reciprocal. A one-off ngspice .ac of one 20 um M_CD at its tt operating point (2026-12-21) gives -dQs/dVg = 13.0 fF and dQs/dVs = 20.0 fF, where the model stamps 14.9 and 21.8 fF, and -dQd/dVg = 11.7 fF, where the model stamps 9.9 fF.
+     - The ngspice loop of the benchmark ended at 13,517 um2 around the sizes of 15,472 um2, and at 13,426 um2 around the sizes of 15,395 um2, and the first met every binding row on its extracted view. The engine's model is pessimistic: S21 is 0.16 to 0.18 dB under ngspice on the bare schematic. It stamps each device as two-terminal capacitances from the gate charge's derivatives, while the charge model is not reciprocal. An ngspice .ac of one 20 um M_CD at its tt operating point (``test_source_follower_capacitances_against_ngspice``, 2026-12-21) gives -dQs/dVg = 13.0 fF and dQs/dVs = 20.0 fF, where the model stamps 14.9 and 21.8 fF, and -dQd/dVg = 11.7 fF, where the model stamps 9.9 fF.
      - serious
      - Not fixed yet: the tables hold only cgg, cgs, cgd, cdb and csb. The fix is to add the drain's and the source's derivatives by the gate to the tables and stamp the full capacitance matrix.
-     - ``test_engine_needs_no_more_area_than_the_loop_case``, listed as ``tests:loop_beats_engine``.
+     - ``test_engine_needs_no_more_area_than_the_loop_case`` and ``test_source_follower_capacitances_against_ngspice``, listed as ``tests:loop_beats_engine`` and ``tests:device_transcapacitance``.
 
 Second review of the plan
 -------------------------

@@ -455,3 +455,56 @@ def test_a_point_as_written_survives_the_sizes_file():
     written = engine.as_written(spec(), point)
     assert (written.c_ant, written.cs_offset, written.r_t) == (7.906, 39.4348, 114.9)
     assert engine.as_written(spec(), written) == written
+
+
+# the capacitances of one device against ngspice's small-signal matrix
+
+DEVICE_DECK = """* one 20 um M_CD at its tt operating point, each terminal driven in turn
+VD d 0 dc {vdd} ac 0
+VG g 0 dc {vg} ac 0
+VS s 0 dc {vs} ac 0
+VB b 0 dc 0 ac 0
+XM d g s b sg13_lv_nmos w=20u l=0.13u ng=2
+.control
+{runs}.endc
+.end
+"""
+TERMINALS = "dgsb"
+TRANSCAPACITANCE = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                     reason="listed in signoff/pending as tests:device_transcapacitance")
+
+
+def device_capacitances(tmp_path, vg, vs, vdd=1.2, frequency=2.4e9):
+    """C[i, j] = Im(Y[i, j]) / omega of a 20 um NMOS: the charge at terminal i per volt on terminal j."""
+    runs = "".join(f"alter @V{t}[acmag] = 1\nac lin 1 {frequency:g} {frequency:g}\n"
+                   f"print i(vd) i(vg) i(vs) i(vb)\nalter @V{t}[acmag] = 0\n" for t in TERMINALS)
+    deck = DEVICE_DECK.format(vdd=vdd, vg=vg, vs=vs, runs=runs)
+    log = spice.run(tmp_path, deck.replace("\n", "\n" + spice.header("tt"), 1))
+    values = [complex(*map(float, line.split("=")[1].split(","))) for line in log.splitlines()
+              if line.startswith("i(v")]
+    if len(values) != 16:
+        raise RuntimeError(f"{len(values)} currents printed, not 16")
+    # ngspice's i(V) flows into the source's positive node, so the current into the device is its negative
+    admittance = -np.array(values).reshape(4, 4).T
+    return admittance.imag / (2 * math.pi * frequency)
+
+
+@TRANSCAPACITANCE
+def test_source_follower_capacitances_against_ngspice(tmp_path):
+    # M_CD at the tt operating point of the sizes of 2026-12-21: gate 1.04 V, source 0.519 V
+    # in fF, since pytest.approx's absolute tolerance of 1e-12 would pass any two values in farads
+    measured = device_capacitances(tmp_path, 1.04, 0.519) * 1e15
+    table = corners()["tt"].table
+    width = 20.0
+    values = {name: table.raw("nmos", name, model.CORE_L_UM, 1.04 - 0.519, 1.2 - 0.519, 0.519) * width * 1e15
+              for name in ("cgg", "cgs", "cgd", "csb")}
+    d, g, s, b = range(4)
+    # the gate's row is what the model's two-terminal stamps give exactly
+    assert -measured[g, s] == pytest.approx(values["cgs"], rel=0.02, abs=0)
+    assert measured[g, g] == pytest.approx(values["cgg"], rel=0.02, abs=0)
+    print(f"source: -dQs/dVg {-measured[s, g]:.2f} fF, model {values['cgs']:.2f} fF; "
+          f"dQs/dVs {measured[s, s]:.2f} fF, model {values['cgs'] + values['csb']:.2f} fF; "
+          f"drain: -dQd/dVg {-measured[d, g]:.2f} fF, model {values['cgd']:.2f} fF")
+    assert -measured[s, g] == pytest.approx(values["cgs"], rel=0.05, abs=0)
+    assert measured[s, s] == pytest.approx(values["cgs"] + values["csb"], rel=0.05, abs=0)
+    assert -measured[d, g] == pytest.approx(values["cgd"], rel=0.05, abs=0)

@@ -170,7 +170,7 @@ The grid beat the engine twice on the way, and both cases are kept in `tests/cas
 | | ss_room | −7.90 | −7.70 | 18.00 | 7.22 | 7.91 | 6.35 | 1.49 |
 | | ff_cold | −7.90 | −7.32 | 22.98 | 7.83 | 6.10 | 8.14 | 2.31 |
 
-The engine does not earn its keep on this block yet. The loop reached the engine's six-variable area in 9 evaluations, because ngspice gives 0.1 to 0.3 dB more on most rows than the engine's model at the same point, and its own end, 13,426 µm², is 13 % below the engine's sizes. The loop's end of an earlier run (13,517 µm², around the sizes of 15,472 µm²) was drawn with its fingers rounded and extracted in a scratch copy, and it met every binding row on the extracted view (signoff run of 2026-12-21: t21 −7.80 dB and t32 −7.68 dB at ss_room, rl1 6.36 dB at ss_hot). The engine's model has S21 0.16 to 0.18 dB under ngspice on the bare schematic (`test_s_parameters_against_ngspice`), and it puts that point's t21 0.18 dB under its margin. The likely cause is the model's two-terminal capacitances: a one-off ngspice .ac of one 20 µm M_CD at its tt operating point gives its source 13.0 fF of charge per volt on the gate and 20.0 fF on itself, where the model stamps 14.9 and 21.8 fF (doc/design_review.rst, E7); the tables do not hold the derivatives that the full matrix needs yet. One evaluation of the model costs about 0.65 s of CPU for the four corners and six variables (scaling table below) against about 5 s for the eight ngspice runs (251 s on 8 cores for 380 evaluations), so the engine's lead is about eight times an evaluation, and SLSQP needs about as many evaluations on either. This stays open as `tests:loop_beats_engine`, with that earlier loop end, C_ANT 2 % larger so that every row keeps its margin with whole fingers, in `tests/cases/loop_least.toml` (13,596 µm²).
+The engine does not earn its keep on this block yet. The loop reached the engine's six-variable area in 9 evaluations, because ngspice gives 0.1 to 0.3 dB more on most rows than the engine's model at the same point, and its own end, 13,426 µm², is 13 % below the engine's sizes. The loop's end of an earlier run (13,517 µm², around the sizes of 15,472 µm²) was drawn with its fingers rounded and extracted in a scratch copy, and it met every binding row on the extracted view (signoff run of 2026-12-21: t21 −7.80 dB and t32 −7.68 dB at ss_room, rl1 6.36 dB at ss_hot). The engine's model has S21 0.16 to 0.18 dB under ngspice on the bare schematic (`test_s_parameters_against_ngspice`), and it puts that point's t21 0.18 dB under its margin. The likely cause is the model's two-terminal capacitances: an ngspice .ac of one 20 µm M_CD at its tt operating point (`test_source_follower_capacitances_against_ngspice`, listed as `tests:device_transcapacitance`) gives its source 13.0 fF of charge per volt on the gate and 20.0 fF on itself, where the model stamps 14.9 and 21.8 fF (doc/design_review.rst, E7); the tables do not hold the derivatives that the full matrix needs yet. One evaluation of the model costs about 0.65 s of CPU for the four corners and six variables (scaling table below) against about 5 s for the eight ngspice runs (251 s on 8 cores for 380 evaluations), so the engine's lead is about eight times an evaluation, and SLSQP needs about as many evaluations on either. This stays open as `tests:loop_beats_engine`, with that earlier loop end, C_ANT 2 % larger so that every row keeps its margin with whole fingers, in `tests/cases/loop_least.toml` (13,596 µm²).
 
 **Scaling.** `make scaling` (`python -m circulator scaling`) times 5 SLSQP iterations of the engine from the common start, with each evaluation running its corners in parallel, one process a corner (last run of 2026-12-21 on 8 cores, `build/benchmark/scaling.md`). The 8-corner set adds the crossings ss_cold, ff_hot, sf and fs.
 
