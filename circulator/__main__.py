@@ -340,8 +340,8 @@ def main(argv=None):
         engine_arguments(step)
         step.add_argument("--out", default=out)
         step.add_argument("--iterations", type=int, default=iterations)
-        step.add_argument("--workers", type=int, help="processes or ngspice runs at once (default: one a core)")
         if name == "benchmark":
+            step.add_argument("--workers", type=int, help="processes or ngspice runs at once (default: one a core)")
             step.add_argument("--sizes-out", help="write the loop's last point, with whole fingers, as a sizes file")
         step.set_defaults(run=run)
 

@@ -1,32 +1,26 @@
 """The project's sparam and power benches on the written netlist of any sized point, in ngspice."""
 
 import os
-import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import engine, model, netlist, sizes, sparams
+from . import engine, kit, model, netlist, raw, sizes, sparams
 from .raw import RawError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("sparam", "power")
 FIGURES = ("t21", "t32", "is31", "rl1", "rl2", "rl3")
-LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class BenchError(Exception):
     pass
 
 
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
 def header(corner, cell, bias):
     """The corner's kit sections, supply and band, and the two written views."""
-    models = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
+    models = kit.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     return "\n".join([
         f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
         f".lib {models}/cornerRES.lib res_{corner['res']}",
@@ -86,10 +80,10 @@ def run(folder, text, name="run.sp"):
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
-    osdi = sorted((pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise BenchError(f"no OSDI models under {pdk_root()}")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
+    try:
+        (folder / ".spiceinit").write_text(kit.spiceinit())
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
     (folder / name).write_text(text)
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
@@ -103,12 +97,11 @@ def run(folder, text, name="run.sp"):
     return log
 
 
-def printed(log, name):
-    values = [float(match.group(2)) for line in log.splitlines()
-              if (match := LINE.match(line.strip())) and match.group(1) == name]
-    if len(values) != 1:
-        raise BenchError(f"the run printed {name} {len(values)} times, not once")
-    return values[0]
+def printed(log, name, where="the run"):
+    try:
+        return raw.printed(log, name, where)
+    except RawError as error:
+        raise BenchError(str(error)) from None
 
 
 def _job(job):

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, netlist, passives, sparams, tables, well
+from . import model, netlist, passives, sparams, tables
+from .well import junction
 
 # variables of the optimisation, in the order of the vector
 VARIABLES = ("fingers_cd", "fingers_cg", "fingers_cs", "r_t", "r_l", "c_ant", "c_rx", "c_txd", "c_txs",
@@ -136,7 +137,7 @@ def make_corner(name, table_name, vdd, temp, res, cap, tables_folder, passives_f
     values = passives.characterize(res, cap, temp, passives_folder)
     return model.Corner(
         name=name, table=tables.load(table_name, tables_folder), vdd=vdd, temp=temp, passives=values,
-        parasitics=dict(wiring or {}), junction=well.junction(),
+        parasitics=dict(wiring or {}), junction=junction(),
         resistance=lambda ohm, w_um=4.0: passives.resistance(values, ohm, w_um),
         capacitance=lambda pf, count=1: passives.capacitance(values, pf, count))
 

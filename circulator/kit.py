@@ -32,6 +32,17 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
+OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
+
+
+def spiceinit():
+    """A .spiceinit that loads the kit's compiled models and runs ngspice on one thread."""
+    osdi = sorted((pdk_root() / OSDI).glob("*.osdi"))
+    if not osdi:
+        raise KitError(f"the kit has no compiled OSDI models under {pdk_root() / OSDI}")
+    return "set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi)
+
+
 def check_kit(name):
     """Fail unless the kit is one the tool knows and it is installed."""
     if name not in KITS:

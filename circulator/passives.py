@@ -3,7 +3,6 @@
 import math
 import numbers
 import os
-import re
 import shutil
 import subprocess
 import tomllib
@@ -11,11 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, netlist
+from . import kit, netlist, raw
 
 SECTIONS = ("typ", "wcs", "bcs")
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 CACHE = "passives.toml"
 
 # measured geometries as (w_um, l_um)
@@ -139,22 +137,19 @@ def _deck(res, cap, temp_c, models):
 
 
 def _spiceinit():
-    osdi = sorted((kit.pdk_root() / OSDI).glob("*.osdi"))
-    if not osdi:
-        raise PassivesError(f"the kit has no compiled OSDI models under {kit.pdk_root() / OSDI}")
-    return "set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi)
+    try:
+        return kit.spiceinit()
+    except kit.KitError as error:
+        raise PassivesError(str(error)) from None
 
 
 def _printed(log, name, where):
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise PassivesError(f"{where}: {len(found)} lines '{name} = number', one expected")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise PassivesError(f"{where}: '{name} = {found[0]}' is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise PassivesError(f"{where}: '{name} = {found[0]}' is not a positive number")
+        value = raw.printed(log, name, where)
+    except raw.RawError as error:
+        raise PassivesError(str(error)) from None
+    if value <= 0:
+        raise PassivesError(f"{where}: '{name} = {value:g}' is not a positive number")
     return value
 
 

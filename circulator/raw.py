@@ -10,6 +10,21 @@ class RawError(Exception):
     pass
 
 
+def printed(log, name, where):
+    """The one finite value that a run printed as 'name = number'."""
+    import re
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise RawError(f"{where}: {len(found)} lines '{name} = number', one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RawError(f"{where}: '{name} = {found[0]}' is not a number") from None
+    if not math.isfinite(value):
+        raise RawError(f"{where}: '{name} = {found[0]}' is not finite")
+    return value
+
+
 def _header(lines, path):
     fields = {}
     names = []

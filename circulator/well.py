@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from fnmatch import fnmatch
 from pathlib import Path
 
-from . import kit, sparams
+from . import kit, raw, sparams
 from .raw import RawError
 
 NWELL = (31, 0)
@@ -331,23 +331,17 @@ def add_well(netlist_text, cell_name, net, farads, ground="VSS"):
 
 def printed(log_text, name, where):
     """The one value that a run printed as 'name = number'."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log_text, re.M)
-    if len(found) != 1:
-        raise WellError(f"{where}: {len(found)} lines '{name} = number', one expected")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise WellError(f"{where}: '{name} = {found[0]}' is not a number") from None
-    if not math.isfinite(value):
-        raise WellError(f"{where}: '{name} = {found[0]}' is not finite")
-    return value
+        return raw.printed(log_text, name, where)
+    except raw.RawError as error:
+        raise WellError(str(error)) from None
 
 
 def _spiceinit():
-    osdi = sorted((kit.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise WellError("the kit has no compiled OSDI models")
-    return "set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi)
+    try:
+        return kit.spiceinit()
+    except kit.KitError as error:
+        raise WellError(str(error)) from None
 
 
 def rerun(source, folder, cell_name, farads):

@@ -1,8 +1,6 @@
 """ngspice runs for the tests."""
 
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,20 +46,7 @@ def servo_search():
 
 
 def run(folder, deck, name="run.sp"):
-    """Run one deck single-threaded in its own folder; fail on any ngspice error."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    osdi = sorted((PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
-    title, _, body = deck.partition("\n")
-    (folder / name).write_text(title + "\n" + body)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"})
-    log = result.stdout + result.stderr
-    (folder / (name + ".out")).write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed in {folder}: {errors[:3]}")
-    return log
+    """Run one deck single-threaded in its own folder, as the benchmark's runner does; any ngspice error
+    or a fall back to transient stepping fails."""
+    from circulator import bench
+    return bench.run(folder, deck, name)

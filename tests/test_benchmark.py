@@ -148,10 +148,12 @@ def test_layout_caps_name_the_schematic_nets():
 
 def test_printed_needs_exactly_one_value():
     assert bench.printed("power_mw = 2.5\n", "power_mw") == 2.5
-    with pytest.raises(bench.BenchError, match="0 times"):
+    with pytest.raises(bench.BenchError, match="0 lines"):
         bench.printed("power = 2.5\n", "power_mw")
-    with pytest.raises(bench.BenchError, match="2 times"):
+    with pytest.raises(bench.BenchError, match="2 lines"):
         bench.printed("power_mw = 2.5\npower_mw = 2.6\n", "power_mw")
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.printed("power_mw = 2.x5\n", "power_mw")
 
 
 def test_bench_runner_against_the_tests_own_run(tmp_path):
@@ -244,3 +246,14 @@ def test_engine_needs_no_more_area_than_the_loop_case(tmp_path):
           f"engine: {engine.area(centre()):.0f} um2")
     assert np.min(values[2:]) >= 0
     assert engine.area(centre()) <= engine.area(case) + 1e-6
+
+
+def test_runner_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(bench.BenchError, match="ngspice is not on PATH"):
+        bench.run(tmp_path / "run", "* empty\n.end\n")
+
+
+def test_runner_fails_on_a_deck_that_ngspice_refuses(tmp_path):
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        bench.run(tmp_path / "run", "* broken\nX1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n")

@@ -233,16 +233,21 @@ def test_transconductances_against_ngspice(runs, corner_name):
 TRANSMISSION = {(1, 0), (2, 1), (0, 0), (1, 1), (2, 2)}
 
 
-@pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
-def test_s_parameters_against_ngspice(runs, corner_name):
+def at_the_centre(runs, corner_name):
+    """ngspice's S-matrix at 2.4 GHz, and the design's point, corner and operating point."""
     _, frequency, measured = runs[corner_name]
     index = int(np.argmin(np.abs(frequency - 2.4e9)))
     point, corner = design_point(), corners()[corner_name]
-    op = model.operating_point(point, corner)
-    predicted = model.s_parameters(point, corner, op, [frequency[index]], layout=False)[0]
+    return frequency[index], measured[index], point, corner, model.operating_point(point, corner)
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
+def test_s_parameters_against_ngspice(runs, corner_name):
+    frequency, measured, point, corner, op = at_the_centre(runs, corner_name)
+    predicted = model.s_parameters(point, corner, op, [frequency], layout=False)[0]
     for row in range(3):
         for column in range(3):
-            ours, theirs = predicted[row, column], measured[index, row, column]
+            ours, theirs = predicted[row, column], measured[row, column]
             print(f"{corner_name} S{row + 1}{column + 1}: {20 * math.log10(abs(ours)):.2f} / "
                   f"{20 * math.log10(abs(theirs)):.2f} dB (model / ngspice)")
             if (row, column) in TRANSMISSION:
@@ -253,12 +258,9 @@ def test_s_parameters_against_ngspice(runs, corner_name):
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
 def test_port_impedances_against_ngspice(runs, corner_name):
-    _, frequency, measured = runs[corner_name]
-    index = int(np.argmin(np.abs(frequency - 2.4e9)))
-    point, corner = design_point(), corners()[corner_name]
-    op = model.operating_point(point, corner)
-    predicted = model.port_impedances(point, corner, op, [frequency[index]], layout=False)[0]
-    diagonal = np.diagonal(measured[index])
+    frequency, measured, point, corner, op = at_the_centre(runs, corner_name)
+    predicted = model.port_impedances(point, corner, op, [frequency], layout=False)[0]
+    diagonal = np.diagonal(measured)
     reference = 50.0 * (1 + diagonal) / (1 - diagonal)
     for port, ours, theirs in zip(model.PORTS, predicted, reference):
         print(f"{corner_name} Z({port}): {ours:.1f} / {theirs:.1f} ohm (model / ngspice)")
