@@ -73,6 +73,7 @@ class Corner:
     resistance: object
     capacitance: object
     junction: object = None
+    substrate: object = None
     parasitics: dict = field(default_factory=dict)
     extra: dict = field(default_factory=dict)
 
@@ -89,7 +90,7 @@ def _invert(function, target, low, high, what):
     a, b = function(low) - target, function(high) - target
     if a > 0 or b < 0:
         raise ModelError(f"{what}: no solution between {low:g} and {high:g} V")
-    return optimize.brentq(lambda value: function(value) - target, low, high, xtol=1e-7)
+    return optimize.brentq(lambda value: function(value) - target, low, high, xtol=1e-9)
 
 
 def reference_current(corner, r_b):
@@ -108,7 +109,7 @@ def reference_current(corner, r_b):
     low, high = 0.25, 1.2
     if residual(low) <= 0 or residual(high) >= 0:
         raise ModelError(f"{corner.name}: the reference has no operating point with R_B = {r_b:.0f} ohm")
-    vgs = optimize.brentq(residual, low, high, xtol=1e-7)
+    vgs = optimize.brentq(residual, low, high, xtol=1e-9)
     return _nmos(corner, width, REF_L_UM, vgs, vgs, 0.0)
 
 
@@ -163,15 +164,22 @@ def _rxi(point, corner, stack, iref, code, cs_units, strict=True):
     r_l = corner.resistance(point.r_l, point.r_w_um)
     floor = corner.table.axes["vds"][0]
 
-    # M_CS's output conductance is small against 1/R_L, so a few passes settle V(RXI)
-    vrxi = 0.2
-    for _ in range(8):
-        cs = cs_units * _nmos(corner, FINGER_UM, CORE_L_UM, vgs, max(vrxi, floor), 0.0)
-        vrxi = min(r_l * (stack - cs), corner.table.axes["vds"][-1])
-        if not strict:
-            vrxi = max(vrxi, floor)
-    if vrxi < floor:
-        raise ModelError(f"{corner.name}: RXI falls to {vrxi:.3f} V, so M_CS leaves saturation")
+    # V(RXI) - R_L (I_stack - I_CS) rises with V(RXI), so its root is bracketed by the table's V_DS range
+    from scipy import optimize
+    top = corner.table.axes["vds"][-1]
+
+    def balance(volts):
+        current = cs_units * _nmos(corner, FINGER_UM, CORE_L_UM, vgs, max(volts, floor), 0.0)
+        return volts - min(r_l * (stack - current), top), current
+
+    if balance(floor)[0] >= 0:
+        vrxi = min(r_l * (stack - balance(floor)[1]), top)
+        if strict and vrxi < floor:
+            raise ModelError(f"{corner.name}: RXI falls to {vrxi:.3f} V, so M_CS leaves saturation")
+        vrxi = max(vrxi, floor)
+    else:
+        vrxi = optimize.brentq(lambda volts: balance(volts)[0], floor, top, xtol=1e-9)
+    cs = balance(vrxi)[1]
     return vrxi, cs, vgs, reference
 
 
@@ -208,7 +216,7 @@ def _railed(point, corner, vb_cd, iref, code, cs_units):
     high = min(vb_cd - 0.05, table.axes["vsb"][-1], corner.vdd - table.axes["vds"][0])
     if balance(low) <= 0 or balance(high) >= 0:
         raise ModelError(f"{corner.name}: the stack has no operating point at VB_CD = {vb_cd:.3f} V")
-    vx = optimize.brentq(balance, low, high, xtol=1e-6)
+    vx = optimize.brentq(balance, low, high, xtol=1e-9)
     return vx, _mcd(point, corner, vb_cd, vx)
 
 
@@ -253,10 +261,132 @@ def operating_point(point, corner, code=None, cs_units=None, mirror=1.0):
 
 # small-signal model
 
-def _device(table, kind, width_um, vgs, vds, vsb):
-    names = ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb")
-    vds = max(vds, table.axes["vds"][0])
-    return {name: table.raw(kind, name, CORE_L_UM, vgs, vds, vsb) * width_um for name in names}
+# PSP's intrinsic entries per width, and the overlaps, which the model rebuilds for each device's fingers
+INTRINSIC = ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css", "cgsol", "cgdol")
+
+# terminal order of a device's matrices
+DRAIN, GATE, SOURCE, BULK = range(4)
+
+# the kit's diffusion lengths at the end and between fingers
+DIFFUSION_END_UM = 0.34
+DIFFUSION_INNER_UM = 0.38
+
+
+def diffusion(width_um, fingers):
+    """AS, PS, AD and PD (um2, um) that the kit's subcircuit gives a device of width_um in fingers.
+
+    Odd and even finger counts split the diffusion differently. A count that is not whole, as the
+    optimiser tries, takes the even form, which is continuous in the count."""
+    z1, z2 = DIFFUSION_END_UM, DIFFUSION_INNER_UM
+    width_um, fingers = np.asarray(width_um, dtype=float), np.asarray(fingers, dtype=float)
+    finger = width_um / fingers
+    odd = (np.abs(fingers - np.round(fingers)) < 1e-9) & (np.round(fingers) % 2 == 1)
+    inner = np.maximum(fingers - 2, 0.0) / 2
+    even = (finger * (2 * z1 + inner * z2), 2 * (finger * (2 + inner) + 2 * z1 + inner * z2),
+            finger * z2 / 2 * fingers, (finger + z2) * fingers)
+    area = finger * (z1 + (fingers - 1) / 2 * z2)
+    perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2)
+    return tuple(np.where(odd, value, form) for value, form in zip((area, perimeter, area, perimeter), even))
+
+
+def mos_matrices(values, width_um, overlaps, junctions):
+    """Conductance and capacitance matrices (..., 4, 4) of one device, in the order drain, gate, source, bulk.
+
+    values holds INTRINSIC per width, overlaps the gate-source and gate-drain overlap caps (F) and
+    junctions the source and drain junction caps (F). Entry [i, j] is the current into terminal i per
+    volt on terminal j, over j omega for the capacitances."""
+    def scaled(name):
+        return np.asarray(values[name], dtype=float) * width_um
+
+    shape = np.shape(scaled("gm"))
+    conductance = np.zeros(shape + (4, 4))
+    gm, gmb, gds = scaled("gm"), scaled("gmb"), scaled("gds")
+    conductance[..., DRAIN, DRAIN] = gds
+    conductance[..., DRAIN, GATE] = gm
+    conductance[..., DRAIN, SOURCE] = -(gm + gmb + gds)
+    conductance[..., DRAIN, BULK] = gmb
+    conductance[..., SOURCE, :] = -conductance[..., DRAIN, :]
+
+    # intrinsic charges, signed as dQi/dVj; the bulk row and column follow from charge conservation
+    capacitance = np.zeros(shape + (4, 4))
+    entries = {
+        (GATE, GATE): scaled("cgg") - scaled("cgsol") - scaled("cgdol"),
+        (GATE, DRAIN): -(scaled("cgd") - scaled("cgdol")),
+        (GATE, SOURCE): -(scaled("cgs") - scaled("cgsol")),
+        (DRAIN, GATE): -scaled("cdg"), (DRAIN, DRAIN): scaled("cdd"), (DRAIN, SOURCE): -scaled("cds"),
+        (SOURCE, GATE): -scaled("csg"), (SOURCE, DRAIN): -scaled("csd"), (SOURCE, SOURCE): scaled("css"),
+    }
+    for (row, column), value in entries.items():
+        capacitance[..., row, column] = value
+    capacitance[..., :3, BULK] = -capacitance[..., :3, :3].sum(axis=-1)
+    capacitance[..., BULK, :] = -capacitance[..., :3, :].sum(axis=-2)
+
+    # overlaps and junctions as two-terminal caps
+    for (first, second), value in (((GATE, SOURCE), overlaps[0]), ((GATE, DRAIN), overlaps[1]),
+                                   ((SOURCE, BULK), junctions[0]), ((DRAIN, BULK), junctions[1])):
+        capacitance[..., first, first] += value
+        capacitance[..., second, second] += value
+        capacitance[..., first, second] -= value
+        capacitance[..., second, first] -= value
+    return conductance, capacitance
+
+
+def extrinsic(table, kind, values, width_um, fingers, source_volts, drain_volts):
+    """Overlap and junction caps (F) of a device of its own fingers, from the table's per-width figures.
+
+    The table's device is WIDTH_UM wide in two fingers, and each overlap holds a fringe of fixed size
+    per device, so the part that scales with the width is taken apart from it. table may be a list,
+    one table for each case of the arrays."""
+    from .tables import WIDTH_UM
+    cases = table if isinstance(table, list) else [table]
+    fringe = np.array([item.fringe(kind) for item in cases]).T
+    overlaps = [(np.asarray(values[name]) * WIDTH_UM - fringe[side]) * width_um / WIDTH_UM + fringe[side]
+                for side, name in enumerate(("cgsol", "cgdol"))]
+    if not isinstance(table, list):
+        overlaps = [value[0] if np.ndim(value) else value for value in overlaps]
+
+    # junctions, one table at a time
+    source_area, source_perimeter, drain_area, drain_perimeter = diffusion(width_um, fingers)
+    if not isinstance(table, list):
+        return overlaps, [table.junction(kind, 0, source_volts, source_area, source_perimeter, width_um),
+                          table.junction(kind, 1, drain_volts, drain_area, drain_perimeter, width_um)]
+    shape = np.shape(overlaps[0])
+    junctions = [np.empty(shape), np.empty(shape)]
+    arrays = [np.broadcast_to(np.asarray(item, dtype=float), shape) for item in
+              (source_volts, source_area, source_perimeter, drain_volts, drain_area, drain_perimeter, width_um)]
+    for item in {id(entry): entry for entry in cases}.values():
+        rows = np.array([entry is item for entry in cases])
+        pick = [values[rows] for values in arrays]
+        junctions[0][rows] = item.junction(kind, 0, pick[0], pick[1], pick[2], pick[6])
+        junctions[1][rows] = item.junction(kind, 1, pick[3], pick[4], pick[5], pick[6])
+    return overlaps, junctions
+
+
+def part(table, kind, values, width_um, fingers, source_volts, drain_volts):
+    """A device's matrices, transconductance and gate resistance from its per-width values; table may be a
+    list, one table for each case."""
+    overlaps, junctions = extrinsic(table, kind, values, width_um, fingers, source_volts, drain_volts)
+    conductance, capacitance = mos_matrices(values, width_um, overlaps, junctions)
+    gate = np.array([item.gates[kind] for item in table]) if isinstance(table, list) else table.gates[kind]
+    return {"gm": np.asarray(values["gm"]) * width_um, "gmb": np.asarray(values["gmb"]) * width_um,
+            "gds": np.asarray(values["gds"]) * width_um, "G": conductance, "C": capacitance,
+            "rg": gate / np.asarray(width_um, dtype=float)}
+
+
+def biases(point, vdd, op):
+    """Each device's kind, width, fingers, (vgs, vds, vsb) and source and drain junction voltages."""
+    widths = point.widths()
+    vx, vrxi, vgs_cs = op["vx"], op["vrxi"], op["vgs_cs"]
+    vsd = vx - vrxi
+    well_volts = vx if point.well == "X" else vrxi
+    return {
+        "M_CD": ("nmos", widths["cd"], point.fingers_cd, (op["vb_cd"] - vx, vdd - vx, vx), vx, vdd),
+        "P_CG": ("pmos", widths["cg"], point.fingers_cg, (vx, vsd, 0.0 * vsd if point.well == "X" else -vsd),
+                 well_volts - vx, well_volts - vrxi),
+        # M_CS as many fingers as the operating point was found with, so that a halved M_CS is half as wide
+        "M_CS": ("nmos", FINGER_UM * op["cs_units"], op["cs_units"], (vgs_cs, vrxi, 0.0), 0.0, vrxi),
+        "unit": ("nmos", FINGER_UM, 1, (vgs_cs, vgs_cs, 0.0), 0.0, vgs_cs),
+    }
 
 
 def well_capacitance(point, corner, op):
@@ -269,35 +399,49 @@ def well_capacitance(point, corner, op):
 
 
 def devices(point, corner, op):
-    widths = point.widths()
     table = corner.table
-    vsd = op["vx"] - op["vrxi"]
-    return {
-        "M_CD": _device(table, "nmos", widths["cd"], op["vb_cd"] - op["vx"], corner.vdd - op["vx"], op["vx"]),
-        "P_CG": _device(table, "pmos", widths["cg"], op["vx"], vsd, 0.0 if point.well == "X" else -vsd),
-        # M_CS as many fingers as the operating point was found with, so that a halved M_CS is half as wide
-        "M_CS": _device(table, "nmos", FINGER_UM * op["cs_units"], op["vgs_cs"], op["vrxi"], 0.0),
-        "unit": _device(table, "nmos", FINGER_UM, op["vgs_cs"], op["vgs_cs"], 0.0),
-    }
+    found = {}
+    for name, (kind, width, fingers, (vgs, vds, vsb), source_volts, drain_volts) in biases(point, corner.vdd,
+                                                                                       op).items():
+        vds = max(vds, table.axes["vds"][0])
+        values = {quantity: table.raw(kind, quantity, CORE_L_UM, vgs, vds, vsb) for quantity in INTRINSIC}
+        found[name] = part(table, kind, values, width, fingers, source_volts, drain_volts)
+    return found
 
 
-def admittance(point, corner, op, frequencies, cut=(), layout=True, grounded=(), parts=None):
-    """Three-port Y-matrix (TX, ANT, RX) of the core at each frequency.
+# device terminals on the model's nodes, drain, gate, source and bulk; None is AC ground
+def terminals(point):
+    well_node = "X" if point.well == "X" else "RXI"
+    return {"M_CD": (None, "GCD", "X", None), "P_CG": ("RXI", None, "X", well_node),
+            "M_CS": ("RXI", "GCS", None, None), "unit": ("VBCS", "VBCS", None, None)}
+
+
+def stacked(parts):
+    """One parts dictionary of arrays from a list of devices()'s answers."""
+    return {name: {key: np.stack([np.asarray(item[name][key]) for item in parts]) for key in parts[0][name]}
+            for name in parts[0]}
+
+
+def networks(cases, cut=(), layout=True, grounded=(), parts=None):
+    """Nodes and the nodal conductance and capacitance matrices (N, n, n) of cases (point, corner, op).
 
     cut names gm terms set to zero, grounded names inner nodes held at AC ground, layout adds the
-    well and wiring capacitance, and parts are devices()'s answer for this point and operating point."""
-    nodes = [name for name in NODES if name not in grounded]
+    well and wiring capacitance, and parts are the cases' devices, stacked, when they are known."""
+    points = [point for point, _, _ in cases]
+    wiring = terminals(points[0])
+    if any(terminals(point) != wiring for point in points):
+        raise ModelError("the cases of one network differ in P_CG's well tie")
+    parts = parts or stacked([devices(point, corner, op) for point, corner, op in cases])
+
+    # each device's gate sits behind PSP's gate resistance on a node of its own
+    nodes = [name for name in NODES if name not in grounded] + [f"{name}.gate" for name in wiring]
     index = {name: number for number, name in enumerate(nodes)}
-    well_node = "X" if point.well == "X" else "RXI"
-    omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
-    size = len(nodes)
-    matrix = np.zeros((len(omega), size, size), dtype=complex)
+    count, size = len(cases), len(nodes)
+    conductance = np.zeros((count, size, size))
+    capacitance = np.zeros((count, size, size))
 
-    def node(name):
-        return index.get(name)
-
-    def stamp(a, b, value):
-        a, b = node(a), node(b)
+    def stamp(matrix, a, b, value):
+        a, b = index.get(a), index.get(b)
         if a is not None:
             matrix[:, a, a] += value
         if b is not None:
@@ -306,61 +450,99 @@ def admittance(point, corner, op, frequencies, cut=(), layout=True, grounded=(),
             matrix[:, a, b] -= value
             matrix[:, b, a] -= value
 
-    def source(a, b, c, d, gain):
-        """Current gain * (V(c) - V(d)) flowing from a through the device to b."""
-        for row, sign_row in ((node(a), 1), (node(b), -1)):
-            if row is None:
-                continue
-            for column, sign_column in ((node(c), 1), (node(d), -1)):
-                if column is not None:
-                    matrix[:, row, column] += sign_row * sign_column * gain
+    # devices, with any cut transconductance taken out of the drain and source rows
+    for name, nets in wiring.items():
+        stamp(conductance, nets[GATE], f"{name}.gate", 1.0 / parts[name]["rg"])
+        nets = (nets[DRAIN], f"{name}.gate", nets[SOURCE], nets[BULK])
+        device_g, device_c = parts[name]["G"].copy(), parts[name]["C"]
+        if f"{name}.gm" in cut:
+            for row, sign in ((DRAIN, 1), (SOURCE, -1)):
+                device_g[:, row, GATE] -= sign * parts[name]["gm"]
+                device_g[:, row, SOURCE] += sign * parts[name]["gm"]
+        rows = [(terminal, index[net]) for terminal, net in enumerate(nets) if index.get(net) is not None]
+        for row, row_node in rows:
+            for column, column_node in rows:
+                conductance[:, row_node, column_node] += device_g[:, row, column]
+                capacitance[:, row_node, column_node] += device_c[:, row, column]
 
-    def mos(name, drain, gate, source_node, bulk, values):
-        gm = 0.0 if f"{name}.gm" in cut else values["gm"]
-        gmb = 0.0 if f"{name}.gmb" in cut else values["gmb"]
-        source(drain, source_node, gate, source_node, gm)
-        source(drain, source_node, bulk, source_node, gmb)
-        stamp(drain, source_node, values["gds"])
-        cgb = max(values["cgg"] - values["cgs"] - values["cgd"], 0.0)
-        stamp(gate, source_node, 1j * omega * values["cgs"])
-        stamp(gate, drain, 1j * omega * values["cgd"])
-        stamp(gate, bulk, 1j * omega * cgb)
-        stamp(drain, bulk, 1j * omega * values["cdb"])
-        stamp(source_node, bulk, 1j * omega * values["csb"])
-
-    parts = parts or devices(point, corner, op)
-    mos("M_CD", None, "GCD", "X", None, parts["M_CD"])
-    mos("P_CG", "RXI", None, "X", well_node, parts["P_CG"])
-    mos("M_CS", "RXI", "GCS", None, None, parts["M_CS"])
-    mos("unit", "VBCS", "VBCS", None, None, parts["unit"])
     # what the layout adds: P_CG's well and the wiring, which the extraction measured
     if layout:
-        stamp(well_node, None, 1j * omega * well_capacitance(point, corner, op))
-        for name, femtofarads in corner.parasitics.items():
-            first, _, second = name.partition("-")
-            stamp(first, second or None, 1j * omega * femtofarads * 1e-15)
+        well_node = wiring["P_CG"][BULK]
+        stamp(capacitance, well_node, None, np.array([well_capacitance(point, corner, op) for point, corner, op
+                                                      in cases]))
+        for number, (_, corner, _) in enumerate(cases):
+            for name, femtofarads in corner.parasitics.items():
+                first, _, second = name.partition("-")
+                stamp(capacitance[number:number + 1], first, second or None, femtofarads * 1e-15)
 
     # passives at the corner's values
-    for a, b, picofarads, pieces in (("ANT", "X", point.c_ant, 2), ("RX", "RXI", point.c_rx, 2),
-                                     ("TX", "GCD", point.c_txd, 1), ("TX", "GCS", point.c_txs, 1)):
-        stamp(a, b, 1j * omega * corner.capacitance(picofarads, pieces) * 1e-12)
-    for a, b, ohms, width in (("TX", None, point.r_t, point.r_w_um), ("RXI", None, point.r_l, point.r_w_um),
-                              ("GCD", None, point.r_gd, 0.5), ("GCS", "VBCS", point.r_gs, 0.5)):
-        stamp(a, b, 1.0 / corner.resistance(ohms, width))
+    for a, b, name, pieces in (("ANT", "X", "c_ant", 2), ("RX", "RXI", "c_rx", 2), ("TX", "GCD", "c_txd", 1),
+                               ("TX", "GCS", "c_txs", 1)):
+        stamp(capacitance, a, b, np.array([corner.capacitance(getattr(point, name), pieces) * 1e-12
+                                           for point, corner, _ in cases]))
+    for a, b, name, width in (("TX", None, "r_t", None), ("RXI", None, "r_l", None), ("GCD", None, "r_gd", 0.5),
+                              ("GCS", "VBCS", "r_gs", 0.5)):
+        values = [(getattr(point, name), point.r_w_um if width is None else width, corner)
+                  for point, corner, _ in cases]
+        stamp(conductance, a, b, np.array([1.0 / corner.resistance(ohms, w_um) for ohms, w_um, corner in values]))
+        # the rppd's body couples to the substrate, half at each end
+        if all(corner.substrate is not None for _, _, corner in values):
+            half = np.array([corner.substrate(ohms, w_um) * 0.5e-12 for ohms, w_um, corner in values])
+            stamp(capacitance, a, None, half)
+            stamp(capacitance, b, None, half)
+    return nodes, conductance, capacitance
 
-    # fold the inner nodes into the ports
-    ports = [index[name] for name in PORTS]
-    inner = [number for number in range(size) if number not in ports]
-    ypp = matrix[:, ports][:, :, ports]
-    ypi = matrix[:, ports][:, :, inner]
-    yip = matrix[:, inner][:, :, ports]
-    yii = matrix[:, inner][:, :, inner]
+
+def network(point, corner, op, cut=(), layout=True, grounded=(), parts=None):
+    """Nodes and the nodal conductance and capacitance matrices of one case."""
+    nodes, conductance, capacitance = networks([(point, corner, op)], cut, layout, grounded,
+                                               parts and stacked([parts]))
+    return nodes, conductance[0], capacitance[0]
+
+
+def terminal_admittance(part, frequencies):
+    """Y-matrices (F, 4, 4) of one device at its drain, gate, source and bulk, the gate resistance folded in."""
+    conductance = np.zeros((5, 5))
+    capacitance = np.zeros((5, 5))
+    conductance[:4, :4], capacitance[:4, :4] = part["G"], part["C"]
+    # the device's own gate moves to the inner node 4, behind the gate resistance
+    for matrix in (conductance, capacitance):
+        matrix[[GATE, 4]] = matrix[[4, GATE]]
+        matrix[:, [GATE, 4]] = matrix[:, [4, GATE]]
+    for a, b, value in ((GATE, GATE, 1), (4, 4, 1), (GATE, 4, -1), (4, GATE, -1)):
+        conductance[a, b] += value / part["rg"]
+    omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
+    matrix = conductance + 1j * omega[:, None, None] * capacitance
+    return matrix[:, :4, :4] - matrix[:, :4, 4:] @ np.linalg.solve(matrix[:, 4:, 4:], matrix[:, 4:, :4])
+
+
+def reduce(nodes, conductance, capacitance, frequencies):
+    """Three-port Y-matrices (..., F, 3, 3) of nodal matrices (..., n, n), the inner nodes folded in."""
+    omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
+    matrix = (conductance[..., None, :, :] + 1j * omega[:, None, None] * capacitance[..., None, :, :])
+    ports = [nodes.index(name) for name in PORTS]
+    inner = [number for number in range(len(nodes)) if number not in ports]
+    ypp = matrix[..., ports, :][..., :, ports]
+    ypi = matrix[..., ports, :][..., :, inner]
+    yip = matrix[..., inner, :][..., :, ports]
+    yii = matrix[..., inner, :][..., :, inner]
     return ypp - ypi @ np.linalg.solve(yii, yip)
 
 
+def y_to_s(admittance, z0=50.0):
+    """S-matrices of Y-matrices (..., 3, 3) with equal real reference impedances."""
+    identity = np.eye(admittance.shape[-1])
+    return np.linalg.solve(identity + z0 * admittance, identity - z0 * admittance)
+
+
+def admittance(point, corner, op, frequencies, cut=(), layout=True, grounded=(), parts=None):
+    """Three-port Y-matrix (TX, ANT, RX) of the core at each frequency."""
+    nodes, conductance, capacitance = network(point, corner, op, cut, layout, grounded, parts)
+    return reduce(nodes, conductance, capacitance, frequencies)
+
+
 def s_parameters(point, corner, op, frequencies, cut=(), layout=True, grounded=(), parts=None):
-    import skrf
-    return skrf.network.y2s(admittance(point, corner, op, frequencies, cut, layout, grounded, parts), z0=50.0)
+    return y_to_s(admittance(point, corner, op, frequencies, cut, layout, grounded, parts))
 
 
 def path_balance(point, corner, op, frequency, layout=True):

@@ -17,7 +17,8 @@ from . import kit, raw
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # per unit width, in A, S and F per um, except the voltages
-QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "vth", "vdss")
+QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdb", "csb", "vth", "vdss",
+              "cdg", "cdd", "cds", "csg", "csd", "css", "cgsol", "cgdol", "cjs", "cjd")
 
 # stored as they are, not per unit width
 VOLTAGES = ("vth", "vdss")
@@ -36,7 +37,32 @@ TERMS = {
     "csb": ("csb", "cjs"),
     "vth": ("vth",),
     "vdss": ("vdss",),
+    "cdg": ("cdg",),
+    "cdd": ("cdd",),
+    "cds": ("cds",),
+    "csg": ("csg",),
+    "csd": ("csd",),
+    "css": ("css",),
+    "cgsol": ("cgsol",),
+    "cgdol": ("cgdol",),
+    "cjs": ("cjs",),
+    "cjd": ("cjd",),
 }
+
+# The intrinsic entries above follow PSP's signs: C_xx = dQx/dVx and C_xy = -dQx/dVy.
+# The overlap and junction terms do not scale with the width alone, so the model
+# rebuilds them for each device's fingers from the terms below.
+
+# Junction capacitance of a drain or source is area * AS + sidewall * max(PS - W, 0)
+# + gate edge * W (PSP's juncap with swjunexp = 0). Three 10 um devices with given
+# diffusion areas and perimeters separate the terms, each swept over the reverse
+# voltage of both junctions.
+JUNCTION_SHAPES = ((10.0, 1.0), (1.0, 1.0), (1.0, 40.0))
+JUNCTION_TERMS = ("area", "sidewall", "edge")
+
+# Each overlap carries a fringe of fixed size per device, whatever its fingers;
+# one and three fingers of 10 um separate it from the part that scales with width.
+FRINGE_FINGERS = (1, 3)
 
 # Currents and conductances span nine decades, so they are interpolated as
 # asinh(x / scale), which is logarithmic above the scale and still defined at
@@ -54,6 +80,7 @@ CROSSINGS = {
 # One device of two 10 um fingers, as the core's devices are drawn.
 WIDTH_UM = 20.0
 FINGERS = 2
+FINGER_UM = WIDTH_UM / FINGERS
 
 
 def _axis(start, stop, step):
@@ -67,6 +94,9 @@ GRID = {
     "vgs": _axis(0.0, 1.3, 0.025),
 }
 AXES = tuple(GRID)
+
+# reverse voltage of a junction, from the most forward source to the highest drain
+JUNCTION_VOLTS = _axis(-0.6, 2.1, 0.025)
 
 GENERATOR = "python -m circulator tables"
 
@@ -161,6 +191,89 @@ def deck(device, corner, entry, l_um, models):
     return "\n".join(lines) + "\n"
 
 
+def junction_deck(device, corner, entry, models):
+    """The ngspice deck of the junction and fringe terms of one device type, gate, drain and source at 0 V."""
+    process, temp, res, cap = entry
+    model = DEVICES[device]
+    volts = JUNCTION_VOLTS
+    lines = [
+        f"* junctions and fringes of {model} at {corner}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".temp {temp:g}",
+        # the bulk source is turned round for the PMOS, so that a positive sweep is a reverse voltage
+        "vb 0 b 0" if device == "nmos" else "vb b 0 0",
+    ]
+    saved = []
+    for index, (area_um2, perimeter_um) in enumerate(JUNCTION_SHAPES):
+        lines.append(f"xj{index} 0 0 0 b {model} w={FINGER_UM:g}u l=0.13u ng=1 as={area_um2:g}p ps={perimeter_um:g}u "
+                     f"ad={area_um2:g}p pd={perimeter_um:g}u")
+        saved += [f"@n.xj{index}.n{model}[{term}]" for term in ("cjs", "cjd")]
+    for fingers in FRINGE_FINGERS:
+        lines.append(f"xf{fingers} 0 0 0 b {model} w={FINGER_UM * fingers:g}u l=0.13u ng={fingers}")
+        saved += [f"@n.xf{fingers}.n{model}[{term}]" for term in ("cgsol", "cgdol", "rg")]
+    lines += [
+        ".control",
+        f"save v(b) {' '.join(saved)}",
+        "set filetype=binary",
+        f"dc vb {volts[0]:g} {volts[-1]:g} {volts[1] - volts[0]:g}",
+        "write junction.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _vector(vectors, path, name):
+    # ngspice wraps a saved current or voltage in i() or v()
+    found = next((vectors[key] for key in (name, f"i({name})", f"v({name})") if key in vectors), None)
+    if found is None:
+        raise TableError(f"{path}: no vector {name}")
+    return np.real(found)
+
+
+def read_junctions(folder, device):
+    """Junction terms of shape (source and drain, area sidewall and edge, volts), the two fringes and the
+    gate resistance times the width (ohm um)."""
+    path = Path(folder) / "junction.raw"
+    try:
+        vectors = raw.read(path)
+    except raw.RawError as error:
+        raise TableError(str(error)) from None
+    model = DEVICES[device]
+    sign = -1.0 if device == "nmos" else 1.0
+    bulk = vectors.get("v(b)")
+    if bulk is None or bulk.shape != JUNCTION_VOLTS.shape or not np.allclose(sign * bulk, JUNCTION_VOLTS, atol=1e-9):
+        raise TableError(f"{path}: v(b) is not the junction sweep")
+
+    # solve area, sidewall and edge from the three shapes
+    shapes = np.array([[area * 1.0, max(perimeter - FINGER_UM, 0.0), FINGER_UM]
+                       for area, perimeter in JUNCTION_SHAPES])
+    terms = np.empty((2, len(JUNCTION_TERMS), len(JUNCTION_VOLTS)))
+    for side, term in enumerate(("cjs", "cjd")):
+        measured = np.array([_vector(vectors, path, f"@n.xj{index}.n{model}[{term}]")
+                             for index in range(len(JUNCTION_SHAPES))])
+        terms[side] = np.linalg.solve(shapes, measured)
+
+    # the fringe is what one finger has beyond a third of three fingers
+    one, three = FRINGE_FINGERS
+    fringes = []
+    for term in ("cgsol", "cgdol"):
+        low = _vector(vectors, path, f"@n.xf{one}.n{model}[{term}]")
+        high = _vector(vectors, path, f"@n.xf{three}.n{model}[{term}]")
+        fringe = (three * low - one * high) / (three - one)
+        if np.ptp(fringe) > 0.01 * np.max(np.abs(fringe)):
+            raise TableError(f"{path}: the {term} fringe moves with the junction voltage, so it is not a fixed term")
+        fringes.append(float(np.mean(fringe)))
+
+    # PSP's gate resistance is its poly contact resistance over the gate area, so rg W holds for any fingers
+    gate = [_vector(vectors, path, f"@n.xf{fingers}.n{model}[rg]") * FINGER_UM * fingers for fingers in FRINGE_FINGERS]
+    if np.ptp(gate) > 1e-3 * np.max(gate):
+        raise TableError(f"{path}: the gate resistance of {model} does not scale as one over its width")
+    return terms, np.array(fringes), np.array([float(np.mean(gate))])
+
+
 def spiceinit():
     """The kit's .spiceinit with one thread a run."""
     source = kit.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -215,13 +328,7 @@ def read_sweep(folder, device):
         for name, terms in TERMS.items():
             total = 0.0
             for term in terms:
-                # ngspice wraps a saved current or voltage in i() or v()
-                name_found = next((key for key in (f"{prefix}[{term}]", f"i({prefix}[{term}])",
-                                                   f"v({prefix}[{term}])") if key in vectors), None)
-                vector = vectors.get(name_found)
-                if vector is None:
-                    raise TableError(f"{path}: no vector {prefix}[{term}]")
-                total = total + vector
+                total = total + _vector(vectors, path, f"{prefix}[{term}]")
             # PSP reports a PMOS current and threshold as magnitudes already
             total = np.reshape(total, shape)
             data[name][index] = total if name in VOLTAGES else total / WIDTH_UM
@@ -240,14 +347,20 @@ def generate(out, limits_path="signoff/qcirc_2g4.limits.toml", names=None, worke
     out = Path(out)
     workers = workers or os.cpu_count() or 1
     jobs = [(name, device, l_um) for name in names for device in DEVICES for l_um in GRID["l_um"]]
+    jobs += [(name, device, None) for name in names for device in DEVICES]
     print(f"tables: {len(jobs)} sweeps of {len(GRID['vsb'])} x {len(GRID['vds'])} x {len(GRID['vgs'])} points "
           f"on {workers} worker(s)", flush=True)
 
     def sweep(job):
         name, device, l_um = job
-        folder = out / "runs" / name / f"{device}_l{l_um:g}"
-        _run(folder, deck(device, name, table[name], l_um, models))
-        data = read_sweep(folder, device)
+        if l_um is None:
+            folder = out / "runs" / name / f"{device}_junction"
+            _run(folder, junction_deck(device, name, table[name], models))
+            data = read_junctions(folder, device)
+        else:
+            folder = out / "runs" / name / f"{device}_l{l_um:g}"
+            _run(folder, deck(device, name, table[name], l_um, models))
+            data = read_sweep(folder, device)
 
         # drop the raw files, which the table now holds
         for path in folder.glob("*.raw"):
@@ -262,18 +375,22 @@ def generate(out, limits_path="signoff/qcirc_2g4.limits.toml", names=None, worke
         for done, future in enumerate(as_completed(futures), 1):
             job = futures[future]
             results[job] = future.result()
-            print(f"tables: {done}/{len(jobs)} {job[0]} {job[1]} L = {job[2]:g} um "
-                  f"({time.monotonic() - start:.0f} s)", flush=True)
+            what = "junctions" if job[2] is None else f"L = {job[2]:g} um"
+            print(f"tables: {done}/{len(jobs)} {job[0]} {job[1]} {what} ({time.monotonic() - start:.0f} s)",
+                  flush=True)
 
     # assemble one file a corner
     written = []
     for name in names:
         process, temp, res, cap = table[name]
         arrays = {axis: GRID[axis] for axis in AXES}
+        arrays["vj"] = JUNCTION_VOLTS
         for device in DEVICES:
             for quantity in QUANTITIES:
                 arrays[f"{device}_{quantity}"] = np.stack(
                     [results[(name, device, l_um)][quantity] for l_um in GRID["l_um"]]).astype(np.float32)
+            arrays[f"{device}_junction"], arrays[f"{device}_fringe"], arrays[f"{device}_gate"] = \
+                results[(name, device, None)]
         meta = {
             "note": f"generated by '{GENERATOR}' from ngspice DC sweeps; do not edit",
             "kit": kit_name, "corner": name, "process": process, "temp": temp, "res": res, "cap": cap,
@@ -330,6 +447,25 @@ class Table:
         # slice. Across lengths the currents follow 1/L more closely than L,
         # so a not-a-knot spline in 1/L joins the slices.
         self.length_basis = interpolate.CubicSpline(-1.0 / self.axes["l_um"], np.eye(shape[0]))
+        # junction terms and fringes, which do not depend on the bias axes
+        volts = arrays.get("vj")
+        if volts is None or volts.ndim != 1 or len(volts) < 2 or not np.all(np.diff(volts) > 0):
+            raise TableError(f"{path}: axis vj is missing or not increasing")
+        self.junction_volts = volts
+        self.junctions, self.fringes, self.gates = {}, {}, {}
+        for device in DEVICES:
+            terms, fringe = arrays.get(f"{device}_junction"), arrays.get(f"{device}_fringe")
+            if terms is None or terms.shape != (2, len(JUNCTION_TERMS), len(volts)) or not np.all(np.isfinite(terms)):
+                raise TableError(f"{path}: array {device}_junction is missing, not of shape "
+                                 f"(2, {len(JUNCTION_TERMS)}, {len(volts)}) or not finite")
+            if fringe is None or fringe.shape != (2,) or not np.all(np.isfinite(fringe)):
+                raise TableError(f"{path}: array {device}_fringe is missing, not two values or not finite")
+            gate = arrays.get(f"{device}_gate")
+            if gate is None or gate.shape != (1,) or not np.isfinite(gate[0]) or gate[0] < 0:
+                raise TableError(f"{path}: array {device}_gate is missing or not one resistance")
+            self.junctions[device], self.fringes[device] = terms.astype(float), fringe.astype(float)
+            self.gates[device] = float(gate[0])
+
         self.coefficients = {}
         for device in DEVICES:
             for quantity in QUANTITIES:
@@ -385,6 +521,24 @@ class Table:
         if quantity in SCALES:
             values = SCALES[quantity] * np.sinh(values)
         return values if shape else float(values)
+
+    def junction(self, device, side, volts, area_um2, perimeter_um, width_um):
+        """Capacitance (F) of a source (side 0) or drain (side 1) junction at a reverse voltage."""
+        volts = np.asarray(volts, dtype=float)
+        axis = self.junction_volts
+        if not np.all(np.isfinite(volts)) or np.any(volts < axis[0] - 1e-9) or np.any(volts > axis[-1] + 1e-9):
+            raise TableError(f"{self.corner}: {device} junction at {np.ravel(volts).tolist()} V is outside the "
+                             f"table's {axis[0]:g} to {axis[-1]:g} V")
+        area, sidewall, edge = (np.interp(volts, axis, term) for term in self.junctions[device][side])
+        return area * area_um2 + sidewall * np.maximum(perimeter_um - width_um, 0.0) + edge * width_um
+
+    def gate_resistance(self, device, width_um):
+        """PSP's series gate resistance (ohm) of a device of the core's length."""
+        return self.gates[device] / width_um
+
+    def fringe(self, device):
+        """The fixed parts (F) of the gate-source and gate-drain overlaps of one device."""
+        return self.fringes[device]
 
     def point(self, device, l_um, vds, vsb, vgs=None, gm_id=None):
         """Current density, gm/ID, gm/gds, fT and capacitances per width at one bias point."""

@@ -250,6 +250,11 @@ def small_table(path, corner="tt", **changes):
     for device in tables.DEVICES:
         for quantity in tables.QUANTITIES:
             arrays[f"{device}_{quantity}"] = 1e-6 * (1 + grids[3]) * (1 + grids[2]) / grids[0]
+    arrays["vj"] = np.array([-0.5, 0.0, 0.5, 1.0])
+    for device in tables.DEVICES:
+        arrays[f"{device}_junction"] = np.full((2, len(tables.JUNCTION_TERMS), 4), 1e-16)
+        arrays[f"{device}_fringe"] = np.array([2e-15, 2e-15])
+        arrays[f"{device}_gate"] = np.array([100.0])
     meta = {"corner": corner, "width_um": 20.0, "fingers": 2}
     arrays["meta"] = np.array(repr(meta))
     for key, value in changes.items():
@@ -275,6 +280,13 @@ GARBLED = {
     "no finger count": {"meta": np.array(repr({"corner": "tt", "width_um": 20.0}))},
     "axis not increasing": {"vds": np.array([0.1, 0.3, 0.2, 0.4])},
     "no axis": {"vsb": None},
+    "no junction axis": {"vj": None},
+    "junctions of the wrong shape": {"nmos_junction": np.ones((2, 3, 5))},
+    "junctions not finite": {"pmos_junction": np.full((2, 3, 4), np.inf)},
+    "no fringe": {"pmos_fringe": None},
+    "one fringe": {"nmos_fringe": np.array([2e-15])},
+    "no gate resistance": {"nmos_gate": None},
+    "negative gate resistance": {"pmos_gate": np.array([-1.0])},
 }
 
 
@@ -393,3 +405,65 @@ def test_headroom_flags_a_difference_past_ten_percent(monkeypatch, share, flagge
     assert all(row[8] == flagged for row in given)
     assert len(found) == (len(given) if flagged else 0)
     assert all(row[8] is False for row in rows if row[6] is None)
+
+
+# junctions, fringes and the gate resistance against fresh operating points
+
+JUNCTION_PROBE = """* one device of the core's fingers at a bias
+vd d 0 {vd}
+vg g 0 {vg}
+vs s 0 {vs}
+vb b 0 {vb}
+xm d g s b {model} w={width:g}u l=0.13u ng={fingers}
+.control
+op
+print @n.xm.n{model}[cjs] @n.xm.n{model}[cjd] @n.xm.n{model}[cgsol] @n.xm.n{model}[cgdol] @n.xm.n{model}[rg]
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("device, fingers, volts", [
+    ("nmos", 27, (1.2, 1.04, 0.52, 0.0)),
+    ("nmos", 15, (0.26, 0.45, 0.0, 0.0)),
+    ("pmos", 28, (0.26, 0.0, 0.52, 0.26)),
+])
+def test_junctions_and_overlaps_of_other_fingers(tmp_path, device, fingers, volts):
+    from circulator import model
+    name = tables.DEVICES[device]
+    width = 10.0 * fingers
+    vd, vg, vs, vb = volts
+    deck = JUNCTION_PROBE.format(vd=vd, vg=vg, vs=vs, vb=vb, model=name, width=width, fingers=fingers)
+    log = spice.run(tmp_path, deck.replace("\n", "\n" + model_header("tt") + "\n", 1))
+    found = {line.split("[")[1].split("]")[0]: float(line.split("=")[1]) for line in log.splitlines()
+             if line.startswith("@n.xm")}
+    sign = 1.0 if device == "nmos" else -1.0
+    vgs, vds, vsb = sign * (vg - vs), sign * (vd - vs), sign * (vs - vb)
+    values = {quantity: table("tt").raw(device, quantity, 0.13, vgs, vds, vsb) for quantity in ("cgsol", "cgdol")}
+    overlaps, junctions = model.extrinsic(table("tt"), device, values, width, fingers, vsb, sign * (vd - vb))
+    pairs = {"cjs": junctions[0], "cjd": junctions[1], "cgsol": overlaps[0], "cgdol": overlaps[1],
+             "rg": table("tt").gate_resistance(device, width)}
+    for term, ours in pairs.items():
+        print(f"{name} {fingers} fingers {term}: {float(ours):.4e} / {found[term]:.4e} (tables / ngspice)")
+        assert float(ours) == pytest.approx(found[term], rel=0.005)
+
+
+def test_stored_junctions_are_the_two_finger_devices():
+    # the sweep's own device is 20 um in two fingers, so its stored cjs and cjd come back from the terms
+    from circulator import model
+    loaded = table("tt")
+    vsb, vds = 0.35, 0.6
+    for device in tables.DEVICES:
+        source_area, source_perimeter, drain_area, drain_perimeter = model.diffusion(tables.WIDTH_UM, tables.FINGERS)
+        rebuilt = (loaded.junction(device, 0, vsb, source_area, source_perimeter, tables.WIDTH_UM),
+                   loaded.junction(device, 1, vsb + vds, drain_area, drain_perimeter, tables.WIDTH_UM))
+        stored = [loaded.raw(device, term, 0.13, 0.6, vds, vsb) * tables.WIDTH_UM for term in ("cjs", "cjd")]
+        print(f"{device}: cjs {float(rebuilt[0]):.4e} / {stored[0]:.4e}, cjd {float(rebuilt[1]):.4e} / {stored[1]:.4e}")
+        assert float(rebuilt[0]) == pytest.approx(stored[0], rel=0.005)
+        assert float(rebuilt[1]) == pytest.approx(stored[1], rel=0.005)
+
+
+@pytest.mark.parametrize("volts", [-0.601, 2.101, float("nan")])
+def test_junction_outside_its_axis_fails(volts):
+    with pytest.raises(tables.TableError, match="junction"):
+        table("tt").junction("nmos", 0, volts, 10.0, 30.0, 10.0)
