@@ -34,7 +34,7 @@ $(HEADROOM): circulator/tables.py circulator/headroom.py circulator/raw.py circu
 	$(PYTHON) -m circulator tables --out $(TABLES) --limits $(LIMITS)
 	$(PYTHON) -m circulator headroom --tables $(TABLES) --out $@
 
-# size the block for least area; this takes about 20 minutes, so neither make nor CI runs it
+# size the block for least area from eight starts, one a core; about 2 minutes on 8 cores, and CI does not run it
 size: $(HEADROOM) | $(STAMP)
 	$(PYTHON) -m circulator size --spec specs/$(BLOCK).toml --out $(SIZES)
 

@@ -119,7 +119,13 @@ def run_size(args):
     spec = engine.load_spec(args.spec)
     corners = engine.locked_corners(spec, args.tables, args.passives)
     crossings = engine.crossing_corners(spec, args.tables, args.passives)
-    print(f"size: {len(corners)} locked corners, {len(crossings)} crossings, {len(engine.VARIABLES)} variables")
+    known = {corner.name: corner for corner in crossings}
+    unknown = [name for name in args.crossing if name not in known]
+    if unknown:
+        raise engine.SpecError(f"unknown crossing {', '.join(unknown)}: the study has {', '.join(known)}")
+    corners += [known[name] for name in args.crossing]
+    print(f"size: {len(corners)} corners ({', '.join(corner.name for corner in corners)}), {len(crossings)} "
+          f"crossings reported, {len(engine.VARIABLES)} variables")
     first = None
     if args.start:
         first = engine.point_from_sizes(sizes.load(args.start))
@@ -130,6 +136,15 @@ def run_size(args):
         print(f"size: infeasible: {error}")
         for value, label in error.binding:
             print(f"size:   {label} misses by {-value:.3f}" if value < 0 else f"size:   {label} holds by {value:.3f}")
+        found = engine.evaluate_many([error.point], corners, engine.band(spec))[0]
+        for corner, result in zip(corners, found):
+            if result is None:
+                print(f"size:   {corner.name}: no operating point")
+                continue
+            op = result["op"]
+            print(f"size:   {corner.name}: stack {op['stack'] * 1e3:.3f} mA of {op['target'] * 1e3:.3f} mA"
+                  f"{', railed' if op['railed'] else ''}, " + ", ".join(f"{name} {result[name]:.2f}"
+                                                                         for name in engine.ROWS))
         return 1
     centre = float(engine.band(spec).mean())
     untrimmed = point
@@ -138,16 +153,20 @@ def run_size(args):
         print(f"size: {corner.name} wants code {code:.2f}, mismatch adds {spread:.2f} codes at 3 sigma")
 
     # a wide trim range can take M_CS or P_CG out of saturation at code 0 or 15, so it is narrowed until
-    # every constraint holds again
+    # every constraint holds again, as the sizes file rounds it
+    def holds(share):
+        return not engine.check(spec, engine.as_written(spec, engine.narrowed(untrimmed, point, share)), corners,
+                                engine.band(spec))
+
     low, high = 0.0, 1.0
-    if not engine.check(spec, point, corners, engine.band(spec)):
+    if holds(1.0):
         low = 1.0
     for _ in range(0 if low == 1.0 else 6):
         share = (low + high) / 2
-        if engine.check(spec, engine.narrowed(untrimmed, point, share), corners, engine.band(spec)):
-            high = share
-        else:
+        if holds(share):
             low = share
+        else:
+            high = share
     point = engine.narrowed(untrimmed, point, low)
     if low < 1.0:
         print(f"size: the trim range is narrowed to {low * 100:.0f} % of the spread, LSB {point.trim_lsb:.4f} I_REF")
@@ -324,6 +343,8 @@ def main(argv=None):
     step.add_argument("--report", default="build/size/report.md")
     step.add_argument("--iterations", type=int, default=60)
     step.add_argument("--start", help="a sizes file to start from instead of the built-in start point")
+    step.add_argument("--crossing", action="append", default=[],
+                      help="also hold every row at this crossing of the study (repeatable)")
     step.set_defaults(run=run_size)
 
     step = steps.add_parser("parasitics", help="wiring capacitance by net of an extracted cell, for the specification")

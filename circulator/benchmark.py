@@ -146,8 +146,9 @@ def run_scaling(spec, corners, crossings, centre, iterations, log=print):
     sets = {1: corners[:1], 2: corners[:2], 4: corners, 8: corners + crossings[:4]}
     variable_sets = {3: ("c_ant", "c_rx", "c_txd"), 6: grid.VARIABLES}
     start = start_point(centre)
-    lines = [f"{iterations} SLSQP iterations from the common start on {os.cpu_count()} cores; each constraint "
-             "evaluation runs its corners in parallel, one process a corner. The 8-corner set adds the crossings "
+    lines = [f"{iterations} SLSQP iterations from the common start in one process; each Jacobian evaluates its "
+             "point and its finite-difference steps at every corner together on arrays, and the first evaluation "
+             "of a corner set also stacks its tables. The 8-corner set adds the crossings "
              f"{', '.join(corner.name for corner in crossings[:4])} to the locked corners.", "",
              "| Corners | Variables | Evaluations | Wall time (s) | CPU time (s) | CPU seconds an evaluation |",
              "|---|---|---|---|---|---|"]

@@ -1,7 +1,6 @@
 """Sizing engine: least area at every locked corner."""
 
 import math
-import os
 import time
 import tomllib
 from dataclasses import fields, replace
@@ -35,9 +34,10 @@ class SpecError(Exception):
 
 
 class Infeasible(Exception):
-    def __init__(self, message, binding):
+    def __init__(self, message, binding, point=None):
         super().__init__(message)
         self.binding = binding
+        self.point = point
 
 
 # specification
@@ -139,7 +139,8 @@ def make_corner(name, table_name, vdd, temp, res, cap, tables_folder, passives_f
         name=name, table=tables.load(table_name, tables_folder), vdd=vdd, temp=temp, passives=values,
         parasitics=dict(wiring or {}), junction=junction(),
         resistance=lambda ohm, w_um=4.0: passives.resistance(values, ohm, w_um),
-        capacitance=lambda pf, count=1: passives.capacitance(values, pf, count))
+        capacitance=lambda pf, count=1: passives.capacitance(values, pf, count),
+        substrate=lambda ohm, w_um=4.0: passives.substrate_capacitance(values, ohm, w_um))
 
 
 def locked_corners(spec, tables_folder="build/tables", passives_folder="build/passives"):
@@ -235,6 +236,81 @@ def evaluate(point, corner, frequencies, codes=(0, 15), layout=True, biased=None
     return result
 
 
+# evaluation on arrays
+
+# stacked tables by the corners they hold, kept while those corner objects live
+SLICES = {}
+
+
+def slices_of(corners):
+    from . import arrays
+    key = tuple(id(corner) for corner in corners)
+    entry = SLICES.get(key)
+    if entry is None or any(held is not corner for held, corner in zip(entry[0], corners)):
+        if len(SLICES) >= 8:
+            SLICES.clear()
+        entry = SLICES[key] = (list(corners), arrays.Slices(corners, quantities=("id", "vdss") + model.INTRINSIC))
+    return entry[1]
+
+
+def _figures(s):
+    """Worst point of the band of each row, for S of shape (cases, frequencies, 3, 3)."""
+    decibels = 20 * np.log10(np.abs(s))
+    return {"t21": decibels[:, :, 1, 0].min(axis=1), "t32": decibels[:, :, 2, 1].min(axis=1),
+            "is31": (-decibels[:, :, 2, 0]).min(axis=1), "rl1": (-decibels[:, :, 0, 0]).min(axis=1),
+            "rl2": (-decibels[:, :, 1, 1]).min(axis=1), "rl3": (-decibels[:, :, 2, 2]).min(axis=1)}
+
+
+def evaluate_many(points, corners, frequencies, codes=(0, 15), layout=True):
+    """evaluate()'s answer for every point at every corner, as a list of lists; None where a corner has no
+    operating point at the nominal code or at one of the codes."""
+    from . import arrays
+    slices = slices_of(corners)
+    found = arrays.operating_points(slices, points, codes=(None,) + tuple(codes))
+    margins = arrays.least_margins(found)
+
+    # the cases that have an operating point at every code
+    cases, places = [], []
+    for number, point in enumerate(points):
+        for position, corner in enumerate(corners):
+            if margins["valid"][number, position]:
+                op = {name: values[number, position, 0] for name, values in found.items()}
+                op["railed"] = bool(op["railed"])
+                cases.append((point, corner, op))
+                places.append((number, position))
+    results = [[None] * len(corners) for _ in points]
+    if not cases:
+        return results
+
+    # devices of every case from one lookup a quantity
+    table_of = np.array([slices.index(corner) for _, corner, _ in cases])
+    tables_of = [corner.table for _, corner, _ in cases]
+    layouts = [model.biases(point, corner.vdd, op) for point, corner, op in cases]
+    names = list(layouts[0])
+    columns, requests = {}, []
+    for name in names:
+        columns[name] = [np.array([entry[name][item] for entry in layouts], dtype=float) for item in (1, 2, 4, 5)]
+        bias = np.array([entry[name][3] for entry in layouts], dtype=float).T
+        bias[1] = np.maximum(bias[1], slices.floor)
+        requests.append((name, table_of, bias[0], bias[1], bias[2]))
+    looked = {quantity: slices.lookup(quantity, requests) for quantity in model.INTRINSIC}
+    parts = {}
+    for number, name in enumerate(names):
+        values = {quantity: found[number] for quantity, found in looked.items()}
+        parts[name] = model.part(tables_of, layouts[0][name][0], values, *columns[name])
+
+    # small-signal solve over the band
+    nodes, conductance, capacitance = model.networks(cases, layout=layout, parts=parts)
+    figures = _figures(model.y_to_s(model.reduce(nodes, conductance, capacitance, frequencies)))
+    for index, ((number, position), (_, _, op)) in enumerate(zip(places, cases)):
+        result = {name: float(figures[name][index]) for name in ROWS}
+        result.update({"power_mw": op["power"] * 1e3, "bench_power_mw": op["bench_power"] * 1e3, "op": op,
+                       "forward": op["forward"], "cs_margin": margins["cs_margin"][number, position],
+                       "cg_margin": margins["cg_margin"][number, position]})
+        results[number][position] = result
+    return results
+
+
 def row_slacks(spec, figures, power_mw):
     """Slack of each binding row and of the power at one corner, with the specification's margins."""
     margin = spec["margin"]
@@ -298,22 +374,6 @@ def start(spec, well):
     return to_point(point, values)
 
 
-# what the workers of a pool share, set before the pool forks
-SHARED = {}
-
-
-def corner_slacks(spec, point, corner, frequencies):
-    try:
-        return slacks(spec, evaluate(point, corner, frequencies))
-    except (model.ModelError, tables.TableError, ValueError):
-        return dict.fromkeys(SLACKS, -1.0)
-
-
-def _shared_slacks(job):
-    point, index = job
-    return corner_slacks(SHARED["spec"], point, SHARED["corners"][index], SHARED["frequencies"])
-
-
 def cell_constraints(spec, point):
     """Slacks of the area limit (in thousands of um2, to weigh like a dB) and of the core's fit."""
     side = max(netlist.cap_pieces(picofarads, count)[1] for _, count, picofarads in pieces(point))
@@ -322,18 +382,40 @@ def cell_constraints(spec, point):
     return ["cell:area", "cell:core_fit"], values
 
 
-def constraints_at(spec, point, corners, frequencies, pool=None):
+def constraints_many(spec, points, corners, frequencies):
+    """Every slack of every point at every corner: the labels and an array (points, slacks).
+
+    A corner without an operating point scores -1 on each of its slacks."""
+    try:
+        results = evaluate_many(points, corners, frequencies)
+    except tables.TableError:
+        # a point outside the tables, judged one at a time so that only it scores -1
+        if len(points) == 1:
+            results = [[None] * len(corners)]
+        else:
+            rows = [constraints_many(spec, [point], corners, frequencies) for point in points]
+            return rows[0][0], np.vstack([values for _, values in rows])
+    labels, rows = None, []
+    for point, found in zip(points, results):
+        names, values = cell_constraints(spec, point)
+        for corner, result in zip(corners, found):
+            slack = dict.fromkeys(SLACKS, -1.0) if result is None else slacks(spec, result)
+            for name in SLACKS:
+                names.append(f"{corner.name}:{name}")
+                values.append(slack[name])
+        labels = labels or names
+        rows.append(values)
+    return labels, np.array(rows, dtype=float)
+
+
+def constraints_at(spec, point, corners, frequencies):
     """Every slack at every corner, as a flat list with labels."""
-    labels, values = cell_constraints(spec, point)
-    if pool is None:
-        founds = [corner_slacks(spec, point, corner, frequencies) for corner in corners]
-    else:
-        founds = pool.map(_shared_slacks, [(point, index) for index in range(len(corners))])
-    for corner, found in zip(corners, founds):
-        for name, value in found.items():
-            labels.append(f"{corner.name}:{name}")
-            values.append(value)
-    return labels, np.array(values)
+    labels, values = constraints_many(spec, [point], corners, frequencies)
+    return labels, values[0]
+
+
+# SLSQP's step for the finite differences of the scaled variables
+STEP = 1e-3
 
 
 def optimise(spec, corners, base, log=print, iterations=60, fixed=(), reserve=0.0, counter=None):
@@ -344,48 +426,59 @@ def optimise(spec, corners, base, log=print, iterations=60, fixed=(), reserve=0.
     names = [name for name in VARIABLES if name not in fixed]
     bounds = [spec["bounds"][name] for name in names]
     scale = np.array([high for _, high in bounds])
+    upper = np.array([high for _, high in bounds]) / scale
     frequencies = band(spec)
     cache = {}
 
     def objective(scaled):
         return area(to_point(base, scaled * scale, names)) / 1e4
 
-    # evaluate the corners in parallel, one process each
-    import multiprocessing
-    SHARED.update(spec=spec, corners=corners, frequencies=frequencies)
-    x0 = np.array([getattr(base, name) for name in names]) / scale
-    started = time.monotonic()
     # SLSQP ends on its last iterate, which need not meet the constraints, so the least-area point that
     # met them on the way is kept
     kept = []
-    with multiprocessing.get_context("fork").Pool(min(len(corners), os.cpu_count() or 1)) as pool:
-        def slack(scaled):
-            key = tuple(np.round(scaled, 12))
-            if key not in cache:
-                point = to_point(base, scaled * scale, names)
-                cache[key] = constraints_at(spec, point, corners, frequencies, pool)[1] - reserve
-                if counter is not None:
-                    counter["n"] = counter.get("n", 0) + 1
-                if np.min(cache[key]) + reserve >= 0:
-                    kept.append((area(point), len(kept), point))
-            return cache[key]
 
-        result = optimize.minimize(objective, x0, method="SLSQP", bounds=[(low / s, high / s) for (low, high), s in
-                                                                           zip(bounds, scale)],
-                                   constraints=[{"type": "ineq", "fun": slack}],
-                                   options={"maxiter": iterations, "ftol": 1e-5, "eps": 1e-3})
-        missed = np.min(slack(result.x)) < 0
-        if missed and kept:
-            # the last iterate often misses by a few thousandths, so the segment from the least-area point that
-            # met every constraint towards it is halved SEGMENT_STEPS times; each point that holds is kept
-            start_x = np.array([getattr(least(kept)[2], name) for name in names]) / scale
-            low, high = 0.0, 1.0
-            for _ in range(SEGMENT_STEPS):
-                middle = (low + high) / 2
-                if np.min(slack(start_x + middle * (result.x - start_x))) + reserve >= 0:
-                    low = middle
-                else:
-                    high = middle
+    def slacks_of(vectors):
+        keys = [tuple(np.round(vector, 12)) for vector in vectors]
+        new = [(key, vector) for key, vector in zip(keys, vectors) if key not in cache]
+        if new:
+            points = [to_point(base, vector * scale, names) for _, vector in new]
+            _, values = constraints_many(spec, points, corners, frequencies)
+            for (key, _), point, row in zip(new, points, values):
+                cache[key] = row - reserve
+                if np.min(row) >= 0:
+                    kept.append((area(point), len(kept), point))
+            if counter is not None:
+                counter["n"] = counter.get("n", 0) + len(new)
+        return [cache[key] for key in keys]
+
+    def slack(scaled):
+        return slacks_of([scaled])[0]
+
+    # the forward steps of every variable in one batch, stepping back from an upper bound
+    def slack_jacobian(scaled):
+        signs = np.where(scaled + STEP > upper, -1.0, 1.0)
+        steps = [scaled + sign * STEP * unit for sign, unit in zip(signs, np.eye(len(scaled)))]
+        values = slacks_of([scaled] + steps)
+        return np.array([(row - values[0]) / (sign * STEP) for sign, row in zip(signs, values[1:])]).T
+
+    x0 = np.array([getattr(base, name) for name in names]) / scale
+    started = time.monotonic()
+    result = optimize.minimize(objective, x0, method="SLSQP", bounds=[(low / s, high / s) for (low, high), s in
+                                                                       zip(bounds, scale)],
+                               constraints=[{"type": "ineq", "fun": slack, "jac": slack_jacobian}],
+                               options={"maxiter": iterations, "ftol": 1e-5, "eps": STEP})
+    missed = np.min(slack(result.x)) < 0
+    if missed and kept:
+        # the last iterate often misses by a few thousandths, so the segment from the least-area point that
+        # met every constraint towards it is halved SEGMENT_STEPS times; each point that holds is kept
+        start_x = np.array([getattr(least(kept)[2], name) for name in names]) / scale
+        low, high = 0.0, 1.0
+        for _ in range(SEGMENT_STEPS):
+            middle = (low + high) / 2
+            if np.min(slack(start_x + middle * (result.x - start_x))) + reserve >= 0:
+                low = middle
+            else:
+                high = middle
     point = to_point(base, result.x * scale, names)
     log(f"size: well at {base.well}, {len(names)} variables: {result.message} after {result.nit} iterations, "
         f"{time.monotonic() - started:.0f} s, area {area(point):.0f} um2")
@@ -429,19 +522,17 @@ def restore(spec, corners, point, log=print, iterations=40, fixed=()):
     scale = np.array([high for _, high in bounds])
     frequencies = band(spec)
 
-    import multiprocessing
-    SHARED.update(spec=spec, corners=corners, frequencies=frequencies)
     x0 = np.array([getattr(point, name) for name in names]) / scale
     started = time.monotonic()
-    with multiprocessing.get_context("fork").Pool(min(len(corners), os.cpu_count() or 1)) as pool:
-        def least_slack(scaled):
-            candidate = to_point(point, scaled * scale, names)
-            return float(np.min(constraints_at(spec, candidate, corners, frequencies, pool)[1]))
 
-        before = least_slack(x0)
-        result = optimize.minimize(lambda scaled: -least_slack(scaled), x0, method="Nelder-Mead",
-                                   bounds=[(low / s, high / s) for (low, high), s in zip(bounds, scale)],
-                                   options={"maxfev": iterations * len(names), "xatol": 1e-4, "fatol": 1e-4})
+    def least_slack(scaled):
+        candidate = to_point(point, scaled * scale, names)
+        return float(np.min(constraints_at(spec, candidate, corners, frequencies)[1]))
+
+    before = least_slack(x0)
+    result = optimize.minimize(lambda scaled: -least_slack(scaled), x0, method="Nelder-Mead",
+                               bounds=[(low / s, high / s) for (low, high), s in zip(bounds, scale)],
+                               options={"maxfev": iterations * len(names), "xatol": 1e-4, "fatol": 1e-4})
     moved = to_point(point, result.x * scale, names)
     log(f"size: restored the least slack from {before:.3f} to {-result.fun:.3f} in {result.nfev} "
         f"evaluations, {time.monotonic() - started:.0f} s")
@@ -500,47 +591,110 @@ def polish(spec, corners, point, frequencies, log=print):
     return point
 
 
-def size(spec, corners, log=print, iterations=60, first=None):
-    """The least-area point over the well ties that meets every constraint after rounding."""
+def size_from(spec, corners, base, log=print, iterations=60):
+    """The least-area point from one start that meets every constraint after rounding, or None and the
+    last point tried."""
     frequencies = band(spec)
-    candidates, last = [], None
+    well = base.well
+
+    # SLSQP keeps to the constraints far better from a point that meets them
+    base = restore(spec, corners, base, log)
+    best = optimise(spec, corners, base, log, iterations, reserve=RESERVE)
+
+    # whole fingers move the optimum, so the other variables settle again around them
+    index, found = whole_fingers(spec, best, corners, frequencies)
+    point = found[index][2]
+    misses = check(spec, point, corners, frequencies)
+    for _ in range(RESTORES):
+        if not misses:
+            break
+        log(f"size: well at {well}: fingers {found[index][1]} miss "
+            + ", ".join(f"{label} by {-value:.3f}" for label, value in misses))
+        point = rounded(spec, restore(spec, corners, point, log, fixed=FINGERS), corners,
+                        {name: getattr(point, name) for name in FINGERS})
+        misses = check(spec, point, corners, frequencies)
+    if misses:
+        log(f"size: well at {well}: misses " + ", ".join(f"{label} by {-value:.3f}" for label, value in misses))
+        return None, point
+
+    # with the fingers whole, SLSQP over the caps alone converges where it did not over all twelve
+    caps_only = optimise(spec, corners, point, log, iterations, fixed=[name for name in VARIABLES if name not in CAPS])
+    if not check(spec, caps_only, corners, frequencies) and area(caps_only) < area(point):
+        point = caps_only
+    point = polish(spec, corners, point, frequencies, log)
+    if check(spec, point, corners, frequencies):
+        raise RuntimeError("polishing left a point that misses, which it must never take")
+    written = as_written(spec, point)
+    misses = check(spec, written, corners, frequencies)
+    if misses:
+        log(f"size: well at {well}: as written, the point misses "
+            + ", ".join(f"{label} by {-value:.5f}" for label, value in misses))
+        return None, written
+    return written, written
+
+
+# SLSQP ends in different local optima from nearby starts, so the engine starts from the given point and
+# from STARTS - 1 others spread about it by up to SPREAD either way, drawn with a fixed seed
+STARTS = 8
+SPREAD = 1.25
+SEED = 2412
+
+
+def starts(spec, base, count=STARTS, seed=SEED):
+    generator = np.random.default_rng(seed)
+    found = [base]
+    for _ in range(count - 1):
+        factors = np.exp(generator.uniform(-math.log(SPREAD), math.log(SPREAD), len(VARIABLES)))
+        values = []
+        for name, factor in zip(VARIABLES, factors):
+            low, high = spec["bounds"][name]
+            # cs_offset may be negative or zero, so it moves by a share of its range instead
+            value = getattr(base, name) + (factor - 1) * (high - low) if name == "cs_offset" else \
+                getattr(base, name) * factor
+            values.append(min(max(value, low), high))
+        found.append(to_point(base, values))
+    return found
+
+
+# what the workers share, set before the pool forks, because the corners hold tables that do not pickle
+SHARED = {}
+
+
+def _size_job(job):
+    base, number = job
+    lines = []
+    point, last = size_from(SHARED["spec"], SHARED["corners"], base, lines.append, SHARED["iterations"])
+    return number, point, last, lines
+
+
+def size(spec, corners, log=print, iterations=60, first=None, count=STARTS):
+    """The least-area point over the well ties and the starts that meets every constraint after rounding."""
+    import multiprocessing
+    import os
+    jobs = []
     for well in spec["wells"]:
         base = start(spec, well) if first is None else replace(first, well=well)
-        base.r_b = model.reference_resistor(corners[0])
+        # R_B as the sizes file holds it, so that I_REF does not move when the point is written
+        base.r_b = round(model.reference_resistor(corners[0]), 1)
+        jobs += [(item, len(jobs) + number) for number, item in enumerate(starts(spec, base, count))]
 
-        # SLSQP keeps to the constraints far better from a point that meets them
-        base = restore(spec, corners, base, log)
-        best = optimise(spec, corners, base, log, iterations, reserve=RESERVE)
-
-        # whole fingers move the optimum, so the other variables settle again around them
-        index, found = whole_fingers(spec, best, corners, frequencies)
-        point = found[index][2]
-        misses = check(spec, point, corners, frequencies)
-        for _ in range(RESTORES):
-            if not misses:
-                break
-            log(f"size: well at {well}: fingers {found[index][1]} miss "
-                + ", ".join(f"{label} by {-value:.3f}" for label, value in misses))
-            point = rounded(spec, restore(spec, corners, point, log, fixed=FINGERS), corners,
-                            {name: getattr(point, name) for name in FINGERS})
-            misses = check(spec, point, corners, frequencies)
-        last = point
-        if misses:
-            log(f"size: well at {well}: misses " + ", ".join(f"{label} by {-value:.3f}" for label, value in misses))
-            continue
-        # with the fingers whole, SLSQP over the caps alone converges where it did not over all twelve
-        caps_only = optimise(spec, corners, point, log, iterations, fixed=[name for name in VARIABLES
-                                                                         if name not in CAPS])
-        if not check(spec, caps_only, corners, frequencies) and area(caps_only) < area(point):
-            point = caps_only
-        point = polish(spec, corners, point, frequencies, log)
-        if check(spec, point, corners, frequencies):
-            raise RuntimeError("polishing left a point that misses, which it must never take")
-        candidates.append((area(point), well, point))
+    # one start a process
+    slices_of(corners)
+    SHARED.update(spec=spec, corners=corners, iterations=iterations)
+    with multiprocessing.get_context("fork").Pool(min(len(jobs), os.cpu_count() or 1)) as pool:
+        results = sorted(pool.map(_size_job, jobs), key=lambda item: item[0])
+    candidates, last = [], None
+    for number, point, tried, lines in results:
+        for line in lines:
+            log(f"size: start {number}: {line.removeprefix('size: ')}")
+        last = tried
+        if point is not None:
+            log(f"size: start {number} ends at {area(point):.0f} um2")
+            candidates.append((area(point), number, point))
     if not candidates:
-        labels, values = constraints_at(spec, last, corners, frequencies)
+        labels, values = constraints_at(spec, last, corners, band(spec))
         binding = sorted(zip(values, labels))[:8]
-        raise Infeasible("no well tie meets every constraint", binding)
+        raise Infeasible("no start and well tie meets every constraint", binding, last)
     return least(candidates)[2]
 
 

@@ -179,10 +179,20 @@ Findings of the sizing engine
      - The engine searches the segment from the least-area point that met every constraint towards SLSQP's last iterate, runs SLSQP again over the caps alone once the fingers are whole, and shrinks each cap in turn as far as every constraint holds. It then reached 15,472 um2 and, with the point checked as the sizes file rounds it, 15,395 um2, under both grid cases; both grids of the benchmark of 2026-12-21 found no point of less area.
      - ``test_engine_needs_no_more_area_than_the_grid_case`` on ``tests/cases/grid_least.toml`` and ``grid_least_polished.toml``, and ``make benchmark`` (2026-12-21).
    * - E7
-     - The ngspice loop of the benchmark ended at 13,517 um2 around the sizes of 15,472 um2, and at 13,426 um2 around the sizes of 15,395 um2, and the first met every binding row on its extracted view. The engine's model is pessimistic: S21 is 0.16 to 0.18 dB under ngspice on the bare schematic. It stamps each device as two-terminal capacitances from the gate charge's derivatives, while the charge model is not reciprocal. An ngspice .ac of one 20 um M_CD at its tt operating point (``test_source_follower_capacitances_against_ngspice``, 2026-12-21) gives -dQs/dVg = 13.0 fF and dQs/dVs = 20.0 fF, where the model stamps 14.9 and 21.8 fF, and -dQd/dVg = 11.7 fF, where the model stamps 9.9 fF.
+     - The ngspice loop of the benchmark ended at 13,517 um2 around the sizes of 15,472 um2, and at 13,426 um2 around the sizes of 15,395 um2, and the first met every binding row on its extracted view. The engine's model was pessimistic: S21 was 0.16 to 0.18 dB under ngspice on the bare schematic, because it stamped each device as two-terminal capacitances from the gate charge's derivatives, while the charge model is not reciprocal.
      - serious
-     - Not fixed yet: the tables hold only cgg, cgs, cgd, cdb and csb. The fix is to add the drain's and the source's derivatives by the gate to the tables and stamp the full capacitance matrix.
-     - ``test_engine_needs_no_more_area_than_the_loop_case`` and ``test_source_follower_capacitances_against_ngspice``, listed as ``tests:loop_beats_engine`` and ``tests:device_transcapacitance``.
+     - Fixed on 2026-12-21. The tables hold PSP's drain and source rows, and the model stamps the full matrix. Two more terms came out of the device-level comparison. The kit's subcircuit gives odd and even finger counts different diffusion areas, and each overlap holds a fixed fringe per device, so the model rebuilds junctions and overlaps for each device's own fingers. PSP also puts a gate resistance (its poly contact resistance over the gate area, 0.39 ohm for the 26 fingers of M_CD) in series with the gate, which moves about 3 fF of charge between M_CD's drain and source rows. Every entry of M_CD's and P_CG's capacitance matrices now agrees with an ngspice .ac within 0.1 %, and the model's S-matrix agrees with the sparam bench within 0.012 dB at every point of the band at tt and ss_room.
+     - ``test_device_capacitances_against_ngspice``, ``test_s_parameters_against_ngspice``, ``test_junctions_and_overlaps_of_other_fingers``, and ``make benchmark`` of 2026-12-21, where the engine ended at 12,739 um2 and the loop at 12,768 um2 from one start. The loop case of the earlier run (``tests/cases/loop_least.toml``) now misses a margin by 0.011 dB in ngspice, so ``test_engine_needs_no_more_area_than_the_loop_case`` stays listed as ``tests:loop_beats_engine``.
+   * - E8
+     - The bench stand-in fed the sensed stack current straight into the CS reference, so at 2.4 GHz the stack's signal current reached M_CS's gate through the diode and R_GS. The real CS reference follows the replica, which carries no signal. The path moved is31 at tt by 1.0 dB and rl1 by 0.09 dB (sizes of 2026-12-21), and it was the last difference between the model and the bench.
+     - minor
+     - The stand-in low-passes the sensed current (1 ohm, 1 F) before the CS reference, which leaves the operating point as it was.
+     - ``test_s_parameters_against_ngspice`` at tt and ss_room.
+   * - E9
+     - The scalar solver settled V(RXI) by eight fixed passes of V(RXI) = R_L (I_stack - I_CS), which converge only while R_L times M_CS's g_ds is small. At tt with 16 fingers of M_CS and R_L of 400 ohm, both inside the engine's bounds, V(RXI) missed its own equation by 0.6 mV, and in 500 random jobs inside the bounds about 30 % were still moving on a ninth pass. The array solver, which solves the equation itself, found it.
+     - minor
+     - The scalar solver finds V(RXI) by bracketed root search, and its other searches were tightened to 1 nV, so the two solvers agree within 1e-7 V and 1e-5 relative on the design's jobs.
+     - ``test_large_load_settles_on_its_own_equation`` and ``test_design_point_matches_the_scalar_solver``.
 
 Second review of the plan
 -------------------------

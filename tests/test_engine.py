@@ -226,11 +226,11 @@ def test_transconductances_against_ngspice(runs, corner_name):
         assert parts[name]["gm"] == pytest.approx(reference, rel=0.03)
 
 
-# The model leaves out the gate resistance of the fingers and treats the
-# junction and overlap charges as two-terminal caps, so transmission and
-# return loss are held to 0.5 dB. The isolation entries are differences of
-# nearly equal paths, so they are held to 0.02 of the incident wave instead.
+# Transmission and return loss are held to 0.05 dB at every point of the band. The isolation
+# entries are differences of nearly equal paths, so they are held to 0.5 dB.
 TRANSMISSION = {(1, 0), (2, 1), (0, 0), (1, 1), (2, 2)}
+TRANSMISSION_DB = 0.05
+ISOLATION_DB = 0.5
 
 
 def at_the_centre(runs, corner_name):
@@ -241,19 +241,41 @@ def at_the_centre(runs, corner_name):
     return frequency[index], measured[index], point, corner, model.operating_point(point, corner)
 
 
-@pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
-def test_s_parameters_against_ngspice(runs, corner_name):
-    frequency, measured, point, corner, op = at_the_centre(runs, corner_name)
-    predicted = model.s_parameters(point, corner, op, [frequency], layout=False)[0]
+def worst_differences(predicted, measured):
+    """The largest |dB| difference of each entry over the band."""
+    return np.max(np.abs(20 * np.log10(np.abs(predicted) / np.abs(measured))), axis=0)
+
+
+def check_against_ngspice(predicted, measured, label):
+    worst = worst_differences(predicted, measured)
+    misses = []
     for row in range(3):
         for column in range(3):
-            ours, theirs = predicted[row, column], measured[row, column]
-            print(f"{corner_name} S{row + 1}{column + 1}: {20 * math.log10(abs(ours)):.2f} / "
-                  f"{20 * math.log10(abs(theirs)):.2f} dB (model / ngspice)")
-            if (row, column) in TRANSMISSION:
-                assert 20 * math.log10(abs(ours) / abs(theirs)) == pytest.approx(0, abs=0.5)
-            else:
-                assert abs(ours - theirs) <= 0.02
+            limit = TRANSMISSION_DB if (row, column) in TRANSMISSION else ISOLATION_DB
+            print(f"{label} S{row + 1}{column + 1}: worst {worst[row, column]:.4f} dB over the band, limit {limit} dB")
+            if worst[row, column] > limit:
+                misses.append(f"S{row + 1}{column + 1}")
+    return misses
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
+def test_s_parameters_against_ngspice(runs, corner_name):
+    _, frequency, measured = runs[corner_name]
+    point, corner = design_point(), corners()[corner_name]
+    op = model.operating_point(point, corner)
+    predicted = model.s_parameters(point, corner, op, frequency, layout=False)
+    assert not check_against_ngspice(predicted, measured, corner_name)
+
+
+@pytest.mark.parametrize("entry, limit", [((1, 0), TRANSMISSION_DB), ((2, 0), ISOLATION_DB)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_model_check_catches_a_miss_just_past_each_limit(runs, entry, limit, sign):
+    _, frequency, measured = runs["tt"]
+    for offset, missed in ((0.001, True), (-0.001, False)):
+        shifted = measured.copy()
+        shifted[3, entry[0], entry[1]] *= 10 ** (sign * (limit + offset) / 20)
+        found = check_against_ngspice(shifted, measured, "shifted")
+        assert found == ([f"S{entry[0] + 1}{entry[1] + 1}"] if missed else [])
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
@@ -265,6 +287,55 @@ def test_port_impedances_against_ngspice(runs, corner_name):
     for port, ours, theirs in zip(model.PORTS, predicted, reference):
         print(f"{corner_name} Z({port}): {ours:.1f} / {theirs:.1f} ohm (model / ngspice)")
         assert abs(ours / theirs - 1) <= 0.1
+
+
+def test_s_matrix_conversion_against_scikit_rf():
+    import skrf
+    generator = np.random.default_rng(7)
+    admittance = (generator.normal(size=(5, 3, 3)) + 1j * generator.normal(size=(5, 3, 3))) * 0.02
+    ours, theirs = model.y_to_s(admittance), skrf.network.y2s(admittance, z0=50.0)
+    print(f"largest difference from scikit-rf: {np.max(np.abs(ours - theirs)):.2e}")
+    assert np.allclose(ours, theirs, rtol=0, atol=1e-12)
+
+
+def test_array_evaluation_against_the_scalar_one():
+    import time
+    point, frequencies = design_point(), engine.band(spec())
+    found = engine.evaluate_many([point], list(corners().values()), frequencies)[0]
+    for corner, result in zip(corners().values(), found):
+        reference = engine.evaluate(point, corner, frequencies)
+        for name in engine.ROWS:
+            print(f"{corner.name} {name}: {result[name]:.5f} / {reference[name]:.5f} dB (arrays / scalar)")
+            assert result[name] == pytest.approx(reference[name], abs=1e-3)
+        for name in ("cs_margin", "cg_margin", "forward"):
+            assert result[name] == pytest.approx(reference[name], abs=1e-4)
+        assert result["power_mw"] == pytest.approx(reference["power_mw"], rel=1e-3)
+
+    # CPU time of one evaluation of the four corners, printed for the record
+    started = time.process_time()
+    for _ in range(20):
+        engine.evaluate_many([point], list(corners().values()), frequencies)
+    print(f"one evaluation of the four locked corners: {(time.process_time() - started) / 20 * 1e3:.1f} ms of CPU")
+
+
+def test_a_corner_without_an_operating_point_scores_minus_one():
+    # I_0 so large that the CS reference is negative at every corner
+    point = engine.replace(design_point(), cs_offset=400.0)
+    labels, values = engine.constraints_at(spec(), point, list(corners().values()), engine.band(spec()))
+    corner_values = [value for label, value in zip(labels, values) if not label.startswith("cell:")]
+    assert corner_values and all(value == -1.0 for value in corner_values)
+
+
+def test_batch_of_points_equals_the_points_one_by_one():
+    point, frequencies = design_point(), engine.band(spec())
+    points = [point, engine.replace(point, c_ant=point.c_ant * 0.8, fingers_cd=point.fingers_cd + 2),
+              engine.replace(point, cs_offset=400.0)]
+    labels, together = engine.constraints_many(spec(), points, list(corners().values()), frequencies)
+    for number, item in enumerate(points):
+        alone = engine.constraints_at(spec(), item, list(corners().values()), frequencies)[1]
+        # Newton stops on the batch's largest step, so a point may settle a little further in a batch
+        print(f"point {number}: largest difference {np.max(np.abs(together[number] - alone)):.2e}")
+        assert np.allclose(together[number], alone, rtol=0, atol=1e-5)
 
 
 def test_committed_predictions_are_the_engines(tmp_path):
@@ -461,52 +532,112 @@ def test_a_point_as_written_survives_the_sizes_file():
 
 # the capacitances of one device against ngspice's small-signal matrix
 
-DEVICE_DECK = """* one 20 um M_CD at its tt operating point, each terminal driven in turn
-VD d 0 dc {vdd} ac 0
+DEVICE_DECK = """* one device at its operating point in the design, each terminal driven in turn
+VD d 0 dc {vd} ac 0
 VG g 0 dc {vg} ac 0
 VS s 0 dc {vs} ac 0
-VB b 0 dc 0 ac 0
-XM d g s b sg13_lv_nmos w=20u l=0.13u ng=2
+VB b 0 dc {vb} ac 0
+XM d g s b {model} w={width:g}u l=0.13u ng={fingers}
 .control
 {runs}.endc
 .end
 """
 TERMINALS = "dgsb"
-TRANSCAPACITANCE = pytest.mark.xfail(strict=True, raises=AssertionError,
-                                     reason="listed in signoff/pending as tests:device_transcapacitance")
+CAPACITANCE_TOLERANCE = 0.03
 
 
-def device_capacitances(tmp_path, vg, vs, vdd=1.2, frequency=2.4e9):
-    """C[i, j] = Im(Y[i, j]) / omega of a 20 um NMOS: the charge at terminal i per volt on terminal j."""
+def device_admittance(folder, model_name, width, fingers, volts, frequency=2.4e9):
+    """Y[i, j] of one device from four .ac runs: the current into terminal i per volt on terminal j."""
     runs = "".join(f"alter @V{t}[acmag] = 1\nac lin 1 {frequency:g} {frequency:g}\n"
                    f"print i(vd) i(vg) i(vs) i(vb)\nalter @V{t}[acmag] = 0\n" for t in TERMINALS)
-    deck = DEVICE_DECK.format(vdd=vdd, vg=vg, vs=vs, runs=runs)
-    log = spice.run(tmp_path, deck.replace("\n", "\n" + spice.header("tt"), 1))
+    deck = DEVICE_DECK.format(model=model_name, width=width, fingers=fingers, runs=runs,
+                              **dict(zip(("vd", "vg", "vs", "vb"), volts)))
+    log = spice.run(folder, deck.replace("\n", "\n" + spice.header("tt"), 1))
     values = [complex(*map(float, line.split("=")[1].split(","))) for line in log.splitlines()
               if line.startswith("i(v")]
     if len(values) != 16:
         raise RuntimeError(f"{len(values)} currents printed, not 16")
     # ngspice's i(V) flows into the source's positive node, so the current into the device is its negative
-    admittance = -np.array(values).reshape(4, 4).T
-    return admittance.imag / (2 * math.pi * frequency)
+    return -np.array(values).reshape(4, 4).T
 
 
-@TRANSCAPACITANCE
-def test_source_follower_capacitances_against_ngspice(tmp_path):
-    # M_CD at the tt operating point of the sizes of 2026-12-21: gate 1.04 V, source 0.519 V
-    # in fF, since pytest.approx's absolute tolerance of 1e-12 would pass any two values in farads
-    measured = device_capacitances(tmp_path, 1.04, 0.519) * 1e15
-    table = corners()["tt"].table
-    width = 20.0
-    values = {name: table.raw("nmos", name, model.CORE_L_UM, 1.04 - 0.519, 1.2 - 0.519, 0.519) * width * 1e15
-              for name in ("cgg", "cgs", "cgd", "csb")}
-    d, g, s, b = range(4)
-    # the gate's row is what the model's two-terminal stamps give exactly
-    assert -measured[g, s] == pytest.approx(values["cgs"], rel=0.02, abs=0)
-    assert measured[g, g] == pytest.approx(values["cgg"], rel=0.02, abs=0)
-    print(f"source: -dQs/dVg {-measured[s, g]:.2f} fF, model {values['cgs']:.2f} fF; "
-          f"dQs/dVs {measured[s, s]:.2f} fF, model {values['cgs'] + values['csb']:.2f} fF; "
-          f"drain: -dQd/dVg {-measured[d, g]:.2f} fF, model {values['cgd']:.2f} fF")
-    assert -measured[s, g] == pytest.approx(values["cgs"], rel=0.05, abs=0)
-    assert measured[s, s] == pytest.approx(values["cgs"] + values["csb"], rel=0.05, abs=0)
-    assert -measured[d, g] == pytest.approx(values["cgd"], rel=0.05, abs=0)
+def design_devices():
+    """M_CD and P_CG of the design at tt: the model's part and the terminal voltages (d, g, s, b)."""
+    point, corner = design_point(), corners()["tt"]
+    op = model.operating_point(point, corner)
+    parts = model.devices(point, corner, op)
+    vdd, vx, vrxi = corner.vdd, op["vx"], op["vrxi"]
+    well = vx if point.well == "X" else vrxi
+    return {
+        "M_CD": ("sg13_lv_nmos", point.widths()["cd"], int(point.fingers_cd), (vdd, op["vb_cd"], vx, 0.0),
+                 parts["M_CD"]),
+        "P_CG": ("sg13_lv_pmos", point.widths()["cg"], int(point.fingers_cg), (vrxi, 0.0, vx, well), parts["P_CG"]),
+    }
+
+
+def capacitance_misses(predicted, measured, tolerance=CAPACITANCE_TOLERANCE):
+    """Entries of two capacitance matrices (fF) that differ by more than the tolerance of the measured one."""
+    misses = []
+    for row in range(4):
+        for column in range(4):
+            ours, theirs = predicted[row, column], measured[row, column]
+            if abs(ours - theirs) > tolerance * abs(theirs):
+                misses.append((f"C{TERMINALS[row]}{TERMINALS[column]}", round(ours, 3), round(theirs, 3)))
+    return misses
+
+
+@functools.lru_cache(maxsize=None)
+def measured_device(folder, name):
+    model_name, width, fingers, volts, _ = design_devices()[name]
+    return device_admittance(folder / name, model_name, width, fingers, volts)
+
+
+@pytest.fixture(scope="module")
+def device_runs(tmp_path_factory):
+    return tmp_path_factory.mktemp("device")
+
+
+@pytest.mark.parametrize("name", ["M_CD", "P_CG"])
+def test_device_conductances_against_ngspice(device_runs, name):
+    part = design_devices()[name][4]
+    measured = measured_device(device_runs, name)
+    predicted = model.terminal_admittance(part, [2.4e9])[0]
+    for row, column in ((0, 0), (0, 1), (0, 2), (0, 3)):
+        print(f"{name} G{TERMINALS[row]}{TERMINALS[column]}: {predicted[row, column].real * 1e3:.4f} / "
+              f"{measured[row, column].real * 1e3:.4f} mS (model / ngspice)")
+        assert predicted[row, column].real == pytest.approx(measured[row, column].real, rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["M_CD", "P_CG"])
+def test_device_capacitances_against_ngspice(device_runs, name):
+    omega = 2 * math.pi * 2.4e9
+    part = design_devices()[name][4]
+    measured = measured_device(device_runs, name).imag / omega * 1e15
+    predicted = model.terminal_admittance(part, [2.4e9])[0].imag / omega * 1e15
+    for row in range(4):
+        print(f"{name} row {TERMINALS[row]}: model " + " ".join(f"{value:9.3f}" for value in predicted[row])
+              + " / ngspice " + " ".join(f"{value:9.3f}" for value in measured[row]) + " fF")
+    misses = capacitance_misses(predicted, measured)
+    print(f"{name}: entries past {CAPACITANCE_TOLERANCE:.0%}: {misses}")
+    assert not misses
+
+
+def test_swapped_gate_and_drain_rows_fall_outside_the_tolerance(device_runs):
+    omega = 2 * math.pi * 2.4e9
+    part = design_devices()["M_CD"][4]
+    measured = measured_device(device_runs, "M_CD").imag / omega * 1e15
+    predicted = model.terminal_admittance(part, [2.4e9])[0].imag / omega * 1e15
+    swapped = predicted[[1, 0, 2, 3]]
+    misses = capacitance_misses(swapped, measured)
+    print(f"gate and drain rows swapped: {len(misses)} entries past the tolerance")
+    assert {name for name, _, _ in misses} >= {"Cdg", "Cdd", "Cgg", "Cgd"}
+
+
+@pytest.mark.parametrize("predicted, measured, missed", [
+    (100.0, 103.1, True), (103.1, 100.0, True), (100.0, 102.9, False), (102.9, 100.0, False),
+    (-100.0, -103.1, True), (0.05, 0.0, True),
+])
+def test_capacitance_check_just_past_its_tolerance(predicted, measured, missed):
+    ours, theirs = np.full((4, 4), 10.0), np.full((4, 4), 10.0)
+    ours[0, 1], theirs[0, 1] = predicted, measured
+    assert bool(capacitance_misses(ours, theirs)) == missed

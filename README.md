@@ -59,7 +59,15 @@ The bias block with its trim and calibration loop and the hand-over views are no
 | VDS | 25 mV to 1.3 V in 25 mV steps |
 | VGS | 0 V to 1.3 V in 25 mV steps |
 
-PMOS voltages are stored as magnitudes (VSG, VSD, VBS). Every device is 20 µm wide in two 10 µm fingers, and the table stores per µm of width: ID, gm, gmb, g_ds, cgg, cgs, cgd, cdb, csb and the threshold voltage. The capacitances are the sums that load each node, because PSP reports the intrinsic terms apart from the overlap (`cgsol`, `cgdol`) and junction (`cjd`, `cjs`) terms. The fT of the lookup, gm / (2π cgg), therefore equals PSP's own `fug`.
+PMOS voltages are stored as magnitudes (VSG, VSD, VBS). Every device is 20 µm wide in two 10 µm fingers, and the table stores per µm of width: ID, gm, gmb, g_ds, the threshold voltage, V_DSsat, and PSP's charge derivatives. The intrinsic ones are the gate row (cgg, cgd, cgs) and the drain and source rows (cdg, cdd, cds, csg, csd, css), signed as PSP reports them (C_xx = dQx/dVx, C_xy = −dQx/dVy); the bulk row and column follow from charge conservation. The overlaps (`cgsol`, `cgdol`) and the junctions (`cjs`, `cjd`) are stored apart, because they do not scale with the width alone. The sums cgg, cgs, cgd, cdb and csb that load each node are kept as well, so the fT of the lookup, gm / (2π cgg), equals PSP's own `fug`.
+
+Each table also holds three terms that do not depend on the bias axes, from one small sweep a device type and corner (`python -m circulator tables` runs it with the others):
+
+| Term | How it is found | Why |
+|---|---|---|
+| junctions | three 10 µm devices with given AS and PS, swept over the reverse voltage from −0.6 V to 2.1 V, give the area, sidewall and gate-edge terms of C_j = area · AS + sidewall · max(PS − W, 0) + edge · W | the kit's subcircuit gives odd and even finger counts different AS, AD, PS and PD, so a 27-finger device's source junction is 0.57 times the 2-finger table device's per width |
+| overlap fringes | one and three 10 µm fingers; each overlap carries a fixed 2.0 fF (NMOS) or 1.0 fF (PMOS) a device, whatever its fingers | the overlap per width of the table device is 21 % above that of a 27-finger device |
+| gate resistance | PSP's `rg` of the same two devices, stored as rg · W | PSP puts its poly contact resistance (`rint`) in series with the gate: 0.37 Ω for 27 fingers of 10 µm, which shifts about 3 fF of charge between the drain and source rows at every frequency |
 
 The lookup (`circulator.tables.load(corner).point(device, l_um, vds, vsb, vgs=... or gm_id=...)`) returns the current density, gm/ID, gm/g_ds, fT and the capacitances per width. It interpolates a cubic B-spline along the bias axes within each length and a not-a-knot cubic spline in 1/L across lengths. Currents and conductances are interpolated as asinh(x / scale), which is logarithmic above the leakage floor. A point outside the grid, including a gm/ID that the curve does not reach, is an error.
 
@@ -96,7 +104,7 @@ The tables give 6 % to 22 % more current than the architecture's table, and 14 o
 
 ## Sizing engine
 
-`python -m circulator size` (or `make size`) sizes the block for the least summed gate and MIM area that meets every binding row at the four locked corners, and writes `design/qcirc_2g4.toml` with the predicted figures. It takes about 20 minutes on 8 cores, so neither `make` nor CI runs it. The sizes file is committed with the line that names its generator, and `tests/test_engine.py` checks that the engine still predicts the committed figures.
+`python -m circulator size` (or `make size`) sizes the block for the least summed gate and MIM area that meets every binding row at the four locked corners, and writes `design/qcirc_2g4.toml` with the predicted figures. It takes about 2 minutes on 8 cores (1 min 52 s on 2026-12-21), and neither `make` nor CI runs it. The sizes file is committed with the line that names its generator, and `tests/test_engine.py` checks that the engine still predicts the committed figures.
 
 The specification is `specs/qcirc_2g4.toml`. It reads the corners, the band and the limits from the locked file and adds only the engine's margins, the bounds of its variables and the wiring capacitance of the drawn cell.
 
@@ -108,84 +116,91 @@ The specification is `specs/qcirc_2g4.toml`. It reads the corners, the band and 
 | stack_ma | stack target at tt, N times I_REF of the reference |
 | cs_share, cs_offset | the CS reference f I_stack − I_0, with I_0 in units of I_REF |
 
-The model solves the operating point of the stack from the gm/ID tables at each corner: the beta-multiplier reference (M1 one finger and M2 four fingers, 1 µm long, R_B of rppd) gives I_REF at the corner's sheet resistance and temperature, the servo holds N I_REF or rails with M_CD's gate at VDD − 50 mV, P_CG's gate is at VSS, and the CS reference follows the stack. The small-signal model is a nodal solve with gm, gmb, g_ds and the capacitances of every device from the tables, the resistors and MIM caps at the corner's kit values (`circulator/passives.py`, fitted to ngspice runs of the kit's rppd and cap_cmim), P_CG's well from the kit's junction data, and the wiring capacitance of the drawn cell. The 3-port Y-matrix is converted to S-parameters with scikit-rf.
+The model solves the operating point of the stack from the gm/ID tables at each corner: the beta-multiplier reference (M1 one finger and M2 four fingers, 1 µm long, R_B of rppd) gives I_REF at the corner's sheet resistance and temperature, the servo holds N I_REF or rails with M_CD's gate at VDD − 50 mV, P_CG's gate is at VSS, and the CS reference follows the stack. The engine solves these on arrays (`circulator/arrays.py`): every point of a finite-difference step, every corner and the trim codes 0, nominal and 15 go through one set of vectorised Newton iterations on the tables' L = 0.13 µm and 1 µm slices, with the derivatives of the tables' own cubic B-splines. The scalar solver of `circulator/model.py` (nested root searches on `Table.raw`) stays as the reference that the array solver is tested against.
 
-Each binding row must hold at every locked corner with the margin of the specification, M_CS and P_CG must stay 50 mV into saturation at the nominal trim code and at codes 0 and 15, the forward bias of P_CG's well is bounded, and the cell must fit the floorplan under the area limit. scipy's SLSQP minimises the area for each well tie; where its last iterate misses, the engine halves the segment from the least-area point that met every constraint towards that iterate 12 times and keeps the least area that holds. The finger counts are then rounded to the neighbour with the most slack, a Nelder-Mead pass restores any slack that rounding lost, SLSQP runs again over the four coupling caps alone (with the fingers whole it converges where it did not over all twelve variables), and each cap is finally shrunk in turn, by 12 halvings of its interval, as far as every constraint holds, and put on the 1 fF grid. The last three steps came from the brute-force grid of the benchmark, which found smaller points than the engine twice (below). The trim LSB is then set so that the 16 codes cover the best CS current of every locked corner and 3 sigma of the CS mirror's mismatch.
+The small-signal model is a nodal solve. Each device is stamped as its full 4 × 4 conductance and non-reciprocal capacitance matrix, built from the tables' intrinsic entries scaled by its width, its overlaps and junctions rebuilt for its own finger count, and PSP's gate resistance on an inner gate node. The resistors and MIM caps take the corner's kit values (`circulator/passives.py`, fitted to ngspice runs of the kit's rppd and cap_cmim), each rppd adds its substrate capacitance, half at each end, and the layout adds P_CG's well from the kit's junction data and the wiring capacitance of the drawn cell. The 3-port Y-matrix and its S-parameters are computed for all cases at once.
+
+Each binding row must hold at every locked corner with the margin of the specification, M_CS and P_CG must stay 50 mV into saturation at the nominal trim code and at codes 0 and 15, the forward bias of P_CG's well is bounded, and the cell must fit the floorplan under the area limit. One evaluation of the four locked corners (operating points at three codes and the small-signal solve over the band) costs 12 to 15 ms of CPU, against 0.48 s for the nested scalar searches that the engine used before 2026-12-21 (`test_array_evaluation_against_the_scalar_one` prints the figure). SLSQP gets its constraint Jacobian from one batch of forward steps, one a variable.
+
+SLSQP over the twelve variables ends in different local optima from nearby starts: from the built-in start alone it ended at 14,840 µm² on 2026-12-21, and from seven starts spread about it by up to 1.25 times each variable (a fixed seed) at 12,888 to 13,920 µm². The engine therefore runs eight starts, one process each, and keeps the least area. From each start, a Nelder-Mead pass first raises the least slack to zero, and SLSQP then minimises the area; where its last iterate misses, the engine halves the segment from the least-area point that met every constraint towards that iterate 12 times and keeps the least area that holds. The finger counts are then rounded to the neighbour with the most slack, a Nelder-Mead pass restores any slack that rounding lost, SLSQP runs again over the four coupling caps alone, and each cap is finally shrunk in turn, by 12 halvings of its interval, as far as every constraint holds, and put on the 1 fF grid. A start whose point misses once it is rounded as the sizes file writes it is dropped. The last three steps came from the brute-force grid of the benchmark, which found smaller points than the engine twice (below). The trim LSB is then set so that the 16 codes cover the best CS current of every locked corner and 3 sigma of the CS mirror's mismatch, narrowed as far as the saturation margins at codes 0 and 15 need.
+
+`python -m circulator size --crossing NAME` also holds every row at a crossing of the study. Run on 2026-12-21 with ss_cold and ff_hot (sizes not committed), no start met every constraint: the last point, at 31 fingers of M_CD and P_CG, missed the floorplan's fit and area, ss_cold's t21 (−8.00 dB against the −7.9 dB of the margin) and its untrimmed is31 (17.6 dB against 18 dB), rl1 at ss_hot and the saturation margins at four corners, with the stack at ss_cold railed at 0.91 mA of its 1.35 mA target. Wider devices that would carry more current at ss_cold no longer fit the floorplan under the area limit.
 
 ### Results
 
-The last run of 2026-12-21 (`python -m circulator size --start design/qcirc_2g4.toml`, about 10 minutes on 8 cores) reached 15,395 µm² of gate and MIM area in a cell of 191.9 µm square. It started from the sizes of the previous run of that day; the runs of that day followed the specification's new wiring capacitance (the cell with X's Metal5 plane and P_CG's gate on VSS), the segment search, the caps-only SLSQP and the cap polish, and the last one checks and predicts the point as the sizes file rounds it. Only P_CG's well on RXI is sized, because the tie at X met no point in any run of 2026-12-20 (doc/design_review.rst, E1). The trim range that covers every corner's best current and 3 sigma of mismatch would take M_CS or P_CG out of saturation at code 0 or 15, so the engine kept the untrimmed LSB (1.55 I_REF, 0 % of the way to that spread), and ss_room wants code 19.8 against the 15 that the DAC has. The full report is `build/size/report.md`.
+The run of 2026-12-21 (`make size`, from the built-in start and seven more) reached 12,905 µm² of gate and MIM area, against 15,395 µm² for the engine's sizes before the full capacitance matrix, in a cell of 187.3 µm square. Only P_CG's well on RXI is sized, because the tie at X met no point in any run of 2026-12-20 (doc/design_review.rst, E1). The trim range that covers every corner's best current and 3 sigma of mismatch would take M_CS or P_CG out of saturation at code 0 or 15, so the engine narrowed it to 50 % of that spread (LSB 1.52 I_REF), and ss_room wants code 41.2 against the 15 that the DAC has. The full report is `build/size/report.md`.
 
 | Corner | Path A | Path B | Apart | S31 | Best code, is31 | M_CS halved, best code, is31 | Power, output mirror doubled |
 |---|---|---|---|---|---|---|---|
-| tt | −8.21 dB | −9.21 dB | 185.1° | −25.4 dB | 14, 29.2 dB | 15, 16.7 dB | 3.82 mW |
-| ss_hot | −9.10 dB | −10.55 dB | 187.3° | −23.4 dB | 13, 27.1 dB | 15, 17.3 dB | no operating point |
-| ss_room | −10.88 dB | −15.63 dB | 189.1° | −18.0 dB | 15, 24.3 dB | 15, 16.7 dB | no operating point |
-| ff_cold | −8.68 dB | −10.41 dB | 184.9° | −22.8 dB | 15, 28.4 dB | 15, 16.2 dB | 4.61 mW |
+| tt | −8.21 dB | −8.50 dB | 182.3° | −34.1 dB | 10, 36.0 dB | 15, 17.9 dB | 3.62 mW |
+| ss_hot | −9.41 dB | −10.49 dB | 184.0° | −26.9 dB | 12, 32.3 dB | 15, 18.3 dB | no operating point |
+| ss_room | −11.27 dB | −16.29 dB | 185.2° | −18.3 dB | 15, 27.0 dB | 15, 17.2 dB | no operating point |
+| ff_cold | −8.68 dB | −9.72 dB | 182.1° | −27.2 dB | 15, 37.1 dB | 15, 17.1 dB | 4.59 mW |
 
-Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. With M_CS halved the best code still gives 16.2 to 17.3 dB, so the fault "CS width halved" would not fail the is31 row when it is built; the prediction at tt agreed with ngspice to 0.04 dB on the sizes of 2026-12-20 (`test_halved_m_cs_prediction_against_ngspice`, 17.67 dB predicted and 17.71 dB in ngspice). Before 2026-12-21 the engine kept M_CS's full width in its small-signal model under this fault and predicted over 25 dB (doc/design_review.rst, E5). With the output mirror doubled, the CS reference goes negative at ss_hot and ss_room, because I_0 doubles while the railed stack cannot follow, and the model finds no operating point there.
+Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. With M_CS halved the best code still gives 17.1 to 18.3 dB, so the fault "CS width halved" would not fail the is31 row when it is built (`test_halved_m_cs_prediction_against_ngspice` compares the prediction at tt with ngspice). Before 2026-12-21 the engine kept M_CS's full width in its small-signal model under this fault and predicted over 25 dB (doc/design_review.rst, E5). With the output mirror doubled, the CS reference goes negative at ss_hot and ss_room, because I_0 doubles while the railed stack cannot follow, and the model finds no operating point there.
 
-At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.79 dB) and rl3 (5.40 dB) with the stack railed at 0.78 mA, ff at 85 °C misses rl2 (5.86 dB), and tt with bcs resistors misses rl2 (5.71 dB). sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with wcs resistors meet every row.
+At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.82 dB) and rl3 (5.31 dB) with the stack railed at 0.73 mA, ff at 85 °C misses rl2 (5.83 dB), and tt with bcs resistors misses rl2 (5.68 dB). sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with wcs resistors meet every row.
 
-The engine's model is compared with ngspice on the written netlist in `tests/test_engine.py`, at tt, where the servo regulates, and at ss_room, where it rails: the stack current within 1 %, V(X) and V(RXI) within 10 mV, the transconductances within 3 %, the transmission and return-loss entries of S within 0.5 dB and the isolation entries within 0.02 of the incident wave, and the port impedances within 10 %. The impedance test compares the model without the wiring capacitance against the schematic; until 2026-12-21 it compared the model with the wiring against the schematic and missed by 15 % at TX.
+The engine's model is compared with the sparam bench on the written netlist in `tests/test_engine.py`, at tt, where the servo regulates, and at ss_room, where it rails. At every point of the band the transmission and return-loss entries of S must agree within 0.05 dB and the isolation entries within 0.5 dB; on the sizes of 2026-12-21 the worst entry was S22, 0.010 dB at tt and 0.011 dB at ss_room, and no isolation entry differed by more than 0.006 dB. The stack current must agree within 1 %, V(X) and V(RXI) within 10 mV, the transconductances within 3 % and the port impedances within 10 %. Each device's capacitance matrix is compared with an ngspice .ac of M_CD and P_CG at their tt operating points, entry by entry within 3 % (all within 0.1 % on 2026-12-21), and a copy with the gate and drain rows swapped must fail that check.
 
 ## The engine against brute force and an ngspice loop
 
-`make benchmark` (`python -m circulator benchmark`) measures the engine on this block; it is a benchmark, and CI does not run it. The last run of 2026-12-21 on 8 cores took about 9 minutes and wrote `build/benchmark/report.md`; the figures below are from it, on the sizes of `design/qcirc_2g4.toml` (15,395 µm²).
+`make benchmark` (`python -m circulator benchmark`) measures the engine on this block; it is a benchmark, and CI does not run it. The last run of 2026-12-21 on 8 cores took 12 min 25 s and wrote `build/benchmark/report.md`; the figures below are from it, on the sizes of `design/qcirc_2g4.toml` (12,905 µm²).
 
 **Brute force.** `python -m circulator grid` judges every point of a grid over the coupling caps and the finger counts of M_CD and P_CG, with the other variables at the engine's values, by the engine's own model at the four locked corners and with the specification's margins, and keeps the least area that meets every constraint. Each finger pair's operating points are shared by its cap combinations. The bypass cap is not a variable: the floorplan fixes it at 10 pF, and the engine's area leaves it out.
 
 | Grid | Points | Meet every constraint | Least area | Time |
 |---|---|---|---|---|
-| each cap 0.7 to 1.2 times the engine's in steps of 0.1, fingers −6 to +4 in steps of 2 | 38,880 | 9 | 15,395 µm², the engine's point | 56 s |
-| each cap 0.94 to 1.04 times in steps of 0.02, fingers −3 to +2 | 46,656 | 35 | 15,395 µm², the engine's point | 69 s |
+| each cap 0.7 to 1.2 times the engine's in steps of 0.1, fingers −6 to +4 in steps of 2 | 23,328 | 29 | 12,905 µm², the engine's point | 36 s |
+| each cap 0.94 to 1.04 times in steps of 0.02, fingers −3 to +2 | 23,328 | 63 | 12,905 µm², the engine's point | 35 s |
 
-Values clipped to a bound merge, so an axis may hold fewer than six. No grid point of less area than the engine's meets every constraint. The engine's point in ngspice, with both benches on the written netlist with the specification's wiring caps and P_CG's well at each corner (the power bench at the corner's own supply), meets every row:
+Values clipped to a bound merge, so an axis may hold fewer than six (C_TXS sits on its lower bound). No grid point of less area than the engine's meets every constraint. The engine's point in ngspice, with both benches on the written netlist with the specification's wiring caps and P_CG's well at each corner (the power bench at the corner's own supply), meets every row:
 
 | Corner | t21 | t32 | is31 | rl1 | rl2 | rl3 | Power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | −7.21 | −7.43 | 26.87 | 7.14 | 6.28 | 7.95 | 2.56 |
-| ss_hot | −7.07 | −7.58 | 24.69 | 6.57 | 7.10 | 7.02 | 2.18 |
-| ss_room | −7.70 | −7.63 | 18.26 | 7.18 | 8.11 | 6.40 | 1.52 |
-| ff_cold | −7.73 | −7.24 | 23.42 | 7.77 | 6.33 | 8.11 | 2.31 |
+| tt | −7.35 | −7.50 | 33.26 | 6.88 | 6.21 | 7.90 | 2.55 |
+| ss_hot | −7.25 | −7.65 | 26.66 | 6.33 | 7.24 | 6.78 | 2.07 |
+| ss_room | −7.90 | −7.70 | 18.29 | 6.94 | 8.18 | 6.10 | 1.43 |
+| ff_cold | −7.90 | −7.31 | 27.13 | 7.51 | 6.21 | 8.04 | 2.31 |
 
-The grid beat the engine twice on the way, and both cases are kept in `tests/cases/` with a test that the engine's sizes need no more area: around the engine's sizes of 16,490 µm² the fine grid found 16,428 µm² with C_TXD 2 % smaller (`grid_least.toml`), which led to the cap polish; around the polished 15,728 µm² it found 15,638 µm² by trading C_ANT against C_RX (`grid_least_polished.toml`), which led to the segment search and the caps-only SLSQP (doc/design_review.rst, E6).
+These agree with the engine's predictions in the Status table below within 0.01 dB. The grid beat the engine twice before 2026-12-21, and both cases are kept in `tests/cases/` with a test that the engine's sizes need no more area: around the engine's sizes of 16,490 µm² the fine grid found 16,428 µm² with C_TXD 2 % smaller (`grid_least.toml`), which led to the cap polish; around the polished 15,728 µm² it found 15,638 µm² by trading C_ANT against C_RX (`grid_least_polished.toml`), which led to the segment search and the caps-only SLSQP (doc/design_review.rst, E6).
 
-**ngspice loop.** `circulator/loop.py` runs SLSQP over the same six variables (the finger counts continuous, the netlist's fingers rounded) with both benches at the four locked corners for every evaluation, on netlists with the specification's wiring caps and P_CG's well, one ngspice run a core at most and one thread a run. It judges the rows and the power with the specification's margins; the saturation and forward-bias constraints of the engine come from its model and have no bench yet. The engine and the loop start from the same point (the engine's, with C_ANT, C_TXD and C_TXS 20 % larger: 17,045 µm², which meets every constraint of the model), with the same SLSQP options and at most 30 iterations:
+**ngspice loop.** `circulator/loop.py` runs SLSQP over the same six variables (the finger counts continuous, the netlist's fingers rounded) with both benches at the four locked corners for every evaluation, on netlists with the specification's wiring caps and P_CG's well, one ngspice run a core at most and one thread a run. It judges the rows and the power with the specification's margins; the saturation and forward-bias constraints of the engine come from its model and have no bench yet. The engine and the loop start from the same point (the engine's, with C_ANT, C_TXD and C_TXS 20 % larger: 14,130 µm²), with the same SLSQP options and at most 30 iterations:
 
 | Optimiser | Area | Wall time | Evaluations | Wall time against the engine's |
 |---|---|---|---|---|
-| engine, on its model | 14,908 µm² | 144 s | 475 | 1 |
-| ngspice loop, stopped at the first step that meets every row at no more than the engine's area | 14,680 µm² | 6 s | 9 | 0.04 |
-| ngspice loop, to SLSQP's end | 13,426 µm² | 251 s | 380 | 1.74 |
+| engine, on its model, one process | 12,739 µm² | 8.1 s | 489 | 1 |
+| ngspice loop, to SLSQP's end, 8 ngspice runs at once | 12,768 µm² | 346 s | 452 | 42.9 |
+
+The loop never reached the engine's area, so its run that stops there went on to its iteration limit too and ended at the same point. The engine ends 0.2 % under the loop, and both ends meet every row in ngspice:
 
 | Point | Corner | t21 | t32 | is31 | rl1 | rl2 | rl3 | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| engine, six variables | tt | −7.22 | −7.42 | 27.44 | 7.13 | 6.16 | 7.89 | 2.56 |
-| | ss_hot | −7.09 | −7.57 | 25.03 | 6.57 | 6.98 | 6.97 | 2.18 |
-| | ss_room | −7.71 | −7.62 | 18.27 | 7.17 | 7.93 | 6.36 | 1.52 |
-| | ff_cold | −7.73 | −7.24 | 23.70 | 7.76 | 6.18 | 8.05 | 2.31 |
-| loop, to its end | tt | −7.36 | −7.49 | 26.57 | 7.18 | 6.10 | 7.98 | 2.56 |
-| | ss_hot | −7.24 | −7.63 | 24.14 | 6.60 | 7.01 | 6.98 | 2.13 |
-| | ss_room | −7.90 | −7.70 | 18.00 | 7.22 | 7.91 | 6.35 | 1.49 |
-| | ff_cold | −7.90 | −7.32 | 22.98 | 7.83 | 6.10 | 8.14 | 2.31 |
+| engine, six variables | tt | −7.36 | −7.51 | 33.24 | 6.88 | 6.12 | 7.89 | 2.55 |
+| | ss_hot | −7.25 | −7.65 | 26.68 | 6.33 | 7.12 | 6.79 | 2.08 |
+| | ss_room | −7.90 | −7.71 | 18.25 | 6.93 | 8.02 | 6.11 | 1.44 |
+| | ff_cold | −7.90 | −7.32 | 26.80 | 7.50 | 6.11 | 8.03 | 2.31 |
+| loop, to its end | tt | −7.35 | −7.50 | 33.10 | 6.88 | 6.12 | 7.88 | 2.55 |
+| | ss_hot | −7.25 | −7.64 | 26.65 | 6.33 | 7.11 | 6.79 | 2.08 |
+| | ss_room | −7.90 | −7.70 | 18.23 | 6.93 | 8.01 | 6.11 | 1.44 |
+| | ff_cold | −7.90 | −7.32 | 26.69 | 7.50 | 6.10 | 8.03 | 2.31 |
 
-The engine does not earn its keep on this block yet. The loop reached the engine's six-variable area in 9 evaluations, because ngspice gives 0.1 to 0.3 dB more on most rows than the engine's model at the same point, and its own end, 13,426 µm², is 13 % below the engine's sizes. The loop's end of an earlier run (13,517 µm², around the sizes of 15,472 µm²) was drawn with its fingers rounded and extracted in a scratch copy, and it met every binding row on the extracted view (signoff run of 2026-12-21: t21 −7.80 dB and t32 −7.68 dB at ss_room, rl1 6.36 dB at ss_hot). The engine's model has S21 0.16 to 0.18 dB under ngspice on the bare schematic (`test_s_parameters_against_ngspice`), and it puts that point's t21 0.18 dB under its margin. The likely cause is the model's two-terminal capacitances: an ngspice .ac of one 20 µm M_CD at its tt operating point (`test_source_follower_capacitances_against_ngspice`, listed as `tests:device_transcapacitance`) gives its source 13.0 fF of charge per volt on the gate and 20.0 fF on itself, where the model stamps 14.9 and 21.8 fF (doc/design_review.rst, E7); the tables do not hold the derivatives that the full matrix needs yet. One evaluation of the model costs about 0.65 s of CPU for the four corners and six variables (scaling table below) against about 5 s for the eight ngspice runs (251 s on 8 cores for 380 evaluations), so the engine's lead is about eight times an evaluation, and SLSQP needs about as many evaluations on either. This stays open as `tests:loop_beats_engine`, with that earlier loop end, C_ANT 2 % larger so that every row keeps its margin with whole fingers, in `tests/cases/loop_least.toml` (13,596 µm²).
+Both race ends have continuous finger counts. The committed sizes (12,905 µm²) have whole fingers and the twelve variables of `make size`; the loop's end with whole fingers (`build/benchmark/loop.toml`, 12,768 µm²) misses ss_room's t32 margin by 0.026 dB on the model, and no single coupling cap 1 to 8 % larger mends it. The earlier loop case, `tests/cases/loop_least.toml` (13,596 µm², from an earlier loop of 2026-12-21 around the sizes of 15,472 µm²), now misses ff_cold's t21 margin by 0.011 dB in ngspice, so the test that held the engine to it no longer decides anything and stays listed as `tests:loop_beats_engine` (doc/design_review.rst, E7).
 
-**Scaling.** `make scaling` (`python -m circulator scaling`) times 5 SLSQP iterations of the engine from the common start, with each evaluation running its corners in parallel, one process a corner (last run of 2026-12-21 on 8 cores, `build/benchmark/scaling.md`). The 8-corner set adds the crossings ss_cold, ff_hot, sf and fs.
+**Scaling.** `make scaling` (`python -m circulator scaling`) times 5 SLSQP iterations of the engine from the common start in one process (last run of 2026-12-21, `build/benchmark/scaling.md`). Each Jacobian evaluates its point and its finite-difference steps at every corner together on arrays, so an evaluation here is one point of such a batch, and the first evaluation of a corner set also stacks that set's tables (about 40 ms for four corners). The 8-corner set adds the crossings ss_cold, ff_hot, sf and fs.
 
 | Corners | Variables | Evaluations | Wall time (s) | CPU time (s) | CPU seconds an evaluation |
 |---|---|---|---|---|---|
-| 1 | 3 | 36 | 0.6 | 1.3 | 0.037 |
-| 1 | 6 | 55 | 5.6 | 6.3 | 0.115 |
-| 2 | 3 | 36 | 1.2 | 2.5 | 0.069 |
-| 2 | 6 | 55 | 11.1 | 17.2 | 0.313 |
-| 4 | 3 | 55 | 2.4 | 5.6 | 0.102 |
-| 4 | 6 | 55 | 14.5 | 35.8 | 0.650 |
-| 8 | 3 | 8 | 2.4 | 9.1 | 1.140 |
-| 8 | 6 | 23 | 7.3 | 29.8 | 1.296 |
+| 1 | 3 | 37 | 0.3 | 0.3 | 0.007 |
+| 1 | 6 | 58 | 0.3 | 0.3 | 0.005 |
+| 2 | 3 | 37 | 0.4 | 0.4 | 0.009 |
+| 2 | 6 | 55 | 0.3 | 0.3 | 0.006 |
+| 4 | 3 | 46 | 0.9 | 0.9 | 0.019 |
+| 4 | 6 | 64 | 0.5 | 0.5 | 0.007 |
+| 8 | 3 | 9 | 0.6 | 0.7 | 0.072 |
+| 8 | 6 | 54 | 0.6 | 0.6 | 0.012 |
 
-With six variables the CPU cost of an evaluation grows about linearly with the corners (doubling them multiplies it by 2.0 to 2.7), and the wall time grows less, because the corners run in parallel on the 8 cores. With three variables, all caps, the operating points are cached after the first evaluation, so an evaluation costs a sixth of one with six. With eight corners the start misses the crossings' rows (at the engine's sizes ss_cold misses t21 and rl3), so SLSQP stops after fewer evaluations, each dominated by the operating points of new corners. SLSQP's finite-difference gradient takes one evaluation a variable, so the evaluations an iteration grow with the variables.
+The figures include the table stacking, which dominates the short 8-corner run with three variables. Before 2026-12-21, with the nested scalar searches and one process a corner, the same runs cost 0.037 to 1.30 CPU seconds an evaluation.
 
 ## Block
 
@@ -208,7 +223,9 @@ The benches in `benches/` are plain ngspice decks that `signoff` runs at every l
 |---|---|
 | reference | a beta multiplier of kit devices (M1 one 10 µm finger, M2 four, 1 µm long, R_B of rppd) with an ideal 1:1 mirror and a start-up that injects current only below 0.2 V |
 | VB_CD | a DC source that starts at the rail, VDD − 50 mV; where the stack carries more than N times I_REF there, the bench's servo search moves it to where the stack carries N I_REF |
-| VB_CS | one M_CS unit as a diode, fed with (f I_stack − I_0 + code LSB) / M, where I_0 and the LSB are multiples of I_REF |
+| VB_CS | one M_CS unit as a diode, fed with (f I_stack − I_0 + code LSB) / M, where I_0 and the LSB are multiples of I_REF, and I_stack is the sensed stack current after a 1 Ω, 1 F low-pass |
+
+The real CS reference follows the replica stack, which carries no signal. Until 2026-12-21 the stand-in fed the sensed stack current straight into the CS reference, so at 2.4 GHz the stack's signal current reached M_CS's gate through the diode and R_GS, a path that the real bias does not have: on the sizes of 2026-12-21 it moved is31 at tt by 1.0 dB and rl1 by 0.09 dB against the same bench with the reference held at its DC value. The low-pass removes that path and leaves the operating point as it was.
 
 The servo search is in the `.control` block of both benches, between the lines `* servo search:` and `* end of the servo search`. The stack current rises with VB_CD, so the search runs one operating point at the rail and, if the stack carries more than its target there, halves the interval from 0 V to the rail 20 times, which holds VB_CD to about 1 µV. Each step is a plain operating point with VB_CD fixed, so there is no loop for ngspice's Newton solver to find, and a bench never falls back to ngspice's transient stepping (in `signoff run` of 2026-12-21, none of the 4 corner runs and 40 mismatch samples did). An earlier stand-in with an ideal integrating servo found no operating point at ss_room in some runs, and its 1 F integrator left the fallback's answer unsettled. The bench prints `vb_cd_v`, `vx_v`, `vrxi_v` and `istack_ma`, so you can see where the servo rails. The trim code is the sizes file's nominal code until the calibration loop lands.
 
@@ -226,12 +243,12 @@ The capacitance comes from the kit's n-well junction data in `diodes.lib`, the a
 
 | Corner | V(RXI) | Temperature | Well capacitance |
 |---|---|---|---|
-| tt | 0.264 V | 27 °C | 50.6 fF |
-| ss_hot | 0.273 V | 85 °C | 52.4 fF |
-| ss_room | 0.200 V | 27 °C | 52.0 fF |
-| ff_cold | 0.211 V | −40 °C | 46.3 fF |
+| tt | 0.265 V | 27 °C | 48.8 fF |
+| ss_hot | 0.272 V | 85 °C | 50.6 fF |
+| ss_room | 0.203 V | 27 °C | 50.2 fF |
+| ff_cold | 0.212 V | −40 °C | 44.7 fF |
 
-The well is 290.2 µm² with a perimeter of 68.8 µm (`make well` on 2026-12-21).
+The well is 275.0 µm² with a perimeter of 66.7 µm (`make well` on 2026-12-21, sizes of 12,905 µm²).
 
 ### Wire resistance
 
@@ -239,27 +256,29 @@ Shorting the extracted resistors net by net in copies of the ss_room run of 2026
 
 ## Status
 
-The figures below are on the sizes that `python -m circulator size` wrote last on 2026-12-21 (`design/qcirc_2g4.toml`: M_CD 27, P_CG 28 and M_CS 15 fingers of 10 µm, P_CG's well on RXI, R_T 115.1 Ω, R_L 185.2 Ω, C_ANT 7.95 pF, C_RX 10.62 pF, C_TXD 3.85 pF, C_TXS 0.58 pF, a 2.05 mA stack target). Each cell gives the engine's prediction (with the wiring capacitance and P_CG's well) and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view, run on 2026-12-21; `make well` adds P_CG's well to the extracted runs, and its figure follows in brackets where it changes the row by more than 0.02 dB.
+The figures below are on the sizes that `make size` wrote on 2026-12-21 (`design/qcirc_2g4.toml`: M_CD 26, P_CG 26 and M_CS 15 fingers of 10 µm, P_CG's well on RXI, R_T 121.2 Ω, R_L 194.5 Ω, C_ANT 5.76 pF, C_RX 10.08 pF, C_TXD 2.93 pF, C_TXS 0.50 pF, a 2.04 mA stack target). Each cell gives the engine's prediction (with the wiring capacitance and P_CG's well) and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view, run on 2026-12-21; `make well` adds P_CG's well to the extracted runs, and its figure follows in brackets where it changes the row by more than 0.02 dB.
 
 | Figure | Limit | tt | ss_hot | ss_room | ff_cold |
 |---|---|---|---|---|---|
-| t21_db | ≥ −8 | −7.38 / −7.12 | −7.26 / −7.06 | −7.89 / −7.67 | −7.90 / −7.61 |
-| t32_db | ≥ −8 | −7.51 / −7.46 (−7.53) | −7.67 / −7.60 (−7.67) | −7.70 / −7.63 (−7.70) | −7.32 / −7.27 (−7.33) |
-| is31_db, untrimmed | ≥ 15 | 25.2 / 24.8 (24.8) | 23.2 / 22.6 (22.7) | 18.0 / 17.5 (17.6) | 22.7 / 22.2 (22.3) |
-| rl1_db | ≥ 6 | 6.98 / 6.88 | 6.43 / 6.34 | 7.04 / 6.91 | 7.60 / 7.49 |
-| rl2_db | ≥ 6 | 6.22 / 6.57 | 7.00 / 7.50 | 7.89 / 8.54 | 6.26 / 6.62 |
-| rl3_db | ≥ 6 | 7.69 / 8.34 (8.01) | 6.77 / 7.29 (7.01) | 6.15 / 6.63 (6.39) | 7.86 / 8.49 (8.18) |
-| stack current (mA) | | 2.05 / 2.05 | 1.85 railed / 1.81 | 1.29 railed / 1.27 | 1.77 / 1.77 |
-| power_mw | ≤ 6 | 2.56 / 2.56 | 2.18 / 2.82 | 1.52 / 2.29 | 2.31 / 2.20 |
+| t21_db | ≥ −8 | −7.34 / −7.25 | −7.25 / −7.22 | −7.90 / −7.87 | −7.89 / −7.76 |
+| t32_db | ≥ −8 | −7.50 / −7.53 (−7.59) | −7.65 / −7.66 (−7.73) | −7.70 / −7.69 (−7.76) | −7.31 / −7.33 (−7.39) |
+| is31_db, untrimmed | ≥ 15 | 33.3 / 29.3 (29.4) | 26.7 / 24.1 (24.2) | 18.3 / 17.6 | 27.1 / 25.3 (25.4) |
+| rl1_db | ≥ 6 | 6.88 / 6.67 | 6.33 / 6.15 | 6.94 / 6.72 | 7.51 / 7.28 |
+| rl2_db | ≥ 6 | 6.20 / 6.51 | 7.23 / 7.66 | 8.17 / 8.64 | 6.21 / 6.51 |
+| rl3_db | ≥ 6 | 7.90 / 8.32 (8.00) | 6.78 / 7.05 (6.80) | 6.10 / 6.33 (6.12) | 8.04 / 8.45 (8.15) |
+| stack current (mA) | | 2.04 / 2.04 | 1.75 railed / 1.72 | 1.22 railed / 1.20 | 1.76 / 1.76 |
+| power_mw | ≤ 6 | 2.55 / 2.55 | 2.07 / 2.81 | 1.44 / 2.18 | 2.31 / 2.20 |
 
-The power bench runs every corner at the bench's VDD of 1.2 V, while the engine predicts at the corner's own supply. Every binding row holds at the four locked corners on the extracted view, with and without the well; the least margins are t32 0.30 dB at ss_room and rl3 0.39 dB there with the well, and rl1 0.34 dB at ss_hot. The cell is 191.9 µm square (36,839 µm², limit 40,000 µm²) and passes DRC, LVS and extraction, and the three layout faults are each caught by LVS, DRC and the guard-ring check. The wiring capacitance of this cell, measured again with `python -m circulator parasitics`, is within 9 % of the specification's to AC ground on every net; of the couplings, ANT to X is 20 % lower, GCS to TX 18 % lower and RX to RXI 16 % higher, all under 3 fF apart. The specification's figures came from the cell drawn from the sizes before the last three engine runs.
+The power bench runs every corner at the bench's VDD of 1.2 V, while the engine predicts at the corner's own supply. Every binding row holds at the four locked corners on the extracted view, with and without the well; the least margins are rl3 0.12 dB and t21 0.13 dB at ss_room with the well, and rl1 0.15 dB at ss_hot. The cell is 187.3 µm square (35,081 µm², limit 40,000 µm²) and passes DRC, LVS and extraction, and the three layout faults are each caught by LVS, DRC and the guard-ring check. The wiring capacitance of this cell, measured again with `python -m circulator parasitics`, is at or under the specification's on every net to AC ground but RX, which is 1 % lower; of the couplings, RX to RXI is 2.4 fF (21 %) higher and ANT to X 3.3 fF lower. The specification's figures came from the cell drawn from the sizes of 15,472 µm².
 
-Under the railed bias at ss_room the stack carries 1.29 mA of its 2.06 mA target (`test_railed_bias[ss_room]`, schematic). With VB_CD pinned at VDD − 50 mV at tt, where the servo normally regulates, the stack runs at 3.38 mA and rl2 falls to 4.73 dB (`tests:tt_pinned_bias`).
+The model predicts the untrimmed is31 up to 4 dB above the extracted view (33.3 against 29.3 dB at tt), because the isolation is the difference of two nearly equal paths and the wiring's resistance, which the model leaves out, moves their balance.
+
+Under the railed bias at ss_room the stack carries 1.22 mA of its 2.06 mA target (`test_railed_bias[ss_room]`, schematic). With VB_CD pinned at VDD − 50 mV at tt, where the servo normally regulates, the stack runs at 3.28 mA and rl2 falls to 4.78 dB (`tests:tt_pinned_bias`).
 
 The rows and faults that are still open are listed in `signoff/pending`. Some open items cannot stand there, because `signoff` refuses a pending row under which nothing fails:
 
 - The is31 row is met at every corner without trim, so it is not listed, although the calibration loop that the row names does not exist yet.
-- The p1db, nf, iref and yield stretch rows have no bench yet and are reported as not measured. is23 misses its stretch limit (19.06 dB against 20 dB at ss_hot, 2026-12-21).
-- The faults "CS width halved" and "reference mirror ratio doubled" are not built, because the trim and the reference they need do not exist yet. The engine's predictions for them are in `build/size/report.md`.
+- The p1db, nf, iref and yield stretch rows have no bench yet and are reported as not measured; each stands in `signoff/pending` as a benches: row. is23 misses its stretch limit (19.28 dB against 20 dB at ss_hot, 2026-12-21).
+- The faults "CS width halved" and "reference mirror ratio doubled" are not built, because the trim and the reference they need do not exist yet. They stand in `signoff/pending` as faults: rows, and the engine's predictions for them are in `build/size/report.md`.
 - `signoff sim` exits 1 whenever a row misses or is not measured, so `make schematic` stops after its first bench while the trim rows are open, and CI does not run it yet.
 - The schematic view has no n-well capacitance either, because the kit's MOS model has none for the well to the substrate.
