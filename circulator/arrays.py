@@ -115,6 +115,20 @@ class Slices:
         self.offsets = np.array([a * padded[1] * padded[2] + b * padded[2] + c
                                  for a, b, c in itertools.product(range(4), repeat=3)])[:, None]
 
+        self.groups = {}
+
+        # junction terms, fringes and gate resistances of every corner
+        volts = [corner.table.junction_volts for corner in self.corners]
+        if any(item.shape != volts[0].shape or not np.allclose(item, volts[0]) for item in volts) or \
+                not np.allclose(np.diff(volts[0]), volts[0][1] - volts[0][0]):
+            raise tables.TableError("the corners' junction voltages differ or are not uniform")
+        self.junction_volts = volts[0]
+        self.junctions = {kind: np.stack([corner.table.junctions[kind] for corner in self.corners])
+                          for kind in tables.DEVICES}
+        self.fringes = {kind: np.stack([corner.table.fringes[kind] for corner in self.corners])
+                        for kind in tables.DEVICES}
+        self.gates = {kind: np.array([corner.table.gates[kind] for corner in self.corners]) for kind in tables.DEVICES}
+
         # Shift each corner's diode curve by its index times a span wider than any curve,
         # so that one np.interp serves every corner.
         curves = [model._diode_curve(corner) for corner in self.corners]
@@ -141,27 +155,8 @@ class Slices:
         Returns one array of values a part, or with slopes one (values, slopes) a part, where slopes has
         the rows d/dvgs, d/dvds and d/dvsb. With logarithm, a current comes as its natural log and the
         slopes as those of the log. PMOS voltages are magnitudes, as in the tables."""
-        sizes = [len(corner) for _, corner, _, _, _ in parts]
-        volts = np.empty((3, sum(sizes)))
-        slots = np.empty(sum(sizes), dtype=np.intp)
-        start = 0
-        for (name, corner, vgs, vds, vsb), size in zip(parts, sizes):
-            stop = start + size
-            volts[0, start:stop], volts[1, start:stop], volts[2, start:stop] = vgs, vds, vsb
-            np.add(corner, DEVICES[name] * self.count, out=slots[start:stop])
-            start = stop
-        nodes = (volts - self.low) / self.step
-
-        # refuse points outside the table
-        if not ((nodes + self.margin).min() >= 0 and (nodes - self.last - self.margin).max() <= 0):
-            self._outside(parts, sizes, slots, volts)
-
-        # Gather the 4 x 4 x 4 coefficients around each point, vsb first and vgs last. A point
-        # a rounding error below the first node keeps cell 0, whose cubic holds there as well.
-        cell = nodes.astype(np.intp)
-        fraction = nodes - cell
-        samples = self.flat[quantity][self.strides @ cell + (slots * self.size + self.start) + self.offsets]
-        samples = samples.reshape(4, 4, 4, -1)
+        sizes, places, fraction = self._places(parts)
+        samples = self.flat[quantity][places].reshape(4, 4, 4, -1)
 
         # contract along each axis
         weights = np.einsum("kp,pan->kan", BASIS, fraction ** POWERS).reshape(2, 4, 3, -1)
@@ -194,6 +189,64 @@ class Slices:
         if not slopes:
             return [values[a:b] for a, b in zip(bounds, bounds[1:])]
         return [(values[a:b], gradient[:, a:b]) for a, b in zip(bounds, bounds[1:])]
+
+    def _places(self, parts):
+        """The points of the parts in order: their sizes, the flat places of the 4 x 4 x 4 coefficients
+        around each, vsb first and vgs last, and each point's fraction of its cell along vgs, vds and vsb."""
+        sizes = [len(corner) for _, corner, _, _, _ in parts]
+        volts = np.empty((3, sum(sizes)))
+        slots = np.empty(sum(sizes), dtype=np.intp)
+        start = 0
+        for (name, corner, vgs, vds, vsb), size in zip(parts, sizes):
+            stop = start + size
+            volts[0, start:stop], volts[1, start:stop], volts[2, start:stop] = vgs, vds, vsb
+            np.add(corner, DEVICES[name] * self.count, out=slots[start:stop])
+            start = stop
+        nodes = (volts - self.low) / self.step
+
+        # refuse points outside the table
+        if not ((nodes + self.margin).min() >= 0 and (nodes - self.last - self.margin).max() <= 0):
+            self._outside(parts, sizes, slots, volts)
+
+        # A point a rounding error below the first node keeps cell 0, whose cubic holds there as well.
+        cell = nodes.astype(np.intp)
+        return sizes, self.strides @ cell + (slots * self.size + self.start) + self.offsets, nodes - cell
+
+    def values(self, quantities, parts):
+        """Several quantities per um of width at the points of each part, from one gather: a dict of one
+        array a part for each quantity. The quantities must be among those the slices were built with."""
+        key = tuple(quantities)
+        if key not in self.groups:
+            self.groups[key] = np.stack([self.flat[quantity] for quantity in key])
+        sizes, places, fraction = self._places(parts)
+
+        # weigh the 4 x 4 x 4 coefficients of every quantity at once
+        samples = self.groups[key][:, places]
+        weights = np.einsum("kp,pan->kan", BASIS[:4], fraction ** POWERS)
+        product = np.einsum("an,bn,cn->abcn", weights[:, 2], weights[:, 1], weights[:, 0]).reshape(64, -1)
+        spline = np.einsum("qmn,mn->qn", samples, product)
+        bounds = list(itertools.accumulate(sizes, initial=0))
+        found = {}
+        for quantity, row in zip(key, spline):
+            scale = tables.SCALES.get(quantity)
+            row = scale * np.sinh(row) if scale else row
+            found[quantity] = [row[a:b] for a, b in zip(bounds, bounds[1:])]
+        return found
+
+    def junction_terms(self, kind, side, corner, volts):
+        """The area, sidewall and edge terms of a source (side 0) or drain (side 1) junction at reverse
+        voltages, one corner index a voltage, as Table.junction interpolates them."""
+        axis = self.junction_volts
+        volts = np.asarray(volts, dtype=float)
+        if not np.all(np.isfinite(volts)) or volts.min() < axis[0] - 1e-9 or volts.max() > axis[-1] + 1e-9:
+            raise tables.TableError(f"{kind} junction at {volts.ravel().tolist()} V is outside the table's "
+                                    f"{axis[0]:g} to {axis[-1]:g} V")
+        place = np.clip((volts - axis[0]) / (axis[1] - axis[0]), 0, len(axis) - 1)
+        cell = np.minimum(place.astype(np.intp), len(axis) - 2)
+        fraction = place - cell
+        terms = self.junctions[kind][corner, side]
+        rows = np.arange(len(cell))
+        return (terms[rows, :, cell] * (1 - fraction)[:, None] + terms[rows, :, cell + 1] * fraction[:, None]).T
 
     def _outside(self, parts, sizes, slots, volts):
         inside = (volts >= self.low - 1e-9) & (volts <= self.high + 1e-9)

@@ -282,9 +282,8 @@ def evaluate_many(points, corners, frequencies, codes=(0, 15), layout=True):
     if not cases:
         return results
 
-    # devices of every case from one lookup a quantity
+    # devices of every case from one gather of the tables
     table_of = np.array([slices.index(corner) for _, corner, _ in cases])
-    tables_of = [corner.table for _, corner, _ in cases]
     layouts = [model.biases(point, corner.vdd, op) for point, corner, op in cases]
     names = list(layouts[0])
     columns, requests = {}, []
@@ -293,11 +292,14 @@ def evaluate_many(points, corners, frequencies, codes=(0, 15), layout=True):
         bias = np.array([entry[name][3] for entry in layouts], dtype=float).T
         bias[1] = np.maximum(bias[1], slices.floor)
         requests.append((name, table_of, bias[0], bias[1], bias[2]))
-    looked = {quantity: slices.lookup(quantity, requests) for quantity in model.INTRINSIC}
+    looked = slices.values(model.INTRINSIC, requests)
     parts = {}
     for number, name in enumerate(names):
+        kind = layouts[0][name][0]
         values = {quantity: found[number] for quantity, found in looked.items()}
-        parts[name] = model.part(tables_of, layouts[0][name][0], values, *columns[name])
+        parts[name] = model.part(values, *columns[name], slices.fringes[kind][table_of].T,
+                                 lambda side, volts, kind=kind: slices.junction_terms(kind, side, table_of, volts),
+                                 slices.gates[kind][table_of])
 
     # small-signal solve over the band
     nodes, conductance, capacitance = model.networks(cases, layout=layout, parts=parts)

@@ -331,43 +331,26 @@ def mos_matrices(values, width_um, overlaps, junctions):
     return conductance, capacitance
 
 
-def extrinsic(table, kind, values, width_um, fingers, source_volts, drain_volts):
+def extrinsic(fringe, terms, values, width_um, fingers, source_volts, drain_volts):
     """Overlap and junction caps (F) of a device of its own fingers, from the table's per-width figures.
 
     The table's device is WIDTH_UM wide in two fingers, and each overlap holds a fringe of fixed size
-    per device, so the part that scales with the width is taken apart from it. table may be a list,
-    one table for each case of the arrays."""
-    from .tables import WIDTH_UM
-    cases = table if isinstance(table, list) else [table]
-    fringe = np.array([item.fringe(kind) for item in cases]).T
+    per device, so the part that scales with the width is taken apart from it. fringe holds the source
+    and drain fringes (first axis), and terms(side, volts) gives a junction's area, sidewall and edge terms."""
+    from .tables import WIDTH_UM, junction_capacitance
     overlaps = [(np.asarray(values[name]) * WIDTH_UM - fringe[side]) * width_um / WIDTH_UM + fringe[side]
                 for side, name in enumerate(("cgsol", "cgdol"))]
-    if not isinstance(table, list):
-        overlaps = [value[0] if np.ndim(value) else value for value in overlaps]
-
-    # junctions, one table at a time
     source_area, source_perimeter, drain_area, drain_perimeter = diffusion(width_um, fingers)
-    if not isinstance(table, list):
-        return overlaps, [table.junction(kind, 0, source_volts, source_area, source_perimeter, width_um),
-                          table.junction(kind, 1, drain_volts, drain_area, drain_perimeter, width_um)]
-    shape = np.shape(overlaps[0])
-    junctions = [np.empty(shape), np.empty(shape)]
-    arrays = [np.broadcast_to(np.asarray(item, dtype=float), shape) for item in
-              (source_volts, source_area, source_perimeter, drain_volts, drain_area, drain_perimeter, width_um)]
-    for item in {id(entry): entry for entry in cases}.values():
-        rows = np.array([entry is item for entry in cases])
-        pick = [values[rows] for values in arrays]
-        junctions[0][rows] = item.junction(kind, 0, pick[0], pick[1], pick[2], pick[6])
-        junctions[1][rows] = item.junction(kind, 1, pick[3], pick[4], pick[5], pick[6])
+    junctions = [junction_capacitance(terms(0, source_volts), source_area, source_perimeter, width_um),
+                 junction_capacitance(terms(1, drain_volts), drain_area, drain_perimeter, width_um)]
     return overlaps, junctions
 
 
-def part(table, kind, values, width_um, fingers, source_volts, drain_volts):
-    """A device's matrices, transconductance and gate resistance from its per-width values; table may be a
-    list, one table for each case."""
-    overlaps, junctions = extrinsic(table, kind, values, width_um, fingers, source_volts, drain_volts)
+def part(values, width_um, fingers, source_volts, drain_volts, fringe, terms, gate):
+    """A device's matrices, transconductance and gate resistance from its per-width values, its overlap
+    fringes, its junction terms and its gate resistance times its width."""
+    overlaps, junctions = extrinsic(fringe, terms, values, width_um, fingers, source_volts, drain_volts)
     conductance, capacitance = mos_matrices(values, width_um, overlaps, junctions)
-    gate = np.array([item.gates[kind] for item in table]) if isinstance(table, list) else table.gates[kind]
     return {"gm": np.asarray(values["gm"]) * width_um, "gmb": np.asarray(values["gmb"]) * width_um,
             "gds": np.asarray(values["gds"]) * width_um, "G": conductance, "C": capacitance,
             "rg": gate / np.asarray(width_um, dtype=float)}
@@ -405,7 +388,8 @@ def devices(point, corner, op):
                                                                                        op).items():
         vds = max(vds, table.axes["vds"][0])
         values = {quantity: table.raw(kind, quantity, CORE_L_UM, vgs, vds, vsb) for quantity in INTRINSIC}
-        found[name] = part(table, kind, values, width, fingers, source_volts, drain_volts)
+        found[name] = part(values, width, fingers, source_volts, drain_volts, table.fringe(kind),
+                           lambda side, volts, kind=kind: table.junction_terms(kind, side, volts), table.gates[kind])
     return found
 
 

@@ -405,6 +405,12 @@ def generate(out, limits_path="signoff/qcirc_2g4.limits.toml", names=None, worke
 
 # lookup
 
+def junction_capacitance(terms, area_um2, perimeter_um, width_um):
+    """Capacitance (F) of a junction from its area, sidewall and edge terms and its diffusion."""
+    area, sidewall, edge = terms
+    return area * area_um2 + sidewall * np.maximum(perimeter_um - width_um, 0.0) + edge * width_um
+
+
 class Table:
     """Interpolated lookup in the table of one corner."""
 
@@ -529,8 +535,11 @@ class Table:
         if not np.all(np.isfinite(volts)) or np.any(volts < axis[0] - 1e-9) or np.any(volts > axis[-1] + 1e-9):
             raise TableError(f"{self.corner}: {device} junction at {np.ravel(volts).tolist()} V is outside the "
                              f"table's {axis[0]:g} to {axis[-1]:g} V")
-        area, sidewall, edge = (np.interp(volts, axis, term) for term in self.junctions[device][side])
-        return area * area_um2 + sidewall * np.maximum(perimeter_um - width_um, 0.0) + edge * width_um
+        return junction_capacitance(self.junction_terms(device, side, volts), area_um2, perimeter_um, width_um)
+
+    def junction_terms(self, device, side, volts):
+        """The area, sidewall and edge terms of a junction at reverse voltages, interpolated."""
+        return np.array([np.interp(volts, self.junction_volts, term) for term in self.junctions[device][side]])
 
     def gate_resistance(self, device, width_um):
         """PSP's series gate resistance (ohm) of a device of the core's length."""

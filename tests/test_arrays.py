@@ -288,3 +288,42 @@ def test_cost_of_four_corners_and_three_codes():
     print(f"CPU per evaluation: {each * 1e3:.2f} ms for 4 corners x 3 codes, {many * 1e3:.1f} ms for "
           f"{len(step)} points x 4 corners x 3 codes")
     assert np.isfinite(each) and np.isfinite(many)
+
+
+# the small-signal quantities and junction terms of the engine's batches
+
+def test_values_of_several_quantities_match_the_lookup():
+    many = arrays.Slices(corners(), quantities=("id", "vdss") + model.INTRINSIC)
+    generator = np.random.default_rng(11)
+    count = 30
+    corner = generator.integers(0, len(corners()), count)
+    parts = [("M_CD", corner, generator.uniform(0.2, 1.2, count), generator.uniform(0.05, 1.2, count),
+              generator.uniform(0.0, 0.7, count)),
+             ("P_CG", corner, generator.uniform(0.2, 1.2, count), generator.uniform(0.05, 1.2, count),
+              generator.uniform(-0.5, 0.0, count))]
+    found = many.values(model.INTRINSIC, parts)
+    worst = 0.0
+    for quantity in model.INTRINSIC:
+        for ours, theirs in zip(found[quantity], many.lookup(quantity, parts)):
+            worst = max(worst, float(np.max(np.abs(ours - theirs) / np.maximum(np.abs(theirs), 1e-30))))
+    print(f"{len(model.INTRINSIC)} quantities from one gather against one lookup each: worst {worst:.1e}")
+    assert worst < 1e-9
+
+
+def test_junction_terms_match_the_tables():
+    generator = np.random.default_rng(12)
+    volts = generator.uniform(-0.6, 2.1, 25)
+    corner = generator.integers(0, len(corners()), 25)
+    for kind in tables.DEVICES:
+        for side in (0, 1):
+            ours = slices().junction_terms(kind, side, corner, volts)
+            theirs = np.array([corners()[index].table.junction_terms(kind, side, value)
+                               for index, value in zip(corner, volts)]).T
+            print(f"{kind} side {side}: worst {np.max(np.abs(ours / theirs - 1)):.1e}")
+            assert np.allclose(ours, theirs, rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("volts", [-0.601, 2.101, float("nan")])
+def test_junction_terms_outside_the_axis_fail(volts):
+    with pytest.raises(tables.TableError, match="junction"):
+        slices().junction_terms("nmos", 0, np.array([0]), np.array([volts]))

@@ -440,7 +440,9 @@ def test_junctions_and_overlaps_of_other_fingers(tmp_path, device, fingers, volt
     sign = 1.0 if device == "nmos" else -1.0
     vgs, vds, vsb = sign * (vg - vs), sign * (vd - vs), sign * (vs - vb)
     values = {quantity: table("tt").raw(device, quantity, 0.13, vgs, vds, vsb) for quantity in ("cgsol", "cgdol")}
-    overlaps, junctions = model.extrinsic(table("tt"), device, values, width, fingers, vsb, sign * (vd - vb))
+    overlaps, junctions = model.extrinsic(table("tt").fringe(device),
+                                          lambda side, volts: table("tt").junction_terms(device, side, volts),
+                                          values, width, fingers, vsb, sign * (vd - vb))
     pairs = {"cjs": junctions[0], "cjd": junctions[1], "cgsol": overlaps[0], "cgdol": overlaps[1],
              "rg": table("tt").gate_resistance(device, width)}
     for term, ours in pairs.items():

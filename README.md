@@ -120,7 +120,7 @@ The model solves the operating point of the stack from the gm/ID tables at each 
 
 The small-signal model is a nodal solve. Each device is stamped as its full 4 × 4 conductance and non-reciprocal capacitance matrix, built from the tables' intrinsic entries scaled by its width, its overlaps and junctions rebuilt for its own finger count, and PSP's gate resistance on an inner gate node. The resistors and MIM caps take the corner's kit values (`circulator/passives.py`, fitted to ngspice runs of the kit's rppd and cap_cmim), each rppd adds its substrate capacitance, half at each end, and the layout adds P_CG's well from the kit's junction data and the wiring capacitance of the drawn cell. The 3-port Y-matrix and its S-parameters are computed for all cases at once.
 
-Each binding row must hold at every locked corner with the margin of the specification, M_CS and P_CG must stay 50 mV into saturation at the nominal trim code and at codes 0 and 15, the forward bias of P_CG's well is bounded, and the cell must fit the floorplan under the area limit. One evaluation of the four locked corners (operating points at three codes and the small-signal solve over the band) costs 12 to 15 ms of CPU, against 0.48 s for the nested scalar searches that the engine used before 2026-12-21 (`test_array_evaluation_against_the_scalar_one` prints the figure). SLSQP gets its constraint Jacobian from one batch of forward steps, one a variable.
+Each binding row must hold at every locked corner with the margin of the specification, M_CS and P_CG must stay 50 mV into saturation at the nominal trim code and at codes 0 and 15, the forward bias of P_CG's well is bounded, and the cell must fit the floorplan under the area limit. One evaluation of the four locked corners (operating points at three codes and the small-signal solve over the band) costs 12 to 16 ms of CPU, against 0.48 s for the nested scalar searches that the engine used before 2026-12-21 (`test_array_evaluation_against_the_scalar_one` prints the figure). SLSQP gets its constraint Jacobian from one batch of forward steps, one a variable.
 
 SLSQP over the twelve variables ends in different local optima from nearby starts: from the built-in start alone it ended at 14,840 µm² on 2026-12-21, and from seven starts spread about it by up to 1.25 times each variable (a fixed seed) at 12,888 to 13,920 µm². The engine therefore runs eight starts, one process each, and keeps the least area. From each start, a Nelder-Mead pass first raises the least slack to zero, and SLSQP then minimises the area; where its last iterate misses, the engine halves the segment from the least-area point that met every constraint towards that iterate 12 times and keeps the least area that holds. The finger counts are then rounded to the neighbour with the most slack, a Nelder-Mead pass restores any slack that rounding lost, SLSQP runs again over the four coupling caps alone, and each cap is finally shrunk in turn, by 12 halvings of its interval, as far as every constraint holds, and put on the 1 fF grid. A start whose point misses once it is rounded as the sizes file writes it is dropped. The last three steps came from the brute-force grid of the benchmark, which found smaller points than the engine twice (below). The trim LSB is then set so that the 16 codes cover the best CS current of every locked corner and 3 sigma of the CS mirror's mismatch, narrowed as far as the saturation margins at codes 0 and 15 need.
 
