@@ -253,14 +253,6 @@ def slices_of(corners):
     return entry[1]
 
 
-def _figures(s):
-    """Worst point of the band of each row, for S of shape (cases, frequencies, 3, 3)."""
-    decibels = 20 * np.log10(np.abs(s))
-    return {"t21": decibels[:, :, 1, 0].min(axis=1), "t32": decibels[:, :, 2, 1].min(axis=1),
-            "is31": (-decibels[:, :, 2, 0]).min(axis=1), "rl1": (-decibels[:, :, 0, 0]).min(axis=1),
-            "rl2": (-decibels[:, :, 1, 1]).min(axis=1), "rl3": (-decibels[:, :, 2, 2]).min(axis=1)}
-
-
 def evaluate_many(points, corners, frequencies, codes=(0, 15), layout=True):
     """evaluate()'s answer for every point at every corner, as a list of lists; None where a corner has no
     operating point at the nominal code or at one of the codes."""
@@ -303,9 +295,14 @@ def evaluate_many(points, corners, frequencies, codes=(0, 15), layout=True):
 
     # small-signal solve over the band
     nodes, conductance, capacitance = model.networks(cases, layout=layout, parts=parts)
-    figures = _figures(model.y_to_s(model.reduce(nodes, conductance, capacitance, frequencies)))
+    matrices = model.y_to_s(model.reduce(nodes, conductance, capacitance, frequencies))
     for index, ((number, position), (_, _, op)) in enumerate(zip(places, cases)):
-        result = {name: float(figures[name][index]) for name in ROWS}
+        # a case whose S-matrix has no dB figure scores as one without an operating point
+        try:
+            figures = sparams.figures(matrices[index])
+        except ValueError:
+            continue
+        result = {name: figures[f"{name}_db"] for name in ROWS}
         result.update({"power_mw": op["power"] * 1e3, "bench_power_mw": op["bench_power"] * 1e3, "op": op,
                        "forward": op["forward"], "cs_margin": margins["cs_margin"][number, position],
                        "cg_margin": margins["cg_margin"][number, position]})

@@ -326,6 +326,13 @@ def test_a_corner_without_an_operating_point_scores_minus_one():
     assert corner_values and all(value == -1.0 for value in corner_values)
 
 
+def test_an_s_matrix_without_a_db_figure_scores_minus_one(monkeypatch):
+    monkeypatch.setattr(model, "y_to_s", lambda admittance: np.zeros_like(admittance))
+    labels, values = engine.constraints_at(spec(), design_point(), list(corners().values()), engine.band(spec()))
+    corner_values = [value for label, value in zip(labels, values) if not label.startswith("cell:")]
+    assert corner_values and all(value == -1.0 for value in corner_values)
+
+
 def test_batch_of_points_equals_the_points_one_by_one():
     point, frequencies = design_point(), engine.band(spec())
     points = [point, engine.replace(point, c_ant=point.c_ant * 0.8, fingers_cd=point.fingers_cd + 2),
