@@ -10,8 +10,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SOURCES    := $(wildcard circulator/*.py)
 SIZES      := design/$(BLOCK).toml
-NETLIST    := cells/$(BLOCK).spice benches/$(BLOCK)_bias.inc
+NETLIST    := cells/$(BLOCK).spice cells/$(BLOCK)_bias.spice benches/servo_load.inc
 GDS        := build/gds/$(BLOCK).gds
+BIAS_GDS   := build/gds/$(BLOCK)_bias.gds
 WELL       := build/well
 TABLES     := build/tables
 HEADROOM   := $(TABLES)/headroom.md
@@ -47,15 +48,15 @@ benchmark: $(HEADROOM) | $(STAMP)
 scaling: $(HEADROOM) | $(STAMP)
 	$(PYTHON) -m circulator scaling --spec specs/$(BLOCK).toml --sizes $(SIZES) --out build/benchmark/scaling.md
 
-# write the schematic and the bench bias stand-in
+# write the schematics of the block and its bias cell
 netlist: $(NETLIST)
-$(NETLIST) &: $(SIZES) circulator/netlist.py circulator/sizes.py circulator/kit.py | $(STAMP)
+$(NETLIST) &: $(SIZES) circulator/netlist.py circulator/bias.py circulator/sizes.py circulator/kit.py | $(STAMP)
 	$(PYTHON) -m circulator netlist --sizes $(SIZES)
 
 # draw the layout with the kit's PCells
 layout: $(GDS)
-$(GDS): $(NETLIST) $(SOURCES)
-	$(PYTHON_EXE) -m circulator layout --sizes $(SIZES) --out $@
+$(GDS) $(BIAS_GDS) &: $(NETLIST) $(SOURCES)
+	$(PYTHON_EXE) -m circulator layout --sizes $(SIZES) --out $(GDS)
 
 # find the guard rings, which DRC and LVS do not see
 ringcheck: $(GDS)
@@ -64,7 +65,7 @@ ringcheck: $(GDS)
 # add P_CG's well capacitance, which the extraction lacks, and run the sparam bench again
 # signoff sim exits 1 whenever a row misses, so the last step reads and judges the runs itself.
 well: $(GDS) | $(STAMP)
-	$(PYTHON_EXE) -m circulator well-area $(GDS) --cell $(BLOCK) --out $(WELL)/geometry.toml
+	$(PYTHON_EXE) -m circulator well-area $(GDS) --cell $(BLOCK) --skip $(BLOCK)_bias --out $(WELL)/geometry.toml
 	-signoff sim signoff/$(BLOCK).toml sparam --samples 0 --out $(WELL)/extracted
 	$(PYTHON) -m circulator well --geometry $(WELL)/geometry.toml --runs $(WELL)/extracted/spec/sparam --out $(WELL)/added
 

@@ -13,15 +13,22 @@ def run_netlist(args):
     design = sizes.load(args.sizes)
     out = netlist.write(design, args.sizes, args.out or f"cells/{design.name}.spice")
     print(f"netlist: wrote {out}")
-    out = netlist.write_bench_bias(design, args.sizes, args.bias or f"benches/{design.name}_bias.inc")
+    out = netlist.write_bias(design, args.sizes, args.bias or f"cells/{design.name}_bias.spice")
     print(f"netlist: wrote {out}")
+    out = netlist.write_loop_load(design, args.sizes, args.load or "benches/servo_load.inc")
+    print(f"netlist: wrote {out}")
+
+
+def run_rail(args):
+    from . import railcurve
+    return railcurve.main(["--sizes", args.sizes, "--out", args.out, "--curve", args.curve])
 
 
 def run_layout(args):
     from . import layout
     design = sizes.load(args.sizes)
     out = layout.write(design, args.out or f"build/gds/{design.name}.gds")
-    print(f"layout: wrote {out}")
+    print(f"layout: wrote {out} and {out.with_name(f'{design.name}_bias{out.suffix}')}")
 
 
 def run_sparams(args):
@@ -31,7 +38,7 @@ def run_sparams(args):
 
 def run_well_area(args):
     from . import well
-    wells = well.measure(args.gds, args.cell)
+    wells = well.measure(args.gds, args.cell, args.skip)
     out = well.write_geometry(wells, args.gds, args.cell, args.out)
     for item in wells:
         print(f"well-area: {item['area_um2']:g} um2, {item['perimeter_um']:g} um at {item['box_um']}")
@@ -155,7 +162,7 @@ def run_size(args):
     # a wide trim range can take M_CS or P_CG out of saturation at code 0 or 15, so it is narrowed until
     # every constraint holds again, as the sizes file rounds it
     def holds(share):
-        return not engine.check(spec, engine.as_written(spec, engine.narrowed(untrimmed, point, share)), corners,
+        return not engine.check(spec, engine.as_written(spec, engine.narrowed(untrimmed, point, share), corners[0]), corners,
                                 engine.band(spec))
 
     low, high = 0.0, 1.0
@@ -171,7 +178,7 @@ def run_size(args):
     if low < 1.0:
         print(f"size: the trim range is narrowed to {low * 100:.0f} % of the spread, LSB {point.trim_lsb:.4f} I_REF")
     # the checks and the predictions are of the point as the sizes file holds it
-    point = engine.as_written(spec, point)
+    point = engine.as_written(spec, point, corners[0])
     misses = engine.check(spec, point, corners, engine.band(spec))
     if misses:
         print("size: the trimmed point misses " + ", ".join(f"{label} by {-value:.3f}" for label, value in misses))
@@ -292,10 +299,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m circulator")
     steps = parser.add_subparsers(dest="step", required=True)
 
+    step = steps.add_parser("rail", help="measure the servo's stack current near its rail in ngspice")
+    step.add_argument("--sizes", default="design/qcirc_2g4.toml")
+    step.add_argument("--out", default="build/rail")
+    step.add_argument("--curve", default="design/qcirc_2g4_rail.toml")
+    step.set_defaults(run=run_rail)
+
     step = steps.add_parser("netlist", help="write the cell schematic from a sizes file")
     step.add_argument("--sizes", default="design/qcirc_2g4.toml")
     step.add_argument("--out")
-    step.add_argument("--bias", help="bench bias stand-in to write")
+    step.add_argument("--bias", help="bias cell schematic to write")
+    step.add_argument("--load", help="servo bench load to write")
     step.set_defaults(run=run_netlist)
 
     step = steps.add_parser("layout", help="draw the cell layout from a sizes file")
@@ -311,6 +325,7 @@ def main(argv=None):
     step.add_argument("gds")
     step.add_argument("--cell", default="qcirc_2g4")
     step.add_argument("--out", default="build/well/geometry.toml")
+    step.add_argument("--skip", action="append", default=[], help="a subcell whose wells are left out")
     step.set_defaults(run=run_well_area)
 
     step = steps.add_parser("well", help="re-run the sparam bench with P_CG's well capacitance added")

@@ -41,12 +41,13 @@ TINY = 1e-30
 LOG_REF_K = float(np.log(model.REF_K))
 
 # a job's columns
-POINT_FIELDS = ("fingers_cd", "fingers_cg", "fingers_cs", "stack_ma", "cs_share", "cs_offset", "trim_lsb")
+POINT_FIELDS = ("fingers_cd", "fingers_cg", "fingers_cs", "stack_ma", "cs_share", "cs_offset", "trim_lsb",
+                "ref_ua")
 COLUMNS = ("corner", "code", "cs_units", "mirror") + POINT_FIELDS + ("forward", "r_l", "r_b")
 
 # the fields of model.operating_point
 FIELDS = ("iref", "target", "stack", "railed", "vb_cd", "vx", "vrxi", "cs", "cs_reference", "vgs_cs", "forward",
-          "code", "cs_units", "cs_margin", "cg_margin", "power", "bench_power")
+          "code", "cs_units", "cs_margin", "cg_margin", "power", "bench_power", "sense", "vrb")
 
 
 class Job(NamedTuple):
@@ -140,6 +141,25 @@ class Slices:
         self.diode_logs = (logs + shift).ravel()
         self.diode_gates = gates.ravel()
         self.diode_slopes = np.array([np.gradient(gate, log) for log, gate in zip(logs, gates)]).ravel()
+        self.senses = {}
+        self.cs_curves = None
+
+    def sense(self, corner, forward, gate, stack=False):
+        """The sense stack's fed current (or with stack its own) at each gate voltage, clamped to its curve,
+        and the fed current's slope."""
+        fed = np.zeros_like(gate, dtype=float)
+        slope = np.zeros_like(gate, dtype=float)
+        for index in np.unique(corner):
+            for tie in np.unique(forward[corner == index]):
+                rows = (corner == index) & (forward == tie)
+                key = (int(index), bool(tie))
+                if key not in self.senses:
+                    gates, feeds, currents = model.sense_curve(self.corners[index], "RXI" if tie else "X")
+                    self.senses[key] = (gates, feeds, np.gradient(feeds, gates), currents)
+                gates, feeds, slopes, currents = self.senses[key]
+                fed[rows] = np.interp(gate[rows], gates, currents if stack else feeds)
+                slope[rows] = np.interp(gate[rows], gates, slopes) * (gate[rows] >= gates[0]) * (gate[rows] <= gates[-1])
+        return fed, slope
 
     def index(self, corner):
         """The position of a corner among the stacked ones."""
@@ -291,73 +311,47 @@ def _settled(weights, *steps):
 
 def reference_currents(slices, corner, r_b):
     """I_REF (A) of the beta multiplier at each corner index with R_B (ohm at that corner), not a number
-    where the scalar search finds none, and whether it finds one."""
+    where the scalar solve finds none, and whether it finds one. The reference depends on the corner and
+    R_B alone, so each distinct pair is solved once by the scalar model, which keeps its result."""
     corner = np.asarray(corner, dtype=np.intp)
     r_b = np.asarray(r_b, dtype=float)
-    rows = np.arange(len(r_b))
-    width = model.FINGER_UM
-    floor, top, well_top = slices.floor, slices.top, slices.well_top
-
-    # scan the scalar search's bracket
-    grid = np.linspace(REFERENCE_LOW, REFERENCE_HIGH, SCAN)
-    gate = np.tile(grid, len(rows))
-    scan_corner = np.repeat(corner, SCAN)
-    first, = slices.lookup("id", [("M1", scan_corner, gate, gate, 0.0)])
-    first = width * first
-    source = first * np.repeat(r_b, SCAN)
-    guarded = (gate - source < REFERENCE_HEADROOM) | (source > well_top)
-    inner = _clamp(gate - source, floor, top)
-    second, = slices.lookup("id", [("M2", scan_corner, inner, inner, np.minimum(source, well_top))])
-    second = model.REF_K * width * second
-    scan = np.where(guarded, -first, second - first).reshape(-1, SCAN)
-    bracketed = (scan[:, 0] > 0) & (scan[:, -1] < 0)
-
-    # Start Newton on the first crossing, where the log of M2's current over M1's runs
-    # nearly straight, unless the segment ends in the guard.
-    after = np.argmax(scan[:, 1:] <= 0, axis=1) + 1
-    ratio = np.log(np.maximum(second, TINY) / np.maximum(first, TINY)).reshape(-1, SCAN)
-    linear = guarded.reshape(-1, SCAN)[rows, after]
-    ahead = np.where(linear, scan[rows, after - 1], ratio[rows, after - 1])
-    behind = np.where(linear, scan[rows, after], ratio[rows, after])
-    share = _clamp(ahead / np.where(ahead > behind, ahead - behind, 1.0), 0.0, 1.0)
-    gate = grid[after - 1] + share * (grid[1] - grid[0])
-    logs = np.log(np.maximum(source, TINY)).reshape(-1, SCAN)
-    log_source = (1 - share) * logs[rows, after - 1] + share * logs[rows, after]
-    offset = np.log(width * r_b)
-
-    # solve R_B's drop and M2's balance
-    weights = _weights(bracketed.astype(float), SETTLED, SETTLED_LOG)
-    for iteration in range(ITERATIONS):
-        source = np.exp(log_source)
-        inner = _clamp(gate - source, floor, top)
-        (log_one, one_slope), (log_two, two_slope) = slices.lookup(
-            "id", [("M1", corner, gate, gate, 0.0), ("M2", corner, inner, inner, np.minimum(source, well_top))],
-            slopes=True, logarithm=True)
-        one_by_gate = one_slope[0] + one_slope[1]
-        two_by_gate = two_slope[0] + two_slope[1]
-        two_by_source = source * (two_slope[2] - two_by_gate)
-        first_error = log_one + offset - log_source
-        second_error = log_two - log_one + LOG_REF_K
-        determinant = one_by_gate * two_by_source + two_by_gate - one_by_gate
-        gate_step = -(first_error * two_by_source + second_error) / determinant
-        source_step = ((two_by_gate - one_by_gate) * first_error - one_by_gate * second_error) / determinant
-        moved = _clamp(gate + _clamp(gate_step, -0.1, 0.1), REFERENCE_LOW, REFERENCE_HIGH)
-        source_moved = _clamp(log_source + _clamp(source_step, -1.0, 1.0), -30.0, 0.0)
-        settled = _settled(weights, (gate_step, moved - gate), (source_step, source_moved - log_source))
-        if settled or iteration == ITERATIONS - 1:
-            break
-        gate, log_source = moved, source_moved
-
-    # take the last step and carry M1's current along it
-    source = np.exp(source_moved)
-    valid = (bracketed & (np.abs(gate_step) < SETTLED) & (np.abs(source_step) < SETTLED_LOG)
-             & (moved == gate + gate_step) & (source_moved == log_source + source_step)
-             & (moved - source >= REFERENCE_HEADROOM) & (source <= well_top))
-    current = width * np.exp(log_one + one_by_gate * (moved - gate))
-    return np.where(valid, current, np.nan), valid
+    currents = np.full(len(r_b), np.nan)
+    for row, (index, ohm) in enumerate(zip(corner, r_b)):
+        try:
+            currents[row] = model.reference_current(slices.corners[index], float(ohm))
+        except model.ModelError:
+            pass
+    return currents, np.isfinite(currents)
 
 
 # operating point
+
+def _factors(slices, corner, vgs):
+    """The CS reference's copy factors at the diode's V_GS, by corner, from one np.interp each over the
+    corners' grids shifted apart as the diode curves are."""
+    if slices.cs_curves is None:
+        curves = [model.cs_factors(item) for item in slices.corners]
+        span = float(max(curve[0][-1] for curve in curves) - min(curve[0][0] for curve in curves)) + 1.0
+        grids = np.concatenate([curve[0] + span * index for index, curve in enumerate(curves)])
+        factors = [np.concatenate([curve[number] for curve in curves]) for number in (1, 2, 3)]
+        lows = np.array([curve[0][0] for curve in curves])
+        highs = np.array([curve[0][-1] for curve in curves])
+        slices.cs_curves = (span, grids, factors, lows, highs)
+    span, grids, factors, lows, highs = slices.cs_curves
+    shifted = np.clip(vgs, lows[corner], highs[corner]) + span * corner
+    return np.array([np.interp(shifted, grids, factor) for factor in factors])
+
+
+def _cs_reference(slices, bias, corner, share):
+    """The CS reference of all M units, as model._cs_reference settles it, for the share term of each job."""
+    trim, zero, floor = bias["trim"], bias["zero"], 1e-3 * bias["iref"]
+    reference = share + trim - zero
+    for _ in range(model.CS_PASSES):
+        vgs, _, _ = slices.diode(corner, np.log(np.maximum(reference, floor) / bias["fingers_cs"]))
+        share_factor, trim_factor, zero_factor = _factors(slices, corner, vgs)
+        reference = share * share_factor + trim * trim_factor - zero * zero_factor
+    return reference
+
 
 def _resistors(slices, index, point, cache):
     """R_L and R_B of a point at a corner index, each worked out once per corner, value and width."""
@@ -372,49 +366,68 @@ def _resistors(slices, index, point, cache):
 
 
 def _held(slices, bias):
-    """The servo at the target: V(RXI), V(X), M_CD's V_GS and which parts of the scalar search succeed."""
+    """The servo at the target: V(RXI), V(X), M_CD's V_GS and which parts of the scalar search succeed. The CS
+    reference follows the servo's output through the sense stack, so Newton solves the three together."""
     corner, vdd, target = bias["corner"], bias["vdd"], bias["target"]
     floor, top, gate_top = slices.floor, slices.top, slices.gate_top
     back = -bias["forward"]
     span = top + bias["forward"] * (-slices.well_low - top)
     r_l, cs_width = bias["r_l"], model.FINGER_UM * bias["cs_units"]
+    gain = bias["cs_share"] * bias["fingers_cd"]
     cg_offset = np.log(bias["width_cg"] / target)
     cd_offset = np.log(bias["width_cd"] / target)
     vx_top = np.minimum(vdd, gate_top)
     source_top = np.minimum(slices.well_top, vdd - floor)
     weights = _weights(bias["live"], SETTLED, SETTLED, SETTLED)
 
-    # start from M_CS as a copy of the units
-    vrxi = _clamp(r_l * (target - bias["cs_units"] * bias["unit"]), floor, top)
+    # start from the rail's CS reference and M_CS as a copy of the units
+    rail = vdd - model.servo_rail()[0]
+    fed, _ = slices.sense(corner, bias["forward"], rail)
+    unit = np.maximum(_cs_reference(slices, bias, corner, gain * fed), TINY) / bias["fingers_cs"]
+    vrxi = _clamp(r_l * (target - bias["cs_units"] * unit), floor, top)
     vx = _clamp(vrxi + 0.3, vrxi + P_CG_HEADROOM, np.minimum(vx_top, vrxi + span))
     vgs_cd = np.full_like(vrxi, 0.5)
     for iteration in range(ITERATIONS):
+        # feed the CS reference at the present output to the diode unit
+        fed, fed_slope = slices.sense(corner, bias["forward"], vx + vgs_cd)
+        reference = _cs_reference(slices, bias, corner, gain * fed)
+        vgs_cs, diode_slope, _ = slices.diode(corner, np.log(np.maximum(reference, TINY) / bias["fingers_cs"]))
+        gate_by_output = diode_slope * (reference > 0) * gain * fed_slope / np.maximum(reference, TINY)
+
         drain = _clamp(vrxi, floor, top)
         source = np.minimum(vx, source_top)
         vsd = _clamp(vx - drain, floor, top)
         (log_cs, cs_slope), (log_cg, cg_slope), (log_cd, cd_slope) = slices.lookup("id", [
-            ("M_CS", corner, bias["vgs_cs"], drain, 0.0),
+            ("M_CS", corner, vgs_cs, drain, 0.0),
             ("P_CG", corner, vx, vsd, np.maximum(back * vsd, slices.well_low)),
             ("M_CD", corner, vgs_cd, vdd - source, source)], slopes=True, logarithm=True)
 
         # compare each device with the target
         cs = cs_width * np.exp(log_cs)
         drop = r_l * (target - cs)
+        below = drop < top
         rxi_error = vrxi - np.minimum(drop, top)
         cg_error = log_cg + cg_offset
         cg_by_drain = cg_slope[1] + back * cg_slope[2]
         cd_error = log_cd + cd_offset
 
-        # step down the triangle
-        rxi_step = -rxi_error / (1 + (drop < top) * (vrxi >= floor) * r_l * cs * cs_slope[1])
+        # solve the three by substitution through V(X)
+        rxi_by_rxi = 1 + below * (vrxi >= floor) * r_l * cs * cs_slope[1]
+        rxi_by_output = below * r_l * cs * cs_slope[0] * gate_by_output
+        cg_by_rxi, cg_by_vx = -cg_by_drain, cg_slope[0] + cg_by_drain
+        cd_by_vx, cd_by_gate = cd_slope[2] - cd_slope[1], cd_slope[0]
+        weight = cg_by_rxi / rxi_by_rxi
+        vx_step = ((-cg_error + weight * rxi_error - weight * rxi_by_output * cd_error / cd_by_gate)
+                   / (cg_by_vx - weight * rxi_by_output + weight * rxi_by_output * cd_by_vx / cd_by_gate))
+        vx_moved = vx + _clamp(vx_step, -0.1, 0.1)
+        gate_step = -(cd_error + cd_by_vx * (vx_moved - vx)) / cd_by_gate
+        gate_moved = vgs_cd + _clamp(gate_step, -0.1, 0.1)
+        rxi_step = -(rxi_error + rxi_by_output * (vx_moved - vx + gate_moved - vgs_cd)) / rxi_by_rxi
         vrxi_moved = np.fmax(vrxi + _clamp(rxi_step, -0.2, 0.2), 0.0)
         drain_moved = _clamp(vrxi_moved, floor, top)
-        vx_step = (cg_by_drain * (vrxi_moved - vrxi) - cg_error) / (cg_slope[0] + cg_by_drain)
         low, ceiling = drain_moved + P_CG_HEADROOM, np.minimum(vx_top, drain_moved + span)
-        vx_moved = _clamp(vx + _clamp(vx_step, -0.1, 0.1), low, ceiling)
-        gate_step = -(cd_error + (cd_slope[2] - cd_slope[1]) * (vx_moved - vx)) / cd_slope[0]
-        gate_moved = _clamp(vgs_cd + _clamp(gate_step, -0.1, 0.1), 0.0,
-                            np.minimum(vdd - np.minimum(vx_moved, source_top), gate_top))
+        vx_moved = _clamp(vx_moved, low, ceiling)
+        gate_moved = _clamp(gate_moved, 0.0, np.minimum(vdd - np.minimum(vx_moved, source_top), gate_top))
         settled = _settled(weights, (rxi_step, vrxi_moved - vrxi), (vx_step, vx_moved - vx),
                            (gate_step, gate_moved - vgs_cd))
         if settled or iteration == ITERATIONS - 1:
@@ -424,10 +437,15 @@ def _held(slices, bias):
     # Take the last step. P_CG and M_CD reach the target only inside their brackets, as in the scalar search.
     p_cg = (np.abs(vx_step) < SETTLED) & (vx_moved == vx + vx_step) & (low <= ceiling)
     m_cd = (np.abs(gate_step) < SETTLED) & (gate_moved == vgs_cd + gate_step)
+    output = vx_moved + gate_moved
+    fed, _ = slices.sense(corner, bias["forward"], output)
+    reference = _cs_reference(slices, bias, corner, gain * fed)
+    vgs_moved, _, on_curve = slices.diode(corner, np.log(np.maximum(reference, TINY) / bias["fingers_cs"]))
     return {
-        "vrxi": vrxi_moved, "vx": vx_moved, "vb_cd": vx_moved + gate_moved,
-        "cs": cs * np.exp(cs_slope[1] * (drain_moved - drain)),
-        "rxi": (np.abs(rxi_step) < SETTLED) & (vrxi_moved >= floor),
+        "vrxi": vrxi_moved, "vx": vx_moved, "vb_cd": output,
+        "cs": cs * np.exp(cs_slope[0] * (vgs_moved - vgs_cs) + cs_slope[1] * (drain_moved - drain)),
+        "vgs_cs": vgs_moved, "cs_reference": reference, "fed": fed,
+        "rxi": (np.abs(rxi_step) < SETTLED) & (vrxi_moved >= floor) & (reference > 0) & on_curve,
         "servo": p_cg & m_cd,
         # The scalar search reads P_CG above the table, or M_CD with its source or drain outside it, and fails.
         "outside": (low > gate_top) | (p_cg & (vx_moved > source_top)),
@@ -458,7 +476,7 @@ def _rail(slices, bias, vx, vrxi, log_stack, edge):
     span = top + bias["forward"] * (-slices.well_low - top)
     r_l, cs_width, share = bias["r_l"], model.FINGER_UM * bias["cs_units"], bias["cs_share"]
     cg_offset, cd_offset = np.log(bias["width_cg"]), np.log(bias["width_cd"])
-    rail = vdd - model.RAIL_V
+    rail = vdd - model.servo_rail()[0]
     low = RAILED_LOW
     high = np.minimum(np.minimum(rail - M_CD_HEADROOM, slices.well_top), vdd - floor)
     fallback = 1e-3 * iref
@@ -584,27 +602,35 @@ def _solve(slices, bias):
     currents, found = reference_currents(slices, pairs.real.astype(np.intp), pairs.imag)
     valid = found[pair_row]
     iref = bias["mirror"] * np.where(valid, currents[pair_row], model.REF_UA * 1e-6)
-    target = bias["stack_ma"] * 1e-3 * iref / (model.REF_UA * 1e-6)
+    target = bias["stack_ma"] * 1e-3 * iref / (bias["ref_ua"] * 1e-6)
     offset = (bias["cs_offset"] - bias["code"] * bias["trim_lsb"]) * iref
-
-    # feed the CS reference at the target to the diode unit
-    reference = bias["cs_share"] * target - offset
-    unit = reference / bias["fingers_cs"]
-    vgs_cs, _, on_curve = slices.diode(corner, np.log(np.maximum(unit, TINY)))
-    valid &= (reference > 0) & on_curve
-    bias.update(live=valid.astype(float), vdd=vdd, iref=iref, target=target, offset=offset, unit=unit, vgs_cs=vgs_cs,
+    bias.update(live=valid.astype(float), vdd=vdd, iref=iref, target=target, offset=offset,
+                trim=bias["code"] * bias["trim_lsb"] * iref, zero=bias["cs_offset"] * iref,
                 width_cd=model.FINGER_UM * bias["fingers_cd"], width_cg=model.FINGER_UM * bias["fingers_cg"])
 
-    # hold the target where the servo can, else rail
-    held = _held(slices, bias)
-    valid &= held["rxi"] & ~held["outside"]
-    railed = ~held["servo"] | (held["vb_cd"] > vdd - model.RAIL_V)
-    result = {"vx": held["vx"], "vrxi": held["vrxi"], "vb_cd": held["vb_cd"], "stack": target.copy(),
-              "cs": held["cs"], "vgs_cs": vgs_cs, "cs_reference": reference}
+    # hold the target less the servo's shortfall at the headroom that the target leaves, else rail
+    rail = vdd - model.servo_rail()[0]
+    first = _held(slices, bias)
+    held_first = first["servo"] & (first["vb_cd"] <= rail)
+    short = np.zeros_like(target)
+    for index in np.unique(corner):
+        rows = corner == index
+        short[rows] = model.shortfall(slices.corners[index], vdd[rows] - first["vb_cd"][rows])
+    stack = np.where(held_first, target * (1 - short), target)
+    held = _held(slices, {**bias, "target": stack})
+    valid &= held["rxi"] & ~held["outside"] & (first["rxi"] & ~first["outside"] | ~held_first)
+    railed = ~held_first | ~held["servo"] | (held["vb_cd"] > rail)
+    result = {"vx": held["vx"], "vrxi": held["vrxi"], "vb_cd": held["vb_cd"], "stack": stack,
+              "cs": held["cs"], "vgs_cs": held["vgs_cs"], "cs_reference": held["cs_reference"], "fed": held["fed"]}
     rows = np.flatnonzero(railed & valid)
     if len(rows):
-        rail = _railed(slices, {name: values[rows] for name, values in bias.items()}, held["vx"][rows],
-                       held["vrxi"][rows])
+        # on the rail the CS reference no longer moves, so the rail's Newton takes it as a fixed offset
+        part = {name: values[rows] for name, values in bias.items()}
+        fed, _ = slices.sense(part["corner"], part["forward"], part["vdd"] - model.servo_rail()[0])
+        part["offset"] = -_cs_reference(slices, part, part["corner"], part["cs_share"] * part["fingers_cd"] * fed)
+        part["cs_share"] = np.zeros_like(fed)
+        rail = _railed(slices, part, held["vx"][rows], held["vrxi"][rows])
+        rail["fed"] = fed
         for name, values in result.items():
             values[rows] = rail[name]
         valid[rows] &= rail["valid"]
@@ -620,11 +646,15 @@ def _solve(slices, bias):
          np.maximum(well, slices.well_low))])
 
     unit = result["cs_reference"] / bias["fingers_cs"]
+    fed_units = unit + bias["cs_offset"] * iref / bias["fingers_cs"] * _factors(slices, corner, result["vgs_cs"])[2]
+    sense, _ = slices.sense(corner, bias["forward"], result["vb_cd"], stack=True)
+    copy, _ = slices.sense(corner, bias["forward"], result["vb_cd"])
+    power = vdd * (result["stack"] + fed_units + model.bias_current(bias["fingers_cd"], iref, target, result["stack"],
+                                                                     sense, copy, bias["mirror"]))
     result.update(
         iref=iref, target=target, railed=railed, forward=-well, code=bias["code"].astype(int),
-        cs_units=bias["cs_units"], cs_margin=vrxi - cs_vdss, cg_margin=vsd - cg_vdss,
-        power=vdd * (result["stack"] + unit + iref + model.BIAS_BUDGET_MA * 1e-3),
-        bench_power=vdd * (result["stack"] + unit + iref / bias["mirror"]))
+        cs_units=bias["cs_units"], cs_margin=vrxi - cs_vdss, cg_margin=vsd - cg_vdss, power=power, bench_power=power,
+        sense=sense, vrb=iref / bias["mirror"] * bias["r_b"])
 
     # blank every number of a job without an operating point
     numbers = [name for name in FIELDS if name not in ("railed", "code")]

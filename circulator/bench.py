@@ -6,7 +6,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import engine, kit, model, netlist, raw, sizes, sparams
+from . import bias, engine, kit, model, netlist, raw, sizes, sparams
 from .raw import RawError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +19,7 @@ class BenchError(Exception):
 
 
 def header(corner, cell, bias):
-    """The corner's kit sections, supply and band, and the two written views."""
+    """The corner's kit sections, supply and band, and the written block and bias cell."""
     models = kit.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     return "\n".join([
         f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
@@ -33,12 +33,9 @@ def header(corner, cell, bias):
 
 
 def deck(name, corner, cell, bias):
-    """A bench of benches/ with its stand-in include replaced by the written one and the corner's header."""
+    """A bench of benches/ with the corner's header and the written cells."""
     text = (ROOT / "benches" / f"{name}.sp").read_text()
-    stand_in = ".include benches/qcirc_2g4_bias.inc\n"
-    if text.count(stand_in) != 1:
-        raise BenchError(f"benches/{name}.sp no longer includes the stand-in once")
-    title, _, body = text.replace(stand_in, "").partition("\n")
+    title, _, body = text.partition("\n")
     return f"{title}\n{header(corner, cell, bias)}{body}"
 
 
@@ -56,7 +53,7 @@ def layout_caps(spec, point, corner):
 
 
 def write_views(spec, point, folder, corner=None):
-    """The sizes file, the schematic (with the layout's caps when a model corner is given) and the stand-in."""
+    """The sizes file, the schematic (with the layout's caps when a model corner is given) and the bias cell."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     predicted = {}
@@ -69,9 +66,9 @@ def write_views(spec, point, folder, corner=None):
         text = text.replace(end, "\n".join(layout_caps(spec, point, corner)) + "\n" + end)
     cell = folder / "cell.spice"
     cell.write_text(text)
-    bias = folder / "bias.inc"
-    bias.write_text(netlist.render_bench_bias(loaded, str(design)))
-    return cell, bias
+    cell_bias = folder / "bias.spice"
+    cell_bias.write_text(bias.render(loaded, str(design)))
+    return cell, cell_bias
 
 
 def run(folder, text, name="run.sp"):
@@ -113,9 +110,7 @@ def _job(job):
         figures = sparams.figures(sparams.s_matrix(sparams.load(folder)[1]))
     except (RawError, ValueError) as error:
         raise BenchError(f"{folder}: {error}") from None
-    found = {name: figures[f"{name}_db"] for name in FIGURES}
-    found["stack_ma"] = printed(log, "istack_ma")
-    return found
+    return {name: figures[f"{name}_db"] for name in FIGURES}
 
 
 def simulate(spec, point, folder, corners, model_corners=None, workers=None):

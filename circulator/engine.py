@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, netlist, passives, sparams, tables
+from . import bias as bias_block, model, netlist, passives, sparams, tables
 from .well import junction
 
 # variables of the optimisation, in the order of the vector
@@ -86,13 +86,19 @@ def load_spec(path):
     for name in ROWS + ("power", "area"):
         if name not in rows:
             raise SpecError(f"{limits_path}: no binding row {name}")
+    # the supply at which the power row is judged, where the row names one
+    at = next(row for row in limits["spec"] if row.get("name") == "power").get("at", {})
+    power_vdd = at.get("vdd") if isinstance(at, dict) else None
+    if power_vdd is not None and (isinstance(power_vdd, bool) or not isinstance(power_vdd, (int, float))):
+        raise SpecError(f"{limits_path}: the power row's supply {power_vdd!r} is not one number")
     if not corners:
         raise SpecError(f"{limits_path}: no corners")
 
     margins = data.get("margin")
     if not isinstance(margins, dict):
         raise SpecError(f"{path}: no [margin] table")
-    spec = {"path": path, "limits": limits_path, "corners": corners, "rows": rows, "margin": {}}
+    spec = {"path": path, "limits": limits_path, "corners": corners, "rows": rows, "margin": {},
+            "power_vdd": None if power_vdd is None else float(power_vdd)}
     for name in ROWS + ("power", "area", "saturation", "forward"):
         spec["margin"][name] = _number(margins, name, f"{path} [margin]")
         if name != "forward" and spec["margin"][name] < 0:
@@ -544,6 +550,7 @@ def check(spec, point, corners, frequencies):
 
 
 FINGERS = ("fingers_cd", "fingers_cg", "fingers_cs")
+BIAS = ("stack_ma", "cs_share", "cs_offset")
 CAPS = ("c_ant", "c_rx", "c_txd", "c_txs")
 
 # slack held back while optimising, so that rounding to whole fingers and to the grid does not undo it
@@ -623,10 +630,18 @@ def size_from(spec, corners, base, log=print, iterations=60):
     point = polish(spec, corners, point, frequencies, log)
     if check(spec, point, corners, frequencies):
         raise RuntimeError("polishing left a point that misses, which it must never take")
-    written = as_written(spec, point)
+    written = as_written(spec, point, corners[0])
     misses = check(spec, written, corners, frequencies)
     if misses:
+        # the bias ratios are whole fingers now, so the other values settle again around them
         log(f"size: well at {well}: as written, the point misses "
+            + ", ".join(f"{label} by {-value:.5f}" for label, value in misses))
+        restored = restore(spec, corners, written, log, fixed=FINGERS + BIAS)
+        written = as_written(spec, polish(spec, corners, restored, frequencies, log)
+                             if not check(spec, restored, corners, frequencies) else restored, corners[0])
+        misses = check(spec, written, corners, frequencies)
+    if misses:
+        log(f"size: well at {well}: as written again, the point misses "
             + ", ".join(f"{label} by {-value:.5f}" for label, value in misses))
         return None, written
     return written, written
@@ -674,7 +689,7 @@ def size(spec, corners, log=print, iterations=60, first=None, count=STARTS):
     for well in spec["wells"]:
         base = start(spec, well) if first is None else replace(first, well=well)
         # R_B as the sizes file holds it, so that I_REF does not move when the point is written
-        base.r_b = round(model.reference_resistor(corners[0]), 1)
+        base.r_b = round(model.reference_resistor(corners[0], base.ref_ua), 1)
         jobs += [(item, len(jobs) + number) for number, item in enumerate(starts(spec, base, count))]
 
     # one start a process
@@ -786,19 +801,24 @@ def report(spec, point, corners, crossings):
                      f"{20 * math.log10(abs(both)):.2f} |")
 
     # faults
-    lines += ["", "| Corner | Best code | is31 at it | Best code, M_CS halved | is31 at it | Power, mirror doubled (mW) |",
-              "|---|---|---|---|---|---|"]
+    # the power row is judged at its own supply, so the doubled mirror's power is predicted there too
+    supply = spec["power_vdd"]
+    lines += ["", "| Corner | Best code | is31 at it | Best code, M_CS halved | is31 at it | Power, mirror doubled, "
+              f"at the corner's VDD (mW) | The same at {supply:g} V (mW) |", "|---|---|---|---|---|---|---|"]
     faults = {}
     for corner in corners:
         code, is31 = best_code(point, corner, centre)
         half_code, half_is31 = best_code(point, corner, centre, cs_units=point.fingers_cs / 2)
-        try:
-            doubled = model.operating_point(point, corner, mirror=2.0)["bench_power"] * 1e3
-            doubled_text = f"{doubled:.2f}"
-        except model.ModelError as error:
-            doubled, doubled_text = None, f"no operating point ({error})"
+        texts = []
+        for where in (corner, corner if supply is None else replace(corner, vdd=supply)):
+            try:
+                doubled = model.operating_point(point, where, mirror=2.0)["power"] * 1e3
+                texts.append(f"{doubled:.2f}")
+            except model.ModelError as error:
+                doubled = None
+                texts.append(f"no operating point ({error})")
         faults[corner.name] = (code, is31, half_code, half_is31, doubled)
-        lines.append(f"| {corner.name} | {code} | {is31:.1f} | {half_code} | {half_is31:.1f} | {doubled_text} |")
+        lines.append(f"| {corner.name} | {code} | {is31:.1f} | {half_code} | {half_is31:.1f} | {texts[0]} | {texts[1]} |")
 
     # crossings, judged against the limits alone
     lines += ["", "| Crossing | Stack (mA) | Railed | " + " | ".join(ROWS) + " | Power (mW) | Misses |",
@@ -845,19 +865,40 @@ def sizes_text(spec, point, predicted, first=None):
     for name, value, width in (("R_T", point.r_t, point.r_w_um), ("R_L", point.r_l, point.r_w_um),
                                ("R_GD", point.r_gd, 0.5), ("R_GS", point.r_gs, 0.5)):
         lines += [f"[res.{name}]", f"ohm = {value:.1f}", f"w_um = {width}", ""]
-    lines += ["[bias]", f"stack_ma = {point.stack_ma:.4f}", f"cs_share = {point.cs_share:.4f}",
-              f"cs_offset = {point.cs_offset:.4f}", f"trim_lsb = {point.trim_lsb:.4f}",
-              f"trim_code = {point.trim_code}", f"ref_ua = {model.REF_UA}", f"r_b_ohm = {point.r_b:.1f}", ""]
+    counts = bias_block.realise(point)
+    sink = point.sink_um or bias_block.sink_width(point.fingers_cs / max(1, round(point.fingers_cd)))
+    lines += ["[bias]", f"stack_ma = {counts['stack_ma']:.6f}", f"cs_share = {counts['cs_share']:.6f}",
+              f"cs_offset = {counts['cs_offset']:.4f}", f"trim_lsb = {counts['trim_lsb']:.4f}",
+              f"trim_code = {point.trim_code}", f"ref_ua = {counts['ref_ua']:.6f}", f"r_b_ohm = {point.r_b:.1f}"]
+    lines += [f"{key} = {counts[key]}" for key in ("replica", "set_units", "offset_units", "lsb_units", "sense_copy",
+                                                   "sense_out")]
+    lines += [f"sink_um = {sink:g}", ""]
     for corner, result in predicted.items():
         lines += [f"[predicted.{corner}]"] + [f"{name}_db = {result[name]:.3f}" for name in ROWS]
-        lines += [f"stack_ma = {result['op']['stack'] * 1e3:.4f}", f"power_mw = {result['bench_power_mw']:.3f}", ""]
+        lines += [f"stack_ma = {result['op']['stack'] * 1e3:.4f}", f"power_mw = {result['bench_power_mw']:.3f}",
+                  f"iref_ua = {result['op']['iref'] * 1e6:.4f}", f"vrb_mv = {result['op']['vrb'] * 1e3:.4f}", ""]
     return "\n".join(lines)
 
 
-def as_written(spec, point):
-    """The point with every value rounded as sizes_text writes it."""
+def realised(point, corner):
+    """The point with its bias ratios as whole fingers, R_B for the I_REF that they need at the typical corner,
+    and the replica's sink drawn for the CS unit's current there."""
+    counts = bias_block.realise(point)
+    found = replace(point, stack_ma=counts["stack_ma"], cs_share=counts["cs_share"], cs_offset=counts["cs_offset"],
+                    trim_lsb=counts["trim_lsb"], ref_ua=counts["ref_ua"])
+    found.r_b = round(model.reference_resistor(corner, found.ref_ua), 1)
+    op = model.operating_point(found, corner)
+    ratio = found.fingers_cs / counts["replica"]
+    found.sink_um = bias_block.sink_width(ratio, op["cs_reference"] / found.fingers_cs * 1e6, op["vrxi"])
+    return found
+
+
+def as_written(spec, point, corner=None):
+    """The point with every value rounded as sizes_text writes it, realised at corner when one is given."""
     import tempfile
     from . import sizes
+    if corner is not None:
+        point = realised(point, corner)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "sizes.toml"
         path.write_text(sizes_text(spec, point, {}) + "\n")
@@ -881,4 +922,5 @@ def point_from_sizes(design):
         r_t=res["R_T"].ohm, r_l=res["R_L"].ohm, c_ant=cap["C_ANT"].pf, c_rx=cap["C_RX"].pf, c_txd=cap["C_TXD"].pf,
         c_txs=cap["C_TXS"].pf, stack_ma=bias["stack_ma"], cs_share=bias["cs_share"], cs_offset=bias["cs_offset"],
         trim_lsb=bias["trim_lsb"], trim_code=bias["trim_code"], well=mos["P_CG"].well, r_gd=res["R_GD"].ohm,
-        r_gs=res["R_GS"].ohm, r_w_um=res["R_T"].w_um, r_b=bias["r_b_ohm"])
+        r_gs=res["R_GS"].ohm, r_w_um=res["R_T"].w_um, r_b=bias["r_b_ohm"], ref_ua=bias["ref_ua"],
+        sink_um=bias["sink_um"])

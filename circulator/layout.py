@@ -35,10 +35,12 @@ CUT_ABOVE = dict(zip(METALS[:-1], CUTS))
 
 # floorplan in nm
 SLOT_GAP = 5000
+BIAS_CLEAR = 600
+BIAS_WIRE = 290
 STRAP = 10000
 PORT = 6000
 LANE = 500
-LANES = (1250, 2500, 3750)
+TX_LANE = 2500
 
 # core in nm
 TAP = 1000
@@ -52,7 +54,6 @@ NBL_CLEAR = 1000
 STACK = 2200
 TOP_STACK = 2800
 TRACK = 500
-TRACK_PITCH = 1000
 # X's Metal5 plane starts this far right of M_CD's activ, clear of the gate feed's stack
 X_PLANE_INSET = 500
 
@@ -70,6 +71,7 @@ DRAWN = {
     "M_CD": ("VDD", "GCD", "X", "VSS"),
     "P_CG": ("RXI", "VSS", "X", None),
     "M_CS": ("RXI", "GCS", "VSS", "VSS"),
+    "M_CSD": ("VB_CS", "VB_CS", "VSS", "VSS"),
     "C_ANT": ("ANT", "X"),
     "C_RX": ("RX", "RXI"),
     "C_TXD": ("TX", "GCD"),
@@ -195,6 +197,13 @@ class Parts:
         if key not in self.made:
             self.made[key] = Part(self.db, self.layout, pcell, params, anchor)
         return self.made[key]
+
+
+@dataclass(frozen=True)
+class Cell:
+    """A drawn cell placed like a Part, at its origin."""
+    cell: object
+    anchor: Box = Box(0, 0, 0, 0)
 
 
 class Sheet:
@@ -396,6 +405,7 @@ def _core(parts, elements):
         return parts.get(PCELLS[model], params, anchor)
 
     cd, cg, cs = part("M_CD", "Activ"), part("P_CG", "Activ"), part("M_CS", "Activ")
+    csd = part("M_CSD", "Activ")
     resistors = {name: part(name, "PolyRes") for name in ("R_T", "R_L", "R_GD", "R_GS")}
     (w_cd, h_cd), (w_cg, h_cg), (w_cs, h_cs) = cd.size, cg.size, cs.size
     if h_cd // 2 - 250 < TOP_STACK - 800:
@@ -423,7 +433,7 @@ def _core(parts, elements):
     r_gd = resistors["R_GD"]
     bottom_gd, top_gd, outline_gd = resistor("R_GD", column - r_gd.outline.x1, h_cd - 600 - r_gd.heads()[1].cy)
     sheet.box("Metal1", Box(top_gd.x1 - 50, top_gd.y0, gcd.x0 + 50, top_gd.y1))
-    sheet.stack("Metal1", "Metal3", square(bottom_gd.cx, bottom_gd.cy, 400))
+    sheet.stack("Metal1", "Metal4", square(bottom_gd.cx, bottom_gd.cy, 400))
 
     # X stack between M_CD and P_CG
     source = m_cd["source"]
@@ -478,6 +488,13 @@ def _core(parts, elements):
     sheet.box("Metal2", Box(c_drain.x1 - 100, c_drain.y0, rxi.x1, c_drain.y1))
     sheet.cuts("Via2", Box(rxi.x0, c_drain.y0, rxi.x1, c_drain.y1))
 
+    # M_CSD, one finger of M_CS left of the GCS feed, with its gate on its drain strip
+    x_csd = gcs.x0 - CLEAR - csd.size[0]
+    m_csd = _mos(sheet, csd, x_csd, y_cs, source_high=False)
+    strip = max((box.moved(x_csd, y_cs) for box in csd.boxes("Metal1") if box.h >= h_cs), key=lambda box: box.x0)
+    sheet.box("Metal1", Box(strip.x0, y_cs + h_cs - 100, strip.x1, m_csd["gate"].y1))
+    sheet.box("Metal1", Box(m_csd["gate"].x0 - 70, m_csd["gate"].y0, strip.x1, m_csd["gate"].y1))
+
     # R_L under the RXI column
     r_l = resistors["R_L"]
     bottom_l, top_l, outline_l = resistor("R_L", snap(rxi.cx - r_l.anchor.w // 2), c_drain.y0 - 300 - r_l.heads()[1].y1)
@@ -489,7 +506,7 @@ def _core(parts, elements):
     r_gs = resistors["R_GS"]
     bottom_gs, top_gs, outline_gs = resistor("R_GS", column - r_gs.outline.x1, gcs.cy - r_gs.heads()[1].cy)
     sheet.stack("Metal1", "Metal5", Box(top_gs.x0, top_gs.cy - 200, top_gs.x1, top_gs.cy + 200))
-    sheet.stack("Metal1", "Metal3", square(bottom_gs.cx, bottom_gs.cy, 400))
+    sheet.stack("Metal1", "Metal4", square(bottom_gs.cx, bottom_gs.cy, 400))
 
     # R_T and the TX stack further left, under the GCS strap
     r_t = resistors["R_T"]
@@ -498,16 +515,9 @@ def _core(parts, elements):
     bottom_t, top_t, outline_t = resistor("R_T", x_t, tx.y0 + 300 - r_t.heads()[1].y1)
     sheet.stack("Metal1", "TopMetal2", tx)
 
-    # bias routes to tracks at the far left, VB_CD outermost
-    right = min(outline_t.x0, tx.x0, outline_gs.x0, outline_gd.x0) - CLEAR
-    starts = [(bottom_gd.cx + 200, bottom_gd.cy), (bottom_gs.cx + 200, bottom_gs.cy)]
-    tracks = [right - TRACK - TRACK_PITCH * (len(starts) - 1 - index) for index in range(len(starts))]
-    for track, (x, y) in zip(tracks, starts):
-        sheet.box("Metal3", Box(track, y - 200, x, y + 200))
-
     # ptap ring round all of it
-    content = bounds([outline_gd, outline_gs, outline_t, outline_l, well_box, m_cs["active"], tx, rxi, gcs, vdd,
-                      Box(tracks[0], bottom_gd.cy - 200, tracks[-1] + TRACK, bottom_gd.cy + 200)]).grow(RING_CLEAR)
+    content = bounds([outline_gd, outline_gs, outline_t, outline_l, well_box, m_cs["active"], m_csd["active"], tx, rxi,
+                      gcs, vdd]).grow(RING_CLEAR)
     inner = Box(content.x0 - content.x0 % 10, content.y0 - content.y0 % 10,
                 content.x1 + (-content.x1) % 10, content.y1 + (-content.y1) % 10)
     inner, ptap = _ring(sheet, parts, "ptap1", inner)
@@ -522,15 +532,29 @@ def _core(parts, elements):
     sheet.stack("Metal1", "Metal5", vss)
     sheet.box("Metal4", Box(vss.x0, vss.y0, gate_pad.x1, gate_pad.y1))
 
-    # run the tracks down out of the ring
-    bottom = min(floor.y0, vss.y0) - 1000
-    lines = [sheet.box("Metal3", Box(track, bottom, track + TRACK, y + 200)) for track, (_, y) in zip(tracks, starts)]
+    # M_CSD's source down to the ring
+    source = m_csd["source"]
+    sheet.box("Metal2", Box(source.x0, floor.y0 + 100, source.x1, source.y1))
+    sheet.cuts("Via1", Box(source.x0, floor.y0, source.x1, floor.y1))
+
+    # bias lines out of the ring's left side on Metal4, VB_CS on through to M_CSD
+    left = inner.x0 - TAP - TRACK
+    vb_cd = sheet.box("Metal4", Box(left, bottom_gd.cy - TRACK // 2, bottom_gd.cx + 200, bottom_gd.cy + TRACK // 2))
+    diode = m_csd["drain"]
+    tap = sheet.box("Metal4", Box(diode.cx - 200, bottom_gs.cy - TRACK // 2, diode.cx + 200, diode.y0 + 600))
+    sheet.stack("Metal2", "Metal4", Box(tap.x0, diode.y0, tap.x1, diode.y0 + 600))
+    vb_cs = sheet.box("Metal4", Box(left, bottom_gs.cy - TRACK // 2, tap.x1, bottom_gs.cy + TRACK // 2))
+    for line in (vb_cd, vb_cs):
+        if line.overlap(tx.grow(300)):
+            raise LayoutError("a bias line of the core runs into the TX stack")
 
     return sheet, {"ring": inner.grow(TAP), "gcd": gcd, "vdd": vdd, "x": x_plane, "rxi": rxi, "gcs": gcs,
-                   "tx": tx, "vss": vss, "tracks": lines}
+                   "tx": tx, "vss": vss, "vb_cd": vb_cd, "vb_cs": vb_cs}
 
 
-def _draw(db, layout, design):
+def _draw(db, layout, design, bias_cell):
+    from . import bias_layout
+
     elements = _elements(design)
     parts = Parts(db, layout)
     sheet = Sheet()
@@ -545,6 +569,11 @@ def _draw(db, layout, design):
     for group, part, (column, row) in pieces:
         width, height = part.size
         x, y = column * pitch + snap((side - width) // 2), row * pitch + snap((side - height) // 2)
+        # C_TXS takes the lower right corner of its slot and C_TXD the top of its own, to leave room for the bias cell
+        if group == "C_TXS":
+            x, y = column * pitch + side - width, row * pitch
+        if group == "C_TXD":
+            y = row * pitch + side - height
         sheet.place(part, x, y)
         plates[group].append((Box(x, y, x + width, y + height), bounds(part.boxes("TopMetal1")).moved(x, y)))
     width = 2 * pitch + side
@@ -560,8 +589,21 @@ def _draw(db, layout, design):
         raise LayoutError(f"the core ({ring.w / 1000} um by {ring.h / 1000} um) does not fit the centre slot")
     dx, dy = snap(centre.cx - ring.cx), snap(centre.cy - ring.cy)
     sheet.absorb(core, dx, dy)
-    ends = {key: [box.moved(dx, dy) for box in value] if isinstance(value, list) else value.moved(dx, dy)
-            for key, value in ends.items()}
+    ends = {key: value.moved(dx, dy) for key, value in ends.items()}
+
+    # bias cell in the left column, between C_TXS and C_TXD
+    txs, txd = plate("C_TXS"), plate("C_TXD")
+    room = txd.y0 - txs.y1 - 2 * BIAS_CLEAR - 2 * TAP_METAL
+    bias_sheet, _, pins = bias_layout.draw(db, layout, parts, design, room, side - BIAS_CLEAR)
+    bias_sheet.write(db, layout, bias_cell)
+    edge = bias_cell.bbox()
+    outline = Box(edge.left, edge.bottom, edge.right, edge.top)
+    bx, by = -outline.x0, txs.y1 + BIAS_CLEAR - outline.y0
+    if by + outline.y1 > txd.y0 - BIAS_CLEAR or outline.w > side - BIAS_CLEAR:
+        raise LayoutError(f"the bias cell ({outline.w / 1000} um by {outline.h / 1000} um) does not fit "
+                          "between C_TXS and C_TXD")
+    sheet.placed.append((Cell(bias_cell), bx, by))
+    pins = {net: box.moved(bx, by) for net, box in pins.items()}
 
     # join the bottom plates of each pair
     for group in ("C_ANT", "C_RX", "C_BYP"):
@@ -579,21 +621,21 @@ def _draw(db, layout, design):
     x_stack, rxi, gcs, vss = ends["x"], ends["rxi"], ends["gcs"], ends["vss"]
     sheet.box("Metal5", Box(x_stack.x0, x_stack.y0, x_stack.x1, plate("C_ANT").y0 + 500))
     sheet.box("Metal5", Box(rxi.x0, rxi.y0, plate("C_RX").x0 + 500, rxi.y1))
-    txs = plate("C_TXS")
+    riser = snap(side + SLOT_GAP // 2)
     if gcs.y0 >= txs.y0 + 500 and gcs.y1 <= txs.y1 - 500:
         sheet.box("Metal5", Box(txs.x1 - 500, gcs.y0, gcs.x1, gcs.y1))
     else:
         # a small C_TXS does not face GCS, so the feed jogs in the gap beside the centre slot
-        jog = snap(side + SLOT_GAP // 2)
-        sheet.box("Metal5", Box(txs.x1 - 500, txs.cy - 1000, jog + 1000, txs.cy + 1000))
-        sheet.box("Metal5", Box(jog - 1000, min(gcs.y0, txs.cy - 1000), jog + 1000, max(gcs.y1, txs.cy + 1000)))
-        sheet.box("Metal5", Box(jog - 1000, gcs.y0, gcs.x1, gcs.y1))
+        sheet.box("Metal5", Box(txs.x1 - 500, txs.cy - 1000, riser + 1000, txs.cy + 1000))
+        sheet.box("Metal5", Box(riser - 1000, min(gcs.y0, txs.cy - 1000), riser + 1000, max(gcs.y1, txs.cy + 1000)))
+        sheet.box("Metal5", Box(riser - 1000, gcs.y0, gcs.x1, gcs.y1))
     sheet.box("Metal5", Box(vss.x0, plate("C_BYP").y1 - 500, vss.x1, vss.y1))
 
-    # bring GCD round the corner of the centre slot
-    gcd, txd = ends["gcd"], plate("C_TXD")
-    lane = sheet.box("Metal5", Box(txd.x1 - 3000, centre.y1 + 700, gcd.x1, centre.y1 + SLOT_GAP - 700))
-    sheet.box("Metal5", Box(lane.x0, lane.y0, txd.x1 - 800, txd.y0 + 500))
+    # bring GCD round the corner of the centre slot and up the gap to C_TXD
+    gcd = ends["gcd"]
+    lane = sheet.box("Metal5", Box(riser - 1100, centre.y1 + 700, gcd.x1, centre.y1 + SLOT_GAP - 700))
+    sheet.box("Metal5", Box(riser - 1100, lane.y0, riser + 1100, txd.y0 + 2500))
+    sheet.box("Metal5", Box(txd.x1 - 800, txd.y0 + 500, riser + 1100, txd.y0 + 2500))
     sheet.box("Metal5", Box(gcd.x0, gcd.y0, gcd.x1, lane.y1))
 
     # strap the top plates of each port on TopMetal2
@@ -609,47 +651,78 @@ def _draw(db, layout, design):
             sheet.cuts("TopVia2", band.overlap(top))
         return band, span
 
-    tx_band, tx_span = strap(("C_TXD", "C_TXS"), True)
+    tx_band, _ = strap(("C_TXD",), True)
     ant_band, ant_span = strap(("C_ANT",), False)
     rx_band, rx_span = strap(("C_RX",), True)
     vdd_band, _ = strap(("C_BYP",), False)
 
+    # TX goes round the bias cell in the gap beside the centre slot, down to C_TXS and the core
+    tx, txs_top = ends["tx"], plates["C_TXS"][0][1]
+    tx_lane = sheet.box("TopMetal2", Box(side + 200, txs.cy - STRAP // 2, side + 200 + TX_LANE,
+                                         tx_band.y0 + TX_LANE))
+    sheet.box("TopMetal2", Box(tx_band.x0, tx_band.y0, tx_lane.x1, tx_band.y0 + TX_LANE))
+    txs_band = sheet.box("TopMetal2", Box(txs_top.x0, txs.cy - STRAP // 2, tx_lane.x1, txs.cy + STRAP // 2))
+    sheet.cuts("TopVia2", txs_band.overlap(txs_top))
+    sheet.box("TopMetal2", Box(tx_lane.x0, tx.y0, tx.x1, tx.y1))
+
     # label the ports at the edges
-    sheet.label("TX", "TopMetal2", Box(0, tx_span.cy - PORT // 2, tx_band.x1, tx_span.cy + PORT // 2))
+    sheet.label("TX", "TopMetal2", Box(0, txd.cy - PORT // 2, tx_band.x1, txd.cy + PORT // 2))
     sheet.label("ANT", "TopMetal2", Box(ant_span.cx - PORT // 2, ant_band.y0, ant_span.cx + PORT // 2, width))
     sheet.label("RX", "TopMetal2", Box(rx_band.x0, rx_span.cy - PORT // 2, width, rx_span.cy + PORT // 2))
     corner, below = plate("C_BYP", 1), plate("C_BYP", 0)
     sheet.label("VDD", "TopMetal2", Box(corner.cx - PORT // 2, 0, corner.cx + PORT // 2, vdd_band.y1))
     sheet.label("VSS", "Metal5", Box(below.cx - PORT // 2, 0, below.cx + PORT // 2, PORT))
 
-    # drop TX and VDD into the core
-    tx, vdd = ends["tx"], ends["vdd"]
-    sheet.box("TopMetal2", Box(tx_band.x0, min(tx.y0, tx_band.y0), tx_band.x1, max(tx.y1, tx_band.y1)))
-    sheet.box("TopMetal2", Box(tx_band.x0, tx.y0, tx.x1, tx.y1))
+    # drop VDD into the core
+    vdd = ends["vdd"]
     sheet.box("TopMetal2", Box(vdd.x0, vdd_band.y0, vdd.x1, vdd.y1))
 
-    # run the bias lines down the channel between the bypass pieces, nested so that none crosses another
-    channel = min(corner.x1, below.x1)
-    for index, (net, track) in enumerate(zip(("VB_CD", "VB_CS"), ends["tracks"])):
-        turn = track.y0 - 1000 * index
-        lane_x = channel + LANES[index]
-        sheet.box("Metal3", Box(lane_x - LANE // 2, turn - LANE // 2, track.x1, turn + LANE // 2))
-        sheet.box("Metal3", Box(track.x0, turn - LANE // 2, track.x1, track.y1))
-        sheet.box("Metal3", Box(lane_x - LANE // 2, 0, lane_x + LANE // 2, turn + LANE // 2))
-        sheet.label(net, "Metal3", Box(lane_x - LANE // 2, 0, lane_x + LANE // 2, 1000))
+    # supplies of the bias cell from the bypass piece below it
+    vdd_pin, vss_pin = pins["VDD"], pins["VSS"]
+    sheet.box("Metal5", Box(vss_pin.x0, corner.y1 - 500, vss_pin.x1, vss_pin.y1))
+    sheet.box("TopMetal2", Box(vdd_pin.x0, vdd_band.y0, vdd_pin.x1, vdd_pin.y1))
+    sheet.stack("Metal5", "TopMetal2", vdd_pin)
+
+    # bias lines from the bias cell's right side to the core's left side; VG joins VB_CD at the cell
+    vb_cd, vg, vb_cs = pins["VB_CD"], pins["VG"], pins["VB_CS"]
+    core_cd, core_cs = ends["vb_cd"], ends["vb_cs"]
+    half = BIAS_WIRE // 2
+    sheet.box("Metal4", Box(vb_cd.x1 - 100, vb_cd.cy - half, vb_cd.x1 + BIAS_WIRE + 300, vg.cy + half))
+    turn = core_cs.x0 - 1000
+    sheet.box("Metal4", Box(vb_cs.x1 - 100, vb_cs.cy - half, turn + half, vb_cs.cy + half))
+    sheet.box("Metal4", Box(turn - half, core_cs.cy - half, turn + half, vb_cs.cy + half))
+    sheet.box("Metal4", Box(turn - half, core_cs.cy - half, core_cs.x0 + 200, core_cs.cy + half))
+    turn = core_cd.x0 - 2000
+    sheet.box("Metal4", Box(vb_cd.x1 - 100, vb_cd.cy - half, turn + half, vb_cd.cy + half))
+    sheet.box("Metal4", Box(turn - half, vb_cd.cy - half, turn + half, core_cd.cy + half))
+    sheet.box("Metal4", Box(turn - half, core_cd.cy - half, core_cd.x0 + 200, core_cd.cy + half))
     return sheet
 
 
 def write(design, out):
-    """Draw the cell of design with the kit's PCells and write it to the GDS file out."""
+    """Draw the cell of design with the kit's PCells and write it to the GDS file out, and the bias cell
+    alone beside it."""
     db = _klayout()
+    layout = _layout(db)
+    top = layout.create_cell(design.name)
+    bias_cell = layout.create_cell(f"{design.name}_bias")
+    _draw(db, layout, design, bias_cell).write(db, layout, top)
+    layout.cleanup()
+
+    # the same bias cell as a top cell of its own
+    alone = _layout(db)
+    alone.create_cell(bias_cell.name).copy_tree(bias_cell)
+
+    out = Path(out)
+    save(db, alone, out.with_name(f"{design.name}_bias{out.suffix}"))
+    return save(db, layout, out)
+
+
+def _layout(db):
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    top = layout.create_cell(design.name)
-    _draw(db, layout, design).write(db, layout, top)
-    layout.cleanup()
-    return save(db, layout, out)
+    return layout
 
 
 def save(db, layout, out):

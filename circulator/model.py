@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -16,11 +17,54 @@ REF_K = 4
 REF_UA = 20.0
 R_B_W_UM = 0.5
 
-# the OTA's floor and the 40 mV in which the servo keeps its gain
-RAIL_V = 0.05
+# the servo near its rail, as 'python -m circulator rail' measures it in ngspice
+RAIL_CURVE = Path(__file__).resolve().parent.parent / "design" / "qcirc_2g4_rail.toml"
+RAILS = {}
 
-# the real bias block's servo, reference copies and trim, from the power budget
-BIAS_BUDGET_MA = 0.4
+
+def servo_rail(path=None):
+    """The least headroom (V) at which the servo holds, and each corner's curve of the stack's shortfall from
+    its target against the headroom, as measured."""
+    path = Path(path or RAIL_CURVE)
+    if path not in RAILS:
+        import tomllib
+        try:
+            data = tomllib.loads(path.read_text())
+            rail = float(data.pop("rail_mv")) * 1e-3
+            curves = {name: (np.array(table["headroom_mv"], dtype=float) * 1e-3,
+                             np.array(table["shortfall"], dtype=float)) for name, table in data.items()}
+        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+            raise ModelError(f"{path}: no servo curve ({error}); run 'python -m circulator rail'") from None
+        for name, (heads, shorts) in curves.items():
+            if not (heads.shape == shorts.shape and len(heads) >= 2 and np.all(np.diff(heads) > 0) and rail > 0
+                    and heads[0] >= rail - 1e-9
+                    and np.all(np.isfinite(shorts)) and np.all(np.abs(shorts) < 0.5)):
+                raise ModelError(f"{path}: the servo curve of {name} is garbled")
+        if not curves:
+            raise ModelError(f"{path}: the servo curve has no corner")
+        RAILS[path] = (rail, curves)
+    return RAILS[path]
+
+
+# a crossing of the study takes the measured curve of the locked corner with its process
+PROCESS_CURVES = {"tt": "tt", "ss": "ss_room", "ff": "ff_cold", "sf": "tt", "fs": "tt"}
+
+
+def shortfall(corner, headroom):
+    """The stack's shortfall from its target at a corner with the servo's output headroom under VDD."""
+    _, curves = servo_rail()
+    name = corner.name if corner.name in curves else PROCESS_CURVES.get(corner.name[:2])
+    if name not in curves:
+        raise ModelError(f"{corner.name}: the servo curve has no corner to stand for it")
+    return np.interp(headroom, *curves[name])
+
+
+# bias block: mirror fingers of 1 um at L = 1 um, ten to one I_REF
+REF_UNITS = 10
+MIRROR_UNIT_UM = 1.0
+TAIL_UNITS, LOAD_UNITS, FEED_UNITS = 2, 10, 10
+SENSE_FINGERS = 4
+SENSE_MIRROR = 50
 
 # P_CG's well against its finger count, fitted to the first cut (20 fingers: 229.4 um2, 60.6 um)
 WELL_HEIGHT_UM = 12.2
@@ -57,6 +101,8 @@ class Point:
     r_gs: float = 5000.0
     r_w_um: float = 4.0
     r_b: float = 0.0
+    ref_ua: float = REF_UA
+    sink_um: float = 0.0
 
     def widths(self):
         return {name: FINGER_UM * getattr(self, f"fingers_{name}") for name in ("cd", "cg", "cs")}
@@ -93,8 +139,27 @@ def _invert(function, target, low, high, what):
     return optimize.brentq(lambda value: function(value) - target, low, high, xtol=1e-9)
 
 
+def _pmos(corner, width_um, l_um, vsg, vsd, vbs=0.0):
+    return corner.table.raw("pmos", "id", l_um, vsg, vsd, vbs) * width_um
+
+
+REFERENCES = {}
+
+
+def _key(corner, *rest):
+    return (corner.name, id(corner.table), corner.vdd, corner.temp) + rest
+
+
 def reference_current(corner, r_b):
-    """I_REF (A) of the beta multiplier with M2's drain held at M1's gate."""
+    """I_REF (A) in R_B of the beta multiplier, with the PMOS mirror M3 (diode) and M4 as drawn."""
+    key = _key(corner, r_b)
+    if key not in REFERENCES:
+        REFERENCES[key] = _reference(corner, r_b)
+    return REFERENCES[key]
+
+
+def _ideal_reference(corner, r_b):
+    """I_REF with M2's drain held at M1's gate, the start of the full solve."""
     from scipy import optimize
     width = FINGER_UM
 
@@ -106,25 +171,130 @@ def reference_current(corner, r_b):
         return _nmos(corner, REF_K * width, REF_L_UM, vgs - vsb, vgs - vsb, vsb) - current
 
     # the zero-current state lies below the low bracket, where K copies win
-    low, high = 0.25, 1.2
+    low, high = 0.1, 1.2
     if residual(low) <= 0 or residual(high) >= 0:
         raise ModelError(f"{corner.name}: the reference has no operating point with R_B = {r_b:.0f} ohm")
     vgs = optimize.brentq(residual, low, high, xtol=1e-9)
-    return _nmos(corner, width, REF_L_UM, vgs, vgs, 0.0)
+    return vgs, _nmos(corner, width, REF_L_UM, vgs, vgs, 0.0)
+
+
+def _reference(corner, r_b):
+    from scipy import optimize
+    vdd, width, mirror = corner.vdd, FINGER_UM, REF_UNITS * MIRROR_UNIT_UM
+    _, current = _ideal_reference(corner, r_b)
+
+    # For M2's current, M3's diode sets M2's drain, M2's balance sets M1's gate, and the loop closes
+    # where M4, at M3's gate and M1's gate on its drain, carries what M1 carries.
+    def residual(log_current):
+        amps = math.exp(log_current)
+        drop = amps * r_b
+        source_gate = _invert(lambda v: _pmos(corner, mirror, REF_L_UM, v, v), amps, 0.05, 1.3, "reference M3")
+        drain = vdd - source_gate - drop
+        if drain < 0.05 or drop > 0.8:
+            raise ModelError(f"{corner.name}: the reference's M2 has no room at {amps * 1e6:.3g} uA")
+        inner = _invert(lambda v: _nmos(corner, REF_K * width, REF_L_UM, v, drain, drop), amps, 0.0, 1.3 - drop,
+                        "reference M2")
+        gate = inner + drop
+        return math.log(_pmos(corner, mirror, REF_L_UM, source_gate, vdd - gate)
+                        / _nmos(corner, width, REF_L_UM, gate, gate, 0.0))
+
+    # The loop gain is below one above the working point, so the residual falls through zero there.
+    low, high = math.log(current) - 0.7, math.log(current) + 0.7
+    try:
+        if residual(low) <= 0 or residual(high) >= 0:
+            raise ModelError(f"{corner.name}: the reference with R_B = {r_b:.0f} ohm has no working point "
+                             f"within a factor of two of the ideal mirror's")
+        return math.exp(optimize.brentq(residual, low, high, xtol=1e-12))
+    except ModelError as error:
+        raise ModelError(f"{corner.name}: the reference with R_B = {r_b:.0f} ohm did not settle ({error})") from None
 
 
 def reference_resistor(corner, microamps=REF_UA):
     """R_B (ohm at this corner) that gives the reference current."""
-    current = microamps * 1e-6
-    width = FINGER_UM
-    vgs1 = _invert(lambda v: _nmos(corner, width, REF_L_UM, v, v, 0.0), current, 0.05, 1.3, "reference M1")
-
-    def residual(r_b):
-        vsb = current * r_b
-        vgs2 = vgs1 - vsb
-        return _nmos(corner, REF_K * width, REF_L_UM, vgs2, vgs2, vsb) - current
     from scipy import optimize
-    return optimize.brentq(residual, 1.0, min(vgs1 - 0.05, 0.8) / current, xtol=1e-3)
+    current = microamps * 1e-6
+    return optimize.brentq(lambda r_b: _reference(corner, r_b) - current, 1500.0, 8000.0, xtol=1e-3)
+
+
+# sense stack
+
+SENSES = {}
+SENSE_POINTS = 241
+
+
+def sense_curve(corner, well):
+    """V(VG) of the sense stack against the current that it feeds to the share mirror: M_CD's and P_CG's units
+    over a diode of SENSE_FINGERS fingers 1 um long, whose copy sits at the PMOS diode's drain."""
+    key = _key(corner, well)
+    if key not in SENSES:
+        SENSES[key] = _sense_curve(corner, well)
+    return SENSES[key]
+
+
+def _bisect(function, low, high, rising=True, steps=48):
+    """Vectorised bisection of function = 0 between arrays low and high."""
+    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        above = function(middle) > 0
+        if not rising:
+            above = ~above
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return (low + high) / 2
+
+
+def _sense_curve(corner, well):
+    table, vdd = corner.table, corner.vdd
+    floor = table.axes["vds"][0]
+    diode = SENSE_FINGERS * FINGER_UM
+    rxs = np.linspace(0.15, 0.55, SENSE_POINTS)
+    current = table.raw("nmos", "id", REF_L_UM, rxs, rxs, 0.0) * diode
+
+    # P_CG's source: its current rises with V(X)
+    def pcg(vx):
+        vsd = np.maximum(vx - rxs, floor)
+        back = 0.0 if well == "X" else -vsd
+        return table.raw("pmos", "id", CORE_L_UM, vx, vsd, np.maximum(back, table.axes["vsb"][0])) * FINGER_UM \
+            - current
+    top = min(vdd, table.axes["vgs"][-1], table.axes["vsb"][-1])
+    vx = _bisect(pcg, rxs + floor, np.full_like(rxs, top))
+
+    # keep the points where P_CG and M_CD stay inside the tables
+    inside = (vx < top - 1e-6) & (vdd - vx > floor)
+    if inside.sum() < 20:
+        raise ModelError(f"{corner.name}: the sense stack leaves the tables")
+    rxs, current, vx = rxs[inside], current[inside], vx[inside]
+
+    # M_CD's gate: its current rises with V_GS
+    def mcd(vgs):
+        return table.raw("nmos", "id", CORE_L_UM, vgs, vdd - vx, vx) * FINGER_UM - current
+    gate = vx + _bisect(mcd, np.zeros_like(rxs), np.full_like(rxs, table.axes["vgs"][-1]))
+
+    # The copy, as wide as the diode, sits at V_DD less the PMOS diode's V_SG at the copy's own current,
+    # which a few passes settle.
+    fed = current
+    for _ in range(CS_PASSES):
+        def diode_pmos(vsg):
+            return table.raw("pmos", "id", REF_L_UM, vsg, vsg, 0.0) * SENSE_MIRROR * MIRROR_UNIT_UM - fed
+        drain = vdd - _bisect(diode_pmos, np.full_like(rxs, 0.05), np.full_like(rxs, 1.3))
+        fed = current * (table.raw("nmos", "id", REF_L_UM, rxs, drain, 0.0)
+                         / table.raw("nmos", "id", REF_L_UM, rxs, rxs, 0.0))
+
+    # keep the stretch where the gate and the fed current both rise, which the bisections' brackets end
+    keep = [0]
+    for index in range(1, len(gate)):
+        if gate[index] > gate[keep[-1]] and fed[index] > fed[keep[-1]]:
+            keep.append(index)
+    if len(keep) < 20 or len(keep) < 0.8 * len(gate):
+        raise ModelError(f"{corner.name}: the sense stack's current does not rise with its gate")
+    return gate[keep], fed[keep], current[keep]
+
+
+def sense_current(corner, well, vb_cd):
+    """Current of the sense stack's copy at gate voltage vb_cd, clamped to the curve."""
+    gate, fed, _ = sense_curve(corner, well)
+    return float(np.interp(vb_cd, gate, fed)) if np.ndim(vb_cd) == 0 else np.interp(vb_cd, gate, fed)
 
 
 # operating point
@@ -149,13 +319,59 @@ def diode_vgs(corner, amps, strict=True):
     return float(np.interp(math.log(amps), logs, vgs))
 
 
-def _cs_reference(point, stack, iref, code):
-    return point.cs_share * stack - (point.cs_offset - code * point.trim_lsb) * iref
+# The copies that meet at VB_CS have their drains on the diode's V_GS, not at their own diodes' voltages,
+# and at L = 1 um that moves each by a few per cent, so each carries a factor of the diode's V_GS. The
+# diodes that set their gates are taken at their nominal currents.
+CS_GRID = np.linspace(0.25, 0.8, 111)
+CS_SENSE_UA = 80.0
+CS_FACTORS = {}
+CS_PASSES = 6
 
 
-def _rxi(point, corner, stack, iref, code, cs_units, strict=True):
-    """V(RXI), the CS current and the CS gate voltage for a stack current."""
-    reference = _cs_reference(point, stack, iref, code)
+def cs_factors(corner):
+    """The diode's V_GS grid and the factors of the share, trim and I_0 copies on it."""
+    key = _key(corner)
+    if key not in CS_FACTORS:
+        vdd, grid = corner.vdd, CS_GRID
+        mirror = REF_UNITS * MIRROR_UNIT_UM
+        sense_gate = _invert(lambda v: _pmos(corner, SENSE_MIRROR * MIRROR_UNIT_UM, REF_L_UM, v, v), CS_SENSE_UA * 1e-6,
+                             0.05, 1.3, "sense mirror")
+        reference_gate = _invert(lambda v: _pmos(corner, mirror, REF_L_UM, v, v), REF_UA * 1e-6, 0.05, 1.3, "M3")
+        feed_gate = _invert(lambda v: _nmos(corner, FEED_UNITS * MIRROR_UNIT_UM, REF_L_UM, v, v, 0.0), REF_UA * 1e-6,
+                            0.05, 1.3, "I_0's diode")
+        feed = (_pmos(corner, mirror, REF_L_UM, reference_gate, vdd - feed_gate)
+                / _pmos(corner, mirror, REF_L_UM, reference_gate, reference_gate))
+        share = (corner.table.raw("pmos", "id", REF_L_UM, sense_gate, vdd - grid, 0.0)
+                 / corner.table.raw("pmos", "id", REF_L_UM, sense_gate, sense_gate, 0.0))
+        trim = (corner.table.raw("pmos", "id", REF_L_UM, reference_gate, vdd - grid, 0.0)
+                / corner.table.raw("pmos", "id", REF_L_UM, reference_gate, reference_gate, 0.0))
+        zero = feed * (corner.table.raw("nmos", "id", REF_L_UM, feed_gate, grid, 0.0)
+                       / corner.table.raw("nmos", "id", REF_L_UM, feed_gate, feed_gate, 0.0))
+        CS_FACTORS[key] = (grid, share, trim, zero)
+    return CS_FACTORS[key]
+
+
+def cs_terms(point, corner, vb_cd, iref, code):
+    """The share, trim and I_0 currents of all M units before their drains' factors."""
+    return (point.cs_share * point.fingers_cd * sense_current(corner, point.well, vb_cd),
+            code * point.trim_lsb * iref, point.cs_offset * iref)
+
+
+def _cs_reference(point, corner, vb_cd, iref, code):
+    """The CS reference of all M units: the sense stack's copy times N f, less I_0, plus the trim, each with
+    its factor at the diode's V_GS, which a few passes settle."""
+    share, trim, zero = cs_terms(point, corner, vb_cd, iref, code)
+    grid, share_factor, trim_factor, zero_factor = cs_factors(corner)
+    reference = share + trim - zero
+    for _ in range(CS_PASSES):
+        vgs = diode_vgs(corner, max(reference, 1e-3 * iref) / point.fingers_cs, strict=False)
+        reference = (share * np.interp(vgs, grid, share_factor) + trim * np.interp(vgs, grid, trim_factor)
+                     - zero * np.interp(vgs, grid, zero_factor))
+    return float(reference)
+
+
+def _rxi(point, corner, stack, reference, iref, cs_units, strict=True):
+    """V(RXI), the CS current and the CS gate voltage for a stack current and a CS reference."""
     if reference <= 0:
         if strict:
             raise ModelError(f"{corner.name}: the CS reference is {reference * 1e3:.3f} mA")
@@ -202,14 +418,14 @@ def _mcd(point, corner, vb_cd, vx):
     return _nmos(corner, point.widths()["cd"], CORE_L_UM, vb_cd - vx, corner.vdd - vx, vx)
 
 
-def _railed(point, corner, vb_cd, iref, code, cs_units):
+def _railed(point, corner, vb_cd, reference, iref, cs_units):
     """V(X) and the stack current with M_CD's gate held at vb_cd."""
     from scipy import optimize
     table = corner.table
 
     def balance(vx):
         stack = _mcd(point, corner, vb_cd, vx)
-        vrxi = _rxi(point, corner, stack, iref, code, cs_units, strict=False)[0]
+        vrxi = _rxi(point, corner, stack, reference, iref, cs_units, strict=False)[0]
         return stack - _pcg(point, corner, min(vx, _vx_ceiling(point, corner, vrxi)), vrxi)
 
     low = 0.25
@@ -220,42 +436,81 @@ def _railed(point, corner, vb_cd, iref, code, cs_units):
     return vx, _mcd(point, corner, vb_cd, vx)
 
 
-def operating_point(point, corner, code=None, cs_units=None, mirror=1.0):
-    """Bias of the core at a corner: the servo holds the target or rails at VDD - 50 mV."""
-    code = point.trim_code if code is None else code
-    cs_units = point.fingers_cs if cs_units is None else cs_units
-    iref = mirror * reference_current(corner, corner.resistance(point.r_b, R_B_W_UM))
-    target = point.stack_ma * 1e-3 * iref / (REF_UA * 1e-6)
-    rail = corner.vdd - RAIL_V
+def _held(point, corner, target, iref, code, cs_units, rail):
+    """V_B,CD and V(X) with the servo at its target, or None where it would rail."""
+    from scipy import optimize
     table = corner.table
 
-    # try the target, then the rail
-    vrxi = _rxi(point, corner, target, iref, code, cs_units)[0]
+    def output(vb_cd):
+        reference = _cs_reference(point, corner, vb_cd, iref, code)
+        vrxi = _rxi(point, corner, target, reference, iref, cs_units)[0]
+        vx = _invert(lambda v: _pcg(point, corner, v, vrxi), target, vrxi + 0.03,
+                     _vx_ceiling(point, corner, vrxi), "P_CG")
+        return vx + _invert(lambda v: _mcd(point, corner, vx + v, vx), target, 0.0,
+                            min(corner.vdd - vx, table.axes["vgs"][-1]), "M_CD"), vx
+
+    # The output that the servo needs falls as the output rises, through the CS reference,
+    # so one pass from the rail brackets the root.
     try:
-        vx = _invert(lambda v: _pcg(point, corner, v, vrxi), target, vrxi + 0.03, _vx_ceiling(point, corner, vrxi),
-                     "P_CG")
-        vb_cd = vx + _invert(lambda v: _mcd(point, corner, vx + v, vx), target, 0.0,
-                             min(corner.vdd - vx, table.axes["vgs"][-1]), "M_CD")
+        first = output(rail)[0]
+        if first > rail:
+            return None
+        vb_cd = optimize.brentq(lambda value: output(value)[0] - value, first, rail, xtol=1e-10)
+        return vb_cd, output(vb_cd)[1]
     except ModelError:
-        vb_cd = math.inf
-    railed = vb_cd > rail
+        return None
+
+
+def bias_current(fingers_cd, iref, target, stack, sense, copy, mirror=1.0):
+    """Supply current of the bias cell: the reference, the output mirror's copies, the set branch at the
+    target and the replica at the stack over N, and the sense stack with its copy, besides what reaches
+    the CS units."""
+    copies = (TAIL_UNITS + LOAD_UNITS + FEED_UNITS) / REF_UNITS
+    return 2 * iref / mirror + copies * iref + (target + stack) / fingers_cd + sense + copy
+
+
+def operating_point(point, corner, code=None, cs_units=None, mirror=1.0):
+    """Bias of the core at a corner: the servo holds the target less its measured shortfall, or rails at the
+    least headroom at which it holds."""
+    code = point.trim_code if code is None else code
+    cs_units = point.fingers_cs if cs_units is None else cs_units
+    r_b = corner.resistance(point.r_b, R_B_W_UM)
+    iref = mirror * reference_current(corner, r_b)
+    target = point.stack_ma * 1e-3 * iref / (point.ref_ua * 1e-6)
+    rail = corner.vdd - servo_rail()[0]
+    table = corner.table
+
+    # try the target less the servo's shortfall at the headroom that the target leaves, then the rail
+    held = _held(point, corner, target, iref, code, cs_units, rail)
     stack = target
+    if held is not None:
+        stack = target * (1 - float(shortfall(corner, corner.vdd - held[0])))
+        held = _held(point, corner, stack, iref, code, cs_units, rail)
+    railed = held is None
     if railed:
         vb_cd = rail
-        vx, stack = _railed(point, corner, rail, iref, code, cs_units)
-    vrxi, cs, vgs_cs, reference = _rxi(point, corner, stack, iref, code, cs_units)
+        vx, stack = _railed(point, corner, rail, _cs_reference(point, corner, rail, iref, code), iref, cs_units)
+    else:
+        vb_cd, vx = held
+    vrxi, cs, vgs_cs, reference = _rxi(point, corner, stack, _cs_reference(point, corner, vb_cd, iref, code), iref,
+                                       cs_units)
 
     vsd = vx - vrxi
     vsb_cg = 0.0 if point.well == "X" else -vsd
     unit = reference / point.fingers_cs
+    gate, copy, sense = sense_curve(corner, point.well)
+    sense, copy = (float(np.interp(vb_cd, gate, values)) for values in (sense, copy))
+    # the PMOS copies feed the CS units and I_0 together
+    grid, _, _, zero_factor = cs_factors(corner)
+    fed = unit + point.cs_offset * iref / point.fingers_cs * float(np.interp(vgs_cs, grid, zero_factor))
+    power = corner.vdd * (stack + fed + bias_current(point.fingers_cd, iref, target, stack, sense, copy, mirror))
     return {
         "iref": iref, "target": target, "stack": stack, "railed": railed, "vb_cd": vb_cd, "vx": vx, "vrxi": vrxi,
         "cs": cs, "cs_reference": reference, "vgs_cs": vgs_cs, "forward": -vsb_cg, "code": code,
-        "cs_units": cs_units,
+        "cs_units": cs_units, "sense": sense, "vrb": iref / mirror * r_b,
         "cs_margin": vrxi - table.raw("nmos", "vdss", CORE_L_UM, vgs_cs, vrxi, 0.0),
         "cg_margin": vsd - table.raw("pmos", "vdss", CORE_L_UM, vx, max(vsd, table.axes["vds"][0]), vsb_cg),
-        "power": corner.vdd * (stack + unit + iref + BIAS_BUDGET_MA * 1e-3),
-        "bench_power": corner.vdd * (stack + unit + iref / mirror),
+        "power": power, "bench_power": power,
     }
 
 

@@ -50,6 +50,8 @@ CORE_CAP = ("C_ANT", "C_RX", "C_TXD", "C_TXS", "C_BYP")
 CORE_RES = ("R_T", "R_L", "R_GD", "R_GS")
 MOS_TYPE = {"M_CD": "sg13_lv_nmos", "P_CG": "sg13_lv_pmos", "M_CS": "sg13_lv_nmos"}
 WELLS = ("X", "RXI", "VDD")
+# finger counts of the bias block and the least of each
+COUNTS = {"replica": 1, "set_units": 1, "offset_units": 0, "lsb_units": 1, "sense_copy": 1, "sense_out": 1}
 
 
 def _number(table, key, where, positive=True):
@@ -120,13 +122,18 @@ def load(path):
         where = f"{path} [res.{name}]"
         sizes.res[name] = Res(name, _number(table, "ohm", where), _number(table, "w_um", where))
 
-    # bias of the bench stand-in
+    # bias block
     bias = data.get("bias")
     if not isinstance(bias, dict):
         raise SizesError(f"{path}: missing table [bias]")
-    for key in ("stack_ma", "cs_share", "trim_lsb", "ref_ua", "r_b_ohm"):
+    for key in ("stack_ma", "cs_share", "trim_lsb", "ref_ua", "r_b_ohm", "sink_um"):
         sizes.bias[key] = _number(bias, key, f"{path} [bias]")
     sizes.bias["cs_offset"] = _number(bias, "cs_offset", f"{path} [bias]", positive=False)
+    for key, least in COUNTS.items():
+        value = bias.get(key)
+        if not isinstance(value, int) or isinstance(value, bool) or value < least:
+            raise SizesError(f"{path} [bias].{key}: expected a whole number of at least {least}, got {value!r}")
+        sizes.bias[key] = value
     code = bias.get("trim_code")
     if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 15:
         raise SizesError(f"{path} [bias].trim_code: expected a code from 0 to 15, got {code!r}")

@@ -232,8 +232,9 @@ def capacitance(area_um2, perimeter_um, reverse_v, temp_c, data):
 
 # drawn wells
 
-def measure(gds, cell_name):
-    """Area and perimeter of every merged n-well of a cell, largest first."""
+def measure(gds, cell_name, skip=()):
+    """Area and perimeter of every merged n-well of a cell, largest first, leaving out the subcells named in
+    skip."""
     try:
         import klayout.db as db
     except ImportError:
@@ -247,7 +248,14 @@ def measure(gds, cell_name):
     if cell is None:
         raise WellError(f"{gds}: no cell named {cell_name}")
     index = layout.find_layer(*NWELL)
-    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+    region = db.Region()
+    if index is not None:
+        shapes = cell.begin_shapes_rec(index)
+        for name in skip:
+            if layout.cell(name) is None:
+                raise WellError(f"{gds}: no subcell named {name} to leave out")
+            shapes.unselect_cells(name)
+        region = db.Region(shapes)
     wells = []
     for polygon in region.merged().each():
         box = polygon.bbox()
@@ -302,22 +310,40 @@ def read_geometry(path):
 # bench runs with the well added
 
 def well_net(netlist_text, cell_name):
-    """The bulk net of the cell's PMOS devices, which is the well's net."""
+    """P_CG's well net: of the bulk nets of the cell's PMOS devices other than VDD, the one that carries the
+    most PMOS width, which is P_CG's."""
     block = re.search(rf"^\.subckt\s+{cell_name}\b.*?^\.ends\b", netlist_text, re.S | re.M | re.I)
     if block is None:
         raise WellError(f"the netlist has no subcircuit {cell_name}")
-    nets = set()
+    widths = {}
     for line in _statements(block.group(0)):
         words = line.split()
         if words[0][0] in "Xx" and "sg13_lv_pmos" in (word.lower() for word in words):
             model = [word.lower() for word in words].index("sg13_lv_pmos")
             if model != 5:
                 raise WellError(f"cannot read the terminals of {words[0]}")
-            nets.add(words[4])
-    if len(nets) != 1:
-        found = ", ".join(sorted(nets)) or "none"
-        raise WellError(f"{cell_name}: PMOS bulk nets {found}; the step needs exactly one well net")
-    return nets.pop()
+            width = next((word.split("=", 1)[1] for word in words[6:] if word.lower().startswith("w=")), None)
+            if width is None:
+                raise WellError(f"{words[0]} has no width")
+            widths[words[4]] = widths.get(words[4], 0.0) + _microns(width, words[0])
+    widths = {net: width for net, width in widths.items() if net.split("__")[0].upper() != "VDD"}
+    if not widths:
+        raise WellError(f"{cell_name}: no PMOS with its well off VDD")
+    ranked = sorted(widths.items(), key=lambda item: -item[1])
+    if len(ranked) > 1 and ranked[1][1] > 0.5 * ranked[0][1]:
+        raise WellError(f"{cell_name}: PMOS wells {', '.join(net for net, _ in ranked)} carry comparable widths, "
+                        f"so P_CG's is not clear")
+    return ranked[0][0]
+
+
+def _microns(text, where):
+    """A SPICE width as micrometres."""
+    match = re.fullmatch(r"([0-9.eE+-]+)\s*(u|um|n|m)?", text.strip().lower())
+    try:
+        value = float(match.group(1))
+    except (AttributeError, ValueError):
+        raise WellError(f"{where}: cannot read the width {text!r}") from None
+    return value * {"u": 1.0, "um": 1.0, "n": 1e-3, "m": 1e3, None: 1e6}[match.group(2)]
 
 
 def add_well(netlist_text, cell_name, net, farads, ground="VSS"):

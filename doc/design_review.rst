@@ -16,12 +16,12 @@ The architecture was reviewed once before design work. Each finding below keeps 
      - A diode replica with an NMOS sink cannot make VB_CG, which sits near 0 V at tt and below it at ss_hot.
      - blocking
      - A 1.2 V ± 5 % rail, and a headroom constraint in the sizing engine. The first fix, a servo on VB_CG with a 60 mV floor, proved infeasible (L1), so P_CG's gate is now on VSS and the servo moves M_CD's gate (R10). On the extracted first cut, an ideal servo on VB_CG needed −0.09 V at ss_hot and −0.15 V at ss_room. Since 2026-12-21 P_CG's gate is tied to VSS inside the cell (E4), and the bench's servo search sets VB_CD.
-     - ``vb_cd_v`` and ``istack_ma`` of the sparam bench at every corner, and ``tests/test_railed_bias.py`` for the revised bias. ``python -m circulator headroom`` gives the stack current from the gm/ID tables at each corner (T1). The schematic run at ss_hot with the real bias comes with the bias block (issue 11).
+     - ``vb_cd_v`` of the sparam bench at every corner, and ``tests/test_railed_bias.py`` for the revised bias. ``python -m circulator headroom`` gives the stack current from the gm/ID tables at each corner (T1). Since the bias block, the sparam bench at every locked corner runs on the block's own bias, and the servo rails at ss_room (``test_free_servo_rails_at_ss_room_and_every_row_holds``).
    * - R2
      - A doubled reference mirror ratio need not break 6 mW.
      - serious
      - The fault is planted in the output mirror, and the sizing engine predicts the faulted power. An uncaught fault is listed.
-     - The sizing engine's prediction (issue 9), and the [[fault]] entry that comes with the bias block (issue 11).
+     - The sizing engine's prediction at 1.2 V, and the [[fault]] ``ref_mirror_doubled``, which the honest design does not catch (listed in ``signoff/pending`` with both figures).
    * - R3
      - A halved CS device may still pass IS31.
      - serious
@@ -75,8 +75,8 @@ The first cut was measured on the schematic and the extracted view, and the plan
    * - L1
      - With VB_CG held at 60 mV the first cut needs −93 mV at ss_hot and fails t32 (−9.3 dB), so the floor of R1 cannot be met by any sizes.
      - blocking
-     - The servo may rail, and every binding row must hold at the railed current. The sizing engine and the bench stand-in take the stack current at VB_CD = VDD − 50 mV.
-     - The clamped stand-in comes with the sizing engine (issue 9). Until then ``tests/test_railed_bias.py`` runs the sparam bench with VB_CG at VSS and VB_CD at VDD − 50 mV.
+     - The servo may rail, and every binding row must hold at the railed current. The sizing engine and the bench stand-in took the stack current at VB_CD = VDD − 50 mV; since the bias block the engine takes the measured curve of the real servo (E14).
+     - The real servo since the bias block, which rails within 2 mV of VDD (E14). ``tests/test_railed_bias.py`` runs the sparam bench with the free servo at ss_room and with M_CD's gate feed pinned at the engine's rail at tt and ss_room.
    * - L2
      - Slow silicon at 27 °C and 1.14 V loses the most headroom, and no locked corner tested it.
      - blocking
@@ -86,7 +86,7 @@ The first cut was measured on the schematic and the extracted view, and the plan
      - A start-up row judged against the run's own final value passes a reference that stays at zero current.
      - serious
      - A run that ends below half the predicted I_REF prints a startup_us longer than its transient, which fails the row.
-     - The reference bench and a planted case without the start-up device come with the bias block (issue 11). The startup row stays pending until then.
+     - The reference bench's startup row at every locked corner, and the [[fault]] ``startup_removed`` (E13).
    * - L4
      - The extraction had no wire resistance, and Magic's IHP rules give n-wells no capacitance, so P_CG's well on X (about 35 to 40 fF) is missing from the extracted netlist.
      - serious
@@ -96,7 +96,7 @@ The first cut was measured on the schematic and the extracted view, and the plan
      - A servo on VB_CG needs a decoupling cap at P_CG's gate, and only about 11 pF keeps t32 above −8 dB at ss_hot with bcs passives.
      - serious
      - P_CG's gate is tied to VSS, and the servo moves M_CD's gate through R_GD.
-     - The sparam bench at every locked corner with the real bias (issue 11).
+     - The sparam bench at every locked corner with the real bias.
    * - R11
      - A CS current that is a plain fraction of the stack lets RXI fall under M_CS's V_DSsat when the stack rails.
      - serious
@@ -105,13 +105,13 @@ The first cut was measured on the schematic and the extracted view, and the plan
    * - R12
      - Between the OTA's 10 mV floor and 40 mV above it the loop has little gain, so the current at the rail is optimistic.
      - serious
-     - The engine and the stand-in take the current at VDD − 50 mV until the bias bench measures the real curve.
-     - The bias bench's stack current against target near the rail (issue 11).
+     - The engine took the current at VDD − 50 mV until the bias bench measured the real curve. It now takes the measured curve: the OTA's output stage pulls to within 0.1 mV of VDD, and the stack holds within 1 to 3 % of its target down to about 2 mV of headroom (E14).
+     - ``python -m circulator rail`` and ``design/qcirc_2g4_rail.toml`` (E14).
    * - R13
      - A 5 % window around the predicted current fails a working reference 7 % off, and a first entry into the window passes an overshoot.
      - minor
      - The zero-current test is against half the prediction, and startup_us is the last entry into 5 % of the run's own final value.
-     - The startup_us measurement tests with a settling, an overshooting and a dead ramp (issue 11).
+     - ``tests/test_startup.py`` (a settling, an overshooting and a dead ramp) and the startup row.
    * - R14
      - Four locked corners push CI past 60 minutes once the calibration transient lands.
      - minor
@@ -186,13 +186,44 @@ Findings of the sizing engine
    * - E8
      - The bench stand-in fed the sensed stack current straight into the CS reference, so at 2.4 GHz the stack's signal current reached M_CS's gate through the diode and R_GS. The real CS reference follows the replica, which carries no signal. The path moved is31 at tt by 1.0 dB and rl1 by 0.09 dB (sizes of 2026-12-21), and it was the last difference between the model and the bench.
      - minor
-     - The stand-in low-passes the sensed current (1 ohm, 1 F) before the CS reference, which leaves the operating point as it was.
+     - The stand-in low-passed the sensed current (1 ohm, 1 F) before the CS reference, which left the operating point as it was. The stand-in is gone with the bias block, whose sense stack carries no signal.
      - ``test_s_parameters_against_ngspice`` at tt and ss_room.
    * - E9
      - The scalar solver settled V(RXI) by eight fixed passes of V(RXI) = R_L (I_stack - I_CS), which converge only while R_L times M_CS's g_ds is small. At tt with 16 fingers of M_CS and R_L of 400 ohm, both inside the engine's bounds, V(RXI) missed its own equation by 0.6 mV, and in 500 random jobs inside the bounds about 30 % were still moving on a ninth pass. The array solver, which solves the equation itself, found it.
      - minor
      - The scalar solver finds V(RXI) by bracketed root search, and its other searches were tightened to 1 nV, so the two solvers agree within 1e-7 V and 1e-5 relative on the design's jobs.
      - ``test_large_load_settles_on_its_own_equation`` and ``test_design_point_matches_the_scalar_solver``.
+
+   * - E10
+     - The kit's PSP cards do not scale a finger's current with its width. At L = 1 um, one PMOS finger of 39.25 um carried less current than one of 10 um, and one NMOS finger of 40 um 5.6 times as much. At L = 0.13 um a 5.77 um NMOS finger carried 0.37 times a 10 um finger's current instead of 0.58. A mirror drawn as a ratio of widths is therefore wrong by up to a factor of several.
+     - serious
+     - Every ratio of the bias block is a count of equal fingers (1 um at L = 1 um, or the core's 10 um at L = 0.13 um). The replica's sink, which must carry M/N of a CS unit, is the one device of its own width, found by ngspice bisection at the typical corner for the CS unit's current and V(RXI) there (``bias.sink_width``).
+     - ``test_operating_point_against_ngspice`` (the replica and the stack against the engine) and the rail curve, whose stack-to-target ratio holds within 3 % at every locked corner.
+   * - E11
+     - The architecture's CS reference f I_rep - I_0 needs a copy of the replica's current, but the replica's drain is on VDD and its source feeds the RXI load copy, so no mirror can take its current without moving one of the voltages that make it a replica.
+     - serious
+     - A second replica, the sense stack (one 10 um finger of M_CD and of P_CG at VB_CD, with P_CG's well tied as in the core), runs into an NMOS diode of four 10 um fingers 1 um long. A copy of the same size feeds a PMOS diode of 50 fingers, and a PMOS copy of a whole number of those fingers gives N f / M. The sizing engine models the sense stack from the tables (``model.sense_curve``), including the copy's drain at the PMOS diode's V_SG. The P_CG finger is the core's unit, not P_CG's width over N, so that the tables model it as drawn; with W_CG / N the engine's sense current was 9 % under ngspice's.
+     - ``test_operating_point_against_ngspice`` and the rows of the sparam bench with the real bias at every locked corner.
+   * - E12
+     - The beta multiplier with its PMOS mirror carried 21 % more than the engine's model of it, which held M2's drain at M1's gate. M2's drain sits at VDD - V_SG(M3) and M4's at M1's gate, and at L = 1 um the difference moves the current.
+     - serious
+     - The engine solves the reference with M3 and M4 (``model.reference_current``). The reference bench prints iref_error_pct against the engine's figure.
+     - ``iref_error_pct`` of the reference bench (0.7 % on the schematic at every locked corner) and ``test_operating_point_against_ngspice``.
+   * - E13
+     - The simulated beta multiplier leaves its zero-current state by itself, because in weak inversion its loop gain there is K. Without its start-up device it still started within 2.4 us of a supply ramp, so the startup row could not see a missing start-up device.
+     - serious
+     - The reference bench holds the mirror's gate at VDD and M1's gate at VSS through 1 kohm until VDD reaches 90 %, as leakage and coupling can in silicon, and then releases them. The honest reference starts in at most 2.4 us, and without its start-up device it needs up to 13 us at ff_cold.
+     - The [[fault]] ``startup_removed`` and the startup row.
+   * - E14
+     - The engine took the stack current on a railed servo at VB_CD = VDD - 50 mV. The OTA's PMOS load pulls its output to within 0.1 mV of VDD when it rails, and the servo holds the stack within 1 to 3 % of its target down to about 2 mV of headroom.
+     - minor
+     - ``python -m circulator rail`` sweeps VDD at every locked corner on the schematic and writes the stack's shortfall from the engine's target against the headroom (``design/qcirc_2g4_rail.toml``). The engine rails at the least headroom where the servo still holds and applies the measured shortfall where it holds.
+     - The rail curve, and ``test_operating_point_against_ngspice`` at ss_room, where the servo rails.
+   * - E15
+     - Where the servo rails, its loop is open and a loop-gain run measures no phase margin.
+     - minor
+     - The servo bench's probe carries a DC offset that lifts the replica's gate until the OTA's output sits 50 mV under VDD, so the margin is measured with the loop regulating at the corner's devices. The offset is printed.
+     - ``servo_offset_mv`` and ``servo_pm_deg`` of the servo bench.
 
 Second review of the plan
 -------------------------
@@ -211,8 +242,8 @@ A second reading of the plan and the specification, without simulation, reported
    * - C1
      - At ff_cold a weak start-up leaves the beta multiplier with leakage only, and a start-up row measured against the run's own final value still passes.
      - serious
-     - As L3. The reference is not built yet, so the rule stands in the startup row of ``signoff/pending``.
-     - The reference bench (issue 11).
+     - As L3. The reference bench prints a start-up time longer than its transient for a run that ends below half the predicted I_REF, and it holds the reference off until VDD reaches 90 % (E13).
+     - The reference bench and the [[fault]] ``startup_removed``.
    * - C2
      - Slow silicon at 27 °C with a railed bias carries too little stack current, RXI falls and M_CS leaves saturation, and no row or study case tested it.
      - serious

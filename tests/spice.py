@@ -24,6 +24,7 @@ def header(corner="tt", fstart=2.3e9, fstop=2.5e9):
         f".temp {temp}",
         f".param vdd={vdd} fstart={fstart} fstop={fstop}",
         f".include {ROOT}/cells/qcirc_2g4.spice",
+        f".include {ROOT}/cells/qcirc_2g4_bias.spice",
     ]) + "\n"
 
 
@@ -33,20 +34,25 @@ def bench(name):
     return text.replace(".include benches/", f".include {ROOT}/benches/")
 
 
-SEARCH_START = "* servo search:"
-SEARCH_END = "* end of the servo search\n"
-
-
-def servo_search():
-    """The sparam bench's search for VB_CD, for decks that must bias the block as the bench does."""
-    text = (ROOT / "benches" / "sparam.sp").read_text()
-    if text.count(SEARCH_START) != 1 or text.count(SEARCH_END) != 1:
-        raise RuntimeError("sparam.sp no longer has the one servo search that the tests copy")
-    return text[text.index(SEARCH_START):text.index(SEARCH_END) + len(SEARCH_END)]
-
-
 def run(folder, deck, name="run.sp"):
     """Run one deck single-threaded in its own folder, as the benchmark's runner does; any ngspice error
     or a fall back to transient stepping fails."""
     from circulator import bench
     return bench.run(folder, deck, name)
+
+
+def run_case(folder, deck):
+    """Run a deck of tests/cases, which needs no kit, single-threaded in its own folder; any error fails."""
+    import shutil
+    import subprocess
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    shutil.copy(ROOT / "tests" / "cases" / deck, Path(folder) / deck)
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=60,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log = result.stdout + result.stderr
+    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed on {deck}:\n{log}")
+    return log

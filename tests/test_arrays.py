@@ -29,7 +29,7 @@ DIFFERENCES = ("cs", "cs_reference")
 # the nominal code and those of the saturation margins
 CODES = (None, 0, 15)
 
-# a stack current that VDD - 50 mV on M_CD's gate cannot carry at tt
+# a stack current that M_CD cannot carry at tt with its gate at the servo's rail
 RAILED_STACK_MA = 4.0
 
 
@@ -160,7 +160,7 @@ def test_design_point_matches_the_scalar_solver():
     assert refused == 0
     railed = {corner.name: bool(found["railed"][number * len(CODES)]) for number, corner in enumerate(corners())}
     print(f"railed at the nominal code: {railed}")
-    assert railed == {"tt": False, "ss_hot": True, "ss_room": True, "ff_cold": False}
+    assert railed == {"tt": False, "ss_hot": False, "ss_room": True, "ff_cold": False}
 
 
 def test_railed_point_matches_the_scalar_solver():

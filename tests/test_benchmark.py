@@ -173,15 +173,15 @@ def test_bench_runner_against_the_tests_own_run(tmp_path):
 
 # the grid's findings of 2026-12-21
 
-# Around the engine's sizes of 2026-12-21 (commit 5916dd7, 16,490 um2), a grid of 2 % cap steps and single
-# fingers found grid_least.toml, with C_TXD 2 % smaller, at 16,428 um2 and with every constraint met. The
-# engine then polished its caps one by one (engine.polish) and reached 15,728 um2, around which the same grid
-# found grid_least_polished.toml, with C_ANT 4 % larger and C_RX 4 % smaller, at 15,638 um2. The engine now
-# also searches the segment towards SLSQP's last iterate and runs SLSQP over the caps alone before it polishes
-# them. Its sizes must need no more area than either point.
+# Around the engine's sizes of 2026-12-21 before the bias block (commit 5916dd7, 16,490 um2), a grid of 2 %
+# cap steps and single fingers found a point with C_TXD 2 % smaller, and around the polished sizes one with
+# C_ANT 4 % larger and C_RX 4 % smaller; the engine gained its cap polish and its search of the segment
+# towards SLSQP's last iterate from those cases. Those sizes files held no bias counts. Around the sizes that
+# the engine wrote with the bias block (8,049 um2), the same grid finds no point of less area
+# (grid_least.toml, the engine's own point).
 
 
-@pytest.mark.parametrize("case", ["grid_least.toml", "grid_least_polished.toml"])
+@pytest.mark.parametrize("case", ["grid_least.toml"])
 def test_engine_needs_no_more_area_than_the_grid_case(case):
     found = engine.point_from_sizes(sizes.load(ROOT / "tests/cases" / case))
     _, values = engine.constraints_at(spec(), found, corners(), engine.band(spec()))
@@ -234,7 +234,8 @@ def test_loop_stops_at_the_target_area(monkeypatch, tmp_path):
 # a scratch copy, 2026-12-21). The engine's model then had S21 0.16 to 0.18 dB under ngspice; with the full
 # capacitance matrix it needs less area than this point, but on the bench of 2026-12-21 the point misses
 # ff_cold's t21 margin by 0.011 dB, so the case no longer decides the comparison.
-STALE_LOOP_CASE = pytest.mark.xfail(strict=True, raises=AssertionError,
+# The case was written before the bias block, so it holds no bias counts and the sizes reader refuses it.
+STALE_LOOP_CASE = pytest.mark.xfail(strict=True, raises=(AssertionError, sizes.SizesError),
                                     reason="listed in signoff/pending as tests:loop_beats_engine")
 
 

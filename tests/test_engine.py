@@ -142,9 +142,26 @@ def test_each_constraint_just_past_its_limit(offset, holds):
 
 # the model against ngspice on the written netlist
 
-def bench_deck(corner_name, extra_prints):
-    """The sparam bench on the committed schematic and stand-in, with more figures printed after the .op."""
+def probed(cell, bias):
+    """Copies of the committed schematics with a 0 V source in the drains of M_CD and of the replica's M_CD."""
+    cell = cell.replace("XM_CD VDD ", "VSTACK VDD STACK 0\nXM_CD STACK ", 1)
+    bias = bias.replace("XMR_CD VDD ", "VREPLICA VDD REPLICA 0\nXMR_CD REPLICA ", 1)
+    assert "VSTACK" in cell and "VREPLICA" in bias
+    return cell, bias
+
+
+PROBES = ["let istack_ma = 1000 * i(v.xdut.vstack)", "let ireplica_ua = 1e6 * i(v.xdut.xbias.vreplica)",
+          "let vrb_mv = 1000 * v(xdut.xbias.rs)", "print istack_ma ireplica_ua vrb_mv"]
+
+
+def bench_deck(corner_name, extra_prints, folder, cell_edit=None, bias_edit=None):
+    """The sparam bench on probed copies of the committed schematics, with more figures printed after the .op."""
     limits = {corner["name"]: corner for corner in spec()["corners"]}[corner_name]
+    folder.mkdir(parents=True, exist_ok=True)
+    cell, bias = probed((spice.ROOT / "cells/qcirc_2g4.spice").read_text(),
+                        (spice.ROOT / "cells/qcirc_2g4_bias.spice").read_text())
+    (folder / "cell.spice").write_text(cell_edit(cell) if cell_edit else cell)
+    (folder / "bias.spice").write_text(bias_edit(bias) if bias_edit else bias)
     deck = spice.bench("sparam.sp")
     header = "\n".join([
         f".lib {spice.MODELS}/cornerMOSlv.lib mos_{limits['process']}",
@@ -152,12 +169,13 @@ def bench_deck(corner_name, extra_prints):
         f".lib {spice.MODELS}/cornerCAP.lib cap_{limits['cap']}",
         f".temp {limits['temp']:g}",
         f".param vdd={limits['vdd']} fstart={limits['fstart']:g} fstop={limits['fstop']:g}",
-        f".include {spice.ROOT}/cells/qcirc_2g4.spice",
+        f".include {folder}/cell.spice",
+        f".include {folder}/bias.spice",
     ])
     title, _, body = deck.partition("\n")
-    marker = "print vx_v vrxi_v istack_ma\n"
+    marker = "print vb_cd_v vb_cs_v\n"
     assert marker in body
-    body = body.replace(marker, marker + "".join(f"print {item}\n" for item in extra_prints))
+    body = body.replace(marker, marker + "".join(f"{item}\n" for item in PROBES + [f"print {item}" for item in extra_prints]))
     return f"{title}\n{header}\n{body}"
 
 
@@ -167,7 +185,7 @@ DEVICES = {"M_CD": "xm_cd.nsg13_lv_nmos", "P_CG": "xp_cg.nsg13_lv_pmos", "M_CS":
 @functools.lru_cache(maxsize=None)
 def ngspice_run(folder, corner_name):
     prints = [f"@n.xdut.{path}[gm]" for path in DEVICES.values()]
-    log = spice.run(folder, bench_deck(corner_name, prints))
+    log = spice.run(folder, bench_deck(corner_name, prints, folder))
     values = {}
     for line in log.splitlines():
         if " = " in line:
@@ -202,17 +220,31 @@ def test_design_regulates_at_tt_and_rails_at_ss_room():
     assert model.operating_point(point, corners()["ss_room"])["railed"]
 
 
+# The engine takes the replica as an exact 1:N copy of the stack and the output mirror's copies as exact
+# ratios of I_REF; in ngspice the replica's single fingers and its load's sink differ from the stack's by a
+# few per cent, so the stack is held to 5 %, the replica to 3 % and I_REF (R_B's voltage) to 2 %.
+STACK_TOLERANCE = 0.05
+REPLICA_TOLERANCE = 0.03
+REFERENCE_TOLERANCE = 0.02
+
+
 @pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
 def test_operating_point_against_ngspice(runs, corner_name):
     values, _, _ = runs[corner_name]
-    op = model.operating_point(design_point(), corners()[corner_name])
-    print(f"{corner_name}: stack {op['stack'] * 1e3:.4f} / {values['istack_ma']:.4f} mA, "
+    point = design_point()
+    op = model.operating_point(point, corners()[corner_name])
+    replica = op["target"] / point.fingers_cd if not op["railed"] else None
+    print(f"{corner_name}: I_REF x R_B {op['vrb'] * 1e3:.3f} / {values['vrb_mv']:.3f} mV, stack "
+          f"{op['stack'] * 1e3:.4f} / {values['istack_ma']:.4f} mA, replica "
+          f"{'railed' if replica is None else f'{replica * 1e6:.2f}'} / {values['ireplica_ua']:.2f} uA, "
           f"V(X) {op['vx']:.4f} / {values['vx_v']:.4f} V, V(RXI) {op['vrxi']:.4f} / {values['vrxi_v']:.4f} V "
           f"(model / ngspice)")
-    # the bench's servo search holds the stack within about 0.1 uA of its target
-    assert op["stack"] * 1e3 == pytest.approx(values["istack_ma"], rel=0.01)
-    assert op["vx"] == pytest.approx(values["vx_v"], abs=0.01)
-    assert op["vrxi"] == pytest.approx(values["vrxi_v"], abs=0.01)
+    assert op["vrb"] * 1e3 == pytest.approx(values["vrb_mv"], rel=REFERENCE_TOLERANCE)
+    assert op["stack"] * 1e3 == pytest.approx(values["istack_ma"], rel=STACK_TOLERANCE)
+    if replica is not None:
+        assert replica * 1e6 == pytest.approx(values["ireplica_ua"], rel=REPLICA_TOLERANCE)
+    assert op["vx"] == pytest.approx(values["vx_v"], abs=0.02)
+    assert op["vrxi"] == pytest.approx(values["vrxi_v"], abs=0.03)
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_room"])
@@ -358,16 +390,8 @@ def test_committed_predictions_are_the_engines(tmp_path):
 # reported figures that signoff does not simulate, against a second simulation
 
 def variant_run(folder, corner_name, cell_edit=None, bias_edit=None):
-    """The sparam or power bench on copies of the committed views with one change each."""
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = (spice.ROOT / "cells/qcirc_2g4.spice").read_text()
-    bias = (spice.ROOT / "benches/qcirc_2g4_bias.inc").read_text()
-    (folder / "cell.spice").write_text(cell_edit(cell) if cell_edit else cell)
-    (folder / "bias.inc").write_text(bias_edit(bias) if bias_edit else bias)
-    deck = bench_deck(corner_name, [])
-    deck = deck.replace(f".include {spice.ROOT}/cells/qcirc_2g4.spice", f".include {folder}/cell.spice")
-    deck = deck.replace(f".include {spice.ROOT}/benches/qcirc_2g4_bias.inc", f".include {folder}/bias.inc")
-    spice.run(folder, deck)
+    """The sparam bench on copies of the committed schematics with one change each."""
+    spice.run(folder, bench_deck(corner_name, [], folder, cell_edit, bias_edit))
     frequency, voltages = sparams.load(folder)
     return frequency, sparams.s_matrix(voltages)
 
@@ -400,7 +424,7 @@ def test_halved_m_cs_prediction_against_ngspice(tmp_path):
         return text.replace(old, f"w={cs.w_um / 2:g}u l={cs.l_um:g}u ng={cs.fingers // 2}")
 
     def set_code(text):
-        return text.replace(f"trimcode={point.trim_code}", f"trimcode={code}")
+        return set_trim(text, code)
 
     frequency, measured = variant_run(tmp_path, "tt", cell_edit=halve, bias_edit=set_code)
     index = int(np.argmin(np.abs(frequency - centre)))
@@ -409,33 +433,48 @@ def test_halved_m_cs_prediction_against_ngspice(tmp_path):
     assert predicted == pytest.approx(theirs, abs=3.0)
 
 
+def set_trim(text, code):
+    """The bias cell with the trim copy drawn for another code."""
+    units = sizes.load(DESIGN).bias["lsb_units"]
+    lines = [line for line in text.splitlines() if not line.startswith("XMP_TRIM ")]
+    if code:
+        lines.insert(-1, f"XMP_TRIM VB_CS VP VDD VDD sg13_lv_pmos w={code * units}u l=1u ng={code * units}")
+    return "\n".join(lines) + "\n"
+
+
+OUTPUT_MIRROR = ("XMP_SET", "XMP_TAIL", "XMP_LOAD", "XMP_FEED", "XMP_TRIM")
+
+
+def double_output_mirror(text):
+    """Every copy of I_REF doubled: the set current, the OTA's currents, the feed of I_0 and the trim."""
+    lines = []
+    for line in text.splitlines():
+        if line.split(" ", 1)[0] in OUTPUT_MIRROR:
+            fields = dict(item.split("=") for item in line.split()[6:])
+            count = int(fields["ng"])
+            line = " ".join(line.split()[:6] + [f"w={2 * count}u", "l=1u", f"ng={2 * count}"])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def test_doubled_mirror_power_against_ngspice(tmp_path):
     point, corner = design_point(), corners()["tt"]
-    predicted = model.operating_point(point, corner, mirror=2.0)["bench_power"] * 1e3
-
-    # every copy of I_REF doubles: the stack target, I_0 and the trim unit
-    def double(text):
-        line = next(item for item in text.splitlines() if item.startswith(".param nstack="))
-        fields = dict(item.split("=") for item in line.split()[1:])
-        for key in ("nstack", "csoffset", "trimlsb"):
-            fields[key] = f"{2 * float(fields[key]):g}"
-        return text.replace(line, ".param " + " ".join(f"{key}={value}" for key, value in fields.items()))
-
-    folder = tmp_path
-    bias = double((spice.ROOT / "benches/qcirc_2g4_bias.inc").read_text())
-    (folder / "bias.inc").write_text(bias)
+    predicted = model.operating_point(point, corner, mirror=2.0)["power"] * 1e3
+    doubled = double_output_mirror((spice.ROOT / "cells/qcirc_2g4_bias.spice").read_text())
+    assert doubled.count("ng=") == (spice.ROOT / "cells/qcirc_2g4_bias.spice").read_text().count("ng=")
+    (tmp_path / "bias.spice").write_text(doubled)
     limits = {corner["name"]: corner for corner in spec()["corners"]}["tt"]
-    deck = spice.bench("power.sp").replace(f".include {spice.ROOT}/benches/qcirc_2g4_bias.inc",
-                                           f".include {folder}/bias.inc")
+    deck = spice.bench("power.sp")
     title, _, body = deck.partition("\n")
     header = "\n".join([f".lib {spice.MODELS}/cornerMOSlv.lib mos_{limits['process']}",
                         f".lib {spice.MODELS}/cornerRES.lib res_{limits['res']}",
                         f".lib {spice.MODELS}/cornerCAP.lib cap_{limits['cap']}", f".temp {limits['temp']:g}",
-                        f".param vdd={limits['vdd']}", f".include {spice.ROOT}/cells/qcirc_2g4.spice"])
-    log = spice.run(folder / "run", f"{title}\n{header}\n{body}")
+                        f".param vdd={limits['vdd']}", f".include {spice.ROOT}/cells/qcirc_2g4.spice",
+                        f".include {tmp_path}/bias.spice"])
+    log = spice.run(tmp_path / "run", f"{title}\n{header}\n{body}")
     theirs = float(next(line.split(" = ")[1] for line in log.splitlines() if line.startswith("power_mw = ")))
     print(f"mirror doubled: power {predicted:.3f} mW predicted, {theirs:.3f} mW in ngspice")
-    assert predicted == pytest.approx(theirs, rel=0.02)
+    assert predicted == pytest.approx(theirs, rel=0.05)
 
 
 @pytest.mark.parametrize("share", [0.0, 0.5, 1.0])
@@ -448,17 +487,30 @@ def test_narrowed_trim_keeps_the_nominal_current(share):
 
 
 def test_trim_search_passes_over_codes_without_an_operating_point():
-    # with I_0 raised by 5 LSB, the lowest codes drive the CS reference negative at ss_room
+    # I_0 moved so that the best code at ss_room is near 5, and then raised by one LSB more than code 0's
+    # CS reference, which drives that reference negative at code 0
+    # An LSB four times the design's keeps the codes of the test inside the search's bracket.
     point, corner = design_point(), corners()["ss_room"]
-    shifted = engine.replace(point, cs_offset=point.cs_offset + 5 * point.trim_lsb)
+    point = engine.replace(point, trim_lsb=4 * point.trim_lsb)
+    first, = engine.trim_range(point, [corner], 2.4e9, 0.01)[1]
+    base = engine.replace(point, cs_offset=point.cs_offset - (round(first[0]) - 5) * point.trim_lsb)
+    low = model.operating_point(base, corner, code=0)
+    shift = math.floor(low["cs_reference"] / (base.trim_lsb * low["iref"])) + 1
+    shifted = engine.replace(base, cs_offset=base.cs_offset + shift * base.trim_lsb)
     with pytest.raises(model.ModelError, match="CS reference"):
         model.operating_point(shifted, corner, code=0)
     _, wanted = engine.trim_range(shifted, [corner], 2.4e9, 0.01)
     (code, _), = wanted
-    unshifted, = engine.trim_range(point, [corner], 2.4e9, 0.01)[1]
-    print(f"ss_room: best code {code:.2f} with I_0 raised by 5 LSB, {unshifted[0]:.2f} without")
-    # the same CS current, 5 codes higher
-    assert code == pytest.approx(unshifted[0] + 5, abs=0.1)
+    unshifted, = engine.trim_range(base, [corner], 2.4e9, 0.01)[1]
+    print(f"ss_room: best code {code:.2f} with I_0 raised by {shift} LSB, {unshifted[0]:.2f} without")
+    assert 3 < unshifted[0] < 7
+    # The same CS current: I_0's copy sits at the diode's V_GS with its own drain factor, and so does the
+    # trim's, so one LSB more of I_0 takes the ratio of the two factors in codes.
+    grid, _, trim_factor, zero_factor = model.cs_factors(corner)
+    vgs = model.operating_point(base, corner, code=round(unshifted[0]))["vgs_cs"]
+    ratio = np.interp(vgs, grid, zero_factor) / np.interp(vgs, grid, trim_factor)
+    print(f"ss_room: I_0's copy over the trim's at the diode's V_GS {ratio:.4f}")
+    assert code == pytest.approx(unshifted[0] + shift * ratio, abs=0.1)
 
 
 # polishing the caps
@@ -533,7 +585,12 @@ def test_bias_is_shared_only_by_points_that_differ_in_their_caps(monkeypatch):
 def test_a_point_as_written_survives_the_sizes_file():
     point = engine.replace(design_point(), c_ant=7.90612345, cs_offset=39.434812345, r_t=114.9444)
     written = engine.as_written(spec(), point)
-    assert (written.c_ant, written.cs_offset, written.r_t) == (7.906, 39.4348, 114.9)
+    # I_0 is drawn as whole tenths of I_REF in each of the M units
+    quantum = point.fingers_cs / model.REF_UNITS
+    print(f"cs_offset {point.cs_offset} written as {written.cs_offset} in steps of {quantum}")
+    assert (written.c_ant, written.r_t) == (7.906, 114.9)
+    assert written.cs_offset / quantum == pytest.approx(round(written.cs_offset / quantum), abs=1e-9)
+    assert abs(written.cs_offset - point.cs_offset * point.ref_ua / written.ref_ua) <= quantum / 2 + 1e-9
     assert engine.as_written(spec(), written) == written
 
 

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from circulator import netlist, sizes
+from circulator import bias, netlist, sizes
 
 from .spice import ROOT
 
@@ -48,7 +48,11 @@ top = layout.top_cell()
 
 def region(number):
     index = layout.find_layer(number, 0)
-    return db.Region(top.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+    if index is None:
+        return db.Region()
+    shapes = top.begin_shapes_rec(index)
+    shapes.unselect_cells(top.name + "_bias")
+    return db.Region(shapes).merged()
 
 activ, psd, nwell, via1, metal2 = region(1), region(14), region(31), region(19), region(10)
 ring = (activ & nwell) - psd
@@ -63,19 +67,24 @@ print(json.dumps({"left": sum(1 for cut in cuts.each() if cut.bbox().center().x 
                   "reached": reached}))
 """
 
-# layers on which two layouts differ
+# layers on which two layouts differ outside the bias cell, whose replica ties its own well
 CHANGED = """
 import sys
 import klayout.db as db
 first, second = db.Layout(), db.Layout()
 first.read(sys.argv[1])
 second.read(sys.argv[2])
+
+def region(layout, index):
+    if index is None:
+        return db.Region()
+    shapes = layout.top_cell().begin_shapes_rec(index)
+    shapes.unselect_cells(layout.top_cell().name + "_bias")
+    return db.Region(shapes)
+
 for index in first.layer_indexes():
     info = first.get_info(index)
-    other = second.find_layer(info)
-    mine = db.Region(first.top_cell().begin_shapes_rec(index))
-    theirs = db.Region(second.top_cell().begin_shapes_rec(other)) if other is not None else db.Region()
-    if not (mine ^ theirs).is_empty():
+    if not (region(first, index) ^ region(second, second.find_layer(info))).is_empty():
         print(info.layer, info.datatype)
 """
 
@@ -106,29 +115,52 @@ def gds(tmp_path_factory):
     return draw(tmp_path_factory.mktemp("layout") / "qcirc_2g4.gds")
 
 
-def ports():
+def ports(render=netlist.render):
     design = sizes.load(DESIGN)
-    line = next(line for line in netlist.render(design, DESIGN).splitlines() if line.startswith(".subckt"))
+    line = next(line for line in render(design, DESIGN).splitlines() if line.startswith(".subckt"))
     return line.split()[2:]
+
+
+def labels(gds):
+    result = subprocess.run([PYTHON_EXE, "-c", TEXTS, str(gds)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
+def on_metal(found):
+    return {text for text, layer, datatype, metal in found["texts"] if layer in METALS and datatype == LABEL and metal}
 
 
 def test_two_runs_agree(gds, tmp_path):
     print("drawing the layout a second time")
     again = draw(tmp_path / "again.gds")
     assert gds.read_bytes() == again.read_bytes(), "two runs of the layout step wrote different GDS files"
+    first, second = (path.with_name("qcirc_2g4_bias.gds") for path in (gds, again))
+    assert first.read_bytes() == second.read_bytes(), "two runs of the layout step wrote different bias cells"
 
 
 def test_every_port_labelled_on_metal(gds):
     print(f"reading the labels of {gds.name}")
-    result = subprocess.run([PYTHON_EXE, "-c", TEXTS, str(gds)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    found = json.loads(result.stdout)
+    found = labels(gds)
     assert found["top"] == "qcirc_2g4"
-    labelled = {text for text, layer, datatype, on_metal in found["texts"]
-                if layer in METALS and datatype == LABEL and on_metal}
+    labelled = on_metal(found)
     for port in ports():
         print(f"port {port}: {'labelled' if port in labelled else 'missing'}")
     assert set(ports()) <= labelled
+    inner = {"VB_CD", "VB_CS"} & {text for text, *_ in found["texts"]}
+    print(f"bias nets labelled on the top cell: {', '.join(sorted(inner)) or 'none'}")
+    assert not inner
+
+
+def test_bias_cell_ports_labelled_on_metal(gds):
+    cell = gds.with_name("qcirc_2g4_bias.gds")
+    print(f"reading the labels of {cell.name}")
+    found = labels(cell)
+    assert found["top"] == "qcirc_2g4_bias"
+    labelled = on_metal(found)
+    for port in ports(bias.render):
+        print(f"port {port}: {'labelled' if port in labelled else 'missing'}")
+    assert set(ports(bias.render)) == labelled == set(bias.PORTS)
 
 
 def well_variant(folder, well):

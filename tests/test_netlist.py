@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from circulator import netlist, sizes
+from circulator import bias, netlist, sizes
 
 from .spice import ROOT
 
@@ -78,22 +78,42 @@ def test_command_reports_error(tmp_path):
     print("the command line exits non-zero with the message")
     path = _write(tmp_path, DESIGN.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
     result = subprocess.run([sys.executable, "-m", "circulator", "netlist", "--sizes", str(path),
-                             "--out", str(tmp_path / "cell.spice"), "--bias", str(tmp_path / "bias.inc")],
+                             "--out", str(tmp_path / "cell.spice"), "--bias", str(tmp_path / "bias.spice"),
+                             "--load", str(tmp_path / "load.inc")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "unknown kit 'nokit'" in result.stderr
     assert not (tmp_path / "cell.spice").exists()
 
 
-def test_cell_has_core_devices_and_no_ideal_element():
-    print("every core device is a kit device")
-    text = netlist.render(sizes.load(DESIGN), "design/qcirc_2g4.toml")
+KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
+
+
+def _cards(text):
     cards = [line.split() for line in text.splitlines() if line and not line.startswith(("*", "."))]
-    kit_models = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
-    models = {card[0]: next(word for word in card if word in kit_models) for card in cards}
-    assert all(name.startswith("X") for name in models)
-    assert {"XM_CD", "XP_CG", "XM_CS", "XR_T", "XR_L", "XR_GD", "XR_GS", "XC_TXD", "XC_TXS"} <= set(models)
-    assert text.splitlines()[2] == ".subckt qcirc_2g4 TX ANT RX VDD VSS VB_CD VB_CS"
+    return {card[0]: card for card in cards}
+
+
+def test_cell_has_core_devices_and_no_ideal_element():
+    print("every core device is a kit device, and the bias cell is the only subcircuit")
+    text = netlist.render(sizes.load(DESIGN), "design/qcirc_2g4.toml")
+    cards = _cards(text)
+    bias = cards.pop("Xbias")
+    assert bias[1:] == ["VDD", "VSS", "VB_CD", "VB_CD", "VB_CS", "qcirc_2g4_bias"]
+    assert all(name.startswith("X") and KIT_MODELS & set(card) for name, card in cards.items())
+    assert {"XM_CD", "XP_CG", "XM_CS", "XM_CSD", "XR_T", "XR_L", "XR_GD", "XR_GS", "XC_TXD", "XC_TXS"} <= set(cards)
+    assert text.splitlines()[2] == ".subckt qcirc_2g4 TX ANT RX VDD VSS"
+
+
+def test_bias_cell_has_no_ideal_element():
+    print("every bias device is a kit device, and M_CS's diode unit is one of its fingers")
+    design = sizes.load(DESIGN)
+    text = bias.render(design, "design/qcirc_2g4.toml")
+    cards = _cards(text)
+    assert all(name.startswith("X") and KIT_MODELS & set(card) for name, card in cards.items())
+    assert text.splitlines()[2] == ".subckt qcirc_2g4_bias VDD VSS VB_CD VG VB_CS"
+    unit = _cards(netlist.render(design, "design/qcirc_2g4.toml"))["XM_CSD"]
+    assert "w=10u" in unit and "ng=1" in unit and "l=0.13u" in unit
 
 
 def test_large_caps_are_split():
@@ -109,8 +129,9 @@ def test_large_caps_are_split():
 
 
 def test_committed_views_are_current(tmp_path):
-    print("cells/ and the bench bias equal a fresh run of the writer")
+    print("cells/ and the servo bench's load equal a fresh run of the writer")
     design = sizes.load(DESIGN)
     source = "design/qcirc_2g4.toml"
     assert (ROOT / "cells/qcirc_2g4.spice").read_text() == netlist.render(design, source)
-    assert (ROOT / "benches/qcirc_2g4_bias.inc").read_text() == netlist.render_bench_bias(design, source)
+    assert (ROOT / "cells/qcirc_2g4_bias.spice").read_text() == bias.render(design, source)
+    assert (ROOT / "benches/servo_load.inc").read_text() == netlist.render_loop_load(design, source)

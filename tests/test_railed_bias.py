@@ -1,17 +1,14 @@
-"""First cut under a railed bias."""
+"""The block under a railed bias."""
 
 import re
 
 import pytest
 
-from circulator import sparams, well
+from circulator import model, sparams, well
 
 from . import spice
 
-STAND_IN = spice.ROOT / "benches" / "qcirc_2g4_bias.inc"
 M_CS = "@n.xdut.xm_cs.nsg13_lv_nmos"
-RAIL = "VBCD VB_CD 0 {vdd - 0.05}"
-
 MARGIN_V = 0.05
 
 # lower limits of the binding sparam rows that this bench prints
@@ -23,32 +20,40 @@ LIMITS = {figure: low for name, figure, low, _ in well.limits(spice.ROOT / "sign
 PROBES = f"""let cs_vds_v = {M_CS}[vds]
 let cs_vdss_v = {M_CS}[vdss]
 let cs_vsat_v = {M_CS}[vsat]
-print cs_vds_v cs_vdss_v cs_vsat_v
+let istack_ma = 1000 * i(v.xdut.vstack)
+print cs_vds_v cs_vdss_v cs_vsat_v istack_ma
 """
 OPERATING_POINT = ("vb_cd_v", "vx_v", "vrxi_v", "istack_ma", "cs_vds_v", "cs_vdss_v", "cs_vsat_v")
 LINE = re.compile(r"^(\w+) = (\S+)$")
+PRINTOUT = "print vb_cd_v vb_cs_v\n"
 
 
-SEARCH_START, SEARCH_END = spice.SEARCH_START, spice.SEARCH_END
-
-
-def _pinned(text):
-    """The bench without its servo search, so that VB_CD stays at the rail, VDD - 50 mV."""
-    if text.count(SEARCH_START) != 1 or text.count(SEARCH_END) != 1:
-        raise RuntimeError("the bench no longer has the one servo search this case removes")
-    start, end = text.index(SEARCH_START), text.index(SEARCH_END) + len(SEARCH_END)
-    return text[:start] + text[end:]
-
-
-def _deck(corner, pinned):
-    text = spice.bench("sparam.sp")
-    printout = "print vx_v vrxi_v istack_ma\n"
-    if printout not in text:
-        raise RuntimeError("sparam.sp no longer has the lines this test replaces")
+def _cell(pinned):
+    """A copy of the block's schematic with a 0 V source in M_CD's drain and, pinned, the servo's output cut
+    from R_GD, whose bias end an ideal source then holds at the engine's rail."""
+    text = (spice.ROOT / "cells/qcirc_2g4.spice").read_text()
+    text = text.replace("XM_CD VDD ", "VSTACK VDD STACK 0\nXM_CD STACK ", 1)
     if pinned:
-        text = _pinned(text)
-    text = text.replace(printout, printout + PROBES)
-    return text.replace("\n", "\n" + spice.header(corner), 1)
+        feed = next((line for line in text.splitlines() if line.startswith("XR_GD VB_CD ")), None)
+        if feed is None:
+            raise RuntimeError("the block's schematic no longer feeds R_GD from VB_CD")
+        text = text.replace(feed, feed.replace("XR_GD VB_CD ", "XR_GD PIN ", 1)
+                            + f"\nVPIN PIN VSS {{vdd - {model.servo_rail()[0]:g}}}")
+    if "VSTACK" not in text or (pinned and "VPIN" not in text):
+        raise RuntimeError("the block's schematic no longer has the lines this test edits")
+    return text
+
+
+def _deck(corner, folder, pinned):
+    text = spice.bench("sparam.sp")
+    if PRINTOUT not in text:
+        raise RuntimeError("sparam.sp no longer has the lines this test extends")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.spice").write_text(_cell(pinned))
+    header = spice.header(corner).replace(f".include {spice.ROOT}/cells/qcirc_2g4.spice",
+                                          f".include {folder}/cell.spice")
+    text = text.replace(PRINTOUT, PRINTOUT + PROBES)
+    return text.replace("\n", "\n" + header, 1)
 
 
 def _operating_point(log):
@@ -64,8 +69,8 @@ def _operating_point(log):
 
 
 def _measure(corner, folder, pinned):
-    print(f"running sparam.sp at {corner} in {folder}, servo {'pinned at its rail' if pinned else 'free'}")
-    log = spice.run(folder, _deck(corner, pinned))
+    print(f"running sparam.sp at {corner} in {folder}, servo {'cut and its gate feed pinned' if pinned else 'free'}")
+    log = spice.run(folder, _deck(corner, folder, pinned))
     point = _operating_point(log)
     figures = sparams.figures(sparams.s_matrix(sparams.load(folder)[1]))
 
@@ -79,50 +84,46 @@ def _measure(corner, folder, pinned):
     return point, margin, figures
 
 
+def _misses(figures, margin):
+    misses = [f"{name} {figures[name]:.2f} < {limit}" for name, limit in LIMITS.items() if figures[name] < limit]
+    if margin < MARGIN_V:
+        misses.append(f"M_CS margin {1000 * margin:.1f} mV < {1000 * MARGIN_V:.0f} mV")
+    return misses
+
+
 def test_rows_read_from_the_limits():
     print(f"limits of the locked rows: {LIMITS}")
     assert len(LIMITS) == len(ROWS) and all(value is not None for value in LIMITS.values())
 
 
-def test_stand_in_starts_vb_cd_at_the_rail():
-    lines = STAND_IN.read_text().splitlines()
-    assert lines.count(RAIL) == 1 and not [line for line in lines if line.startswith("BVBCD")]
+def test_pinning_needs_the_gate_feed(monkeypatch, tmp_path):
+    print("a schematic without R_GD's bias end cannot be pinned")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/qcirc_2g4.spice").write_text("* no feed\nXM_CD VDD GCD X VSS sg13_lv_nmos\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(RuntimeError, match="R_GD"):
+        _cell(pinned=True)
 
 
-@pytest.mark.parametrize("name", ["sparam.sp", "power.sp"])
-def test_each_bench_searches_vb_cd_once(name):
-    text = spice.bench(name)
-    assert text.count(SEARCH_START) == 1 and text.count(SEARCH_END) == 1
-    assert SEARCH_START not in _pinned(text)
-
-
-def test_pinning_needs_the_search():
-    with pytest.raises(RuntimeError, match="servo search"):
-        _pinned("* title\n.control\nop\n.endc\n")
-
-
-# Pinned at tt, the stack runs far above its target, and rl2 misses.
+# With its gate feed pinned at the rail at tt, the stack runs far above its target, and rl2 misses.
 PINNED_TT = pytest.mark.xfail(strict=True, raises=AssertionError,
                               reason="listed in signoff/pending as tests:tt_pinned_bias")
 
 
-
-# P_CG's gate on VSS and VB_CD pinned 50 mV under the supply, with the stand-in's CS feed,
-# at tt and at ss_room, where the free servo rails by itself
 @pytest.mark.parametrize("corner", [pytest.param("tt", marks=PINNED_TT), "ss_room"])
-def test_railed_bias(tmp_path, corner):
+def test_pinned_bias(tmp_path, corner):
     point, margin, figures = _measure(corner, tmp_path, pinned=True)
     vdd = spice.CORNERS[corner][3]
-    assert point["vb_cd_v"] == pytest.approx(vdd - 0.05, abs=1e-6)
-
-    # collect every miss before failing
-    misses = [f"{name} {figures[name]:.2f} < {limit}" for name, limit in LIMITS.items() if figures[name] < limit]
-    if margin < MARGIN_V:
-        misses.append(f"M_CS margin {1000 * margin:.1f} mV < {1000 * MARGIN_V:.0f} mV")
+    assert point["vb_cd_v"] < vdd
+    misses = _misses(figures, margin)
     print(f"{corner}: misses", "; ".join(misses) or "none")
     assert not misses
 
 
-def test_free_servo_rails_at_ss_room(tmp_path):
-    point, _, _ = _measure("ss_room", tmp_path, pinned=False)
-    assert point["vb_cd_v"] == pytest.approx(spice.CORNERS["ss_room"][3] - 0.05, abs=0.002)
+def test_free_servo_rails_at_ss_room_and_every_row_holds(tmp_path):
+    point, margin, figures = _measure("ss_room", tmp_path, pinned=False)
+    vdd = spice.CORNERS["ss_room"][3]
+    assert point["vb_cd_v"] > vdd - model.servo_rail()[0]
+    misses = _misses(figures, margin)
+    print("ss_room: misses", "; ".join(misses) or "none")
+    assert not misses

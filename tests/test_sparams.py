@@ -99,8 +99,7 @@ def bench_runs(tmp_path_factory):
 
 def _second_decks(folder):
     core = spice.header("tt") + "\n".join([
-        "Xdut TX ANT RX VDDSTACK 0 VB_CD VB_CS qcirc_2g4",
-        f".include {spice.ROOT}/benches/qcirc_2g4_bias.inc",
+        "Xdut TX ANT RX VDD 0 qcirc_2g4",
         "VDD VDD 0 {vdd}",
     ]) + "\n"
 
@@ -109,7 +108,7 @@ def _second_decks(folder):
                     for index, node in enumerate(("TX", "ANT", "RX"), start=1))
     names = " ".join(f"S_{i}_{j}" for i in (1, 2, 3) for j in (1, 2, 3))
     spice.run(folder, "* sp\n" + core + ports +
-              f".control\n{spice.servo_search()}set filetype=binary\nsp lin 3 2.3e9 2.5e9\nwrite sp.raw {names}\n.endc\n.end\n",
+              f".control\nset filetype=binary\nsp lin 3 2.3e9 2.5e9\nwrite sp.raw {names}\n.endc\n.end\n",
               "sp.sp")
 
     # Y-matrix with every port shorted, one driven at a time
@@ -118,7 +117,7 @@ def _second_decks(folder):
         ports = "".join(f"V{index} {node} 0 dc 0 ac {1 if index == driven else 0}\n"
                         for index, node in enumerate(("TX", "ANT", "RX"), start=1))
         spice.run(folder, "* y\n" + core + ports +
-                  f".control\n{spice.servo_search()}set filetype=binary\nac lin 3 2.3e9 2.5e9\n"
+                  f".control\nset filetype=binary\nac lin 3 2.3e9 2.5e9\n"
                   f"write y{driven}.raw i(V1) i(V2) i(V3)\n.endc\n.end\n",
                   f"y{driven}.sp")
         runs.append(raw.read(folder / f"y{driven}.raw"))

@@ -270,24 +270,38 @@ def test_geometry_needs_exactly_one_well(drawn, tmp_path):
 # well net and the added capacitor
 
 NETLIST = """* extracted qcirc_2g4
-.subckt qcirc_2g4 TX ANT RX VDD VSS VB_CD VB_CS
-X0 rxi VSS x_a x_well sg13_lv_pmos w=10u l=0.13u
-X1 x_b VSS rxi x_well sg13_lv_pmos w=10u l=0.13u
+.subckt qcirc_2g4 TX ANT RX VDD VSS
+X0 rxi VSS x_a x_well sg13_lv_pmos w=120u l=0.13u
+X1 x_b VSS rxi x_well sg13_lv_pmos w=120u l=0.13u
 X2 x_a VB_CS VSS VSS sg13_lv_nmos w=4u l=0.13u
+X3 vp vp VDD VDD sg13_lv_pmos w=300u l=1u
+X4 rxr VSS xr rxr sg13_lv_pmos w=10u l=0.13u
+X5 rxs VSS xs rxs sg13_lv_pmos w=1e-05 l=1.3e-07
 C0 x_a VSS 1.2f
 .ends qcirc_2g4
 """
 
 
-def test_well_net_of_one_bulk():
-    print("two PMOS on one bulk net")
+def test_well_net_is_the_widest_off_vdd():
+    print("P_CG's two pieces on one bulk net outweigh the replicas' wells, and VDD's wells do not count")
     assert well.well_net(NETLIST, CELL) == "x_well"
 
 
+@pytest.mark.parametrize("first, second", [("x_well", "rxr"), ("rxr", "x_well")])
+def test_well_net_picks_the_wider_in_either_order(first, second):
+    print(f"240 um on {first} against 20 um on {second}")
+    text = "\n".join([f".subckt {CELL} A", f"X0 a b c {first} sg13_lv_pmos w=240u l=0.13u",
+                      f"X1 a b c {second} sg13_lv_pmos w=20u l=0.13u", f".ends {CELL}", ""])
+    assert well.well_net(text, CELL) == first
+
+
 @pytest.mark.parametrize("netlist, words", [
-    (NETLIST.replace("rxi x_well sg13_lv_pmos", "rxi x_other sg13_lv_pmos"), "x_other, x_well"),
-    (NETLIST.replace("sg13_lv_pmos", "sg13_lv_nmos"), "bulk nets none"),
+    (NETLIST.replace("rxi x_well sg13_lv_pmos w=120u", "rxi x_other sg13_lv_pmos w=120u"), "comparable widths"),
+    (NETLIST.replace("sg13_lv_pmos", "sg13_lv_nmos"), "no PMOS with its well off VDD"),
     (NETLIST.replace("qcirc_2g4", "qcirc_1g5"), "no subcircuit qcirc_2g4"),
+    (NETLIST.replace("w=10u l=0.13u\nX5", "w=ten l=0.13u\nX5"), "cannot read the width"),
+    (NETLIST.replace("X4 rxr VSS xr rxr sg13_lv_pmos w=10u l=0.13u", "X4 rxr VSS xr rxr sg13_lv_pmos l=0.13u"),
+     "no width"),
 ])
 def test_well_net_fails(netlist, words):
     print(f"a netlist that must fail with '{words}'")

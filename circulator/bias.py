@@ -1,0 +1,232 @@
+"""Bias block: reference, servo, sense and CS reference."""
+
+import math
+import os
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import kit, model
+
+# The kit's PSP cards scale a finger's current with its width only near 10 um, and a mirror is
+# exact only between equal fingers, so every ratio below is a count of equal fingers.
+UNIT_UM = 1.0
+MIRROR_L_UM = 1.0
+REF_UNITS = 10
+TAIL_UNITS = 2
+LOAD_UNITS = 10
+FEED_UNITS = 10
+SENSE_FINGERS = 4
+SENSE_MIRROR = 50
+
+# OTA, compensation and decoupling
+PAIR_W_UM, PAIR_FINGERS = 4.0, 2
+MIRROR_LOAD_W_UM, MIRROR_LOAD_FINGERS = 2.0, 2
+OUTPUT_W_UM, OUTPUT_FINGERS = 20.0, 20
+ZERO_OHM = 10000.0
+COMP_PF = 0.4
+DECOUPLE_W_UM, DECOUPLE_L_UM, DECOUPLE_FINGERS = 40.0, 5.0, 4
+
+# start-up
+STARTUP = {
+    "MS_PULL": ("sg13_lv_pmos", 0.3, 10.0, 1),
+    "MS_SENSE": ("sg13_lv_nmos", 10.0, 1.0, 1),
+    "MS_KICK": ("sg13_lv_nmos", 1.0, 1.0, 1),
+}
+
+RESISTOR_W_UM = 0.5
+PORTS = ("VDD", "VSS", "VB_CD", "VG", "VB_CS")
+
+
+class BiasError(Exception):
+    pass
+
+
+def realise(point):
+    """Finger counts of every ratio, and the point's bias values as the counts make them."""
+    replica = int(round(point.fingers_cd))
+    cs_units = int(round(point.fingers_cs))
+
+    # one replica finger carries the stack over N, so the set current fixes I_REF
+    set_units = max(1, round(point.stack_ma * 1e-3 * REF_UNITS / (replica * model.REF_UA * 1e-6)))
+    ref_ua = point.stack_ma * 1e3 * REF_UNITS / (replica * set_units)
+    scale = point.ref_ua / ref_ua
+
+    # I_0 and the trim in units of I_REF over ten, each counted in the diode's share
+    offset_units = max(0, round(point.cs_offset * scale * REF_UNITS / cs_units))
+    lsb_units = max(1, round(point.trim_lsb * scale * REF_UNITS / cs_units))
+
+    # the sense gain N f / M on the PMOS side alone, so that the copy carries the diode's own current
+    wanted = point.cs_share * replica / cs_units
+    copy = SENSE_FINGERS
+    out = round(wanted * SENSE_MIRROR)
+    if not 1 <= out <= 4 * SENSE_MIRROR:
+        raise BiasError(f"no sense mirror gives a gain of {wanted:.3g}")
+    gain = copy * out / (SENSE_FINGERS * SENSE_MIRROR)
+    return {
+        "replica": replica, "set_units": set_units, "ref_ua": ref_ua, "offset_units": offset_units,
+        "lsb_units": lsb_units, "sense_copy": copy, "sense_out": out,
+        "stack_ma": replica * set_units * ref_ua * 1e-3 / REF_UNITS,
+        "cs_share": gain * cs_units / replica,
+        "cs_offset": offset_units * cs_units / REF_UNITS,
+        "trim_lsb": lsb_units * cs_units / REF_UNITS,
+    }
+
+
+def _mos(kind, width, length, fingers):
+    return kind, {"w": f"{kit.snap(width):g}u", "l": f"{length:g}u", "ng": str(fingers)}
+
+
+def _units(kind, count):
+    return _mos(kind, UNIT_UM * count, MIRROR_L_UM, count)
+
+
+def instances(design):
+    """Every device of the bias cell as (name, nets, model, parameters)."""
+    bias = design.bias
+    well = design.mos["P_CG"].well
+    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    unit_cd = design.mos["M_CD"].w_um / design.mos["M_CD"].fingers
+    cg_um = design.mos["P_CG"].w_um / bias["replica"]
+    length = model.CORE_L_UM
+    code = bias["trim_code"]
+
+    def tie(x, rxi):
+        return {"X": x, "RXI": rxi, "VDD": "VDD"}[well]
+
+    rows = [
+        # beta multiplier
+        ("M1", ("RG", "RG", "VSS", "VSS")) + _mos(n, model.FINGER_UM, model.REF_L_UM, 1),
+        ("M2", ("VP", "RG", "RS", "VSS")) + _mos(n, model.REF_K * model.FINGER_UM, model.REF_L_UM, model.REF_K),
+        ("M3", ("VP", "VP", "VDD", "VDD")) + _units(p, REF_UNITS),
+        ("M4", ("RG", "VP", "VDD", "VDD")) + _units(p, REF_UNITS),
+
+        # start-up
+        ("MS_PULL", ("SU", "VSS", "VDD", "VDD")) + _mos(*STARTUP["MS_PULL"]),
+        ("MS_SENSE", ("SU", "RG", "VSS", "VSS")) + _mos(*STARTUP["MS_SENSE"]),
+        ("MS_KICK", ("VP", "SU", "RG", "VSS")) + _mos(*STARTUP["MS_KICK"]),
+
+        # output mirror, one copy of I_REF for each branch
+        ("MP_SET", ("RXF", "VP", "VDD", "VDD")) + _units(p, bias["set_units"]),
+        ("MP_TAIL", ("TAIL", "VP", "VDD", "VDD")) + _units(p, TAIL_UNITS),
+        ("MP_LOAD", ("VB_CD", "VP", "VDD", "VDD")) + _units(p, LOAD_UNITS),
+        ("MP_FEED", ("NB", "VP", "VDD", "VDD")) + _units(p, FEED_UNITS),
+        ("MN_FEED", ("NB", "NB", "VSS", "VSS")) + _units(n, FEED_UNITS),
+
+        # replica of the stack and the load that sets its current
+        ("MR_CD", ("VDD", "VG", "XR", "VSS")) + _mos(n, unit_cd, length, 1),
+        ("PR_CG", ("RXR", "VSS", "XR", tie("XR", "RXR"))) + _mos(p, cg_um, length, 1),
+        ("MR_SINK", ("RXR", "VB_CS", "VSS", "VSS")) + _mos(n, bias["sink_um"], length, 1),
+        ("MF_SINK", ("RXF", "VB_CS", "VSS", "VSS")) + _mos(n, bias["sink_um"], length, 1),
+
+        # sense stack, of one unit finger each, which the engine models as drawn, and the share f of its current
+        ("MS_CD", ("VDD", "VG", "XS", "VSS")) + _mos(n, unit_cd, length, 1),
+        ("PS_CG", ("RXS", "VSS", "XS", tie("XS", "RXS"))) + _mos(p, model.FINGER_UM, length, 1),
+        ("MS_DIODE", ("RXS", "RXS", "VSS", "VSS")) + _mos(n, SENSE_FINGERS * model.FINGER_UM, MIRROR_L_UM,
+                                                          SENSE_FINGERS),
+        ("MS_COPY", ("PS", "RXS", "VSS", "VSS")) + _mos(n, bias["sense_copy"] * model.FINGER_UM, MIRROR_L_UM,
+                                                        bias["sense_copy"]),
+        ("MP_SENSE", ("PS", "PS", "VDD", "VDD")) + _units(p, SENSE_MIRROR),
+        ("MP_SHARE", ("VB_CS", "PS", "VDD", "VDD")) + _units(p, bias["sense_out"]),
+
+        # OTA
+        ("MP_A", ("NA", "RXR", "TAIL", "VDD")) + _mos(p, PAIR_W_UM, MIRROR_L_UM, PAIR_FINGERS),
+        ("MP_B", ("O1", "RXF", "TAIL", "VDD")) + _mos(p, PAIR_W_UM, MIRROR_L_UM, PAIR_FINGERS),
+        ("MN_A", ("NA", "NA", "VSS", "VSS")) + _mos(n, MIRROR_LOAD_W_UM, MIRROR_L_UM, MIRROR_LOAD_FINGERS),
+        ("MN_B", ("O1", "NA", "VSS", "VSS")) + _mos(n, MIRROR_LOAD_W_UM, MIRROR_L_UM, MIRROR_LOAD_FINGERS),
+        ("MN_OUT", ("VB_CD", "O1", "VSS", "VSS")) + _mos(n, OUTPUT_W_UM, MIRROR_L_UM, OUTPUT_FINGERS),
+        ("MC_DEC", ("VSS", "VB_CD", "VSS", "VSS")) + _mos(n, DECOUPLE_W_UM, DECOUPLE_L_UM, DECOUPLE_FINGERS),
+    ]
+    if bias["offset_units"]:
+        rows.append(("MN_OFFSET", ("VB_CS", "NB", "VSS", "VSS")) + _units(n, bias["offset_units"]))
+    if code:
+        rows.append(("MP_TRIM", ("VB_CS", "VP", "VDD", "VDD")) + _units(p, code * bias["lsb_units"]))
+    side = kit.cmim_side(COMP_PF)
+    rows += [
+        ("C_C", ("OZ", "VB_CD"), "cap_cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}),
+        ("R_B", ("RS", "VSS", "VSS"), "rppd",
+         {"w": f"{RESISTOR_W_UM:g}u", "l": f"{kit.rppd_length(bias['r_b_ohm'], RESISTOR_W_UM):g}u"}),
+        ("R_Z", ("O1", "OZ", "VSS"), "rppd",
+         {"w": f"{RESISTOR_W_UM:g}u", "l": f"{kit.rppd_length(ZERO_OHM, RESISTOR_W_UM):g}u"}),
+    ]
+    load = kit.rppd_length(bias["replica"] * design.res["R_L"].ohm, RESISTOR_W_UM)
+    for name, net in (("RR_L", "RXR"), ("RF_L", "RXF")):
+        rows.append((name, (net, "VSS", "VSS"), "rppd", {"w": f"{RESISTOR_W_UM:g}u", "l": f"{load:g}u"}))
+    return rows
+
+
+def subckt(name, title, source, ports, rows, extra=()):
+    """A generated subcircuit of kit devices, with extra lines before its end."""
+    lines = [
+        f"* {name} {title}",
+        f"* Generated by 'python -m circulator netlist' from {source}; do not edit.",
+        f".subckt {name} {' '.join(ports)}",
+    ]
+    for device, nets, kind, params in rows:
+        values = " ".join(f"{key}={value}" for key, value in params.items())
+        lines.append(f"X{device} {' '.join(nets)} {kind} {values}")
+    lines += list(extra)
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def render(design, source):
+    return subckt(f"{design.name}_bias", "schematic", source, PORTS, instances(design))
+
+
+SINK_UNIT_UA = 60.0
+SINK_DRAIN_V = 0.25
+
+
+def sink_width(ratio, unit_ua=SINK_UNIT_UA, drain_v=SINK_DRAIN_V, models=None):
+    """Width of one L = 0.13 um NMOS finger that carries ratio times a 10 um CS unit's current at the typical
+    corner, with the unit as a diode at unit_ua and both drains at drain_v; found by bisection on ngspice runs."""
+    if not 0.2 < ratio < 1.0:
+        raise BiasError(f"a sink of {ratio:.3g} CS units is outside the one-finger range")
+    models = models or kit.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
+    low, high = 2.0, model.FINGER_UM
+    with tempfile.TemporaryDirectory(prefix="qcirc_sink_") as folder:
+        Path(folder, ".spiceinit").write_text(kit.spiceinit())
+        for _ in range(14):
+            middle = kit.snap((low + high) / 2)
+            share = _sink_share(folder, models, middle, unit_ua, drain_v)
+            if share < ratio:
+                low = middle
+            else:
+                high = middle
+            if high - low <= kit.GRID_UM:
+                break
+    return kit.snap(high)
+
+
+def _sink_share(folder, models, width, unit_ua, drain_v):
+    deck = "\n".join([
+        "* sink share",
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        "VDD VDD 0 1.2",
+        f"IU VDD G {unit_ua:g}u",
+        "XU G G 0 0 sg13_lv_nmos w=10u l=0.13u ng=1",
+        f"VU U 0 {drain_v:g}",
+        "XC U G 0 0 sg13_lv_nmos w=10u l=0.13u ng=1",
+        f"VS S 0 {drain_v:g}",
+        f"XS S G 0 0 sg13_lv_nmos w={width:g}u l=0.13u ng=1",
+        ".control", "op", "let share = i(VS) / i(VU)", "print share", ".endc", ".end", ""])
+    Path(folder, "sink.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "sink.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    for line in result.stdout.splitlines():
+        if line.strip().startswith("share ="):
+            return float(line.split("=")[1])
+    raise BiasError(f"ngspice gave no sink current for w = {width:g} um:\n{result.stdout[-400:]}{result.stderr[-400:]}")
+
+
+def check_units(design):
+    """Fail on a bias table whose counts cannot be drawn."""
+    for key in ("replica", "set_units", "lsb_units", "sense_copy", "sense_out"):
+        value = design.bias[key]
+        if not isinstance(value, int) or value < 1:
+            raise BiasError(f"bias.{key} must be a whole number of at least 1, got {value!r}")
+    if design.bias["offset_units"] < 0:
+        raise BiasError("bias.offset_units must not be negative")
+    if not math.isfinite(design.bias["sink_um"]) or not 2.0 <= design.bias["sink_um"] <= model.FINGER_UM:
+        raise BiasError(f"bias.sink_um of {design.bias['sink_um']} um is outside 2 to 10 um")

@@ -35,8 +35,9 @@ Each step reads files and writes files, so make rebuilds only what changed.
 |---|---|---|
 | gm/ID tables | `python -m circulator tables` | `build/tables/CORNER.npz` for each locked corner and crossing |
 | headroom | `python -m circulator headroom` | `build/tables/headroom.md`, the stack current from the tables against the architecture's table |
-| netlist | `python -m circulator netlist` | `cells/qcirc_2g4.spice` and the bench bias stand-in `benches/qcirc_2g4_bias.inc` |
-| layout | `$PYTHON_EXE -m circulator layout` | `build/gds/qcirc_2g4.gds` |
+| netlist | `python -m circulator netlist` | `cells/qcirc_2g4.spice`, the bias cell `cells/qcirc_2g4_bias.spice` and the servo bench's load `benches/servo_load.inc` |
+| layout | `$PYTHON_EXE -m circulator layout` | `build/gds/qcirc_2g4.gds` and `build/gds/qcirc_2g4_bias.gds` |
+| servo curve | `python -m circulator rail` | `design/qcirc_2g4_rail.toml`, the stack current against the engine's target as the servo nears its rail, and `build/rail/curve.md` |
 | guard-ring check | `make ringcheck` | a pass or a list of gates outside a closed tap loop |
 | well check | `make well` | `build/well/added/report.md`, the sparam figures with P_CG's well capacitance added |
 | S-parameters | `python -m circulator sparams FOLDER` | the figures of the sparam bench from its three .ac runs |
@@ -46,7 +47,7 @@ Each step reads files and writes files, so make rebuilds only what changed.
 | benchmark | `make benchmark` (`python -m circulator benchmark`) | `build/benchmark/report.md`: the engine against two grids and an ngspice loop, timed; CI does not run it |
 | scaling | `make scaling` (`python -m circulator scaling`) | `build/benchmark/scaling.md`: the engine's time with 1 to 8 corners and 3 or 6 variables; CI does not run it |
 
-The bias block with its trim and calibration loop and the hand-over views are not built yet.
+The trim DAC, the calibration loop and the hand-over views are not built yet.
 
 ## gm/ID tables
 
@@ -113,14 +114,16 @@ The specification is `specs/qcirc_2g4.toml`. It reads the corners, the band and 
 | fingers_cd, fingers_cg, fingers_cs | 10 µm fingers of M_CD, P_CG and M_CS (the tables hold only 10 µm fingers) |
 | r_t, r_l | R_T and R_L at the typical sheet |
 | c_ant, c_rx, c_txd, c_txs | coupling caps; C_ANT and C_RX are drawn as two pieces each |
-| stack_ma | stack target at tt, N times I_REF of the reference |
-| cs_share, cs_offset | the CS reference f I_stack − I_0, with I_0 in units of I_REF |
+| stack_ma | stack target at tt: N replicas, each at the set current, a whole number of tenths of I_REF |
+| cs_share, cs_offset | the CS reference f N I_sense − I_0 of all M units, with I_0 in units of I_REF |
 
-The model solves the operating point of the stack from the gm/ID tables at each corner: the beta-multiplier reference (M1 one finger and M2 four fingers, 1 µm long, R_B of rppd) gives I_REF at the corner's sheet resistance and temperature, the servo holds N I_REF or rails with M_CD's gate at VDD − 50 mV, P_CG's gate is at VSS, and the CS reference follows the stack. The engine solves these on arrays (`circulator/arrays.py`): every point of a finite-difference step, every corner and the trim codes 0, nominal and 15 go through one set of vectorised Newton iterations on the tables' L = 0.13 µm and 1 µm slices, with the derivatives of the tables' own cubic B-splines. The scalar solver of `circulator/model.py` (nested root searches on `Table.raw`) stays as the reference that the array solver is tested against.
+The model solves the operating point of the block with its own bias from the gm/ID tables at each corner. The beta-multiplier reference is solved with its PMOS mirror (M2's drain at VDD − V_SG(M3), M4's at M1's gate), which gives I_REF at the corner's sheet resistance and temperature. The stack's target is N replicas at the set current; the servo holds it less the measured shortfall at the headroom that it leaves, or rails at the least headroom at which the measured servo still holds (`design/qcirc_2g4_rail.toml`). P_CG's gate is at VSS. The CS reference is the sense stack's current, solved from the tables at the servo's output, times N f, less I_0, plus the trim, each copy with its drain's factor at the diode's V_GS. The engine solves these on arrays (`circulator/arrays.py`): every point of a finite-difference step, every corner and the trim codes 0, nominal and 15 go through one set of vectorised Newton iterations on the tables' L = 0.13 µm and 1 µm slices, with the derivatives of the tables' own cubic B-splines. The scalar solver of `circulator/model.py` (nested root searches on `Table.raw`) stays as the reference that the array solver is tested against, within 1e-7 V.
+
+After SLSQP, the engine writes the bias as whole fingers (`bias.realise`): I_REF is chosen so that a whole number of tenths of it per replica gives the stack target, I_0 and the trim LSB are whole tenths of I_REF in each CS unit, and N f / M is a whole number of fiftieths, the fingers of MP_SHARE against the 50 of MP_SENSE. R_B is then solved for that I_REF at tt, and the replica's sink is drawn by `bias.sink_width`. The point is checked again as written, and where the counts cost a row, the caps and resistors settle again around them.
 
 The small-signal model is a nodal solve. Each device is stamped as its full 4 × 4 conductance and non-reciprocal capacitance matrix, built from the tables' intrinsic entries scaled by its width, its overlaps and junctions rebuilt for its own finger count, and PSP's gate resistance on an inner gate node. The resistors and MIM caps take the corner's kit values (`circulator/passives.py`, fitted to ngspice runs of the kit's rppd and cap_cmim), each rppd adds its substrate capacitance, half at each end, and the layout adds P_CG's well from the kit's junction data and the wiring capacitance of the drawn cell. The 3-port Y-matrix and its S-parameters are computed for all cases at once.
 
-Each binding row must hold at every locked corner with the margin of the specification, M_CS and P_CG must stay 50 mV into saturation at the nominal trim code and at codes 0 and 15, the forward bias of P_CG's well is bounded, and the cell must fit the floorplan under the area limit. One evaluation of the four locked corners (operating points at three codes and the small-signal solve over the band) costs 12 to 16 ms of CPU, against 0.48 s for the nested scalar searches that the engine used before 2026-12-21 (`test_array_evaluation_against_the_scalar_one` prints the figure). SLSQP gets its constraint Jacobian from one batch of forward steps, one a variable.
+Each binding row must hold at every locked corner with the margin of the specification, M_CS and P_CG must stay 50 mV into saturation at the nominal trim code and at codes 0 and 15, the forward bias of P_CG's well is bounded, and the cell must fit the floorplan under the area limit. One evaluation of the four locked corners (operating points at three codes and the small-signal solve over the band) costs about 15 to 20 ms of CPU with the bias block's model, against 0.48 s for the nested scalar searches that the engine used before 2026-12-21 (`test_array_evaluation_against_the_scalar_one` prints the figure). SLSQP gets its constraint Jacobian from one batch of forward steps, one a variable.
 
 SLSQP over the twelve variables ends in different local optima from nearby starts: from the built-in start alone it ended at 14,840 µm² on 2026-12-21, and from seven starts spread about it by up to 1.25 times each variable (a fixed seed) at 12,888 to 13,920 µm². The engine therefore runs eight starts, one process each, and keeps the least area. From each start, a Nelder-Mead pass first raises the least slack to zero, and SLSQP then minimises the area; where its last iterate misses, the engine halves the segment from the least-area point that met every constraint towards that iterate 12 times and keeps the least area that holds. The finger counts are then rounded to the neighbour with the most slack, a Nelder-Mead pass restores any slack that rounding lost, SLSQP runs again over the four coupling caps alone, and each cap is finally shrunk in turn, by 12 halvings of its interval, as far as every constraint holds, and put on the 1 fF grid. A start whose point misses once it is rounded as the sizes file writes it is dropped. The last three steps came from the brute-force grid of the benchmark, which found smaller points than the engine twice (below). The trim LSB is then set so that the 16 codes cover the best CS current of every locked corner and 3 sigma of the CS mirror's mismatch, narrowed as far as the saturation margins at codes 0 and 15 need.
 
@@ -128,24 +131,24 @@ SLSQP over the twelve variables ends in different local optima from nearby start
 
 ### Results
 
-The run of 2026-12-21 (`make size`, from the built-in start and seven more) reached 12,905 µm² of gate and MIM area, against 15,395 µm² for the engine's sizes before the full capacitance matrix, in a cell of 187.3 µm square. Only P_CG's well on RXI is sized, because the tie at X met no point in any run of 2026-12-20 (doc/design_review.rst, E1). The trim range that covers every corner's best current and 3 sigma of mismatch would take M_CS or P_CG out of saturation at code 0 or 15, so the engine narrowed it to 50 % of that spread (LSB 1.52 I_REF), and ss_room wants code 41.2 against the 15 that the DAC has. The full report is `build/size/report.md`.
+The run of 2026-12-21 with the bias block (`make size`, from the built-in start and seven more, 6 of 8 starts ending with a point) reached 8,049 µm² of gate and MIM area, in a cell of 186.6 µm square: M_CD 22, P_CG 24 and M_CS 6 fingers of 10 µm, P_CG's well on RXI, R_T 125.7 Ω, R_L 169.5 Ω, C_ANT 5.09 pF, C_RX 4.23 pF, C_TXD 2.19 pF, C_TXS 0.50 pF, a 1.93 mA stack target and R_B of 3,876 Ω for 19.96 µA. The area fell from 12,905 µm² because the real servo rails within 2 mV of VDD instead of the 50 mV that the engine assumed before, so the slow corners carry more stack current. The trim range that would cover every corner's best current takes M_CS out of saturation at code 0 or 15, so the engine narrowed it to the least LSB that the DAC's fingers draw (0.60 I_REF), and every corner's best code lies past 15; the untrimmed is31 at the nominal code meets its row with the engine's 3 dB margin. The full report is `build/size/report.md`.
 
-| Corner | Path A | Path B | Apart | S31 | Best code, is31 | M_CS halved, best code, is31 | Power, output mirror doubled |
+| Corner | Path A | Path B | Apart | S31 | Best code, is31 | M_CS halved, best code, is31 | Power at 1.2 V, output mirror doubled |
 |---|---|---|---|---|---|---|---|
-| tt | −8.21 dB | −8.50 dB | 182.3° | −34.1 dB | 10, 36.0 dB | 15, 17.9 dB | 3.62 mW |
-| ss_hot | −9.41 dB | −10.49 dB | 184.0° | −26.9 dB | 12, 32.3 dB | 15, 18.3 dB | no operating point |
-| ss_room | −11.27 dB | −16.29 dB | 185.2° | −18.3 dB | 15, 27.0 dB | 15, 17.2 dB | no operating point |
-| ff_cold | −8.68 dB | −9.72 dB | 182.1° | −27.2 dB | 15, 37.1 dB | 15, 17.1 dB | 4.59 mW |
+| tt | −9.10 dB | −12.52 dB | 179.3° | −18.8 dB | 15, 20.6 dB | 15, 13.7 dB | 5.13 mW |
+| ss_hot | −9.41 dB | −12.72 dB | 180.1° | −19.4 dB | 15, 21.3 dB | 15, 14.1 dB | 4.06 mW |
+| ss_room | −10.61 dB | −15.33 dB | 180.2° | −18.2 dB | 15, 20.0 dB | 15, 14.6 dB | 3.27 mW |
+| ff_cold | −9.05 dB | −12.72 dB | 178.7° | −18.3 dB | 15, 19.8 dB | 15, 13.5 dB | 5.50 mW |
 
-Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. With M_CS halved the best code still gives 17.1 to 18.3 dB, so the fault "CS width halved" would not fail the is31 row when it is built (`test_halved_m_cs_prediction_against_ngspice` compares the prediction at tt with ngspice). Before 2026-12-21 the engine kept M_CS's full width in its small-signal model under this fault and predicted over 25 dB (doc/design_review.rst, E5). With the output mirror doubled, the CS reference goes negative at ss_hot and ss_room, because I_0 doubles while the railed stack cannot follow, and the model finds no operating point there.
+Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. With M_CS halved the best code gives 13.5 to 14.6 dB, so the fault "CS width halved" would fail the is31 row at every locked corner when it is built. With the output mirror doubled the power stays under 6 mW, because the stack rails at its headroom.
 
-At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.82 dB) and rl3 (5.31 dB) with the stack railed at 0.73 mA, ff at 85 °C misses rl2 (5.83 dB), and tt with bcs resistors misses rl2 (5.68 dB). sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with wcs resistors meet every row.
+At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.48 dB) and rl3 (5.75 dB) with the stack railed at 1.00 mA. ff at 85 °C, sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with either resistor extreme meet every row, tt with bcs resistors by 0.00 dB of rl2.
 
-The engine's model is compared with the sparam bench on the written netlist in `tests/test_engine.py`, at tt, where the servo regulates, and at ss_room, where it rails. At every point of the band the transmission and return-loss entries of S must agree within 0.05 dB and the isolation entries within 0.5 dB; on the sizes of 2026-12-21 the worst entry was S22, 0.010 dB at tt and 0.011 dB at ss_room, and no isolation entry differed by more than 0.006 dB. The stack current must agree within 1 %, V(X) and V(RXI) within 10 mV, the transconductances within 3 % and the port impedances within 10 %. Each device's capacitance matrix is compared with an ngspice .ac of M_CD and P_CG at their tt operating points, entry by entry within 3 % (all within 0.1 % on 2026-12-21), and a copy with the gate and drain rows swapped must fail that check.
+The engine's model is compared with the sparam bench on the written netlist in `tests/test_engine.py`, at tt, where the servo regulates, and at ss_room, where it rails. At every point of the band the transmission and return-loss entries of S must agree within 0.05 dB and the isolation entries within 0.5 dB. I_REF (as R_B's voltage) must agree within 2 %, the replica's current within 3 % and the stack current within 5 %, V(X) within 20 mV and V(RXI) within 30 mV, the transconductances within 3 % and the port impedances within 10 %. On the present sizes in ngspice on the schematic with the real bias (`bench.simulate`, 2026-12-21), every binding row lies within 0.04 dB of the engine's prediction at the four locked corners, is31 within 0.1 dB and the power within 0.03 mW. Each device's capacitance matrix is compared with an ngspice .ac of M_CD and P_CG at their tt operating points, entry by entry within 3 %, and a copy with the gate and drain rows swapped must fail that check.
 
 ## The engine against brute force and an ngspice loop
 
-`make benchmark` (`python -m circulator benchmark`) measures the engine on this block; it is a benchmark, and CI does not run it. The last run of 2026-12-21 on 8 cores took 12 min 25 s and wrote `build/benchmark/report.md`; the figures below are from it, on the sizes of `design/qcirc_2g4.toml` (12,905 µm²).
+`make benchmark` (`python -m circulator benchmark`) measures the engine on this block; it is a benchmark, and CI does not run it. The last run, of 2026-12-21 on 8 cores, took 12 min 25 s and wrote `build/benchmark/report.md`; the figures below are from it, on the sizes of 12,905 µm² before the bias block, with the bench stand-in. It has not run on the present sizes.
 
 **Brute force.** `python -m circulator grid` judges every point of a grid over the coupling caps and the finger counts of M_CD and P_CG, with the other variables at the engine's values, by the engine's own model at the four locked corners and with the specification's margins, and keeps the least area that meets every constraint. Each finger pair's operating points are shared by its cap combinations. The bypass cap is not a variable: the floorplan fixes it at 10 pF, and the engine's area leaves it out.
 
@@ -163,7 +166,7 @@ Values clipped to a bound merge, so an axis may hold fewer than six (C_TXS sits 
 | ss_room | −7.90 | −7.70 | 18.29 | 6.94 | 8.18 | 6.10 | 1.43 |
 | ff_cold | −7.90 | −7.31 | 27.13 | 7.51 | 6.21 | 8.04 | 2.31 |
 
-These agree with the engine's predictions in the Status table below within 0.01 dB. The grid beat the engine twice before 2026-12-21, and both cases are kept in `tests/cases/` with a test that the engine's sizes need no more area: around the engine's sizes of 16,490 µm² the fine grid found 16,428 µm² with C_TXD 2 % smaller (`grid_least.toml`), which led to the cap polish; around the polished 15,728 µm² it found 15,638 µm² by trading C_ANT against C_RX (`grid_least_polished.toml`), which led to the segment search and the caps-only SLSQP (doc/design_review.rst, E6).
+These agreed with the engine's predictions within 0.01 dB. The grid beat the engine twice before 2026-12-21: around the engine's sizes of 16,490 µm² the fine grid found 16,428 µm² with C_TXD 2 % smaller, which led to the cap polish, and around the polished 15,728 µm² it found 15,638 µm² by trading C_ANT against C_RX, which led to the segment search and the caps-only SLSQP (doc/design_review.rst, E6). Those sizes files held no bias counts. Around the present sizes the fine grid (0.94 to 1.04 in 2 % steps, fingers −3 to +2) finds no point of less area than the engine's 8,049 µm² (`tests/cases/grid_least.toml`, the engine's own point). Around two earlier sizings with the bias block, on 2026-12-21, it found points 0.7 % smaller (8,032 against 8,086 µm² and 7,984 against 8,039 µm²), so the eight starts do not always reach the least area; the sense mirror changed after those runs, and under the present model neither grid has a point that meets every constraint.
 
 **ngspice loop.** `circulator/loop.py` runs SLSQP over the same six variables (the finger counts continuous, the netlist's fingers rounded) with both benches at the four locked corners for every evaluation, on netlists with the specification's wiring caps and P_CG's well, one ngspice run a core at most and one thread a run. It judges the rows and the power with the specification's margins; the saturation and forward-bias constraints of the engine come from its model and have no bench yet. The engine and the loop start from the same point (the engine's, with C_ANT, C_TXD and C_TXS 20 % larger: 14,130 µm²), with the same SLSQP options and at most 30 iterations:
 
@@ -211,23 +214,40 @@ The figures include the table stacking, which dominates the short 8-corner run w
 | RX | out | receiver, 50 Ω, AC-coupled |
 | VDD | supply | 1.2 V ± 5 % from a regulated rail |
 | VSS | supply | ground and substrate |
-| VB_CD, VB_CS | in | gate biases of M_CD and M_CS, driven from the benches until the bias block lands |
 
-P_CG's gate is tied to VSS inside the cell, on a Metal4 strap to M_CS's VSS stack.
+P_CG's gate is tied to VSS inside the cell, on a Metal4 strap to M_CS's VSS stack. The block instantiates its bias cell, `qcirc_2g4_bias`, which `signoff` also checks as a cell of its own, and joins the cell's replica gate VG to its servo output VB_CD.
+
+## Bias
+
+The bias cell holds every bias of the core, and no ideal element.
+
+| Part | Devices | What it does |
+|---|---|---|
+| reference | M1 (one 10 µm finger, 1 µm long), M2 (four), R_B (rppd), PMOS mirror M3 and M4 (ten 1 µm fingers each) | a beta multiplier: I_REF in R_B holds the reference's gm R_B constant |
+| start-up | MS_PULL, MS_SENSE, MS_KICK | while M1's gate is low, MS_KICK pulls the mirror's gate down into M1 |
+| output mirror | MP_SET, MP_TAIL, MP_LOAD, MP_FEED, MP_TRIM (1 µm fingers, ten to one I_REF) | copies of I_REF for the set current, the OTA and I_0, and the fixed trim share of the nominal code |
+| replica | MR_CD and PR_CG (one finger of M_CD and of P_CG), RR_L (N R_L) and MR_SINK | one N-th of the stack, with a copy of the RXI load, so that the replica's P_CG sits at the main one's V_SD and body bias |
+| set branch | MP_SET into RF_L and MF_SINK, the same load | the voltage that the replica's RXI must reach when it carries I_SET |
+| servo | a two-stage OTA (PMOS pair, NMOS mirror, NMOS second stage with MP_LOAD), Miller C_C with R_Z, and MC_DEC on its output | moves VB_CD until the replica's RXI equals the set branch's, so the stack carries N I_SET; its output pulls up to within 0.1 mV of VDD when it rails |
+| sense stack | MS_CD and PS_CG (one 10 µm finger each), MS_DIODE and MS_COPY (four 10 µm fingers, 1 µm long), MP_SENSE (50 fingers of 1 µm) and MP_SHARE | the share f of the stack's current that feeds the CS reference, which follows the stack when the servo rails |
+| CS reference | MP_SHARE + MP_TRIM − MN_OFFSET into M_CSD, one CS unit in the core | f I_rep − I_0 plus the trim, mirrored 1:M into M_CS |
+
+Every ratio is a count of equal fingers, because the kit's PSP cards do not scale a finger's current with its width (a 40 µm NMOS finger at L = 1 µm carries 5.6 times a 10 µm one). The replica's sink is the one device of its own width: it must carry M/N of a CS unit, and `bias.sink_width` finds that width by ngspice bisection at tt for the unit's current and V(RXI) there. The sizing engine writes the counts into the sizes file, solves the reference with its PMOS mirror, models the sense stack from the tables, and takes the stack current on the measured servo curve (`design/qcirc_2g4_rail.toml`): it rails at the least headroom at which the servo still holds, and where it holds the stack is short of its target by the measured shortfall. `python -m circulator rail` measures that curve on the schematic by sweeping VDD at every locked corner with 0 V sources in the drains of M_CD, the replica and MP_SET and in R_B.
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks that `signoff` runs at every locked corner. Until the bias block exists, the benches bias the cell from `benches/qcirc_2g4_bias.inc`, which is generated from the sizes file and follows the sizing engine's model:
+The benches in `benches/` are plain ngspice decks that `signoff` runs at every locked corner.
 
-| Part | Stand-in |
-|---|---|
-| reference | a beta multiplier of kit devices (M1 one 10 µm finger, M2 four, 1 µm long, R_B of rppd) with an ideal 1:1 mirror and a start-up that injects current only below 0.2 V |
-| VB_CD | a DC source that starts at the rail, VDD − 50 mV; where the stack carries more than N times I_REF there, the bench's servo search moves it to where the stack carries N I_REF |
-| VB_CS | one M_CS unit as a diode, fed with (f I_stack − I_0 + code LSB) / M, where I_0 and the LSB are multiples of I_REF, and I_stack is the sensed stack current after a 1 Ω, 1 F low-pass |
+| Bench | Cell | Figures |
+|---|---|---|
+| sparam | qcirc_2g4 | the S-parameter rows, with the nominal trim code until the calibration loop lands; it prints `vb_cd_v`, `vb_cs_v`, `vx_v` and `vrxi_v` |
+| power | qcirc_2g4 | `power_mw` of the block with its own bias, at 1.2 V as the power row asks |
+| reference | qcirc_2g4 | `startup_us` from VDD ramps of 1 µs and 100 µs, and `iref_error_pct` against the sizes file's prediction for the corner |
+| servo | qcirc_2g4_bias | `servo_pm_deg` and `servo_ugf_mhz` of the servo's loop, and the probe's `servo_offset_mv` |
 
-The real CS reference follows the replica stack, which carries no signal. Until 2026-12-21 the stand-in fed the sensed stack current straight into the CS reference, so at 2.4 GHz the stack's signal current reached M_CS's gate through the diode and R_GS, a path that the real bias does not have: on the sizes of 2026-12-21 it moved is31 at tt by 1.0 dB and rl1 by 0.09 dB against the same bench with the reference held at its DC value. The low-pass removes that path and leaves the operating point as it was.
+The reference bench takes R_B's voltage for I_REF. startup_us runs from VDD reaching 90 % of its final value until that voltage last enters ±5 % of its own final value, and a run that ends below half the predicted value prints twice its transient (`circulator/startup.py`). The simulated beta multiplier leaves its zero-current state by itself, because its loop gain there is K in weak inversion, so the bench holds the mirror's gate at VDD and M1's gate at VSS through 1 kΩ until VDD reaches 90 %, as leakage and coupling can in silicon. Without its start-up device the reference then needs up to 13 µs at ff_cold, and the startup row fails.
 
-The servo search is in the `.control` block of both benches, between the lines `* servo search:` and `* end of the servo search`. The stack current rises with VB_CD, so the search runs one operating point at the rail and, if the stack carries more than its target there, halves the interval from 0 V to the rail 20 times, which holds VB_CD to about 1 µV. Each step is a plain operating point with VB_CD fixed, so there is no loop for ngspice's Newton solver to find, and a bench never falls back to ngspice's transient stepping (in `signoff run` of 2026-12-21, none of the 4 corner runs and 40 mismatch samples did). An earlier stand-in with an ideal integrating servo found no operating point at ss_room in some runs, and its 1 F integrator left the fallback's answer unsettled. The bench prints `vb_cd_v`, `vx_v`, `vrxi_v` and `istack_ma`, so you can see where the servo rails. The trim code is the sizes file's nominal code until the calibration loop lands.
+The servo bench breaks the loop between the OTA's output and the replica's gate with a 0 V source and a 0 A current source, and runs .ac once with each (Middlebrook's double injection, `circulator/loopgain.py`). The bench loads the OTA's output with R_GD, C_TXD and M_CD of the block's sizes, and VB_CS with the diode unit, R_GS, C_TXS and M_CS (`benches/servo_load.inc`, written with the netlist). Where the servo rails, its loop is open, so the probe's DC offset lifts the replica's gate until the OTA's output sits 50 mV under VDD and the loop regulates. The phase margin is a row of the project's own configuration (at least 45°).
 
 The sparam bench drives each port in turn from a 1 V source behind 50 Ω, and `python -m circulator sparams` computes the S-matrix as S_ij = 2 V_i − δ_ij. Each figure is the worst point of the band from `fstart` to `fstop` in 10 MHz steps. The tests compare this matrix with ngspice's own `.sp` and with scikit-rf's conversion of the Y-matrix of the same cell.
 
@@ -235,20 +255,20 @@ The sparam bench drives each port in turn from a 1 V source behind 50 Ω, and `p
 
 The cell is extracted with wire resistance (`parasitics = "rc"`), because the gate feeds and the X and RXI straps are tens of micrometres long. Magic's IHP extraction rules give n-wells no capacitance to the substrate, so the well of P_CG, which sits on RXI, is missing from the extracted netlist. `make well` stands in for it, and CI runs it:
 
-1. `$PYTHON_EXE -m circulator well-area` measures the merged NWell of the GDS. The step accepts exactly one well, because P_CG's is the only one drawn so far.
+1. `$PYTHON_EXE -m circulator well-area` measures the merged NWell of the GDS, leaving out the bias cell (`--skip qcirc_2g4_bias`), whose PMOS wells sit on VDD, RXR and RXS. The step accepts exactly one well, P_CG's.
 2. `signoff sim ... sparam --samples 0` runs the sparam bench on the extracted netlist at every locked corner.
-3. `python -m circulator well` computes the well's capacitance at each corner's voltage on the well's net (`vx_v` or `vrxi_v` of the bench) and temperature, adds it between the PMOS bulk net and VSS in a copy of each run's netlist, runs ngspice again and judges the binding sparam rows. It fails on a missed row that is not in `signoff/pending`.
+3. `python -m circulator well` computes the well's capacitance at each corner's voltage on the well's net (`vx_v` or `vrxi_v` of the bench) and temperature, adds it between P_CG's bulk net (of the PMOS wells off VDD, the one with the most PMOS width) and VSS in a copy of each run's netlist, runs ngspice again and judges the binding sparam rows. It fails on a missed row that is not in `signoff/pending`.
 
 The capacitance comes from the kit's n-well junction data in `diodes.lib`, the area, sidewall and corner terms of the isolation box's n-well (`ddnwpsub` at xd = 0), with SPICE's temperature update. The kit has no plain n-well diode with area and perimeter terms. The ESD cells' substrate diode gives about 0.4 times as much for the same well, so the figure errs high. `tests/test_well.py` compares the formula with a hand value and with an ngspice .ac of the kit's diode.
 
 | Corner | V(RXI) | Temperature | Well capacitance |
 |---|---|---|---|
-| tt | 0.265 V | 27 °C | 48.8 fF |
-| ss_hot | 0.272 V | 85 °C | 50.6 fF |
-| ss_room | 0.203 V | 27 °C | 50.2 fF |
-| ff_cold | 0.212 V | −40 °C | 44.7 fF |
+| tt | 0.263 V | 27 °C | 47.2 fF |
+| ss_hot | 0.275 V | 85 °C | 48.8 fF |
+| ss_room | 0.202 V | 27 °C | 48.5 fF |
+| ff_cold | 0.224 V | −40 °C | 43.0 fF |
 
-The well is 275.0 µm² with a perimeter of 66.7 µm (`make well` on 2026-12-21, sizes of 12,905 µm²).
+The well is 259.8 µm² with a perimeter of 64.7 µm (`make well` on 2026-12-21, sizes of 8,049 µm²). With it, every binding row still holds at the four locked corners; it costs up to 0.08 dB of t32 and 0.30 dB of rl3, whose least figure is then 6.33 dB at ss_room.
 
 ### Wire resistance
 
@@ -256,29 +276,29 @@ Shorting the extracted resistors net by net in copies of the ss_room run of 2026
 
 ## Status
 
-The figures below are on the sizes that `make size` wrote on 2026-12-21 (`design/qcirc_2g4.toml`: M_CD 26, P_CG 26 and M_CS 15 fingers of 10 µm, P_CG's well on RXI, R_T 121.2 Ω, R_L 194.5 Ω, C_ANT 5.76 pF, C_RX 10.08 pF, C_TXD 2.93 pF, C_TXS 0.50 pF, a 2.04 mA stack target). Each cell gives the engine's prediction (with the wiring capacitance and P_CG's well) and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view, run on 2026-12-21; `make well` adds P_CG's well to the extracted runs, and its figure follows in brackets where it changes the row by more than 0.02 dB.
+The figures below are on the sizes that `make size` wrote on 2026-12-21 with the bias block (`design/qcirc_2g4.toml`, 8,049 µm², see Results). Each cell gives the engine's prediction and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view with the block's own bias, run on 2026-12-21. The power row is judged at 1.2 V at every corner, while the engine predicts at the corner's own supply.
 
 | Figure | Limit | tt | ss_hot | ss_room | ff_cold |
 |---|---|---|---|---|---|
-| t21_db | ≥ −8 | −7.34 / −7.25 | −7.25 / −7.22 | −7.90 / −7.87 | −7.89 / −7.76 |
-| t32_db | ≥ −8 | −7.50 / −7.53 (−7.59) | −7.65 / −7.66 (−7.73) | −7.70 / −7.69 (−7.76) | −7.31 / −7.33 (−7.39) |
-| is31_db, untrimmed | ≥ 15 | 33.3 / 29.3 (29.4) | 26.7 / 24.1 (24.2) | 18.3 / 17.6 | 27.1 / 25.3 (25.4) |
-| rl1_db | ≥ 6 | 6.88 / 6.67 | 6.33 / 6.15 | 6.94 / 6.72 | 7.51 / 7.28 |
-| rl2_db | ≥ 6 | 6.20 / 6.51 | 7.23 / 7.66 | 8.17 / 8.64 | 6.21 / 6.51 |
-| rl3_db | ≥ 6 | 7.90 / 8.32 (8.00) | 6.78 / 7.05 (6.80) | 6.10 / 6.33 (6.12) | 8.04 / 8.45 (8.15) |
-| stack current (mA) | | 2.04 / 2.04 | 1.75 railed / 1.72 | 1.22 railed / 1.20 | 1.76 / 1.76 |
-| power_mw | ≤ 6 | 2.55 / 2.55 | 2.07 / 2.81 | 1.44 / 2.18 | 2.31 / 2.20 |
+| t21_db | ≥ −8 | −7.44 / −7.25 | −7.15 / −7.10 | −7.73 / −7.72 | −7.89 / −7.65 |
+| t32_db | ≥ −8 | −7.46 / −7.39 | −7.61 / −7.55 | −7.70 / −7.67 | −7.31 / −7.24 |
+| is31_db, nominal code 8 | ≥ 15 | 18.8 / 18.7 | 19.4 / 19.4 | 18.1 / 18.2 | 18.2 / 18.1 |
+| rl1_db | ≥ 6 | 6.96 / 6.66 | 6.36 / 6.12 | 6.97 / 6.69 | 7.63 / 7.28 |
+| rl2_db | ≥ 6 | 6.46 / 6.90 | 6.95 / 7.61 | 7.37 / 8.19 | 6.10 / 6.52 |
+| rl3_db | ≥ 6 | 6.80 / 7.39 | 6.41 / 6.84 | 6.19 / 6.59 | 7.05 / 7.67 |
+| power_mw | ≤ 6 | 3.00 / 2.95 | 2.82 / 3.05 | 2.19 / 2.74 | 2.98 / 2.72 |
+| startup_us, 1 µs and 100 µs ramps | ≤ 10 | / 0.06, 1.40 | / 0.07, 2.09 | / 0.07, 2.73 | / 0.05, 0.77 |
+| iref_error_pct (stretch) | ±10 | / −0.79 | / −0.92 | / −1.16 | / −0.70 |
+| servo_pm_deg (the project's own row) | ≥ 45 | / 63.4 | / 72.1 | / 69.1 | / 56.1 |
 
-The power bench runs every corner at the bench's VDD of 1.2 V, while the engine predicts at the corner's own supply. Every binding row holds at the four locked corners on the extracted view, with and without the well; the least margins are rl3 0.12 dB and t21 0.13 dB at ss_room with the well, and rl1 0.15 dB at ss_hot. The cell is 187.3 µm square (35,081 µm², limit 40,000 µm²) and passes DRC, LVS and extraction, and the three layout faults are each caught by LVS, DRC and the guard-ring check. The wiring capacitance of this cell, measured again with `python -m circulator parasitics`, is at or under the specification's on every net to AC ground but RX, which is 1 % lower; of the couplings, RX to RXI is 2.4 fF (21 %) higher and ANT to X 3.3 fF lower. The specification's figures came from the cell drawn from the sizes of 15,472 µm².
+Every binding row holds at the four locked corners on the extracted view with the block's own bias; the least margins there are rl1 0.12 dB at ss_hot and t21 0.28 dB at ss_room. The servo's unity-gain frequency is 3.6 to 10.9 MHz; at ss_hot and ss_room, where the servo nearly rails or rails, the bench lifts the replica's gate by 48 and 87 mV to measure the loop 50 mV under its rail. The block is 186.6 µm square (34,834 µm², limit 40,000 µm²), and it and its bias cell pass DRC, LVS and extraction. The three layout faults are each caught by LVS, DRC and the guard-ring check, and the start-up device's removal by the startup row.
 
-The model predicts the untrimmed is31 up to 4 dB above the extracted view (33.3 against 29.3 dB at tt), because the isolation is the difference of two nearly equal paths and the wiring's resistance, which the model leaves out, moves their balance.
-
-Under the railed bias at ss_room the stack carries 1.22 mA of its 2.06 mA target (`test_railed_bias[ss_room]`, schematic). With VB_CD pinned at VDD − 50 mV at tt, where the servo normally regulates, the stack runs at 3.28 mA and rl2 falls to 4.78 dB (`tests:tt_pinned_bias`).
+`tests/test_servo.py` compares the servo's phase margin at tt (64.3° from the loop gain, on the schematic) with the overshoot of the replica's RXI after a 1 µA step into the set branch (7.9 %, a second-order margin of 61.0°).
 
 The rows and faults that are still open are listed in `signoff/pending`. Some open items cannot stand there, because `signoff` refuses a pending row under which nothing fails:
 
-- The is31 row is met at every corner without trim, so it is not listed, although the calibration loop that the row names does not exist yet.
-- The p1db, nf, iref and yield stretch rows have no bench yet and are reported as not measured; each stands in `signoff/pending` as a benches: row. is23 misses its stretch limit (19.28 dB against 20 dB at ss_hot, 2026-12-21).
-- The faults "CS width halved" and "reference mirror ratio doubled" are not built, because the trim and the reference they need do not exist yet. They stand in `signoff/pending` as faults: rows, and the engine's predictions for them are in `build/size/report.md`.
+- The is31 row is met at every corner at the nominal trim code, so it is not listed, although the calibration loop that the row names does not exist yet. Every corner's best code lies past the 15 that the DAC will have, so the trim range is for the trim issue to set.
+- The p1db, nf and yield stretch rows have no bench yet and are reported as not measured; each stands in `signoff/pending` as a benches: row. is23 misses its stretch limit (19.37 dB against 20 dB at ss_hot).
+- The fault "CS width halved" is not built, because the trim it needs does not exist yet. The fault "reference mirror ratio doubled" is built and not caught: the engine predicts 5.13, 4.06, 3.27 and 5.50 mW at 1.2 V at tt, ss_hot, ss_room and ff_cold, and the faulted extracted view measured 4.48, 3.58, 2.87 and 5.20 mW in the run of 2026-12-21; both stand in `signoff/pending`. The engine's figure is the schematic's (5.09 mW at tt in ngspice); the extracted view of the faulted cell regulates its servo about 30 mV under the rail at tt, where the schematic's rails, and the cause was not isolated.
 - `signoff sim` exits 1 whenever a row misses or is not measured, so `make schematic` stops after its first bench while the trim rows are open, and CI does not run it yet.
-- The schematic view has no n-well capacitance either, because the kit's MOS model has none for the well to the substrate.
+- The schematic view has no n-well capacitance either, because the kit's MOS model has none for the well to the substrate. The wells of the bias cell's replica and sense P_CG (on RXR and RXS) are missing from the extracted view as well, and `make well` adds only P_CG's.
