@@ -210,9 +210,9 @@ Findings of the sizing engine
      - The engine solves the reference with M3 and M4 (``model.reference_current``). The reference bench prints iref_error_pct against the engine's figure.
      - ``iref_error_pct`` of the reference bench (0.7 % on the schematic at every locked corner) and ``test_operating_point_against_ngspice``.
    * - E13
-     - The simulated beta multiplier leaves its zero-current state by itself, because in weak inversion its loop gain there is K. Without its start-up device it still started within 2.4 us of a supply ramp, so the startup row could not see a missing start-up device.
+     - The simulated beta multiplier leaves its zero-current state by itself, because in weak inversion its loop gain there is K. Without its start-up device it still started within a few microseconds of a supply ramp on the schematic, so the startup row could not see a missing start-up device.
      - serious
-     - The reference bench holds the mirror's gate at VDD and M1's gate at VSS through 1 kohm until VDD reaches 90 %, as leakage and coupling can in silicon, and then releases them. The honest reference starts in at most 2.4 us, and without its start-up device it needs up to 13 us at ff_cold.
+     - The reference bench holds the mirror's gate at VDD and M1's gate at VSS through 1 kohm until VDD reaches 90 %, as leakage and coupling can in silicon, and then releases them. The honest reference starts in at most 2.7 us, and without its start-up device it needs up to 15.5 us at ff_cold and 12.7 us at ss_room on the extracted view.
      - The [[fault]] ``startup_removed`` and the startup row.
    * - E14
      - The engine took the stack current on a railed servo at VB_CD = VDD - 50 mV. The OTA's PMOS load pulls its output to within 0.1 mV of VDD when it rails, and the servo holds the stack within 1 to 3 % of its target down to about 2 mV of headroom.

@@ -245,7 +245,7 @@ The benches in `benches/` are plain ngspice decks that `signoff` runs at every l
 | reference | qcirc_2g4 | `startup_us` from VDD ramps of 1 µs and 100 µs, and `iref_error_pct` against the sizes file's prediction for the corner |
 | servo | qcirc_2g4_bias | `servo_pm_deg` and `servo_ugf_mhz` of the servo's loop, and the probe's `servo_offset_mv` |
 
-The reference bench takes R_B's voltage for I_REF. startup_us runs from VDD reaching 90 % of its final value until that voltage last enters ±5 % of its own final value, and a run that ends below half the predicted value prints twice its transient (`circulator/startup.py`). The simulated beta multiplier leaves its zero-current state by itself, because its loop gain there is K in weak inversion, so the bench holds the mirror's gate at VDD and M1's gate at VSS through 1 kΩ until VDD reaches 90 %, as leakage and coupling can in silicon. Without its start-up device the reference then needs up to 13 µs at ff_cold, and the startup row fails.
+The reference bench takes R_B's voltage for I_REF. startup_us runs from VDD reaching 90 % of its final value until that voltage last enters ±5 % of its own final value, and a run that ends below half the predicted value prints twice its transient (`circulator/startup.py`). The simulated beta multiplier leaves its zero-current state by itself, because its loop gain there is K in weak inversion, so the bench holds the mirror's gate at VDD and M1's gate at VSS through 1 kΩ until VDD reaches 90 %, as leakage and coupling can in silicon. Without its start-up device the reference then needs up to 15.5 µs at ff_cold and 12.7 µs at ss_room on the extracted view, and the startup row fails (the fault `startup_removed`, sign-off of 2026-12-21).
 
 The servo bench breaks the loop between the OTA's output and the replica's gate with a 0 V source and a 0 A current source, and runs .ac once with each (Middlebrook's double injection, `circulator/loopgain.py`). The bench loads the OTA's output with R_GD, C_TXD and M_CD of the block's sizes, and VB_CS with the diode unit, R_GS, C_TXS and M_CS (`benches/servo_load.inc`, written with the netlist). Where the servo rails, its loop is open, so the probe's DC offset lifts the replica's gate until the OTA's output sits 50 mV under VDD and the loop regulates. The phase margin is a row of the project's own configuration (at least 45°).
 
