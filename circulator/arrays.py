@@ -25,20 +25,16 @@ POWERS = np.arange(4)[:, None, None]
 PICKS = np.array([[0, 0, 0], [1, 0, 0], [0, 1, 0], [0, 0, 1]])
 
 # the scalar solver's brackets and guards
-REFERENCE_LOW, REFERENCE_HIGH = 0.25, 1.2
-REFERENCE_HEADROOM = 0.05
 P_CG_HEADROOM = 0.03
 RAILED_LOW = 0.25
 M_CD_HEADROOM = 0.05
 
 # Newton's limits. A loop stops once every step is under its tolerance and then
 # takes that last step, which leaves an error of the order of the step squared.
-SCAN = 49
 ITERATIONS = 25
 SETTLED = 1e-4
 SETTLED_LOG = 5e-4
 TINY = 1e-30
-LOG_REF_K = float(np.log(model.REF_K))
 
 # a job's columns
 POINT_FIELDS = ("fingers_cd", "fingers_cg", "fingers_cs", "stack_ma", "cs_share", "cs_offset", "trim_lsb",
