@@ -18,7 +18,7 @@ TABLES     := build/tables
 HEADROOM   := $(TABLES)/headroom.md
 LIMITS     := signoff/$(BLOCK).limits.toml
 
-.PHONY: all tables size benchmark scaling netlist layout ringcheck well schematic signoff test clean
+.PHONY: all tables size benchmark scaling netlist layout ringcheck well schematic signoff test pytest clean
 
 all: tables signoff
 
@@ -78,10 +78,15 @@ schematic: $(NETLIST)
 signoff: ringcheck well
 	signoff run signoff/$(BLOCK).toml
 
-# run the tests, then the sign-off
-test: tables ringcheck well | $(STAMP)
-	$(PYTHON) -m pytest -v tests
+# run the well check and the tests side by side, then the sign-off
+test: tables ringcheck | $(STAMP)
+	$(MAKE) --no-print-directory -j2 well pytest
 	signoff run signoff/$(BLOCK).toml
+
+pytest: | $(STAMP)
+	$(PYTHON) -m pytest -v tests
 
 clean:
 	rm -rf build
+
+include rtl/Makefile.inc

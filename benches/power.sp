@@ -1,6 +1,7 @@
 * qcirc_2g4 supply power
 
-Xdut TX ANT RX VDD 0 qcirc_2g4
+* TRIM at code 15, whose trim copies draw the most current
+Xdut TX ANT RX VDD 0 VDD VDD VDD VDD qcirc_2g4
 
 * supply and port terminations
 VDD VDD 0 {vdd}

@@ -1,6 +1,7 @@
 * qcirc_2g4 reference start-up from VDD ramps of 1 us and 100 us
 
-Xdut TX ANT RX VDD 0 qcirc_2g4
+* TRIM at the nominal code 8
+Xdut TX ANT RX VDD 0 0 0 0 VDD qcirc_2g4
 
 * supply ramp from 0 V, and the port terminations
 .param ramp = 1u

@@ -1,6 +1,7 @@
 * qcirc_2g4 servo loop gain by double injection between the OTA's output and the replica's gate
 
-Xbias VDD 0 VB_CD VG VB_CS qcirc_2g4_bias
+* TRIM at the nominal code 8
+Xbias VDD 0 VB_CD VG VB_CS 0 0 0 VDD qcirc_2g4_bias
 Xload VDD VB_CD VB_CS servo_load
 .include benches/servo_load.inc
 VDD VDD 0 {vdd}

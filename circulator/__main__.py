@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit, netlist, sizes
@@ -33,7 +34,7 @@ def run_layout(args):
 
 def run_sparams(args):
     from . import sparams
-    sparams.report(args.folder)
+    sparams.report(args.folder, args.vdd)
 
 
 def run_well_area(args):
@@ -46,15 +47,15 @@ def run_well_area(args):
 
 
 def run_well(args):
-    from . import sparams, well
+    from . import well
     data = well.junction()
     area, perimeter = well.read_geometry(args.geometry)
     corners, rows = well.limits(args.limits)
     keys = well.pending_keys(args.pending)
     print(f"well: {area:g} um2, {perimeter:g} um, from {args.geometry}")
 
-    # repeat each corner's run with the well added
-    plain, added, lines = {}, {}, []
+    # find each corner's well, then repeat the corners' runs with it added, side by side
+    plain, added, lines, jobs = {}, {}, [], {}
     for corner, temp in corners.items():
         source = Path(args.runs) / corner
         log = source / "run.log"
@@ -70,10 +71,15 @@ def run_well(args):
             raise well.WellError(f"{source}: the well sits on {tie}, and the bench prints no voltage for it")
         volts = well.printed(log.read_text(), well.PRINTED[tie], log)
         farads = well.capacitance(area, perimeter, volts, temp, data)
-        plain[corner] = sparams.figures(sparams.s_matrix(sparams.load(source)[1]))
-        net, added[corner] = well.rerun(source, Path(args.out) / corner, args.cell, farads)
-        lines.append(f"| {corner} | {volts:.3f} | {temp:g} | {farads * 1e15:.2f} | {net} |")
-        print(f"well: {corner}, {volts:.3f} V on the well at {temp:g} C, {farads * 1e15:.2f} fF on {net}")
+        plain[corner] = well.figures_of(source)
+        jobs[corner] = (source, volts, temp, farads)
+    with ThreadPoolExecutor(max_workers=len(jobs) or 1) as pool:
+        found = {corner: pool.submit(well.rerun, source, Path(args.out) / corner, args.cell, farads)
+                 for corner, (source, _, _, farads) in jobs.items()}
+        for corner, (_, volts, temp, farads) in jobs.items():
+            net, added[corner] = found[corner].result()
+            lines.append(f"| {corner} | {volts:.3f} | {temp:g} | {farads * 1e15:.2f} | {net} |")
+            print(f"well: {corner}, {volts:.3f} V on the well at {temp:g} C, {farads * 1e15:.2f} fF on {net}")
 
     # judge the binding rows
     report = ["| Corner | Well voltage (V) | Temperature (C) | Well (fF) | Net |", "|---|---|---|---|---|", *lines, "",
@@ -318,7 +324,8 @@ def main(argv=None):
     step.set_defaults(run=run_layout)
 
     step = steps.add_parser("sparams", help="S-parameter figures from the .ac runs of the sparam bench")
-    step.add_argument("folder", nargs="?", help="folder of the three port runs (default: $SIGNOFF_DIR)")
+    step.add_argument("folder", nargs="?", help="folder of the bench's runs (default: $SIGNOFF_DIR)")
+    step.add_argument("--vdd", type=float, help="the run's supply in V (default: $SIGNOFF_VDD)")
     step.set_defaults(run=run_sparams)
 
     step = steps.add_parser("well-area", help="measure the n-wells of a drawn cell (run under $PYTHON_EXE)")

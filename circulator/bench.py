@@ -32,9 +32,28 @@ def header(corner, cell, bias):
     ]) + "\n"
 
 
-def deck(name, corner, cell, bias):
-    """A bench of benches/ with the corner's header and the written cells."""
+LOOP_START = "* run the calibration loop\n"
+LOOP_END = "* drive TRIM with the loop's code\n"
+
+
+def fixed_code(text, code):
+    """The sparam bench with its calibration loop replaced by a fixed code, for runs that compare the
+    engine's figures at one code with ngspice's."""
+    if not (isinstance(code, int) and 0 <= code < 16):
+        raise BenchError(f"no trim code {code!r}")
+    if text.count(LOOP_START) != 1 or text.count(LOOP_END) != 1 or text.index(LOOP_START) > text.index(LOOP_END):
+        raise BenchError("the sparam bench no longer has the calibration loop's section")
+    start, end = text.index(LOOP_START), text.index(LOOP_END)
+    return text[:start] + f"* a fixed code in place of the calibration loop\nlet code = {code}\n\n" + text[end:]
+
+
+def deck(name, corner, cell, bias, code=None):
+    """A bench of benches/ with the corner's header and the written cells; the sparam bench at a fixed code
+    when one is given."""
     text = (ROOT / "benches" / f"{name}.sp").read_text()
+    if code is not None:
+        text = fixed_code(text, code)
+    text = text.replace(".include benches/", f".include {ROOT}/benches/").replace("$ROOT", str(ROOT))
     title, _, body = text.partition("\n")
     return f"{title}\n{header(corner, cell, bias)}{body}"
 
@@ -102,8 +121,8 @@ def printed(log, name, where="the run"):
 
 
 def _job(job):
-    bench, corner, cell, bias, folder = job
-    log = run(folder, deck(bench, corner, cell, bias))
+    bench, corner, cell, bias, folder, code = job
+    log = run(folder, deck(bench, corner, cell, bias, code if bench == "sparam" else None))
     if bench == "power":
         return {"power_mw": printed(log, "power_mw")}
     try:
@@ -126,11 +145,11 @@ def simulate(spec, point, folder, corners, model_corners=None, workers=None):
         extra = None if model_corners is None else model_corners[corner["name"]]
         cell, bias = write_views(spec, point, where / "views", extra)
         for bench in BENCHES:
-            jobs.append((bench, corner, cell, bias, where / bench))
+            jobs.append((bench, corner, cell, bias, where / bench, point.trim_code))
     workers = workers or os.cpu_count() or 1
     with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
         results = list(pool.map(_job, jobs))
     found = {corner["name"]: {} for corner in corners}
-    for (_, corner, _, _, _), values in zip(jobs, results):
+    for (_, corner, _, _, _, _), values in zip(jobs, results):
         found[corner["name"]].update(values)
     return found

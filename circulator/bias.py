@@ -34,8 +34,14 @@ STARTUP = {
     "MS_KICK": ("sg13_lv_nmos", 1.0, 1.0, 1),
 }
 
+# trim DAC: bit k is 2**k LSB copies of I_REF into the CS reference, switched by an NMOS of 2**k fingers on
+# TRIM<k>, so that every bit's switch drops the same voltage
+TRIM_BITS = 4
+SWITCH_W_UM, SWITCH_L_UM = 2.0, 0.13
+
 RESISTOR_W_UM = 0.5
-PORTS = ("VDD", "VSS", "VB_CD", "VG", "VB_CS")
+TRIM_PORTS = tuple(f"TRIM{bit}" for bit in range(TRIM_BITS))
+PORTS = ("VDD", "VSS", "VB_CD", "VG", "VB_CS") + TRIM_PORTS
 
 
 class BiasError(Exception):
@@ -89,7 +95,6 @@ def instances(design):
     unit_cd = design.mos["M_CD"].w_um / design.mos["M_CD"].fingers
     cg_um = design.mos["P_CG"].w_um / bias["replica"]
     length = model.CORE_L_UM
-    code = bias["trim_code"]
 
     def tie(x, rxi):
         return {"X": x, "RXI": rxi, "VDD": "VDD"}[well]
@@ -139,8 +144,11 @@ def instances(design):
     ]
     if bias["offset_units"]:
         rows.append(("MN_OFFSET", ("VB_CS", "NB", "VSS", "VSS")) + _units(n, bias["offset_units"]))
-    if code:
-        rows.append(("MP_TRIM", ("VB_CS", "VP", "VDD", "VDD")) + _units(p, code * bias["lsb_units"]))
+    for bit in range(TRIM_BITS):
+        weight = 2 ** bit
+        rows.append((f"MP_TRIM{bit}", (f"TK{bit}", "VP", "VDD", "VDD")) + _units(p, weight * bias["lsb_units"]))
+        rows.append((f"MN_TRIM{bit}", (f"TK{bit}", f"TRIM{bit}", "VB_CS", "VSS"))
+                    + _mos(n, weight * SWITCH_W_UM, SWITCH_L_UM, weight))
     side = kit.cmim_side(COMP_PF)
     rows += [
         ("C_C", ("OZ", "VB_CD"), "cap_cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}),

@@ -41,14 +41,16 @@ BOTTOM = ("MC_DEC", "M1", "M2", "MS_SENSE", "MS_DIODE", "MS_COPY")
 LOADS = ("RR_L", "RF_L", "R_B")
 STACKS = ("MR_CD", "PR_CG", "MR_SINK", "MF_SINK", "PS_CG", "MS_CD")
 ISLANDS = ("PR_CG", "PS_CG")
-SHORT = (("MN_OUT",), ("MN_OFFSET",), ("MN_FEED",), ("MN_A", "MN_B"), ("MS_KICK",))
+SWITCHES = tuple(f"MN_TRIM{bit}" for bit in range(bias.TRIM_BITS))
+SHORT = (("MN_OUT",), ("MN_OFFSET",), ("MN_FEED",), ("MN_A", "MN_B"), ("MS_KICK",), SWITCHES)
 ZERO = "R_Z"
-WELL = (("M3",), ("M4",), ("MP_LOAD",), ("MP_FEED",), ("MP_TRIM",), ("MP_TAIL",), ("MS_PULL",), ("MP_SET",),
-        ("MP_SENSE",), ("MP_SHARE",), ("MP_A", "MP_B"), ("MC_REF",))
+WELL = (("M3",), ("M4",), ("MP_LOAD",), ("MP_FEED",), *((f"MP_TRIM{bit}",) for bit in range(bias.TRIM_BITS)),
+        ("MP_TAIL",), ("MS_PULL",), ("MP_SET",), ("MP_SENSE",), ("MP_SHARE",), ("MP_A", "MP_B"), ("MC_REF",))
 COMPENSATION = "C_C"
 REQUIRED = (COMPENSATION, ZERO)
 WIDEN = 1000
 PORT_LINES = ("VB_CS", "VB_CD", "VG")
+LEFT_PORTS = bias.TRIM_PORTS
 PADDED = ("OZ", "VDD")
 
 
@@ -149,7 +151,7 @@ def _mos_part(parts, device, fingers):
 
 def _narrow(device, fingers):
     """True when a piece has no finger centre far enough from its strips for a gate pad."""
-    return fingers == 1 and device.length + 380 < 2 * WIDE_PITCH
+    return fingers <= 2 and device.length + 380 < 2 * WIDE_PITCH
 
 
 def _gap(device, fingers):
@@ -327,7 +329,8 @@ class Bias:
         self.inner_w = inner_w
 
         # bottom row on the ring's floor
-        bottom_row = Row("bottom", Box(-TAP, PAD_SIDE - TAP + 400, inner_w + TAP, inner_w), order=PORT_LINES)
+        bottom_row = Row("bottom", Box(-TAP, PAD_SIDE - TAP + 400, inner_w + TAP, inner_w),
+                         order=PORT_LINES + LEFT_PORTS)
         top = _place(sheet, self.parts, bottom_row, bottom, RING_CLEAR, inner_w - RING_CLEAR, RING_CLEAR, "VSS",
                      -TAP + TAP_METAL + 100)
         bottom_row.span = Box(bottom_row.span.x0, bottom_row.span.y0, bottom_row.span.x1, top + GATE_TOP - 480)
@@ -530,6 +533,10 @@ class Bias:
             bottom_row.reach[net].append(self.outer.x1 - HALF)
         bottom_row.reach["VB_CD"].append(self.cap.x1 - 300)
         bottom_row.vias.append(("VB_CD", self.cap.x1 - 300))
+
+        # trim inputs out of the left side, under C_C
+        for net in LEFT_PORTS:
+            bottom_row.reach[net].append(self.outer.x0 + HALF)
         self.bottom_row = bottom_row
 
     # routing
@@ -577,6 +584,9 @@ class Bias:
         for net in PORT_LINES:
             line = bottom.lines[net]
             sheet.label(net, "Metal4", Box(self.outer.x1 - PORT, line - HALF, self.outer.x1, line + HALF))
+        for net in LEFT_PORTS:
+            line = bottom.lines[net]
+            sheet.label(net, "Metal4", Box(self.outer.x0, line - HALF, self.outer.x0 + PORT, line + HALF))
         sheet.label("VSS", "Metal5", self.vss)
 
     def _stubs(self, row):

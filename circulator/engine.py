@@ -15,7 +15,7 @@ from .well import junction
 VARIABLES = ("fingers_cd", "fingers_cg", "fingers_cs", "r_t", "r_l", "c_ant", "c_rx", "c_txd", "c_txs",
              "stack_ma", "cs_share", "cs_offset")
 ROWS = ("t21", "t32", "is31", "rl1", "rl2", "rl3")
-SLACKS = ROWS + ("power", "cs_saturation", "cg_saturation", "forward")
+SLACKS = ROWS + ("power", "cs_saturation", "cg_saturation", "forward", "trim_low", "trim_high")
 CROSSINGS = [
     ("ss_cold", "ss_cold", 1.14, -40.0, "typ", "typ"),
     ("ff_hot", "ff_hot", 1.14, 85.0, "typ", "typ"),
@@ -267,14 +267,15 @@ def evaluate_many(points, corners, frequencies, codes=(0, 15), layout=True):
     found = arrays.operating_points(slices, points, codes=(None,) + tuple(codes))
     margins = arrays.least_margins(found)
 
-    # the cases that have an operating point at every code
+    # the cases that have an operating point at every code, each at the nominal code and then at the others
     cases, places = [], []
     for number, point in enumerate(points):
         for position, corner in enumerate(corners):
             if margins["valid"][number, position]:
-                op = {name: values[number, position, 0] for name, values in found.items()}
-                op["railed"] = bool(op["railed"])
-                cases.append((point, corner, op))
+                for slot in range(1 + len(codes)):
+                    op = {name: values[number, position, slot] for name, values in found.items()}
+                    op["railed"] = bool(op["railed"])
+                    cases.append((point, corner, op))
                 places.append((number, position))
     results = [[None] * len(corners) for _ in points]
     if not cases:
@@ -299,10 +300,18 @@ def evaluate_many(points, corners, frequencies, codes=(0, 15), layout=True):
                                  lambda side, volts, kind=kind: slices.junction_terms(kind, side, table_of, volts),
                                  slices.gates[kind][table_of])
 
-    # small-signal solve over the band
+    # small-signal solve over the band at the nominal code, and at the band centre at the other codes
     nodes, conductance, capacitance = model.networks(cases, layout=layout, parts=parts)
-    matrices = model.y_to_s(model.reduce(nodes, conductance, capacitance, frequencies))
-    for index, ((number, position), (_, _, op)) in enumerate(zip(places, cases)):
+    stride = 1 + len(codes)
+    matrices = model.y_to_s(model.reduce(nodes, conductance[::stride], capacitance[::stride], frequencies))
+    centre = np.array([float(np.mean(frequencies))])
+    if codes:
+        others = np.ones(len(cases), dtype=bool)
+        others[::stride] = False
+        at_codes = model.y_to_s(model.reduce(nodes, conductance[others], capacitance[others], centre))
+        at_codes = at_codes[:, 0, 2, 0].reshape(len(places), len(codes))
+    for index, (number, position) in enumerate(places):
+        point, _, op = cases[index * stride]
         # a case whose S-matrix has no dB figure scores as one without an operating point
         try:
             figures = sparams.figures(matrices[index])
@@ -312,8 +321,37 @@ def evaluate_many(points, corners, frequencies, codes=(0, 15), layout=True):
         result.update({"power_mw": op["power"] * 1e3, "bench_power_mw": op["bench_power"] * 1e3, "op": op,
                        "forward": op["forward"], "cs_margin": margins["cs_margin"][number, position],
                        "cg_margin": margins["cg_margin"][number, position]})
+        if tuple(codes) == TRIM_ENDS:
+            result.update(trim_window(point, op, at_codes[index]))
         results[number][position] = result
     return results
+
+
+TRIM_ENDS = (0, 15)
+
+
+def trim_window(point, op, ends):
+    """The code of least |S31| at the band centre, from S31 at codes 0 and 15, the mismatch spread in codes, and
+    the codes that the two leave inside the range on either side.
+
+    S31 is taken as linear in the code between the ends, so the least |S31| is at c = -Re(S0 D*) / |D|^2."""
+    first, last = ends
+    slope = (last - first) / (TRIM_ENDS[1] - TRIM_ENDS[0])
+    if abs(slope) == 0 or not np.isfinite(slope):
+        return {"trim_best": math.nan, "trim_spread": math.nan, "trim_low": -1.0, "trim_high": -1.0}
+    best = TRIM_ENDS[0] - float(np.real(first * np.conj(slope))) / abs(slope) ** 2
+    spread = 3 * mirror_sigma(point) * op["cs_reference"] / (point.trim_lsb * op["iref"])
+    return {"trim_best": best, "trim_spread": spread, "trim_low": best - spread - TRIM_ENDS[0],
+            "trim_high": TRIM_ENDS[1] - spread - best}
+
+
+# the sizing draws the LSB as this many copies of I_REF / 10 into the diode unit
+TRIM_UNITS = 2
+
+
+def unit_lsb(point, units=TRIM_UNITS):
+    """The LSB of units copies of I_REF / 10 into the diode unit, in I_REF at M_CS."""
+    return units * point.fingers_cs / bias_block.REF_UNITS
 
 
 def row_slacks(spec, figures, power_mw):
@@ -337,6 +375,9 @@ def slacks(spec, result):
     found["cs_saturation"] = result["cs_margin"] - margin["saturation"]
     found["cg_saturation"] = result["cg_margin"] - margin["saturation"]
     found["forward"] = margin["forward"] - result["forward"]
+    if "trim_low" in result:
+        found["trim_low"] = result["trim_low"]
+        found["trim_high"] = result["trim_high"]
     return found
 
 
@@ -365,7 +406,9 @@ def least(candidates):
 # optimisation
 
 def to_point(base, vector, names=VARIABLES):
-    return replace(base, **dict(zip(names, (float(value) for value in vector))))
+    """The base point with the variables of the vector, and the sizing's LSB at its M_CS."""
+    point = replace(base, **dict(zip(names, (float(value) for value in vector))))
+    return replace(point, trim_lsb=unit_lsb(point)) if "fingers_cs" in names else point
 
 
 def start(spec, well):
@@ -504,7 +547,8 @@ def rounded(spec, point, corners, fingers=None):
     changes["stack_ma"] = round(point.stack_ma, 3)
     changes["cs_share"] = round(point.cs_share, 4)
     changes["cs_offset"] = round(point.cs_offset, 4)
-    return replace(point, **changes)
+    point = replace(point, **changes)
+    return replace(point, trim_lsb=unit_lsb(point))
 
 
 def whole_fingers(spec, point, corners, frequencies):
@@ -714,6 +758,9 @@ def size(spec, corners, log=print, iterations=60, first=None, count=STARTS):
 
 # trim, balance and faults
 
+# the power bench holds TRIM at the code whose copies draw the most current
+POWER_CODE = 15
+
 def best_code(point, corner, frequency, codes=range(16), cs_units=None):
     """The code of least |S31| at one frequency, ties to the lower code, and its S31 in dB."""
     found = []
@@ -758,16 +805,30 @@ def mirror_sigma(point):
 
 
 def with_trim(point, corners, frequency):
-    """The point with its LSB set to the spread and I_0 moved so that the nominal code keeps its current."""
-    lsb, wanted = trim_range(point, corners, frequency, mirror_sigma(point))
-    offset = point.cs_offset + point.trim_code * (lsb - point.trim_lsb)
+    """The point with the fewest whole copies in its LSB whose 16 codes cover every corner's best code and 3 sigma
+    of mismatch about it, and with I_0 moved so that the middle of the codes falls on the middle of that span."""
+    _, wanted = trim_range(point, corners, frequency, mirror_sigma(point))
+    lsb, offset = trim_span(point, wanted)
     return replace(point, trim_lsb=round(lsb, 4), cs_offset=round(offset, 4)), wanted
 
 
+def trim_span(point, wanted):
+    """The LSB and I_0 (in I_REF at M_CS) whose codes 0 to 15 cover every (best code, spread) in the point's own
+    codes, with the fewest whole copies in the LSB and the span's middle at code 7.5."""
+    if not wanted:
+        raise ValueError("no corner's best code to cover")
+    low = min(code - spread for code, spread in wanted)
+    high = max(code + spread for code, spread in wanted)
+    copies = max(1, math.ceil((high - low) * point.trim_lsb / 15 / unit_lsb(point, 1) - 1e-9))
+    lsb = unit_lsb(point, copies)
+    middle = (low + high) / 2 * point.trim_lsb - point.cs_offset
+    return lsb, 7.5 * lsb - middle
+
+
 def narrowed(untrimmed, trimmed, share):
-    """The trim of a share of the way from the untrimmed LSB to the wanted one, at the same nominal current."""
+    """The LSB and I_0 a share of the way from the untrimmed point's to the trimmed one's."""
     lsb = untrimmed.trim_lsb + share * (trimmed.trim_lsb - untrimmed.trim_lsb)
-    offset = untrimmed.cs_offset + untrimmed.trim_code * (lsb - untrimmed.trim_lsb)
+    offset = untrimmed.cs_offset + share * (trimmed.cs_offset - untrimmed.cs_offset)
     return replace(untrimmed, trim_lsb=round(lsb, 4), cs_offset=round(offset, 4))
 
 
@@ -812,7 +873,7 @@ def report(spec, point, corners, crossings):
         texts = []
         for where in (corner, corner if supply is None else replace(corner, vdd=supply)):
             try:
-                doubled = model.operating_point(point, where, mirror=2.0)["power"] * 1e3
+                doubled = model.operating_point(point, where, code=POWER_CODE, mirror=2.0)["power"] * 1e3
                 texts.append(f"{doubled:.2f}")
             except model.ModelError as error:
                 doubled = None

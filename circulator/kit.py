@@ -35,12 +35,18 @@ def pdk_root():
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 
+# XSPICE cuts the transient's truncation tolerance from 7 to 1 wherever a code model is present, which
+# doubles the calibration loop's time steps on the extracted cell; the loop's code models are the bench's
+# own, so the analog tolerance stays at ngspice's default.
+XSPICE_INIT = "set xtrtol=7\n"
+
+
 def spiceinit():
     """A .spiceinit that loads the kit's compiled models and runs ngspice on one thread."""
     osdi = sorted((pdk_root() / OSDI).glob("*.osdi"))
     if not osdi:
         raise KitError(f"the kit has no compiled OSDI models under {pdk_root() / OSDI}")
-    return "set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi)
+    return "set num_threads=1\n" + XSPICE_INIT + "".join(f"osdi '{path}'\n" for path in osdi)
 
 
 def check_kit(name):

@@ -8,7 +8,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, netlist
+from . import bias, kit, netlist
 
 # kit layers (number, datatype)
 LAYERS = {
@@ -213,6 +213,7 @@ class Sheet:
         self.shapes = defaultdict(list)
         self.placed = []
         self.texts = []
+        self.names = []
 
     def box(self, layer, box):
         if box.w <= 0 or box.h <= 0:
@@ -228,11 +229,16 @@ class Sheet:
         self.box(layer, box)
         self.texts.append((net, layer, box))
 
+    def name(self, net, layer, box):
+        """A text without a pin on a box already drawn, which names an inner net and makes no port."""
+        self.names.append((net, layer, box))
+
     def absorb(self, other, dx, dy):
         for layer, boxes in other.shapes.items():
             self.shapes[layer].extend(box.moved(dx, dy) for box in boxes)
         self.placed.extend((part, x + dx, y + dy) for part, x, y in other.placed)
         self.texts.extend((net, layer, box.moved(dx, dy)) for net, layer, box in other.texts)
+        self.names.extend((net, layer, box.moved(dx, dy)) for net, layer, box in other.names)
 
     def cuts(self, cut, box):
         """Fill box with a centred array of cut, enclosed by the metals on both sides."""
@@ -272,6 +278,8 @@ class Sheet:
             number = LAYERS[layer][0]
             cell.shapes(layout.layer(number, PIN)).insert(db.Box(box.x0, box.y0, box.x1, box.y1))
             cell.shapes(layout.layer(number, LABEL)).insert(db.Text(net, db.Trans(box.cx, box.cy)))
+        for net, layer, box in self.names:
+            cell.shapes(layout.layer(LAYERS[layer][0], LABEL)).insert(db.Text(net, db.Trans(box.cx, box.cy)))
 
 
 def _klayout():
@@ -489,10 +497,13 @@ def _core(parts, elements):
     sheet.cuts("Via2", Box(rxi.x0, c_drain.y0, rxi.x1, c_drain.y1))
 
     # M_CSD, one finger of M_CS left of the GCS feed, with its gate on its drain strip
+    # Its top is level with M_CS's, so that a unit taller than M_CS's fingers grows away from P_CG's well.
     x_csd = gcs.x0 - CLEAR - csd.size[0]
-    m_csd = _mos(sheet, csd, x_csd, y_cs, source_high=False)
-    strip = max((box.moved(x_csd, y_cs) for box in csd.boxes("Metal1") if box.h >= h_cs), key=lambda box: box.x0)
-    sheet.box("Metal1", Box(strip.x0, y_cs + h_cs - 100, strip.x1, m_csd["gate"].y1))
+    h_csd = csd.size[1]
+    y_csd = y_cs + h_cs - h_csd
+    m_csd = _mos(sheet, csd, x_csd, y_csd, source_high=False)
+    strip = max((box.moved(x_csd, y_csd) for box in csd.boxes("Metal1") if box.h >= h_csd), key=lambda box: box.x0)
+    sheet.box("Metal1", Box(strip.x0, y_csd + h_csd - 100, strip.x1, m_csd["gate"].y1))
     sheet.box("Metal1", Box(m_csd["gate"].x0 - 70, m_csd["gate"].y0, strip.x1, m_csd["gate"].y1))
 
     # R_L under the RXI column
@@ -619,8 +630,13 @@ def _draw(db, layout, design, bias_cell):
 
     # run Metal5 from the bottom plates into the core
     x_stack, rxi, gcs, vss = ends["x"], ends["rxi"], ends["gcs"], ends["vss"]
-    sheet.box("Metal5", Box(x_stack.x0, x_stack.y0, x_stack.x1, plate("C_ANT").y0 + 500))
-    sheet.box("Metal5", Box(rxi.x0, rxi.y0, plate("C_RX").x0 + 500, rxi.y1))
+    x_run = sheet.box("Metal5", Box(x_stack.x0, x_stack.y0, x_stack.x1, plate("C_ANT").y0 + 500))
+    rxi_run = sheet.box("Metal5", Box(rxi.x0, rxi.y0, plate("C_RX").x0 + 500, rxi.y1))
+
+    # Name the inner nets that the sparam bench prints. Under a layout fault the extraction matches no
+    # schematic, and only named nets keep their names.
+    sheet.name("X", "Metal5", x_run)
+    sheet.name("RXI", "Metal5", rxi_run)
     riser = snap(side + SLOT_GAP // 2)
     if gcs.y0 >= txs.y0 + 500 and gcs.y1 <= txs.y1 - 500:
         sheet.box("Metal5", Box(txs.x1 - 500, gcs.y0, gcs.x1, gcs.y1))
@@ -688,14 +704,25 @@ def _draw(db, layout, design, bias_cell):
     core_cd, core_cs = ends["vb_cd"], ends["vb_cs"]
     half = BIAS_WIRE // 2
     sheet.box("Metal4", Box(vb_cd.x1 - 100, vb_cd.cy - half, vb_cd.x1 + BIAS_WIRE + 300, vg.cy + half))
-    turn = core_cs.x0 - 1000
-    sheet.box("Metal4", Box(vb_cs.x1 - 100, vb_cs.cy - half, turn + half, vb_cs.cy + half))
-    sheet.box("Metal4", Box(turn - half, core_cs.cy - half, turn + half, vb_cs.cy + half))
-    sheet.box("Metal4", Box(turn - half, core_cs.cy - half, core_cs.x0 + 200, core_cs.cy + half))
-    turn = core_cd.x0 - 2000
-    sheet.box("Metal4", Box(vb_cd.x1 - 100, vb_cd.cy - half, turn + half, vb_cd.cy + half))
-    sheet.box("Metal4", Box(turn - half, vb_cd.cy - half, turn + half, core_cd.cy + half))
-    sheet.box("Metal4", Box(turn - half, core_cd.cy - half, core_cd.x0 + 200, core_cd.cy + half))
+
+    # With the core's VB_CD line below the pins, both lines run down, and VB_CS must turn nearer the bias
+    # cell to avoid crossing VB_CD.
+    near, far = core_cd.x0 - 2000, core_cd.x0 - 1000
+    turns = {"VB_CS": near, "VB_CD": far} if core_cd.cy < vb_cd.cy else {"VB_CS": far, "VB_CD": near}
+    for net, pin, line in (("VB_CS", vb_cs, core_cs), ("VB_CD", vb_cd, core_cd)):
+        turn = turns[net]
+        low, high = sorted((pin.cy, line.cy))
+        sheet.box("Metal4", Box(pin.x1 - 100, pin.cy - half, turn + half, pin.cy + half))
+        riser = sheet.box("Metal4", Box(turn - half, low - half, turn + half, high + half))
+        sheet.box("Metal4", Box(turn - half, line.cy - half, line.x0 + 200, line.cy + half))
+        sheet.name(net, "Metal4", riser)
+
+    # trim inputs from the bias cell's left side, which lies on the block's left edge
+    for net in bias.TRIM_PORTS:
+        pin = pins[net]
+        if pin.x0 > BIAS_CLEAR:
+            raise LayoutError(f"the bias cell's {net} pin is {pin.x0 / 1000} um from the block's left edge")
+        sheet.label(net, "Metal4", Box(0, pin.y0, pin.x1, pin.y1))
     return sheet
 
 

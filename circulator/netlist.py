@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import bias, kit
 
-PORTS = ("TX", "ANT", "RX", "VDD", "VSS")
+PORTS = ("TX", "ANT", "RX", "VDD", "VSS") + bias.TRIM_PORTS
 
 # coupling caps: top plate (PLUS) on the port side, bottom plate on the device side
 CAP_NETS = {
@@ -64,7 +64,14 @@ def instances(sizes):
 
 def render(sizes, source):
     return bias.subckt(sizes.name, "core schematic", source, PORTS, instances(sizes),
-                       [f"Xbias VDD VSS VB_CD VB_CD VB_CS {sizes.name}_bias"])
+                       [f"Xbias VDD VSS VB_CD VB_CD VB_CS {' '.join(bias.TRIM_PORTS)} {sizes.name}_bias"])
+
+
+def trim_nets(code, high="VDD", low="0"):
+    """The nets that tie TRIM0 to TRIM3 to a fixed code."""
+    if not (isinstance(code, int) and 0 <= code < 2 ** len(bias.TRIM_PORTS)):
+        raise ValueError(f"no trim code {code!r}")
+    return " ".join(high if code >> bit & 1 else low for bit in range(len(bias.TRIM_PORTS)))
 
 
 def _save(text, out):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, kit, raw, sizes
+from . import bench, kit, netlist, raw, sizes
 from .raw import RawError
 
 # The servo works nearest its rail at the slow corners, and the replica's mismatch shows at every corner,
@@ -39,7 +39,7 @@ def probed(cell, bias):
     return cell, bias
 
 
-def deck(corner, cell, bias):
+def deck(corner, cell, bias, code):
     process, passives, temp = CORNERS[corner]
     models = kit.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     start, stop, step = SWEEP
@@ -51,7 +51,7 @@ def deck(corner, cell, bias):
         f".temp {temp:g}",
         f".include {cell}",
         f".include {bias}",
-        "Xdut TX ANT RX VDD 0 qcirc_2g4",
+        f"Xdut TX ANT RX VDD 0 {netlist.trim_nets(code)} qcirc_2g4",
         f"VDD VDD 0 {start}",
         "RTX TX 0 50", "RANT ANT 0 50", "RRX RX 0 50",
         ".control",
@@ -71,11 +71,12 @@ def measure(folder, design_path, corner):
     folder = (Path(folder) / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     design = sizes.load(design_path)
-    from . import bias as bias_block, netlist
+    from . import bias as bias_block
     cell, bias = probed(netlist.render(design, str(design_path)), bias_block.render(design, str(design_path)))
     (folder / "cell.spice").write_text(cell)
     (folder / "bias.spice").write_text(bias)
-    bench.run(folder, deck(corner, folder / "cell.spice", folder / "bias.spice"), "curve.sp")
+    bench.run(folder, deck(corner, folder / "cell.spice", folder / "bias.spice", design.bias["trim_code"]),
+              "curve.sp")
     try:
         vectors = raw.read(folder / "curve.raw")
         supply, output, stack, replica, current, reference = (

@@ -69,11 +69,19 @@ def figures(s):
     }
 
 
-def report(folder=None):
+def report(folder=None, supply=None):
+    """Print the figures of the band at the loop's code, and then the loop's code against the sweep's."""
+    from . import calibration
     folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise RawError("no run folder given and SIGNOFF_DIR is not set")
+    if supply is None:
+        if "SIGNOFF_VDD" not in os.environ:
+            raise RawError("no supply given and SIGNOFF_VDD is not set")
+        supply = float(os.environ["SIGNOFF_VDD"])
     frequency, voltages = load(folder)
     print(f"sparams: {len(frequency)} points from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
-    for name, value in figures(s_matrix(voltages)).items():
+    found = figures(s_matrix(voltages))
+    for name, value in found.items():
         print(f"{name} = {value:.4f}")
+    calibration.report(folder, supply, found["is31_db"])

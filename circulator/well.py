@@ -2,6 +2,7 @@
 
 import ast
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -10,7 +11,7 @@ from dataclasses import dataclass
 from fnmatch import fnmatch
 from pathlib import Path
 
-from . import kit, raw, sparams
+from . import calibration, kit, raw, sparams
 from .raw import RawError
 
 NWELL = (31, 0)
@@ -386,16 +387,31 @@ def rerun(source, folder, cell_name, farads):
     (folder / ".spiceinit").write_text(_spiceinit())
     if shutil.which("ngspice") is None:
         raise WellError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     errors = [line for line in log.splitlines() if line.lower().lstrip().startswith(("error", "fatal"))]
     if result.returncode != 0 or errors:
         raise WellError(f"ngspice failed in {folder}: {'; '.join(errors[:3]) or f'exit {result.returncode}'}")
+    return net, figures_of(folder)
+
+
+def figures_of(folder):
+    """The sparam figures of a run over the band at the loop's code, and the loop's distance from the sweep's
+    best code."""
+    folder = Path(folder)
+    # the run's own supply is the first, in the header ahead of the bench's lines
+    supply = re.findall(r"^\.param vdd=(\S+)\s*$", (folder / "run.sp").read_text(), re.M)
+    if not supply:
+        raise WellError(f"{folder / 'run.sp'}: no line '.param vdd=...'")
     try:
-        return net, sparams.figures(sparams.s_matrix(sparams.load(folder)[1]))
-    except RawError as error:
+        figures = sparams.figures(sparams.s_matrix(sparams.load(folder)[1]))
+        chosen, _ = calibration.loop(folder, float(supply[0]))
+        figures["trim_code_error"] = abs(chosen - calibration.least_code(calibration.sweep(folder)))
+    except (RawError, calibration.CalibrationError, ValueError) as error:
         raise WellError(str(error)) from None
+    return figures
 
 
 # rows of the specification

@@ -26,7 +26,7 @@ The architecture was reviewed once before design work. Each finding below keeps 
      - A halved CS device may still pass IS31.
      - serious
      - The fault is planted in M_CS alone. The trim range comes from the computed spread, and the engine predicts the trimmed IS31.
-     - The sizing engine's prediction (issue 9), and the [[fault]] entry that comes with the trim (issue 12).
+     - The sizing engine's prediction, and the [[fault]] ``cs_width_halved``, which the honest design does not catch: the top codes make up part of the halved current (listed in ``signoff/pending`` with both figures).
    * - R4
      - The calibration loop and the 16-code sweep can pick different codes.
      - serious
@@ -224,6 +224,26 @@ Findings of the sizing engine
      - minor
      - The servo bench's probe carries a DC offset that lifts the replica's gate until the OTA's output sits 50 mV under VDD, so the margin is measured with the loop regulating at the corner's devices. The offset is printed.
      - ``servo_offset_mv`` and ``servo_pm_deg`` of the servo bench.
+   * - E16
+     - The least-area sizes met is31 untrimmed with path B 3.4 dB under path A, so every corner's best trim code lay near code 55 of the 16 that the DAC has, and no trim range could cover the spread without taking M_CS out of saturation.
+     - blocking
+     - The engine holds the code of least |S31| inside codes 0 to 15 with 3 sigma of mismatch to spare at every corner (``engine.trim_window``), and the block was sized again (12,302 µm², best codes 7 to 11).
+     - ``test_trim_window_*`` and ``test_trim_span_*``, and ``loop_code`` and ``sweep_code`` of the sparam bench at every corner.
+   * - E17
+     - An envelope detector reads the residual at RX up to 1.2 dB above its small-signal figure near the null, because the second harmonic is a third of the fundamental there.
+     - serious
+     - The detector multiplies v(RX) by a cosine and a sine at the tone and filters both, which reads the fundamental alone.
+     - ``test_loop_against_the_sweep_at_tt`` and ``test_detector_reads_the_tone_against_a_hand_value``.
+   * - E18
+     - A dac_bridge driving the extracted TRIM nets holds ngspice's time step under a picosecond, so one calibration transient would take hours.
+     - serious
+     - The search's outputs drive TRIM through VCVS buffers in the bench, and ``xtrtol=7`` keeps XSPICE from cutting the truncation tolerance.
+     - The sparam bench's run time in the sign-off run.
+   * - E19
+     - The loop's reading near the null differs from the small-signal |S31| by up to 0.3 dB, which moves the apparent best code by 0.03 to 0.04 codes, so a sample whose best code falls near halfway between two codes can end one code off.
+     - minor
+     - None beyond the detector's accuracy: the run time of 44 runs in CI bounds the step and the settling time. The trim rows count every such miss.
+     - ``trim_code_error`` at every corner and over the 40 samples.
 
 Second review of the plan
 -------------------------

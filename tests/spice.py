@@ -28,10 +28,17 @@ def header(corner="tt", fstart=2.3e9, fstop=2.5e9):
     ]) + "\n"
 
 
-def bench(name):
-    """A bench deck with its includes made absolute."""
+NOMINAL_CODE = 8
+
+
+def bench(name, code=NOMINAL_CODE):
+    """A bench deck with its includes made absolute; the sparam bench at a fixed trim code in place of its
+    calibration loop, unless code is None."""
+    from circulator import bench as runner
     text = (ROOT / "benches" / name).read_text()
-    return text.replace(".include benches/", f".include {ROOT}/benches/")
+    if name == "sparam.sp" and code is not None:
+        text = runner.fixed_code(text, code)
+    return text.replace(".include benches/", f".include {ROOT}/benches/").replace("$ROOT", str(ROOT))
 
 
 def run(folder, deck, name="run.sp"):
@@ -43,16 +50,22 @@ def run(folder, deck, name="run.sp"):
 
 def run_case(folder, deck):
     """Run a deck of tests/cases, which needs no kit, single-threaded in its own folder; any error fails."""
+    return run_deck(folder, (ROOT / "tests" / "cases" / deck).read_text(), deck)
+
+
+def run_deck(folder, text, name="run.sp"):
+    """Run a deck that needs no kit, single-threaded in its own folder; any error fails."""
     import shutil
     import subprocess
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
-    shutil.copy(ROOT / "tests" / "cases" / deck, Path(folder) / deck)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / name).write_text(text)
     (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=60,
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=60,
                             env={**os.environ, "OMP_NUM_THREADS": "1"})
     log = result.stdout + result.stderr
     errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
     if result.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed on {deck}:\n{log}")
+        raise RuntimeError(f"ngspice failed on {name}:\n{log}")
     return log

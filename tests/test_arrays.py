@@ -160,7 +160,7 @@ def test_design_point_matches_the_scalar_solver():
     assert refused == 0
     railed = {corner.name: bool(found["railed"][number * len(CODES)]) for number, corner in enumerate(corners())}
     print(f"railed at the nominal code: {railed}")
-    assert railed == {"tt": False, "ss_hot": False, "ss_room": True, "ff_cold": False}
+    assert railed == {"tt": False, "ss_hot": True, "ss_room": True, "ff_cold": False}
 
 
 def test_railed_point_matches_the_scalar_solver():

@@ -31,11 +31,30 @@ for index in layout.layer_indexes():
         continue
     metal = layout.find_layer(info.layer, 0)
     drawn = db.Region(top.begin_shapes_rec(metal)) if metal is not None else db.Region()
+    pin = layout.find_layer(info.layer, 2)
+    pins = db.Region(top.shapes(pin)) if pin is not None else db.Region()
     for text in texts:
         point = text.position()
         spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        found.append([text.string, info.layer, info.datatype, not (spot & drawn).is_empty()])
+        found.append([text.string, info.layer, info.datatype, not (spot & drawn).is_empty(),
+                      not (spot & pins).is_empty()])
 print(json.dumps({"top": top.name, "texts": found}))
+"""
+
+# left end of the Metal4 under each label on Metal4 of the top cell, and the cell's left edge
+EDGE = """
+import json, sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+metal4 = db.Region(top.begin_shapes_rec(layout.find_layer(50, 0))).merged()
+found = {}
+for text in db.Texts(top.shapes(layout.find_layer(50, 25))).each():
+    point = text.position()
+    spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    found[text.string] = metal4.interacting(spot).bbox().left
+print(json.dumps({"edge": top.bbox().left, "ports": found}))
 """
 
 # where the ntap ring of P_CG's well is tied, and which half of P_CG's active the tie's Metal2 reaches
@@ -127,8 +146,10 @@ def labels(gds):
     return json.loads(result.stdout)
 
 
-def on_metal(found):
-    return {text for text, layer, datatype, metal in found["texts"] if layer in METALS and datatype == LABEL and metal}
+def on_metal(found, pinned=True):
+    """The texts on drawn metal, with a pin under them or, with pinned false, without one."""
+    return {text for text, layer, datatype, metal, pin in found["texts"]
+            if layer in METALS and datatype == LABEL and metal and pin == pinned}
 
 
 def test_two_runs_agree(gds, tmp_path):
@@ -146,10 +167,11 @@ def test_every_port_labelled_on_metal(gds):
     labelled = on_metal(found)
     for port in ports():
         print(f"port {port}: {'labelled' if port in labelled else 'missing'}")
-    assert set(ports()) <= labelled
-    inner = {"VB_CD", "VB_CS"} & {text for text, *_ in found["texts"]}
-    print(f"bias nets labelled on the top cell: {', '.join(sorted(inner)) or 'none'}")
-    assert not inner
+    assert set(ports()) == labelled
+    # the inner nets that the sparam bench prints are named without a pin, so they make no port
+    inner = on_metal(found, pinned=False)
+    print(f"inner nets named on the top cell: {', '.join(sorted(inner)) or 'none'}")
+    assert inner == {"X", "RXI", "VB_CD", "VB_CS"}
 
 
 def test_bias_cell_ports_labelled_on_metal(gds):
@@ -161,6 +183,17 @@ def test_bias_cell_ports_labelled_on_metal(gds):
     for port in ports(bias.render):
         print(f"port {port}: {'labelled' if port in labelled else 'missing'}")
     assert set(ports(bias.render)) == labelled == set(bias.PORTS)
+
+
+def test_trim_ports_reach_the_left_edge(gds):
+    print(f"reading the Metal4 ports of {gds.name}")
+    result = subprocess.run([PYTHON_EXE, "-c", EDGE, str(gds)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    found = json.loads(result.stdout)
+    for port in bias.TRIM_PORTS:
+        left = found["ports"].get(port)
+        print(f"port {port}: Metal4 from x = {left} nm, the cell's left edge at x = {found['edge']} nm")
+        assert left == found["edge"]
 
 
 def well_variant(folder, well):

@@ -99,10 +99,10 @@ def test_cell_has_core_devices_and_no_ideal_element():
     text = netlist.render(sizes.load(DESIGN), "design/qcirc_2g4.toml")
     cards = _cards(text)
     bias = cards.pop("Xbias")
-    assert bias[1:] == ["VDD", "VSS", "VB_CD", "VB_CD", "VB_CS", "qcirc_2g4_bias"]
+    assert bias[1:] == ["VDD", "VSS", "VB_CD", "VB_CD", "VB_CS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "qcirc_2g4_bias"]
     assert all(name.startswith("X") and KIT_MODELS & set(card) for name, card in cards.items())
     assert {"XM_CD", "XP_CG", "XM_CS", "XM_CSD", "XR_T", "XR_L", "XR_GD", "XR_GS", "XC_TXD", "XC_TXS"} <= set(cards)
-    assert text.splitlines()[2] == ".subckt qcirc_2g4 TX ANT RX VDD VSS"
+    assert text.splitlines()[2] == ".subckt qcirc_2g4 TX ANT RX VDD VSS TRIM0 TRIM1 TRIM2 TRIM3"
 
 
 def test_bias_cell_has_no_ideal_element():
@@ -111,7 +111,7 @@ def test_bias_cell_has_no_ideal_element():
     text = bias.render(design, "design/qcirc_2g4.toml")
     cards = _cards(text)
     assert all(name.startswith("X") and KIT_MODELS & set(card) for name, card in cards.items())
-    assert text.splitlines()[2] == ".subckt qcirc_2g4_bias VDD VSS VB_CD VG VB_CS"
+    assert text.splitlines()[2] == ".subckt qcirc_2g4_bias VDD VSS VB_CD VG VB_CS TRIM0 TRIM1 TRIM2 TRIM3"
     unit = _cards(netlist.render(design, "design/qcirc_2g4.toml"))["XM_CSD"]
     assert "w=10u" in unit and "ng=1" in unit and "l=0.13u" in unit
 

@@ -38,7 +38,7 @@ def test_servo_margin_against_step_overshoot(tmp_path):
     stepped = bias.replace(line, f"ISTEP VSS RXF pulse(0 {STEP_A:g} 2u 1n)\n{line}")
     (tmp_path / "stepped.spice").write_text(stepped)
     body = "\n".join([
-        "* servo step", "Xbias VDD 0 VB_CD VB_CD VB_CS qcirc_2g4_bias", "Xload VDD VB_CD VB_CS servo_load",
+        "* servo step", "Xbias VDD 0 VB_CD VB_CD VB_CS 0 0 0 VDD qcirc_2g4_bias", "Xload VDD VB_CD VB_CS servo_load",
         ".include benches/servo_load.inc", "VDD VDD 0 {vdd}", ".control", "set filetype = binary",
         "tran 1n 6u", "write step.raw v(xbias.rxr) v(xbias.rxf)", ".endc", ".end", ""])
     spice.run(tmp_path / "step", _deck(body, tmp_path / "stepped.spice"))

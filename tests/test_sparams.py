@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 import skrf
 
-from circulator import raw, sparams
+from circulator import calibration, netlist, raw, sparams
 
 from . import spice
 
@@ -93,13 +93,13 @@ def test_figures_refuse_a_perfect_null():
 def bench_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sparam")
     print(f"running benches/sparam.sp at tt in {folder}")
-    spice.run(folder, spice.bench("sparam.sp").replace("\n", "\n" + spice.header("tt"), 1))
+    spice.run(folder, spice.bench("sparam.sp", code=None).replace("\n", "\n" + spice.header("tt"), 1))
     return folder
 
 
-def _second_decks(folder):
+def _second_decks(folder, code):
     core = spice.header("tt") + "\n".join([
-        "Xdut TX ANT RX VDD 0 qcirc_2g4",
+        f"Xdut TX ANT RX VDD 0 {netlist.trim_nets(code)} qcirc_2g4",
         "VDD VDD 0 {vdd}",
     ]) + "\n"
 
@@ -131,7 +131,7 @@ def test_against_ngspice_and_scikit_rf(bench_runs, tmp_path):
     assert frequency[centre] == pytest.approx(2.4e9)
     print("S at 2.4 GHz from the bench:\n", np.round(ours[centre], 4))
 
-    sp_run, y_runs = _second_decks(tmp_path)
+    sp_run, y_runs = _second_decks(tmp_path, calibration.loop(bench_runs, 1.2)[0])
     from_sp = np.array([[sp_run[f"s_{i}_{j}"][1] for j in (1, 2, 3)] for i in (1, 2, 3)])
 
     # Y[i, j] is the current into port i for 1 V on port j; ngspice's i(V) flows into the source
@@ -151,7 +151,48 @@ def test_against_ngspice_and_scikit_rf(bench_runs, tmp_path):
 
 
 def test_report_prints_every_figure(bench_runs, capsys):
-    sparams.report(bench_runs)
+    sparams.report(bench_runs, 1.2)
     lines = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in lines if " = " in line]
-    assert names == ["t21_db", "t32_db", "is31_db", "rl1_db", "rl2_db", "rl3_db", "is12_db", "is23_db", "is13_db"]
+    assert names == ["t21_db", "t32_db", "is31_db", "rl1_db", "rl2_db", "rl3_db", "is12_db", "is23_db", "is13_db",
+                     "loop_code", "sweep_code", "trim_code_error", "is31_pass"]
+
+
+def test_loop_against_the_sweep_at_tt(bench_runs):
+    # the loop's detector reads the tone's fundamental, which must follow the small-signal |S31| of every code
+    code, readings = calibration.loop(bench_runs, 1.2)
+    magnitudes = calibration.sweep(bench_runs)
+    for number, (reading, magnitude) in enumerate(zip(readings, magnitudes)):
+        print(f"code {number}: loop {reading:.3f} dB, sweep {20 * np.log10(magnitude):.3f} dB")
+    assert np.max(np.abs(np.array(readings) - 20 * np.log10(magnitudes))) < 0.5
+    print(f"the loop ends on code {code}, the sweep's least |S31| is at code {calibration.least_code(magnitudes)}")
+    assert code == calibration.least_code(magnitudes)
+
+
+def forced(text, bits):
+    """The bench with its comparator replaced by a source of the given decisions for codes 1 to 15."""
+    line = "BBEATS BEATS 0 V = v(HOLD) - v(DETECT) - threshold\n"
+    assert line in text
+    points = ["0 -1"]
+    for code, bit in enumerate(bits, start=1):
+        # each decision is set half a period before the clock edge that reads it
+        points.append(f"{{({code} + 1.5) * period}} {'1' if bit == '1' else '-1'}")
+        points.append(f"{{({code} + 1.5) * period + 10p}} {'1' if bit == '1' else '-1'}")
+    return text.replace(line, f"VBEATS BEATS 0 pwl({' '.join(points)})\n")
+
+
+def test_is31_at_the_loops_code_against_the_sweep(tmp_path):
+    # decisions that take code 11 last, so that the loop ends there whatever the tone reads
+    folder = tmp_path / "forced"
+    text = forced(spice.bench("sparam.sp", code=None), "000000000010000")
+    spice.run(folder, text.replace("\n", "\n" + spice.header("tt"), 1))
+    code, _ = calibration.loop(folder, 1.2)
+    frequency, voltages = sparams.load(folder)
+    centre = int(np.argmin(abs(frequency - 2.4e9)))
+    band = -20 * np.log10(abs(sparams.s_matrix(voltages)[centre, 2, 0]))
+    swept = -20 * np.log10(calibration.sweep(folder)[11])
+    print(f"the forced loop ends on code {code}; is31 at 2.4 GHz {band:.4f} dB from the band's run, "
+          f"{swept:.4f} dB from the sweep's entry for code 11")
+    assert code == 11
+    assert band == pytest.approx(swept, abs=1e-3)
+    assert sparams.figures(sparams.s_matrix(voltages))["is31_db"] <= band + 1e-9

@@ -11,7 +11,7 @@ You need two commands, run from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | builds the gm/ID tables and the 2.4 GHz block (Python environment, netlist, layout, guard-ring check, well check) and runs `signoff run signoff/qcirc_2g4.toml` |
-| `make test` | the same build, the tests, and the same sign-off run |
+| `make test` | the same build, the well check and the tests side by side, and the same sign-off run |
 
 Both set up everything they use: the first run creates a virtual environment in `build/venv` and installs numpy, scipy, scikit-rf and pytest from PyPI, all of which are served, so no package was replaced.
 
@@ -23,6 +23,7 @@ Both set up everything they use: the first run creates a virtual environment in 
 | ngspice 45 with the IHP OSDI models | benches and tests |
 | KLayout's Python module in `$PYTHON_EXE` | the layout generator, the guard-ring check and the well measurement |
 | Magic and Netgen | used by `signoff` for LVS and extraction |
+| Icarus Verilog (`iverilog`, `vvp`) and Yosys | the trim search's RTL testbench and a synthesis check (`make rtl`); `.ci/run` installs Debian's `iverilog` where it is missing |
 | IHP SG13G2 under `$PDK_ROOT` | models, PCells and rule decks |
 
 `signoff` judges and builds nothing. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. No release is cut while that list holds a row.
@@ -40,14 +41,15 @@ Each step reads files and writes files, so make rebuilds only what changed.
 | servo curve | `python -m circulator rail` | `design/qcirc_2g4_rail.toml`, the stack current against the engine's target as the servo nears its rail, and `build/rail/curve.md` |
 | guard-ring check | `make ringcheck` | a pass or a list of gates outside a closed tap loop |
 | well check | `make well` | `build/well/added/report.md`, the sparam figures with P_CG's well capacitance added |
-| S-parameters | `python -m circulator sparams FOLDER` | the figures of the sparam bench from its three .ac runs |
+| S-parameters | `python -m circulator sparams FOLDER [--vdd V]` | the figures of the sparam bench from its three .ac runs at the loop's code, then the loop's code, the sweep's code of least \|S31\|, `trim_code_error` and `is31_pass` |
+| trim search | `make rtl` | the trim search's Verilog in Icarus and its XSPICE model in ngspice, fed the same comparator decisions (`tests/test_trimsearch.py`) |
 | sizing | `make size` (`python -m circulator size`) | `design/qcirc_2g4.toml` with the predicted figures, and `build/size/report.md` |
 | wiring capacitance | `python -m circulator parasitics NETLIST` | the wiring capacitance by net of an extracted cell, in the form of the specification's `[parasitics]` table |
 | brute force | `python -m circulator grid [--cap-shares ...] [--finger-steps=...] [--out FILE]` | the least area of a grid around the sizes that meets every constraint of the engine's model; exits 1 when no grid point does |
 | benchmark | `make benchmark` (`python -m circulator benchmark`) | `build/benchmark/report.md`: the engine against two grids and an ngspice loop, timed; CI does not run it |
 | scaling | `make scaling` (`python -m circulator scaling`) | `build/benchmark/scaling.md`: the engine's time with 1 to 8 corners and 3 or 6 variables; CI does not run it |
 
-The trim DAC, the calibration loop and the hand-over views are not built yet.
+The hand-over views are not built yet.
 
 ## gm/ID tables
 
@@ -123,26 +125,26 @@ After SLSQP, the engine writes the bias as whole fingers (`bias.realise`): I_REF
 
 The small-signal model is a nodal solve. Each device is stamped as its full 4 × 4 conductance and non-reciprocal capacitance matrix, built from the tables' intrinsic entries scaled by its width, its overlaps and junctions rebuilt for its own finger count, and PSP's gate resistance on an inner gate node. The resistors and MIM caps take the corner's kit values (`circulator/passives.py`, fitted to ngspice runs of the kit's rppd and cap_cmim), each rppd adds its substrate capacitance, half at each end, and the layout adds P_CG's well from the kit's junction data and the wiring capacitance of the drawn cell. The 3-port Y-matrix and its S-parameters are computed for all cases at once.
 
-Each binding row must hold at every locked corner with the margin of the specification, M_CS and P_CG must stay 50 mV into saturation at the nominal trim code and at codes 0 and 15, the forward bias of P_CG's well is bounded, and the cell must fit the floorplan under the area limit. One evaluation of the four locked corners (operating points at three codes and the small-signal solve over the band) costs about 15 to 20 ms of CPU with the bias block's model, against 0.48 s for the nested scalar searches that the engine used before 2026-12-21 (`test_array_evaluation_against_the_scalar_one` prints the figure). SLSQP gets its constraint Jacobian from one batch of forward steps, one a variable.
+Each binding row must hold at every locked corner with the margin of the specification, M_CS and P_CG must stay 50 mV into saturation at the nominal trim code and at codes 0 and 15, the forward bias of P_CG's well is bounded, and the cell must fit the floorplan under the area limit. The trim must also reach the cancellation: at every corner, the code of least |S31| at the band centre, found from S31 at codes 0 and 15 as the least of a line through them (`engine.trim_window`), must lie inside codes 0 to 15 with 3 sigma of the CS mirror's mismatch to spare on either side. While sizing, the LSB is two copies of I_REF / 10 into the diode unit (0.2 M I_REF at M_CS). Without this constraint the least area cancels nothing: the sizes of 8,049 µm² met is31 untrimmed with path B 3.4 dB under path A, and every corner's best code lay near code 55. One evaluation of the four locked corners (operating points at three codes and the small-signal solve over the band) costs about 15 to 20 ms of CPU with the bias block's model, against 0.48 s for the nested scalar searches that the engine used before 2026-12-21 (`test_array_evaluation_against_the_scalar_one` prints the figure). SLSQP gets its constraint Jacobian from one batch of forward steps, one a variable.
 
-SLSQP over the twelve variables ends in different local optima from nearby starts: from the built-in start alone it ended at 14,840 µm² on 2026-12-21, and from seven starts spread about it by up to 1.25 times each variable (a fixed seed) at 12,888 to 13,920 µm². The engine therefore runs eight starts, one process each, and keeps the least area. From each start, a Nelder-Mead pass first raises the least slack to zero, and SLSQP then minimises the area; where its last iterate misses, the engine halves the segment from the least-area point that met every constraint towards that iterate 12 times and keeps the least area that holds. The finger counts are then rounded to the neighbour with the most slack, a Nelder-Mead pass restores any slack that rounding lost, SLSQP runs again over the four coupling caps alone, and each cap is finally shrunk in turn, by 12 halvings of its interval, as far as every constraint holds, and put on the 1 fF grid. A start whose point misses once it is rounded as the sizes file writes it is dropped. The last three steps came from the brute-force grid of the benchmark, which found smaller points than the engine twice (below). The trim LSB is then set so that the 16 codes cover the best CS current of every locked corner and 3 sigma of the CS mirror's mismatch, narrowed as far as the saturation margins at codes 0 and 15 need.
+SLSQP over the twelve variables ends in different local optima from nearby starts: from the built-in start alone it ended at 14,840 µm² on 2026-12-21, and from seven starts spread about it by up to 1.25 times each variable (a fixed seed) at 12,888 to 13,920 µm². The engine therefore runs eight starts, one process each, and keeps the least area. From each start, a Nelder-Mead pass first raises the least slack to zero, and SLSQP then minimises the area; where its last iterate misses, the engine halves the segment from the least-area point that met every constraint towards that iterate 12 times and keeps the least area that holds. The finger counts are then rounded to the neighbour with the most slack, a Nelder-Mead pass restores any slack that rounding lost, SLSQP runs again over the four coupling caps alone, and each cap is finally shrunk in turn, by 12 halvings of its interval, as far as every constraint holds, and put on the 1 fF grid. A start whose point misses once it is rounded as the sizes file writes it is dropped. The last three steps came from the brute-force grid of the benchmark, which found smaller points than the engine twice (below). The trim is then set from each corner's best code, found by a bounded search on the code (`engine.trim_range`), and 3 sigma of the CS mirror's mismatch about it: the LSB takes the fewest whole copies whose 16 codes cover that span, and I_0 moves so that code 7.5 falls on its middle (`engine.trim_span`). Where that takes M_CS or P_CG out of saturation at code 0 or 15, the LSB and I_0 are drawn back towards the sizing's by halving until every constraint holds.
 
 `python -m circulator size --crossing NAME` also holds every row at a crossing of the study. Run on 2026-12-21 with ss_cold and ff_hot (sizes not committed), no start met every constraint: the last point, at 31 fingers of M_CD and P_CG, missed the floorplan's fit and area, ss_cold's t21 (−8.00 dB against the −7.9 dB of the margin) and its untrimmed is31 (17.6 dB against 18 dB), rl1 at ss_hot and the saturation margins at four corners, with the stack at ss_cold railed at 0.91 mA of its 1.35 mA target. Wider devices that would carry more current at ss_cold no longer fit the floorplan under the area limit.
 
 ### Results
 
-The run of 2026-12-21 with the bias block (`make size`, from the built-in start and seven more, 6 of 8 starts ending with a point) reached 8,049 µm² of gate and MIM area, in a cell of 186.6 µm square: M_CD 22, P_CG 24 and M_CS 6 fingers of 10 µm, P_CG's well on RXI, R_T 125.7 Ω, R_L 169.5 Ω, C_ANT 5.09 pF, C_RX 4.23 pF, C_TXD 2.19 pF, C_TXS 0.50 pF, a 1.93 mA stack target and R_B of 3,876 Ω for 19.96 µA. The area fell from 12,905 µm² because the real servo rails within 2 mV of VDD instead of the 50 mV that the engine assumed before, so the slow corners carry more stack current. The trim range that would cover every corner's best current takes M_CS out of saturation at code 0 or 15, so the engine narrowed it to the least LSB that the DAC's fingers draw (0.60 I_REF), and every corner's best code lies past 15; the untrimmed is31 at the nominal code meets its row with the engine's 3 dB margin. The full report is `build/size/report.md`.
+The run of 2026-12-21 with the trim window (`make size --start` from the sizes of 8,049 µm², with the servo curve of its own first run, `design/qcirc_2g4_rail.toml`) reached 12,302 µm² of gate and MIM area, in the same cell of 186.6 µm square: M_CD 27, P_CG 22 and M_CS 9 fingers of 10 µm, P_CG's well on RXI, R_T 124.0 Ω, R_L 177.9 Ω, C_ANT 7.64 pF, C_RX 8.01 pF, C_TXD 1.78 pF, C_TXS 0.95 pF, a 2.10 mA stack target and R_B of 3,881.5 Ω for 19.92 µA. The LSB is two copies of I_REF / 10 in each CS unit (1.8 I_REF at M_CS, 36 µA). The servo curve of these sizes lies within 0.14 % of the one that sized them. The MIM grew from the 8,049 µm² sizes, because path B must now reach path A within the trim. The full report is `build/size/report.md`.
 
-| Corner | Path A | Path B | Apart | S31 | Best code, is31 | M_CS halved, best code, is31 | Power at 1.2 V, output mirror doubled |
+| Corner | Path A | Path B | Apart | S31 at code 8 | Best code, is31 | M_CS halved, best code, is31 | Power at 1.2 V, output mirror doubled, code 15 |
 |---|---|---|---|---|---|---|---|
-| tt | −9.10 dB | −12.52 dB | 179.3° | −18.8 dB | 15, 20.6 dB | 15, 13.7 dB | 5.13 mW |
-| ss_hot | −9.41 dB | −12.72 dB | 180.1° | −19.4 dB | 15, 21.3 dB | 15, 14.1 dB | 4.06 mW |
-| ss_room | −10.61 dB | −15.33 dB | 180.2° | −18.2 dB | 15, 20.0 dB | 15, 14.6 dB | 3.27 mW |
-| ff_cold | −9.05 dB | −12.72 dB | 178.7° | −18.3 dB | 15, 19.8 dB | 15, 13.5 dB | 5.50 mW |
+| tt | −8.68 dB | −8.64 dB | 182.8° | −34.8 dB | 8, 34.8 dB | 15, 18.4 dB | 5.68 mW |
+| ss_hot | −8.95 dB | −8.80 dB | 183.6° | −32.7 dB | 7, 33.1 dB | 15, 19.1 dB | 4.52 mW |
+| ss_room | −10.34 dB | −11.37 dB | 184.2° | −27.9 dB | 11, 32.8 dB | 15, 19.0 dB | 3.62 mW |
+| ff_cold | −8.66 dB | −8.82 dB | 182.5° | −35.2 dB | 9, 35.8 dB | 15, 17.9 dB | 5.87 mW |
 
-Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. With M_CS halved the best code gives 13.5 to 14.6 dB, so the fault "CS width halved" would fail the is31 row at every locked corner when it is built. With the output mirror doubled the power stays under 6 mW, because the stack rails at its headroom.
+Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. The best codes, 7 to 11, leave the trim room for mismatch on both sides. With M_CS halved the best code is 15 and gives 17.9 to 19.1 dB, above the is31 row, because the top codes make up part of the lost current, so the engine predicts that the fault "CS width halved" is not caught. With the output mirror doubled the power at code 15 stays under 6 mW (5.87 mW at ff_cold in the engine's model), because the stack rails at its headroom.
 
-At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.48 dB) and rl3 (5.75 dB) with the stack railed at 1.00 mA. ff at 85 °C, sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with either resistor extreme meet every row, tt with bcs resistors by 0.00 dB of rl2.
+At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.37 dB) with the stack railed at 1.05 mA. ff at 85 °C, sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with either resistor extreme meet every row.
 
 The engine's model is compared with the sparam bench on the written netlist in `tests/test_engine.py`, at tt, where the servo regulates, and at ss_room, where it rails. At every point of the band the transmission and return-loss entries of S must agree within 0.05 dB and the isolation entries within 0.5 dB. I_REF (as R_B's voltage) must agree within 2 %, the replica's current within 3 % and the stack current within 5 %, V(X) within 20 mV and V(RXI) within 30 mV, the transconductances within 3 % and the port impedances within 10 %. On the present sizes in ngspice on the schematic with the real bias (`bench.simulate`, 2026-12-21), every binding row lies within 0.04 dB of the engine's prediction at the four locked corners, is31 within 0.1 dB and the power within 0.03 mW. Each device's capacitance matrix is compared with an ngspice .ac of M_CD and P_CG at their tt operating points, entry by entry within 3 %, and a copy with the gate and drain rows swapped must fail that check.
 
@@ -166,7 +168,7 @@ Values clipped to a bound merge, so an axis may hold fewer than six (C_TXS sits 
 | ss_room | −7.90 | −7.70 | 18.29 | 6.94 | 8.18 | 6.10 | 1.43 |
 | ff_cold | −7.90 | −7.31 | 27.13 | 7.51 | 6.21 | 8.04 | 2.31 |
 
-These agreed with the engine's predictions within 0.01 dB. The grid beat the engine twice before 2026-12-21: around the engine's sizes of 16,490 µm² the fine grid found 16,428 µm² with C_TXD 2 % smaller, which led to the cap polish, and around the polished 15,728 µm² it found 15,638 µm² by trading C_ANT against C_RX, which led to the segment search and the caps-only SLSQP (doc/design_review.rst, E6). Those sizes files held no bias counts. Around the present sizes the fine grid (0.94 to 1.04 in 2 % steps, fingers −3 to +2) finds no point of less area than the engine's 8,049 µm² (`tests/cases/grid_least.toml`, the engine's own point). Around two earlier sizings with the bias block, on 2026-12-21, it found points 0.7 % smaller (8,032 against 8,086 µm² and 7,984 against 8,039 µm²), so the eight starts do not always reach the least area; the sense mirror changed after those runs, and under the present model neither grid has a point that meets every constraint.
+These agreed with the engine's predictions within 0.01 dB. The grid beat the engine twice before 2026-12-21: around the engine's sizes of 16,490 µm² the fine grid found 16,428 µm² with C_TXD 2 % smaller, which led to the cap polish, and around the polished 15,728 µm² it found 15,638 µm² by trading C_ANT against C_RX, which led to the segment search and the caps-only SLSQP (doc/design_review.rst, E6). Those sizes files held no bias counts. Around the sizes of 8,049 µm² the fine grid (0.94 to 1.04 in 2 % steps, fingers −3 to +2) found no point of less area than the engine's. Around the present sizes with the trim window (12,302 µm²) it finds 12,295 µm² (`tests/cases/grid_least.toml`, 2 min on 8 cores) with C_ANT 2 % smaller and C_RX 2 % larger, a trade that the polish, one cap at a time, does not make; the cell's side is the same for both, and the case stands in `signoff/pending` as tests:engine_beats_grid. Around two earlier sizings with the bias block, on 2026-12-21, it found points 0.7 % smaller (8,032 against 8,086 µm² and 7,984 against 8,039 µm²), so the eight starts do not always reach the least area; the sense mirror changed after those runs, and under the present model neither grid has a point that meets every constraint.
 
 **ngspice loop.** `circulator/loop.py` runs SLSQP over the same six variables (the finger counts continuous, the netlist's fingers rounded) with both benches at the four locked corners for every evaluation, on netlists with the specification's wiring caps and P_CG's well, one ngspice run a core at most and one thread a run. It judges the rows and the power with the specification's margins; the saturation and forward-bias constraints of the engine come from its model and have no bench yet. The engine and the loop start from the same point (the engine's, with C_ANT, C_TXD and C_TXS 20 % larger: 14,130 µm²), with the same SLSQP options and at most 30 iterations:
 
@@ -225,12 +227,13 @@ The bias cell holds every bias of the core, and no ideal element.
 |---|---|---|
 | reference | M1 (one 10 µm finger, 1 µm long), M2 (four), R_B (rppd), PMOS mirror M3 and M4 (ten 1 µm fingers each) | a beta multiplier: I_REF in R_B holds the reference's gm R_B constant |
 | start-up | MS_PULL, MS_SENSE, MS_KICK | while M1's gate is low, MS_KICK pulls the mirror's gate down into M1 |
-| output mirror | MP_SET, MP_TAIL, MP_LOAD, MP_FEED, MP_TRIM (1 µm fingers, ten to one I_REF) | copies of I_REF for the set current, the OTA and I_0, and the fixed trim share of the nominal code |
+| output mirror | MP_SET, MP_TAIL, MP_LOAD, MP_FEED, MP_TRIM0 to MP_TRIM3 (1 µm fingers, ten to one I_REF) | copies of I_REF for the set current, the OTA, I_0 and the four trim bits |
+| trim DAC | MP_TRIM<k> (2^k LSB copies) in series with MN_TRIM<k> (2^k fingers of 2 µm, 0.13 µm long, gate on TRIM<k>) | adds code × LSB to the CS reference; every bit's switch carries its own weight, so each drops the same voltage |
 | replica | MR_CD and PR_CG (one finger of M_CD and of P_CG), RR_L (N R_L) and MR_SINK | one N-th of the stack, with a copy of the RXI load, so that the replica's P_CG sits at the main one's V_SD and body bias |
 | set branch | MP_SET into RF_L and MF_SINK, the same load | the voltage that the replica's RXI must reach when it carries I_SET |
 | servo | a two-stage OTA (PMOS pair, NMOS mirror, NMOS second stage with MP_LOAD), Miller C_C with R_Z, and MC_DEC on its output | moves VB_CD until the replica's RXI equals the set branch's, so the stack carries N I_SET; its output pulls up to within 0.1 mV of VDD when it rails |
 | sense stack | MS_CD and PS_CG (one 10 µm finger each), MS_DIODE and MS_COPY (four 10 µm fingers, 1 µm long), MP_SENSE (50 fingers of 1 µm) and MP_SHARE | the share f of the stack's current that feeds the CS reference, which follows the stack when the servo rails |
-| CS reference | MP_SHARE + MP_TRIM − MN_OFFSET into M_CSD, one CS unit in the core | f I_rep − I_0 plus the trim, mirrored 1:M into M_CS |
+| CS reference | MP_SHARE + trim DAC − MN_OFFSET into M_CSD, one CS unit in the core | f I_rep − I_0 plus the trim, mirrored 1:M into M_CS |
 
 Every ratio is a count of equal fingers, because the kit's PSP cards do not scale a finger's current with its width (a 40 µm NMOS finger at L = 1 µm carries 5.6 times a 10 µm one). The replica's sink is the one device of its own width: it must carry M/N of a CS unit, and `bias.sink_width` finds that width by ngspice bisection at tt for the unit's current and V(RXI) there. The sizing engine writes the counts into the sizes file, solves the reference with its PMOS mirror, models the sense stack from the tables, and takes the stack current on the measured servo curve (`design/qcirc_2g4_rail.toml`): it rails at the least headroom at which the servo still holds, and where it holds the stack is short of its target by the measured shortfall. `python -m circulator rail` measures that curve on the schematic by sweeping VDD at every locked corner with 0 V sources in the drains of M_CD, the replica and MP_SET and in R_B.
 
@@ -240,35 +243,54 @@ The benches in `benches/` are plain ngspice decks that `signoff` runs at every l
 
 | Bench | Cell | Figures |
 |---|---|---|
-| sparam | qcirc_2g4 | the S-parameter rows, with the nominal trim code until the calibration loop lands; it prints `vb_cd_v`, `vb_cs_v`, `vx_v` and `vrxi_v` |
-| power | qcirc_2g4 | `power_mw` of the block with its own bias, at 1.2 V as the power row asks |
-| reference | qcirc_2g4 | `startup_us` from VDD ramps of 1 µs and 100 µs, and `iref_error_pct` against the sizes file's prediction for the corner |
-| servo | qcirc_2g4_bias | `servo_pm_deg` and `servo_ugf_mhz` of the servo's loop, and the probe's `servo_offset_mv` |
+| sparam | qcirc_2g4 | the calibration loop, then the S-parameter rows over the band at the loop's code, and |S31| at every code at the band centre: `loop_code`, `sweep_code`, `trim_code_error` and `is31_pass`; it prints `vb_cd_v`, `vb_cs_v`, `vx_v` and `vrxi_v` at the loop's code |
+| power | qcirc_2g4 | `power_mw` of the block with its own bias, at 1.2 V as the power row asks, with TRIM at code 15, whose copies draw the most |
+| reference | qcirc_2g4 | `startup_us` from VDD ramps of 1 µs and 100 µs, and `iref_error_pct` against the sizes file's prediction for the corner, at code 8 |
+| servo | qcirc_2g4_bias | `servo_pm_deg` and `servo_ugf_mhz` of the servo's loop, and the probe's `servo_offset_mv`, at code 8 |
 
 The reference bench takes R_B's voltage for I_REF. startup_us runs from VDD reaching 90 % of its final value until that voltage last enters ±5 % of its own final value, and a run that ends below half the predicted value prints twice its transient (`circulator/startup.py`). The simulated beta multiplier leaves its zero-current state by itself, because its loop gain there is K in weak inversion, so the bench holds the mirror's gate at VDD and M1's gate at VSS through 1 kΩ until VDD reaches 90 %, as leakage and coupling can in silicon. Without its start-up device the reference then needs up to 15.5 µs at ff_cold and 12.7 µs at ss_room on the extracted view, and the startup row fails (the fault `startup_removed`, sign-off of 2026-12-21).
 
 The servo bench breaks the loop between the OTA's output and the replica's gate with a 0 V source and a 0 A current source, and runs .ac once with each (Middlebrook's double injection, `circulator/loopgain.py`). The bench loads the OTA's output with R_GD, C_TXD and M_CD of the block's sizes, and VB_CS with the diode unit, R_GS, C_TXS and M_CS (`benches/servo_load.inc`, written with the netlist). Where the servo rails, its loop is open, so the probe's DC offset lifts the replica's gate until the OTA's output sits 50 mV under VDD and the loop regulates. The phase margin is a row of the project's own configuration (at least 45°).
 
-The sparam bench drives each port in turn from a 1 V source behind 50 Ω, and `python -m circulator sparams` computes the S-matrix as S_ij = 2 V_i − δ_ij. Each figure is the worst point of the band from `fstart` to `fstop` in 10 MHz steps. The tests compare this matrix with ngspice's own `.sp` and with scikit-rf's conversion of the Y-matrix of the same cell.
+The sparam bench drives each port in turn from a 1 V source behind 50 Ω, and `python -m circulator sparams` computes the S-matrix as S_ij = 2 V_i − δ_ij, at the code that the calibration loop chose (below). Each figure is the worst point of the band from `fstart` to `fstop` in 10 MHz steps. The tests compare this matrix with ngspice's own `.sp` and with scikit-rf's conversion of the Y-matrix of the same cell.
+
+## Calibration loop
+
+TRIM0 to TRIM3 are ports of the block, 1.2 V CMOS inputs with TRIM0 the LSB. The calibration loop that sets them is part of the sparam bench, not of the block, and runs as a transient ahead of the .ac runs in the same ngspice run.
+
+| Part | In the bench | What it does |
+|---|---|---|
+| tone | 20 mV EMF at the band centre on TX, ANT and RX in 50 Ω | the residual at RX is S31 times half the EMF |
+| detector | products of v(RX) with a cosine and a sine at the tone, each through four 0.5 ns poles | 20 log10 \|S31\| of the tone's fundamental, in dB |
+| hold | an ideal switch onto 1 pF, closed while LOAD is high | the best code's reading so far |
+| comparator | `BEATS = HOLD − DETECT − 1 mdB` into the search's adc_bridge | a code beats the best only if it reads at least 1 mdB lower, so a tie keeps the lower code |
+| search | `benches/trim_search.inc`, d_state and d_dff, with a dac_bridge onto TRIM through unity-gain buffers | tries codes 0 to 15 in turn and ends on the best |
+| clock | 32 tone cycles a code (13.3 ns), the decision in the last three; code 0 has two periods | every decision falls at the same phase of the tone |
+
+After the transient the deck reads the search's outputs, sets the four sources in series with TRIM to that code and runs the .ac runs, because XSPICE outputs return to code 0 in every operating point (the deck prints `trim_v`, the code that TRIM carries in the .ac runs' operating point). It then sets each of the 16 codes in turn and runs .ac at the band centre. The post script reads the loop's code from the transient, the sweep's code of least small-signal |S31| (the lower code on a tie), and prints `trim_code_error`, their distance, and `is31_pass`, whether is31 over the band at the loop's code meets the is31 row. It also prints the detector's reading at each decision beside the sweep's |S31|, which is the second method for the detector: on the schematic at tt the two agree within 0.3 dB at every code (`tests/test_sparams.py`). Near the null the readings sit up to 0.3 dB above the small-signal figure, and the least of a parabola through the three codes around the null moves by 0.03 to 0.04 codes between the two, so a corner whose best |S31| falls within about 0.04 codes of halfway between two codes can end one code off.
+
+The search's RTL (`rtl/trim_search.v`) and its Icarus testbench follow the same rules as the XSPICE model, and `tests/test_trimsearch.py` feeds both the same comparator decisions, including a best code of 0, of 15, an exact tie and a sequence that ends at code 11. `doc/trim_search.md` gives its ports and timing.
+
+Two simulator effects shaped the bench. A dac_bridge that drives the extracted TRIM nets itself cut ngspice's time step below a picosecond (1,145 time points in the first 0.5 ns against 63 with the buffers), so the outputs go through VCVS buffers. XSPICE also cuts the transient's truncation tolerance from 7 to 1 wherever a code model is present, which doubled the time points on the extracted cell, so `signoff/qcirc_2g4.toml` and the project's own runs set `xtrtol=7`. An envelope detector, v² + (v′/ω)², read the null up to 1.2 dB high, because the residual's second harmonic is a third of its fundamental near the null (20 mV tone), and the I/Q detector replaced it.
 
 ## Extraction and the well of P_CG
 
 The cell is extracted with wire resistance (`parasitics = "rc"`), because the gate feeds and the X and RXI straps are tens of micrometres long. Magic's IHP extraction rules give n-wells no capacitance to the substrate, so the well of P_CG, which sits on RXI, is missing from the extracted netlist. `make well` stands in for it, and CI runs it:
 
 1. `$PYTHON_EXE -m circulator well-area` measures the merged NWell of the GDS, leaving out the bias cell (`--skip qcirc_2g4_bias`), whose PMOS wells sit on VDD, RXR and RXS. The step accepts exactly one well, P_CG's.
-2. `signoff sim ... sparam --samples 0` runs the sparam bench on the extracted netlist at every locked corner.
+2. `signoff sim ... sparam --samples 0` runs the sparam bench, with its calibration loop, on the extracted netlist at every locked corner.
 3. `python -m circulator well` computes the well's capacitance at each corner's voltage on the well's net (`vx_v` or `vrxi_v` of the bench) and temperature, adds it between P_CG's bulk net (of the PMOS wells off VDD, the one with the most PMOS width) and VSS in a copy of each run's netlist, runs ngspice again and judges the binding sparam rows. It fails on a missed row that is not in `signoff/pending`.
 
 The capacitance comes from the kit's n-well junction data in `diodes.lib`, the area, sidewall and corner terms of the isolation box's n-well (`ddnwpsub` at xd = 0), with SPICE's temperature update. The kit has no plain n-well diode with area and perimeter terms. The ESD cells' substrate diode gives about 0.4 times as much for the same well, so the figure errs high. `tests/test_well.py` compares the formula with a hand value and with an ngspice .ac of the kit's diode.
 
 | Corner | V(RXI) | Temperature | Well capacitance |
 |---|---|---|---|
-| tt | 0.263 V | 27 °C | 47.2 fF |
-| ss_hot | 0.275 V | 85 °C | 48.8 fF |
-| ss_room | 0.202 V | 27 °C | 48.5 fF |
-| ff_cold | 0.224 V | −40 °C | 43.0 fF |
+| tt | 0.265 V | 27 °C | 45.4 fF |
+| ss_hot | 0.273 V | 85 °C | 47.0 fF |
+| ss_room | 0.190 V | 27 °C | 46.9 fF |
+| ff_cold | 0.222 V | −40 °C | 41.5 fF |
 
-The well is 259.8 µm² with a perimeter of 64.7 µm (`make well` on 2026-12-21, sizes of 8,049 µm²). With it, every binding row still holds at the four locked corners; it costs up to 0.08 dB of t32 and 0.30 dB of rl3, whose least figure is then 6.33 dB at ss_room.
+The well is 244.6 µm² with a perimeter of 62.6 µm (`make well` on 2026-12-21, sizes of 12,302 µm²). The reruns with the well repeat the calibration loop. With the well, every binding row still holds at the four locked corners and the loop still ends on the sweep's best code; it costs up to 0.06 dB of t32 and 0.29 dB of rl3, whose least figure is then 6.95 dB at ss_room.
 
 ### Wire resistance
 
@@ -276,29 +298,31 @@ Shorting the extracted resistors net by net in copies of the ss_room run of 2026
 
 ## Status
 
-The figures below are on the sizes that `make size` wrote on 2026-12-21 with the bias block (`design/qcirc_2g4.toml`, 8,049 µm², see Results). Each cell gives the engine's prediction and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view with the block's own bias, run on 2026-12-21. The power row is judged at 1.2 V at every corner, while the engine predicts at the corner's own supply.
+The figures below are on the sizes that `make size` wrote on 2026-12-21 with the trim window (`design/qcirc_2g4.toml`, 12,302 µm², see Results). Each cell gives the engine's prediction and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view with the block's own bias and the calibration loop, run on 2026-12-21. The engine predicts is31 at the nominal code 8 over the band, and the bench judges it over the band at the loop's code. The power row is judged at 1.2 V with TRIM at code 15 at every corner, while the engine predicts at the corner's own supply and code 8.
 
 | Figure | Limit | tt | ss_hot | ss_room | ff_cold |
 |---|---|---|---|---|---|
-| t21_db | ≥ −8 | −7.44 / −7.25 | −7.15 / −7.10 | −7.73 / −7.72 | −7.89 / −7.65 |
-| t32_db | ≥ −8 | −7.46 / −7.39 | −7.61 / −7.55 | −7.70 / −7.67 | −7.31 / −7.24 |
-| is31_db, nominal code 8 | ≥ 15 | 18.8 / 18.7 | 19.4 / 19.4 | 18.1 / 18.2 | 18.2 / 18.1 |
-| rl1_db | ≥ 6 | 6.96 / 6.66 | 6.36 / 6.12 | 6.97 / 6.69 | 7.63 / 7.28 |
-| rl2_db | ≥ 6 | 6.46 / 6.90 | 6.95 / 7.61 | 7.37 / 8.19 | 6.10 / 6.52 |
-| rl3_db | ≥ 6 | 6.80 / 7.39 | 6.41 / 6.84 | 6.19 / 6.59 | 7.05 / 7.67 |
-| power_mw | ≤ 6 | 3.00 / 2.95 | 2.82 / 3.05 | 2.19 / 2.74 | 2.98 / 2.72 |
-| startup_us, 1 µs and 100 µs ramps | ≤ 10 | / 0.06, 1.40 | / 0.07, 2.09 | / 0.07, 2.73 | / 0.05, 0.77 |
-| iref_error_pct (stretch) | ±10 | / −0.79 | / −0.92 | / −1.16 | / −0.70 |
-| servo_pm_deg (the project's own row) | ≥ 45 | / 63.4 | / 72.1 | / 69.1 | / 56.1 |
+| t21_db | ≥ −8 | −7.41 / −7.29 | −7.08 / −7.14 | −7.68 / −7.77 | −7.90 / −7.74 |
+| t32_db | ≥ −8 | −7.49 / −7.48 | −7.68 / −7.69 | −7.70 / −7.76 | −7.24 / −7.25 |
+| is31_db | ≥ 15 | 33.9 / 33.2 | 31.9 / 31.0 | 27.7 / 30.8 | 34.3 / 34.5 |
+| loop's code, sweep's best code | equal | 8 predicted / 8, 8 | 7 / 8, 8 | 11 / 12, 12 | 9 / 9, 9 |
+| rl1_db | ≥ 6 | 6.88 / 6.63 | 6.30 / 6.10 | 6.90 / 6.66 | 7.51 / 7.23 |
+| rl2_db | ≥ 6 | 6.48 / 6.85 | 6.90 / 7.61 | 7.59 / 8.27 | 6.21 / 6.57 |
+| rl3_db | ≥ 6 | 7.73 / 8.10 | 7.20 / 7.34 | 6.86 / 7.19 | 8.13 / 8.54 |
+| power_mw | ≤ 6 | 3.19 / 3.14 | 3.00 / 3.25 | 2.26 / 2.93 | 3.17 / 2.89 |
+| startup_us, 1 µs and 100 µs ramps | ≤ 10 | / 0.07, 1.37 | / 0.09, 2.10 | / 0.09, 2.73 | / 0.06, 0.78 |
+| iref_error_pct (stretch) | ±10 | / −0.74 | / −0.89 | / −1.14 | / −0.64 |
+| servo_pm_deg (the project's own row) | ≥ 45 | / 61.8 | / 70.9 | / 67.9 | / 53.5 |
 
-Every binding row holds at the four locked corners on the extracted view with the block's own bias; the least margins there are rl1 0.12 dB at ss_hot and t21 0.28 dB at ss_room. The servo's unity-gain frequency is 3.6 to 10.9 MHz; at ss_hot and ss_room, where the servo nearly rails or rails, the bench lifts the replica's gate by 48 and 87 mV to measure the loop 50 mV under its rail. The block is 186.6 µm square (34,834 µm², limit 40,000 µm²), and it and its bias cell pass DRC, LVS and extraction. The three layout faults are each caught by LVS, DRC and the guard-ring check, and the start-up device's removal by the startup row.
+Every binding row holds at the four locked corners on the extracted view with the block's own bias, and the calibration loop ends on the sweep's best code at each of them (the trim row). The least margins are rl1 0.10 dB at ss_hot and t21 0.23 dB at ss_room. Over the 40 mismatch samples at tt the loop ends on codes 4 to 11 (most often 7 and 8), the trimmed is31 lies between 32.5 and 33.4 dB (mean 33.1 dB), and every sample meets the is31 row, so the yield stretch row reads 1.0. Three samples end one code off the sweep's best (the trim_mismatch row, below). The block is 186.6 µm square (34,834 µm², limit 40,000 µm²), and it and its bias cell pass DRC, LVS and extraction. The three layout faults are each caught by LVS, DRC and the guard-ring check, and the start-up device's removal by the startup row.
 
 `tests/test_servo.py` compares the servo's phase margin at tt (64.3° from the loop gain, on the schematic) with the overshoot of the replica's RXI after a 1 µA step into the set branch (7.9 %, a second-order margin of 61.0°).
 
-The rows and faults that are still open are listed in `signoff/pending`. Some open items cannot stand there, because `signoff` refuses a pending row under which nothing fails:
+The rows and faults that are still open are listed in `signoff/pending`:
 
-- The is31 row is met at every corner at the nominal trim code, so it is not listed, although the calibration loop that the row names does not exist yet. Every corner's best code lies past the 15 that the DAC will have, so the trim range is for the trim issue to set.
-- The p1db, nf and yield stretch rows have no bench yet and are reported as not measured; each stands in `signoff/pending` as a benches: row. is23 misses its stretch limit (19.37 dB against 20 dB at ss_hot).
-- The fault "CS width halved" is not built, because the trim it needs does not exist yet. The fault "reference mirror ratio doubled" is built and not caught: the engine predicts 5.13, 4.06, 3.27 and 5.50 mW at 1.2 V at tt, ss_hot, ss_room and ff_cold, and the faulted extracted view measured 4.48, 3.58, 2.87 and 5.20 mW in the run of 2026-12-21; both stand in `signoff/pending`. The engine's figure is the schematic's (5.09 mW at tt in ngspice); the extracted view of the faulted cell regulates its servo about 30 mV under the rail at tt, where the schematic's rails, and the cause was not isolated.
-- `signoff sim` exits 1 whenever a row misses or is not measured, so `make schematic` stops after its first bench while the trim rows are open, and CI does not run it yet.
+- trim_mismatch: 3 of the 40 samples end one code off the sweep's best (samples 12 and 40 at code 8 against 9, sample 26 at 9 against 10). In each the two best codes lie within 0.1 dB of each other in small-signal |S31|, and the loop's detector reads them up to 0.1 dB the other way (see Calibration loop).
+- The fault "CS width halved" is built and not caught: the engine predicts a trimmed is31 of 18.4, 19.1, 19.0 and 17.9 dB at code 15 at tt, ss_hot, ss_room and ff_cold, above the 15 dB row, because the top codes make up part of the halved current.
+- The fault "reference mirror ratio doubled" is built and not caught: at 1.2 V and code 15 the engine predicts 5.68, 4.52, 3.62 and 5.87 mW at tt, ss_hot, ss_room and ff_cold, and the faulted extracted view measured 4.95, 3.96, 3.16 and 5.53 mW.
+- The p1db and nf stretch rows have no bench yet and are reported as not measured; each stands in `signoff/pending` as a benches: row. is23 misses its stretch limit (19.45 dB against 20 dB at ss_hot).
+- `signoff sim` exits 1 whenever a row misses or is not measured, so `make schematic` stops after its first bench while a row is open, and CI does not run it.
 - The schematic view has no n-well capacitance either, because the kit's MOS model has none for the well to the substrate. The wells of the bias cell's replica and sense P_CG (on RXR and RXS) are missing from the extracted view as well, and `make well` adds only P_CG's.
