@@ -321,7 +321,7 @@ Every binding row holds at the four locked corners on the extracted view with th
 The rows and faults that are still open are listed in `signoff/pending`:
 
 - trim_mismatch: 3 of the 40 samples end one code off the sweep's best (samples 12 and 40 at code 8 against 9, sample 26 at 9 against 10). In each the two best codes lie within 0.1 dB of each other in small-signal |S31|, and the loop's detector reads them up to 0.1 dB the other way (see Calibration loop).
-- The fault "CS width halved" is built and not caught: the engine predicts a trimmed is31 of 18.4, 19.1, 19.0 and 17.9 dB at code 15 at tt, ss_hot, ss_room and ff_cold, above the 15 dB row, because the top codes make up part of the halved current.
+- The fault "CS width halved" (M_CS as nine fingers of 5 µm, M_CSD left at 10 µm) is built and not caught: the loop ends on code 15 at every locked corner, and the faulted extracted view gives a trimmed is31 of 16.7, 17.4, 17.3 and 16.3 dB over the band at tt, ss_hot, ss_room and ff_cold, against 18.4, 19.1, 19.0 and 17.9 dB that the engine predicts at the band centre. The top codes make up part of the halved current. The layout draws M_CSD's top level with M_CS's, so that a unit taller than M_CS's fingers stays clear of P_CG's well; before that, the faulted layout failed DRC and LVS.
 - The fault "reference mirror ratio doubled" is built and not caught: at 1.2 V and code 15 the engine predicts 5.68, 4.52, 3.62 and 5.87 mW at tt, ss_hot, ss_room and ff_cold, and the faulted extracted view measured 4.95, 3.96, 3.16 and 5.53 mW.
 - The p1db and nf stretch rows have no bench yet and are reported as not measured; each stands in `signoff/pending` as a benches: row. is23 misses its stretch limit (19.45 dB against 20 dB at ss_hot).
 - `signoff sim` exits 1 whenever a row misses or is not measured, so `make schematic` stops after its first bench while a row is open, and CI does not run it.
