@@ -2,11 +2,12 @@
 
 import math
 import os
-import re
 import shutil
 import subprocess
 from numbers import Real
 from pathlib import Path
+
+from . import calibration, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
@@ -41,9 +42,8 @@ def _values(magnitudes):
 
 
 def reference_code(magnitudes):
-    """The code of least magnitude, the lower code on a tie."""
-    values = _values(magnitudes)
-    return values.index(min(values))
+    """The code of least magnitude, the lower code on a tie, as the sparam bench's sweep picks it."""
+    return calibration.least_code(_values(magnitudes))
 
 
 def decisions(magnitudes):
@@ -85,16 +85,10 @@ def _run(command, folder, **options):
 
 
 def _printed(log, name, where):
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise TrimSearchError(f"{where}: {len(found)} lines '{name} = number', one expected")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise TrimSearchError(f"{where}: '{name} = {found[0]}' is not a number") from None
-    if not math.isfinite(value):
-        raise TrimSearchError(f"{where}: '{name} = {found[0]}' is not finite")
-    return value
+        return raw.printed(log, name, where)
+    except raw.RawError as error:
+        raise TrimSearchError(str(error)) from None
 
 
 def testbench(folder, arguments):
