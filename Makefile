@@ -14,11 +14,16 @@ NETLIST    := cells/$(BLOCK).spice cells/$(BLOCK)_bias.spice benches/servo_load.
 GDS        := build/gds/$(BLOCK).gds
 BIAS_GDS   := build/gds/$(BLOCK)_bias.gds
 WELL       := build/well
+SIGNED     := build/signoff/$(BLOCK)
 TABLES     := build/tables
 HEADROOM   := $(TABLES)/headroom.md
 LIMITS     := signoff/$(BLOCK).limits.toml
 
-.PHONY: all tables size benchmark scaling netlist layout ringcheck well schematic signoff test pytest clean
+# time a step, for the CI budget: wall and CPU seconds of the step and all it starts
+timed = /usr/bin/time -f "time: $(1): %e s wall, %U s user, %S s sys"
+
+.PHONY: all tables size benchmark scaling netlist layout ringcheck well settling schematic signoff signoff-run test \
+	pytest clean
 
 all: tables signoff
 
@@ -32,7 +37,7 @@ $(STAMP): pyproject.toml
 # run the gm/ID sweeps at every corner, then compare the stack current with the architecture
 tables: $(HEADROOM)
 $(HEADROOM): circulator/tables.py circulator/headroom.py circulator/raw.py circulator/kit.py $(LIMITS) | $(STAMP)
-	$(PYTHON) -m circulator tables --out $(TABLES) --limits $(LIMITS)
+	$(call timed,tables) $(PYTHON) -m circulator tables --out $(TABLES) --limits $(LIMITS)
 	$(PYTHON) -m circulator headroom --tables $(TABLES) --out $@
 
 # size the block for least area from eight starts, one a core; about 2 minutes on 8 cores, and CI does not run it
@@ -62,29 +67,36 @@ $(GDS) $(BIAS_GDS) &: $(NETLIST) $(SOURCES)
 ringcheck: $(GDS)
 	$(PYTHON_EXE) -m circulator.ringcheck $(GDS) $(BLOCK)
 
-# add P_CG's well capacitance, which the extraction lacks, and run the sparam bench again
-# signoff sim exits 1 whenever a row misses, so the last step reads and judges the runs itself.
+# add P_CG's well capacitance, which the extraction lacks, to the sign-off's own sparam runs and run them again
 well: $(GDS) | $(STAMP)
 	$(PYTHON_EXE) -m circulator well-area $(GDS) --cell $(BLOCK) --skip $(BLOCK)_bias --out $(WELL)/geometry.toml
-	-signoff sim signoff/$(BLOCK).toml sparam --samples 0 --out $(WELL)/extracted
-	$(PYTHON) -m circulator well --geometry $(WELL)/geometry.toml --runs $(WELL)/extracted/spec/sparam --out $(WELL)/added
+	$(call timed,well) $(PYTHON) -m circulator well --geometry $(WELL)/geometry.toml --runs $(SIGNED)/spec/sparam \
+		--out $(WELL)/added
+
+# measure the trim path's step response on the schematic and on the sign-off's extracted view; CI does not run it
+settling: $(NETLIST) | $(STAMP)
+	$(PYTHON) -m circulator.settling --run build/settling --extracted $(SIGNED)/spec/sparam/tt/cells.spice
 
 # run the benches on the schematic at every locked corner
 schematic: $(NETLIST)
 	signoff sim signoff/$(BLOCK).toml power --schematic --samples 0
 	signoff sim signoff/$(BLOCK).toml sparam --schematic --samples 0
 
-# run every check of the sign-off
-signoff: ringcheck well
-	signoff run signoff/$(BLOCK).toml
+# run every check of the sign-off, then the well check on its runs
+signoff: ringcheck
+	$(MAKE) --no-print-directory signoff-run
+	$(MAKE) --no-print-directory well
 
-# run the well check and the tests side by side, then the sign-off
+signoff-run: $(GDS)
+	$(call timed,signoff) signoff run signoff/$(BLOCK).toml
+
+# run the sign-off and the tests side by side, then the well check on the sign-off's runs
 test: tables ringcheck | $(STAMP)
-	$(MAKE) --no-print-directory -j2 well pytest
-	signoff run signoff/$(BLOCK).toml
+	$(MAKE) --no-print-directory -j2 signoff-run pytest
+	$(MAKE) --no-print-directory well
 
 pytest: | $(STAMP)
-	$(PYTHON) -m pytest -v tests
+	$(call timed,pytest) $(PYTHON) -m pytest -v -s tests
 
 clean:
 	rm -rf build

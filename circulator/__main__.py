@@ -143,6 +143,11 @@ def run_size(args):
     if args.start:
         first = engine.point_from_sizes(sizes.load(args.start))
         print(f"size: starting from {args.start}")
+    if args.recount:
+        if first is None:
+            raise engine.SpecError("--recount needs --start, the sizes whose bias is drawn again")
+        return _write_sizes(args, spec, corners, crossings, engine.recounted(spec, corners, first),
+                            "size: the recounted point of")
     try:
         point = engine.size(spec, corners, iterations=args.iterations, first=first)
     except engine.Infeasible as error:
@@ -183,11 +188,16 @@ def run_size(args):
     point = engine.narrowed(untrimmed, point, low)
     if low < 1.0:
         print(f"size: the trim range is narrowed to {low * 100:.0f} % of the spread, LSB {point.trim_lsb:.4f} I_REF")
-    # the checks and the predictions are of the point as the sizes file holds it
+    return _write_sizes(args, spec, corners, crossings, point, "size: the trimmed point of")
+
+
+def _write_sizes(args, spec, corners, crossings, point, what):
+    """Check the point as the sizes file holds it, with its bias drawn as whole fingers, and write it."""
+    from . import engine
     point = engine.as_written(spec, point, corners[0])
     misses = engine.check(spec, point, corners, engine.band(spec))
     if misses:
-        print("size: the trimmed point misses " + ", ".join(f"{label} by {-value:.3f}" for label, value in misses))
+        print(f"{what} {args.out} misses " + ", ".join(f"{label} by {-value:.3f}" for label, value in misses))
         return 1
     text, predicted, _ = engine.report(spec, point, corners, crossings)
     out = Path(args.out)
@@ -367,6 +377,8 @@ def main(argv=None):
     step.add_argument("--start", help="a sizes file to start from instead of the built-in start point")
     step.add_argument("--crossing", action="append", default=[],
                       help="also hold every row at this crossing of the study (repeatable)")
+    step.add_argument("--recount", action="store_true",
+                      help="keep --start's sizes and draw only its bias again as whole fingers, without sizing")
     step.set_defaults(run=run_size)
 
     step = steps.add_parser("parasitics", help="wiring capacitance by net of an extracted cell, for the specification")

@@ -645,8 +645,9 @@ def _solve(slices, bias):
     fed_units = unit + bias["cs_offset"] * iref / bias["fingers_cs"] * _factors(slices, corner, result["vgs_cs"])[2]
     sense, _ = slices.sense(corner, bias["forward"], result["vb_cd"], stack=True)
     copy, _ = slices.sense(corner, bias["forward"], result["vb_cd"])
-    power = vdd * (result["stack"] + fed_units + model.bias_current(bias["fingers_cd"], iref, target, result["stack"],
-                                                                     sense, copy, bias["mirror"]))
+    dumped = model.dumped_current(bias["code"], bias["trim_lsb"], iref, bias["fingers_cs"])
+    power = vdd * (result["stack"] + fed_units + dumped
+                   + model.bias_current(bias["fingers_cd"], iref, target, result["stack"], sense, copy, bias["mirror"]))
     result.update(
         iref=iref, target=target, railed=railed, forward=-well, code=bias["code"].astype(int),
         cs_units=bias["cs_units"], cs_margin=vrxi - cs_vdss, cg_margin=vsd - cg_vdss, power=power, bench_power=power,

@@ -9,23 +9,31 @@ from pathlib import Path
 from . import kit, model
 
 # The kit's PSP cards scale a finger's current with its width only near 10 um, and a mirror is
-# exact only between equal fingers, so every ratio below is a count of equal fingers.
-UNIT_UM = 1.0
+# exact only between equal fingers, so every ratio below is a count of equal fingers. Each finger of the
+# extracted view is a device of its own, so a mirror's unit is the largest current its ratios allow: the
+# output mirror's unit is the LSB, a fifth of I_REF in a 2 um finger, and I_0 is counted in 1 um NMOS
+# fingers of I_REF / 10.
 MIRROR_L_UM = 1.0
-REF_UNITS = 10
-TAIL_UNITS = 2
-LOAD_UNITS = 10
-FEED_UNITS = 10
+FIFTH_UM = 2.0
+FIFTHS = 5
+SET_SHARE = 1 / FIFTHS
+LOAD_UNITS = 5
+FEED_UNITS = 5
+TAIL_UNITS = 1
+TENTH_UM = 1.0
+TENTHS = 10
 SENSE_FINGERS = 4
-SENSE_MIRROR = 50
+SENSE_MIRROR = 12
+SENSE_UNIT_UM = 4.0
+SENSE_TOLERANCE = 0.05
 
-# OTA, compensation and decoupling
-PAIR_W_UM, PAIR_FINGERS = 4.0, 2
-MIRROR_LOAD_W_UM, MIRROR_LOAD_FINGERS = 2.0, 2
-OUTPUT_W_UM, OUTPUT_FINGERS = 20.0, 20
+# OTA, compensation and decoupling; no ratio of these is a precision one, so each is drawn in few fingers
+PAIR_W_UM, PAIR_FINGERS = 4.0, 1
+MIRROR_LOAD_W_UM, MIRROR_LOAD_FINGERS = 2.0, 1
+OUTPUT_W_UM, OUTPUT_FINGERS = 20.0, 5
 ZERO_OHM = 10000.0
 COMP_PF = 0.4
-DECOUPLE_W_UM, DECOUPLE_L_UM, DECOUPLE_FINGERS = 40.0, 5.0, 4
+DECOUPLE_W_UM, DECOUPLE_L_UM, DECOUPLE_FINGERS = 40.0, 5.0, 1
 
 # start-up
 STARTUP = {
@@ -34,10 +42,15 @@ STARTUP = {
     "MS_KICK": ("sg13_lv_nmos", 1.0, 1.0, 1),
 }
 
-# trim DAC: bit k is 2**k LSB copies of I_REF into the CS reference, switched by an NMOS of 2**k fingers on
-# TRIM<k>, so that every bit's switch drops the same voltage
+# trim DAC: bit k is 2**k LSB copies of I_REF into the CS reference, switched by an NMOS 2**k times the LSB
+# switch's width on TRIM<k>, so that every bit's switch drops about the same voltage
 TRIM_BITS = 4
 SWITCH_W_UM, SWITCH_L_UM = 2.0, 0.13
+
+# While a bit is off, a PMOS on its TRIM line sinks the bit's current to VSS. Its V_SG at one LSB a micrometre
+# holds TK near VB_CS's voltage, so that the switch dumps no charge into VB_CS when the bit turns on; without
+# it TK rises to VDD and a code step across the carry settles three times slower.
+DUMP_W_UM = 1.0
 
 RESISTOR_W_UM = 0.5
 TRIM_PORTS = tuple(f"TRIM{bit}" for bit in range(TRIM_BITS))
@@ -54,28 +67,29 @@ def realise(point):
     cs_units = int(round(point.fingers_cs))
 
     # one replica finger carries the stack over N, so the set current fixes I_REF
-    set_units = max(1, round(point.stack_ma * 1e-3 * REF_UNITS / (replica * model.REF_UA * 1e-6)))
-    ref_ua = point.stack_ma * 1e3 * REF_UNITS / (replica * set_units)
+    set_units = max(1, round(point.stack_ma * 1e-3 / (replica * SET_SHARE * model.REF_UA * 1e-6)))
+    ref_ua = point.stack_ma * 1e3 / (replica * SET_SHARE * set_units)
     scale = point.ref_ua / ref_ua
 
-    # I_0 and the trim in units of I_REF over ten, each counted in the diode's share
-    offset_units = max(0, round(point.cs_offset * scale * REF_UNITS / cs_units))
-    lsb_units = max(1, round(point.trim_lsb * scale * REF_UNITS / cs_units))
+    # I_0 in tenths and the trim in fifths of I_REF, each counted in the diode's share
+    offset_units = max(0, round(point.cs_offset * scale * TENTHS / cs_units))
+    lsb_units = max(1, round(point.trim_lsb * scale * FIFTHS / cs_units))
 
     # the sense gain N f / M on the PMOS side alone, so that the copy carries the diode's own current
     wanted = point.cs_share * replica / cs_units
     copy = SENSE_FINGERS
     out = round(wanted * SENSE_MIRROR)
-    if not 1 <= out <= 4 * SENSE_MIRROR:
-        raise BiasError(f"no sense mirror gives a gain of {wanted:.3g}")
     gain = copy * out / (SENSE_FINGERS * SENSE_MIRROR)
+    if not 1 <= out <= 4 * SENSE_MIRROR or abs(gain - wanted) > SENSE_TOLERANCE * wanted:
+        raise BiasError(f"no count of {SENSE_MIRROR}ths gives a sense gain of {wanted:.3g} within "
+                        f"{SENSE_TOLERANCE:.0%}")
     return {
         "replica": replica, "set_units": set_units, "ref_ua": ref_ua, "offset_units": offset_units,
         "lsb_units": lsb_units, "sense_copy": copy, "sense_out": out,
-        "stack_ma": replica * set_units * ref_ua * 1e-3 / REF_UNITS,
+        "stack_ma": replica * SET_SHARE * set_units * ref_ua * 1e-3,
         "cs_share": gain * cs_units / replica,
-        "cs_offset": offset_units * cs_units / REF_UNITS,
-        "trim_lsb": lsb_units * cs_units / REF_UNITS,
+        "cs_offset": offset_units * cs_units / TENTHS,
+        "trim_lsb": lsb_units * cs_units / FIFTHS,
     }
 
 
@@ -83,8 +97,8 @@ def _mos(kind, width, length, fingers):
     return kind, {"w": f"{kit.snap(width):g}u", "l": f"{length:g}u", "ng": str(fingers)}
 
 
-def _units(kind, count):
-    return _mos(kind, UNIT_UM * count, MIRROR_L_UM, count)
+def _units(kind, count, finger_um):
+    return _mos(kind, finger_um * count, MIRROR_L_UM, count)
 
 
 def instances(design):
@@ -103,8 +117,8 @@ def instances(design):
         # beta multiplier
         ("M1", ("RG", "RG", "VSS", "VSS")) + _mos(n, model.FINGER_UM, model.REF_L_UM, 1),
         ("M2", ("VP", "RG", "RS", "VSS")) + _mos(n, model.REF_K * model.FINGER_UM, model.REF_L_UM, model.REF_K),
-        ("M3", ("VP", "VP", "VDD", "VDD")) + _units(p, REF_UNITS),
-        ("M4", ("RG", "VP", "VDD", "VDD")) + _units(p, REF_UNITS),
+        ("M3", ("VP", "VP", "VDD", "VDD")) + _units(p, FIFTHS, FIFTH_UM),
+        ("M4", ("RG", "VP", "VDD", "VDD")) + _units(p, FIFTHS, FIFTH_UM),
 
         # start-up
         ("MS_PULL", ("SU", "VSS", "VDD", "VDD")) + _mos(*STARTUP["MS_PULL"]),
@@ -112,11 +126,11 @@ def instances(design):
         ("MS_KICK", ("VP", "SU", "RG", "VSS")) + _mos(*STARTUP["MS_KICK"]),
 
         # output mirror, one copy of I_REF for each branch
-        ("MP_SET", ("RXF", "VP", "VDD", "VDD")) + _units(p, bias["set_units"]),
-        ("MP_TAIL", ("TAIL", "VP", "VDD", "VDD")) + _units(p, TAIL_UNITS),
-        ("MP_LOAD", ("VB_CD", "VP", "VDD", "VDD")) + _units(p, LOAD_UNITS),
-        ("MP_FEED", ("NB", "VP", "VDD", "VDD")) + _units(p, FEED_UNITS),
-        ("MN_FEED", ("NB", "NB", "VSS", "VSS")) + _units(n, FEED_UNITS),
+        ("MP_SET", ("RXF", "VP", "VDD", "VDD")) + _units(p, bias["set_units"], FIFTH_UM),
+        ("MP_TAIL", ("TAIL", "VP", "VDD", "VDD")) + _units(p, TAIL_UNITS, FIFTH_UM),
+        ("MP_LOAD", ("VB_CD", "VP", "VDD", "VDD")) + _units(p, LOAD_UNITS, FIFTH_UM),
+        ("MP_FEED", ("NB", "VP", "VDD", "VDD")) + _units(p, FEED_UNITS, FIFTH_UM),
+        ("MN_FEED", ("NB", "NB", "VSS", "VSS")) + _units(n, TENTHS, TENTH_UM),
 
         # replica of the stack and the load that sets its current
         ("MR_CD", ("VDD", "VG", "XR", "VSS")) + _mos(n, unit_cd, length, 1),
@@ -131,8 +145,8 @@ def instances(design):
                                                           SENSE_FINGERS),
         ("MS_COPY", ("PS", "RXS", "VSS", "VSS")) + _mos(n, bias["sense_copy"] * model.FINGER_UM, MIRROR_L_UM,
                                                         bias["sense_copy"]),
-        ("MP_SENSE", ("PS", "PS", "VDD", "VDD")) + _units(p, SENSE_MIRROR),
-        ("MP_SHARE", ("VB_CS", "PS", "VDD", "VDD")) + _units(p, bias["sense_out"]),
+        ("MP_SENSE", ("PS", "PS", "VDD", "VDD")) + _units(p, SENSE_MIRROR, SENSE_UNIT_UM),
+        ("MP_SHARE", ("VB_CS", "PS", "VDD", "VDD")) + _units(p, bias["sense_out"], SENSE_UNIT_UM),
 
         # OTA
         ("MP_A", ("NA", "RXR", "TAIL", "VDD")) + _mos(p, PAIR_W_UM, MIRROR_L_UM, PAIR_FINGERS),
@@ -143,12 +157,15 @@ def instances(design):
         ("MC_DEC", ("VSS", "VB_CD", "VSS", "VSS")) + _mos(n, DECOUPLE_W_UM, DECOUPLE_L_UM, DECOUPLE_FINGERS),
     ]
     if bias["offset_units"]:
-        rows.append(("MN_OFFSET", ("VB_CS", "NB", "VSS", "VSS")) + _units(n, bias["offset_units"]))
+        rows.append(("MN_OFFSET", ("VB_CS", "NB", "VSS", "VSS")) + _units(n, bias["offset_units"], TENTH_UM))
     for bit in range(TRIM_BITS):
         weight = 2 ** bit
-        rows.append((f"MP_TRIM{bit}", (f"TK{bit}", "VP", "VDD", "VDD")) + _units(p, weight * bias["lsb_units"]))
+        rows.append((f"MP_TRIM{bit}", (f"TK{bit}", "VP", "VDD", "VDD"))
+                    + _units(p, weight * bias["lsb_units"], FIFTH_UM))
         rows.append((f"MN_TRIM{bit}", (f"TK{bit}", f"TRIM{bit}", "VB_CS", "VSS"))
-                    + _mos(n, weight * SWITCH_W_UM, SWITCH_L_UM, weight))
+                    + _mos(n, weight * SWITCH_W_UM, SWITCH_L_UM, 1))
+        rows.append((f"MP_DUMP{bit}", ("VSS", f"TRIM{bit}", f"TK{bit}", "VDD"))
+                    + _mos(p, weight * bias["lsb_units"] * DUMP_W_UM, SWITCH_L_UM, 1))
     side = kit.cmim_side(COMP_PF)
     rows += [
         ("C_C", ("OZ", "VB_CD"), "cap_cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}),

@@ -4,7 +4,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from . import bias
-from .layout import TAP, TAP_METAL, WELL_EDGE, Box, LayoutError, Part, Sheet, bounds, microns, snap, _ring
+from .layout import LAYERS, TAP, TAP_METAL, WELL_EDGE, Box, LayoutError, Part, Sheet, bounds, microns, snap, _ring
 
 # routing in nm: Metal3 stubs, Metal4 lines and Metal5 spines are one cut wide
 WIRE = 290
@@ -19,6 +19,8 @@ WIDE_PITCH = 600
 RAIL = 400
 RAIL_GAP = 200
 GATE_TOP = 700
+TURNED_TOP = 400
+TURNED_LEAD = 100
 GAP = 700
 EXTENSION = 500
 EXTENSION_GAP = 950
@@ -42,10 +44,17 @@ LOADS = ("RR_L", "RF_L", "R_B")
 STACKS = ("MR_CD", "PR_CG", "MR_SINK", "MF_SINK", "PS_CG", "MS_CD")
 ISLANDS = ("PR_CG", "PS_CG")
 SWITCHES = tuple(f"MN_TRIM{bit}" for bit in range(bias.TRIM_BITS))
-SHORT = (("MN_OUT",), ("MN_OFFSET",), ("MN_FEED",), ("MN_A", "MN_B"), ("MS_KICK",), SWITCHES)
+SHORT = (("MN_OUT",), ("MN_OFFSET",), ("MN_FEED",), ("MN_LSB",), ("MN_A", "MN_B"), ("MS_KICK",),
+         *((name,) for name in SWITCHES))
 ZERO = "R_Z"
-WELL = (("M3",), ("M4",), ("MP_LOAD",), ("MP_FEED",), *((f"MP_TRIM{bit}",) for bit in range(bias.TRIM_BITS)),
-        ("MP_TAIL",), ("MS_PULL",), ("MP_SET",), ("MP_SENSE",), ("MP_SHARE",), ("MP_A", "MP_B"), ("MC_REF",))
+WELL = (("M3",), ("M4",), ("MP_LOAD",), ("MP_FEED",), ("MP_SET",), ("MP_SENSE",), ("MP_SHARE",), ("MP_A", "MP_B"),
+        ("MP_LSB",), ("MP_TAIL",), *((f"MP_TRIM{bit}",) for bit in range(bias.TRIM_BITS)), ("MS_PULL",))
+
+# The decoupler and every narrow device of one finger over 2 um wide stand taller than the rows they share, so
+# they are drawn turned a quarter, lying along the row with their gates joined at its right end.
+TURNED = ("MC_DEC",)
+UPRIGHT = 2000
+
 COMPENSATION = "C_C"
 REQUIRED = (COMPENSATION, ZERO)
 WIDEN = 1000
@@ -62,6 +71,7 @@ class Mos:
     finger: int
     length: int
     fingers: int
+    turned: bool = False
 
 
 @dataclass
@@ -108,6 +118,32 @@ class Turned(Part):
         return sorted(self.boxes("Metal1"), key=lambda box: box.x0)
 
 
+class TurnedMos(Part):
+    """A transistor PCell turned a quarter clockwise, with its gate strap beyond the fingers' right ends."""
+
+    def __init__(self, db, layout, source):
+        self.db, self.layout = db, layout
+        across, along = source.size
+        origin = source.anchor
+        self.cell = layout.create_cell(f"{source.cell.name}_turned")
+        self.cell.insert(db.CellInstArray(source.cell.cell_index(),
+                                          db.Trans(3, False, -origin.y0, across + origin.x0)))
+
+        # the strap that _mos draws above upright fingers
+        centres = [across - box.cx for box in source.boxes("GatPoly")]
+        low, high = min(centres), max(centres)
+        self.gate = Box(along + 200, low - 200, along + 460, high + 200)
+        shapes = [("GatPoly", Box(along + 100, low - 150, along + 480, high + 150)), ("Metal1", self.gate)]
+        shapes += [("Cont", Box(along + 250, centre - 80, along + 410, centre + 80)) for centre in centres]
+        for layer, box in shapes:
+            self.cell.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+        self.anchor = bounds(self._boxes("Activ"))
+
+        # source and drain strips, in the PCell's order from the top
+        self.strips = [Box(box.y0, across - box.x1, box.y1, across - box.x0)
+                       for box in source.boxes("Metal1") if box.h >= along]
+
+
 def _nm(text):
     return round(float(text.rstrip("u")) * 1000)
 
@@ -129,7 +165,10 @@ def _devices(design):
         # the kit's PCells leave such a finger without contacts
         if width // fingers < 300 and (width // fingers) % 10:
             raise LayoutError(f"{name} has fingers of {width // fingers} nm, under 0.3 um and off the 10 nm grid")
-        found[name] = Mos(name, tuple(nets), PCELL[model], width // fingers, _nm(params["l"]), fingers)
+        device = Mos(name, tuple(nets), PCELL[model], width // fingers, _nm(params["l"]), fingers)
+        device.turned = name in TURNED or (name not in STACKS and fingers == 1 and width > UPRIGHT
+                                           and _narrow(device, fingers))
+        found[name] = device
 
         # a transistor the floorplan does not name goes to the rows of its kind
         if name not in named:
@@ -146,7 +185,13 @@ def _devices(design):
 
 def _mos_part(parts, device, fingers):
     params = {"w": microns(device.finger * fingers), "l": microns(device.length), "ng": str(fingers)}
-    return parts.get(device.pcell, params, "Activ")
+    part = parts.get(device.pcell, params, "Activ")
+    if not device.turned:
+        return part
+    key = ("turned", part.cell.cell_index())
+    if key not in parts.made:
+        parts.made[key] = TurnedMos(parts.db, parts.layout, part)
+    return parts.made[key]
 
 
 def _narrow(device, fingers):
@@ -155,7 +200,7 @@ def _narrow(device, fingers):
 
 
 def _gap(device, fingers):
-    return EXTENSION_GAP if _narrow(device, fingers) else GAP
+    return EXTENSION_GAP if _narrow(device, fingers) or device.turned else GAP
 
 
 def _via(sheet, cut, x, y):
@@ -222,29 +267,84 @@ def _mos(sheet, part, device, x, y, rail=None, floor=None):
     return terminals, Box(x, y, x + width, top + 480)
 
 
+def _mos_turned(sheet, part, device, x, y, rail=None, floor=None):
+    """Place one turned piece with its active corner at (x, y), tie its rail ends and return its terminals."""
+    sheet.place(part, x, y)
+    length, height = part.size
+    drain, gate, source = device.nets[:3]
+    strips = [box.moved(x, y) for box in part.strips]
+    terminals = []
+
+    if source == rail and drain == rail:
+        # Metal1 bars across the fingers at both ends of the device, down to the rail
+        for left in (x, x + length - WIRE):
+            sheet.box("Metal1", Box(left, floor, left + WIRE, strips[0].y1))
+    elif rail in (source, drain) or len(strips) != 2:
+        raise LayoutError(f"the bias layout turns {device.name} only with one finger or with both its ends "
+                          f"on {rail}")
+    else:
+        # A Metal2 bar runs along each end, clear of the gate pad. The Metal1 under its cuts is kept as narrow
+        # as the cuts allow, because a wider strip needs 0.22 um to the rail (M1.e).
+        for net, strip in zip((source, drain), strips):
+            bar = Box(strip.x0, strip.cy - HALF, strip.x1 - 300, strip.cy + HALF)
+            sheet.box("Metal1", Box(bar.x0, strip.cy - CUT // 2 - 10, bar.x1, strip.cy + CUT // 2 + 10))
+            for centre in range(bar.x0 + HALF, bar.x1 - HALF + 1, CUT + WIRE):
+                _via(sheet, "Via1", centre, strip.cy)
+            sheet.box("Metal2", bar)
+            choices = [(centre, []) for centre in range(bar.x0 + HALF, bar.x1 - HALF + 1, PITCH)]
+            terminals.append(Terminal(net, "Metal2", bar.cy, choices))
+
+    strap = part.gate.moved(x, y)
+    terminals.append(Terminal(gate, "Metal1", strap.cy, [(strap.cx, [])], wide=True))
+    return terminals, Box(x, y, x + length + 480, y + height)
+
+
 def _place(sheet, parts, row, pieces, x0, x1, y, rail, floor):
-    """Place pieces from x0 with their actives at y, their rail ends down to floor; returns the top of the row."""
-    x, top = x0, y
+    """Place pieces from x0 with their actives at y, their rail ends down to floor; returns the top of the row
+    and the top of its actives."""
+    x, top, active = x0, y, y
     for device, count in pieces:
         part = _mos_part(parts, device, count)
-        terminals, box = _mos(sheet, part, device, x, y, rail, floor)
+        draw = _mos_turned if device.turned else _mos
+
+        # A turned piece starts a little further on, because a turned PMOS's pSD reaches 0.12 um further along
+        # the row than an upright one's (pSD.b).
+        if device.turned:
+            x += TURNED_LEAD
+        terminals, box = draw(sheet, part, device, x, y, rail, floor)
         row.terminals += terminals
         row.placed.append((device.name, box))
         x += part.size[0] + _gap(device, count)
-        top = max(top, box.y1)
+        active = max(active, y + part.size[1])
+        top = max(top, y + part.size[1] + _clearance(device))
         if box.x1 > x1:
             raise LayoutError(f"the bias cell's {row.name} row runs {(box.x1 - x1) / 1000} um past its end")
-    return top
+    return top, active
+
+
+def _clearance(device):
+    """Room above a piece's active for its gate strap and the row above."""
+    return TURNED_TOP if device.turned else GATE_TOP
 
 
 def _width(device, fingers):
-    """Active width of a piece, as the kit's PCells draw it."""
+    """Length of a piece's active along its row, as the kit's PCells draw it, and of the lead of a turned one."""
+    return device.finger + TURNED_LEAD if device.turned else _across(device, fingers)
+
+
+def _across(device, fingers):
     return fingers * (device.length + 380) + 300
 
 
-def _pieces(devices, names, limit):
-    """Pack groups of devices into rows no longer than limit; a device longer than a row is split into
-    parallel pieces of at least MIN_PIECE fingers."""
+def _height(device):
+    """Height of a piece's active across its row."""
+    return _across(device, device.fingers) if device.turned else device.finger
+
+
+def _pieces(devices, names, limit, height):
+    """Pack groups of devices into rows no longer than limit, tallest first, each where it adds least to the rows'
+    heights as height measures them; a device longer than a row is split into parallel pieces of at least
+    MIN_PIECE fingers."""
     rows, used = [], []
 
     def place(index, device, fingers):
@@ -256,14 +356,17 @@ def _pieces(devices, names, limit):
         used.append(0)
         return len(rows) - 1
 
-    for group in names:
-        group = [devices[name] for name in group if name in devices]
-        if not group:
-            continue
+    groups = [[devices[name] for name in group if name in devices] for group in names]
+    groups = sorted((group for group in groups if group), key=lambda group: -max(map(_height, group)))
+    for group in groups:
         needed = sum(_width(device, device.fingers) + _gap(device, device.fingers) for device in group)
         if needed <= limit or len(group) > 1:
-            home = next((index for index in range(len(rows)) if limit - used[index] >= needed), None)
-            home = new_row() if home is None else home
+            pieces = [(device, device.fingers) for device in group]
+            growth = {index: height(rows[index] + pieces) - height(rows[index])
+                      for index in range(len(rows)) if limit - used[index] >= needed}
+            home = min(growth, key=lambda index: (growth[index], index), default=None)
+            if home is None or growth[home] > height(pieces):
+                home = new_row()
             for device in group:
                 place(home, device, device.fingers)
             continue
@@ -315,40 +418,52 @@ class Bias:
         sheet, devices = self.sheet, self.devices
         cap = self.parts.get("cmim", devices[COMPENSATION][3], "Metal5")
 
-        # widths of the bottom row and the middle row's halves
-        bottom = [(devices[name], devices[name].fingers) for name in BOTTOM if name in devices]
-        bottom_width = sum(_mos_part(self.parts, device, count).size[0] + _gap(device, count)
-                           for device, count in bottom) - GAP
+        # widths of the middle row's halves and of the widest bottom device
+        bottom = [devices[name] for name in BOTTOM if name in devices]
+        widest = max(_width(device, device.fingers) for device in bottom)
         loads = {name: self._resistor(name) for name in LOADS + (ZERO,) if name in devices}
         zero = self._turned(loads[ZERO])
         plan, left_width = self._stack_plan(loads)
         right_width = zero.outline.w + 2 * GAP
-        inner_w = max(bottom_width + 2 * RING_CLEAR, left_width + 500 + TIE_GAP + right_width + RING_CLEAR,
-                      self.least)
+        inner_w = max(widest + EXTENSION_GAP + 2 * RING_CLEAR,
+                      left_width + 500 + TIE_GAP + right_width + RING_CLEAR, self.least)
         inner_w += (-inner_w) % 10
         self.inner_w = inner_w
 
-        # bottom row on the ring's floor
-        bottom_row = Row("bottom", Box(-TAP, PAD_SIDE - TAP + 400, inner_w + TAP, inner_w),
-                         order=PORT_LINES + LEFT_PORTS)
-        top = _place(sheet, self.parts, bottom_row, bottom, RING_CLEAR, inner_w - RING_CLEAR, RING_CLEAR, "VSS",
-                     -TAP + TAP_METAL + 100)
-        bottom_row.span = Box(bottom_row.span.x0, bottom_row.span.y0, bottom_row.span.x1, top + GATE_TOP - 480)
-        self.rows.append(bottom_row)
-        decoupler = next((box for name, box in bottom_row.placed if name == "MC_DEC"),
+        # bottom rows, the first on the ring's floor and the others on rails of their own
+        bottom_rows, bottom_rails = [], []
+        y, active = RING_CLEAR, 0
+        rows = _pieces(devices, tuple((name,) for name in BOTTOM), inner_w - 2 * RING_CLEAR, self._row_height("VSS"))
+        for index, pieces in enumerate(rows):
+            if index == 0:
+                row = Row("bottom", Box(-TAP, PAD_SIDE - TAP + 400, inner_w + TAP, 0), order=PORT_LINES + LEFT_PORTS)
+                floor = -TAP + TAP_METAL + 100
+            else:
+                rail = Box(0, y + 45, inner_w, y + 45 + RAIL)
+                bottom_rails.append(rail)
+                row = Row("bottom", Box(-TAP, y, inner_w + TAP, 0))
+                floor, y = rail.y0, rail.y1 + RAIL_GAP
+            top, row_active = _place(sheet, self.parts, row, pieces, RING_CLEAR, inner_w - RING_CLEAR, y, "VSS",
+                                     floor)
+            active = max(active, row_active)
+            row.span = Box(row.span.x0, row.span.y0, row.span.x1, top)
+            bottom_rows.append(row)
+            y = top
+        self.rows += bottom_rows
+        bottom_row = bottom_rows[0]
+        decoupler = next((box for row in bottom_rows for name, box in row.placed if name == "MC_DEC"),
                          Box(RING_CLEAR, RING_CLEAR, RING_CLEAR, RING_CLEAR))
-        y = RING_CLEAR
 
         # compensation cap over the decoupler
-        sheet.place(cap, decoupler.x0, y)
-        self.cap = Box(decoupler.x0, y, decoupler.x0 + cap.size[0], y + cap.size[1])
-        self.cap_top = bounds(cap.boxes("TopMetal1")).moved(decoupler.x0, y)
+        sheet.place(cap, decoupler.x0, decoupler.y0)
+        self.cap = Box(decoupler.x0, decoupler.y0, decoupler.x0 + cap.size[0], decoupler.y0 + cap.size[1])
+        self.cap_top = bounds(cap.boxes("TopMetal1")).moved(decoupler.x0, decoupler.y0)
         self.forbidden.append(self.cap.grow(PITCH))
 
         # middle row: loads and stacks on the left, short devices on the right
-        middle = bottom_row.span.y1
+        middle = bottom_rows[-1].span.y1
         split = left_width + 500
-        well_floor = self._stacks(loads, plan, middle, split, top - 480)
+        well_floor = self._stacks(loads, plan, middle, split, active)
         short_top = self._short(devices, zero, middle, split + TIE_GAP, inner_w - RING_CLEAR, well_floor)
 
         # a substrate tie between the halves keeps every short device within the 20 um of LU.b
@@ -363,12 +478,19 @@ class Bias:
         self.outer = inner.grow(TAP)
 
         # rails out to the ring
-        for rail in self.rails:
+        for rail in bottom_rails + self.rails:
             x0 = self.outer.x0 + TAP_METAL if rail.x0 <= 0 else rail.x0
             sheet.box("Metal1", Box(x0, rail.y0, self.outer.x1 - TAP_METAL, rail.y1))
         self._supplies(bottom_row)
         self._route()
         return sheet
+
+    def _row_height(self, rail):
+        """A row's height as its tallest piece or its lines set it, for rows on a rail of the given net."""
+        def height(pieces):
+            natural = RAIL + RAIL_GAP + max(_mos_part(self.parts, d, n).size[1] + _clearance(d) for d, n in pieces)
+            return max(natural, _lines_needed(_row_nets(pieces) - {rail}) + 100)
+        return height
 
     def _turned(self, part):
         key = ("turned", part.cell.cell_index())
@@ -460,12 +582,10 @@ class Bias:
     def _short(self, devices, zero, y0, x0, x1, well_floor):
         """The short NMOS rows and the zero resistor, right of x0."""
         sheet = self.sheet
-        rows = _pieces(devices, self.short, x1 - x0)
+        rows = _pieces(devices, self.short, x1 - x0, self._row_height("VSS"))
         y = y0
         for pieces in rows:
-            nets = _row_nets(pieces) - {"VSS"}
-            height = max(RAIL + RAIL_GAP + max(_mos_part(self.parts, d, n).size[1] for d, n in pieces) + GATE_TOP,
-                         _lines_needed(nets) + 100)
+            height = self._row_height("VSS")(pieces)
             rail = Box(x0, y + 45, x1, y + 45 + RAIL)
             self.rails.append(rail)
             row = Row("short", Box(x0 - HALF, y, x1 + TAP, y + height), side="right")
@@ -495,24 +615,21 @@ class Bias:
         outer_x1 = self.inner_w - RING_CLEAR - WELL_EDGE
         x0 = outer_x0 + TAP + TAP_CLEAR
         x1 = outer_x1 - TAP - TAP_CLEAR
-        rows = _pieces(self.devices, self.well, x1 - x0)
+        rows = _pieces(self.devices, self.well, x1 - x0, self._row_height("VDD"))
         y = floor + TAP - TAP_METAL
         placed, top = [], 0
         for index, pieces in enumerate(rows):
-            nets = _row_nets(pieces) - {"VDD"}
-            if index == 0:
-                nets.add("VDD")
-            natural = RAIL + RAIL_GAP + max(_mos_part(self.parts, d, n).size[1] for d, n in pieces) + GATE_TOP
-            height = max(natural, _lines_needed(nets) + 100)
+            # the first row also holds the line that takes VDD out to the ring
+            height = self._row_height("VDD" if index else None)(pieces)
             rail = Box(x0, y, x1, y + RAIL)
             row = Row("well", Box(outer_x0 - WELL_EDGE, y, outer_x1 + WELL_EDGE, y + height))
-            top = _place(sheet, self.parts, row, pieces, x0, x1, rail.y1 + RAIL_GAP, "VDD", rail.y0)
+            _, top = _place(sheet, self.parts, row, pieces, x0, x1, rail.y1 + RAIL_GAP, "VDD", rail.y0)
             placed.append((row, rail))
             self.rows.append(row)
             y += height
 
         # ntap ring, well and the rails out to the ring
-        top = max(top - 480 + WELL_TOP, y - TAP - WELL_EDGE)
+        top = max(top + WELL_TOP, y - TAP - WELL_EDGE)
         inner, frames = _ring(sheet, self.parts, "ntap1", Box(outer_x0 + TAP, floor + TAP, outer_x1 - TAP, top))
         well = sheet.box("NWell", inner.grow(TAP + WELL_EDGE))
         for row, rail in placed:
@@ -523,7 +640,7 @@ class Bias:
         return well.y1
 
     def _supplies(self, bottom_row):
-        """VSS pad on the ring's floor and the plate and port lines of the bottom row."""
+        """VSS pad on the ring's floor and the port lines of the bottom row."""
         sheet = self.sheet
         floor = self.frames["bottom"]
         self.vss = Box(RING_CLEAR, floor.y0, RING_CLEAR + PAD_SIDE, floor.y1)
@@ -531,8 +648,6 @@ class Bias:
         self.forbidden.append(self.vss.grow(PITCH))
         for net in PORT_LINES:
             bottom_row.reach[net].append(self.outer.x1 - HALF)
-        bottom_row.reach["VB_CD"].append(self.cap.x1 - 300)
-        bottom_row.vias.append(("VB_CD", self.cap.x1 - 300))
 
         # trim inputs out of the left side, under C_C
         for net in LEFT_PORTS:
@@ -551,6 +666,15 @@ class Bias:
                 nets[net].append(row)
         for row in self.rows:
             self._assign(row, row.nets())
+
+        # C_C's bottom plate from the first VB_CD line that runs under it
+        plate, x = self.cap.grow(-PITCH), self.cap.x1 - 300
+        row = next((row for row in self.rows if "VB_CD" in row.lines and plate.y0 <= row.lines["VB_CD"] <= plate.y1
+                    and row.span.x0 < x < row.span.x1), None)
+        if row is None:
+            raise LayoutError("no VB_CD line of the bias cell runs under C_C")
+        row.reach["VB_CD"].append(x)
+        row.vias.append(("VB_CD", x))
 
         # spines, OZ and VDD first for the room their pads take
         for net in sorted(nets, key=lambda name: (name not in PADDED, name)):

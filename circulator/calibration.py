@@ -60,10 +60,10 @@ def level(value, supply):
 
 
 def loop(folder, supply):
-    """The code that the loop ends on, and its detector's reading in dB at each decision."""
+    """The code that the loop ends on, and the code held and the reading compared in each period."""
     path = Path(folder) / LOOP
     vectors = read(path)
-    names = ["time", "v(clk)", "v(done)", "v(detect)"] + [f"v(dt{bit})" for bit in range(BITS)]
+    names = ["time", "v(clk)", "v(done)", "v(now)"] + [f"v(dt{bit})" for bit in range(BITS)]
     missing = [name for name in names if name not in vectors]
     if missing:
         raise CalibrationError(f"{path}: no vector {', '.join(missing)}")
@@ -73,18 +73,24 @@ def loop(folder, supply):
         raise CalibrationError(f"{path}: the search had not ended when the transient stopped")
     code = sum(level(float(vectors[f"v(dt{bit})"].real[-1]), supply) << bit for bit in range(BITS))
 
-    # read the detector where the clock rises through half the supply
-    time, clock, detect = (vectors[name].real for name in ("time", "v(clk)", "v(detect)"))
+    # each period ends on a rising edge of the clock, where the sample taken just before it is compared
+    time, clock, sampled = (vectors[name].real for name in ("time", "v(clk)", "v(now)"))
     high = clock > supply / 2
     rising = np.flatnonzero(~high[:-1] & high[1:])
-    readings = []
+    edges = []
     for index in rising:
         share = (supply / 2 - clock[index]) / (clock[index + 1] - clock[index])
-        at = time[index] + share * (time[index + 1] - time[index])
-        readings.append(float(np.interp(at, time, detect)))
-    if len(readings) != CODES:
-        raise CalibrationError(f"{path}: {len(readings)} decisions, {CODES} expected")
-    return code, readings
+        edges.append(time[index] + share * (time[index + 1] - time[index]))
+    if not edges:
+        raise CalibrationError(f"{path}: the clock never rises, so no period was read")
+    periods = []
+    for number, edge in enumerate(edges):
+        start = edges[number - 1] if number else 0.0
+        middle = (start + edge) / 2
+        held = sum(level(float(np.interp(middle, time, vectors[f"v(dt{bit})"].real)), supply) << bit
+                   for bit in range(BITS))
+        periods.append((held, float(np.interp(edge, time, sampled))))
+    return code, periods
 
 
 def limit(path=LIMITS):
@@ -98,14 +104,16 @@ def limit(path=LIMITS):
 
 def report(folder, supply, is31_db):
     """Print the loop's code, the sweep's, their distance and whether the trimmed IS31 meets its row."""
-    chosen, readings = loop(folder, supply)
+    chosen, periods = loop(folder, supply)
     magnitudes = sweep(folder)
     best = least_code(magnitudes)
-    print(f"calibration: the loop ends on code {chosen}, the sweep's least |S31| is at code {best}")
-    print("| Code | Loop's detector (dB) | Small-signal |S31| (dB) |")
-    for code, (reading, magnitude) in enumerate(zip(readings, magnitudes)):
-        print(f"| {code} | {reading:.3f} | {20 * math.log10(magnitude):.3f} |")
+    print(f"calibration: the loop ends on code {chosen} after {len(periods)} periods, the sweep's least |S31| is "
+          f"at code {best}")
+    print("| Period | Code | Loop's reading (dB) | Small-signal |S31| (dB) |")
+    for number, (code, reading) in enumerate(periods, start=1):
+        print(f"| {number} | {code} | {reading:.4f} | {20 * math.log10(magnitudes[code]):.4f} |")
     print(f"loop_code = {chosen}")
+    print(f"loop_periods = {len(periods)}")
     print(f"sweep_code = {best}")
     print(f"trim_code_error = {abs(chosen - best)}")
     print(f"is31_pass = {1 if is31_db >= limit() else 0}")

@@ -345,13 +345,13 @@ def trim_window(point, op, ends):
             "trim_high": TRIM_ENDS[1] - spread - best}
 
 
-# the sizing draws the LSB as this many copies of I_REF / 10 into the diode unit
-TRIM_UNITS = 2
+# the sizing draws the LSB as this many copies of I_REF / 5 into the diode unit
+TRIM_UNITS = 1
 
 
 def unit_lsb(point, units=TRIM_UNITS):
-    """The LSB of units copies of I_REF / 10 into the diode unit, in I_REF at M_CS."""
-    return units * point.fingers_cs / bias_block.REF_UNITS
+    """The LSB of units copies of I_REF / 5 into the diode unit, in I_REF at M_CS."""
+    return units * point.fingers_cs / bias_block.FIFTHS
 
 
 def row_slacks(spec, figures, power_mw):
@@ -689,6 +689,28 @@ def size_from(spec, corners, base, log=print, iterations=60):
             + ", ".join(f"{label} by {-value:.5f}" for label, value in misses))
         return None, written
     return written, written
+
+
+def recounted(spec, corners, point, log=print):
+    """A sized point with its bias drawn again as whole fingers, and its caps and resistors settled around the
+    new counts where those cost a constraint, without sizing it again."""
+    frequencies = band(spec)
+    written = as_written(spec, point, corners[0])
+    misses = check(spec, written, corners, frequencies)
+    if misses:
+        log("size: with the bias drawn again, the point misses "
+            + ", ".join(f"{label} by {-value:.5f}" for label, value in misses))
+        for fixed in (FINGERS + BIAS, FINGERS):
+            restored = restore(spec, corners, written, log, fixed=fixed)
+            if not check(spec, restored, corners, frequencies):
+                restored = polish(spec, corners, restored, frequencies, log)
+            written = as_written(spec, restored, corners[0])
+            misses = check(spec, written, corners, frequencies)
+            if not misses:
+                break
+            log("size: settled again, the point misses "
+                + ", ".join(f"{label} by {-value:.5f}" for label, value in misses))
+    return written
 
 
 # SLSQP ends in different local optima from nearby starts, so the engine starts from the given point and

@@ -35,10 +35,10 @@ def pdk_root():
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 
-# XSPICE cuts the transient's truncation tolerance from 7 to 1 wherever a code model is present, which
-# doubles the calibration loop's time steps on the extracted cell; the loop's code models are the bench's
-# own, so the analog tolerance stays at ngspice's default.
-XSPICE_INIT = "set xtrtol=7\n"
+# XSPICE puts xtrtol in place of the transient's truncation tolerance wherever a code model is present, which
+# is the sparam bench alone; its tone is corrected for the trapezoidal rule at a fixed step, so the truncation
+# error must not cut the step, as the signoff configuration also sets.
+XSPICE_INIT = "set xtrtol=40\n"
 
 
 def spiceinit():

@@ -59,12 +59,16 @@ def shortfall(corner, headroom):
     return np.interp(headroom, *curves[name])
 
 
-# bias block: mirror fingers of 1 um at L = 1 um, ten to one I_REF
+# bias block at L = 1 um: the PMOS mirror is five 2 um fingers, a fifth of I_REF each, and the NMOS feed
+# of I_0 ten 1 um fingers, a tenth each
 REF_UNITS = 10
-MIRROR_UNIT_UM = 1.0
-TAIL_UNITS, LOAD_UNITS, FEED_UNITS = 2, 10, 10
+REF_MIRROR_UM = 10.0
+FEED_UM = 10.0
 SENSE_FINGERS = 4
-SENSE_MIRROR = 50
+SENSE_MIRROR = 12
+SENSE_UNIT_UM = 4.0
+# copies of I_REF beside the reference: the OTA's tail and load, and the I_0 feed
+BIAS_COPIES = 0.2 + 1 + 1
 
 # P_CG's well against its finger count, fitted to the first cut (20 fingers: 229.4 um2, 60.6 um)
 WELL_HEIGHT_UM = 12.2
@@ -180,7 +184,7 @@ def _ideal_reference(corner, r_b):
 
 def _reference(corner, r_b):
     from scipy import optimize
-    vdd, width, mirror = corner.vdd, FINGER_UM, REF_UNITS * MIRROR_UNIT_UM
+    vdd, width, mirror = corner.vdd, FINGER_UM, REF_MIRROR_UM
     _, current = _ideal_reference(corner, r_b)
 
     # For M2's current, M3's diode sets M2's drain, M2's balance sets M1's gate, and the loop closes
@@ -276,7 +280,7 @@ def _sense_curve(corner, well):
     fed = current
     for _ in range(CS_PASSES):
         def diode_pmos(vsg):
-            return table.raw("pmos", "id", REF_L_UM, vsg, vsg, 0.0) * SENSE_MIRROR * MIRROR_UNIT_UM - fed
+            return table.raw("pmos", "id", REF_L_UM, vsg, vsg, 0.0) * SENSE_MIRROR * SENSE_UNIT_UM - fed
         drain = vdd - _bisect(diode_pmos, np.full_like(rxs, 0.05), np.full_like(rxs, 1.3))
         fed = current * (table.raw("nmos", "id", REF_L_UM, rxs, drain, 0.0)
                          / table.raw("nmos", "id", REF_L_UM, rxs, rxs, 0.0))
@@ -333,11 +337,11 @@ def cs_factors(corner):
     key = _key(corner)
     if key not in CS_FACTORS:
         vdd, grid = corner.vdd, CS_GRID
-        mirror = REF_UNITS * MIRROR_UNIT_UM
-        sense_gate = _invert(lambda v: _pmos(corner, SENSE_MIRROR * MIRROR_UNIT_UM, REF_L_UM, v, v), CS_SENSE_UA * 1e-6,
+        mirror = REF_MIRROR_UM
+        sense_gate = _invert(lambda v: _pmos(corner, SENSE_MIRROR * SENSE_UNIT_UM, REF_L_UM, v, v), CS_SENSE_UA * 1e-6,
                              0.05, 1.3, "sense mirror")
         reference_gate = _invert(lambda v: _pmos(corner, mirror, REF_L_UM, v, v), REF_UA * 1e-6, 0.05, 1.3, "M3")
-        feed_gate = _invert(lambda v: _nmos(corner, FEED_UNITS * MIRROR_UNIT_UM, REF_L_UM, v, v, 0.0), REF_UA * 1e-6,
+        feed_gate = _invert(lambda v: _nmos(corner, FEED_UM, REF_L_UM, v, v, 0.0), REF_UA * 1e-6,
                             0.05, 1.3, "I_0's diode")
         feed = (_pmos(corner, mirror, REF_L_UM, reference_gate, vdd - feed_gate)
                 / _pmos(corner, mirror, REF_L_UM, reference_gate, reference_gate))
@@ -446,6 +450,9 @@ def _held(point, corner, target, iref, code, cs_units, rail):
         vrxi = _rxi(point, corner, target, reference, iref, cs_units)[0]
         vx = _invert(lambda v: _pcg(point, corner, v, vrxi), target, vrxi + 0.03,
                      _vx_ceiling(point, corner, vrxi), "P_CG")
+        # M_CD's body is on VSS, so its source may not pass the tables' body bias
+        if vx > table.axes["vsb"][-1]:
+            raise ModelError(f"{corner.name}: V(X) of {vx:.3f} V is past the tables' body bias for M_CD")
         return vx + _invert(lambda v: _mcd(point, corner, vx + v, vx), target, 0.0,
                             min(corner.vdd - vx, table.axes["vgs"][-1]), "M_CD"), vx
 
@@ -465,8 +472,12 @@ def bias_current(fingers_cd, iref, target, stack, sense, copy, mirror=1.0):
     """Supply current of the bias cell: the reference, the output mirror's copies, the set branch at the
     target and the replica at the stack over N, and the sense stack with its copy, besides what reaches
     the CS units."""
-    copies = (TAIL_UNITS + LOAD_UNITS + FEED_UNITS) / REF_UNITS
-    return 2 * iref / mirror + copies * iref + (target + stack) / fingers_cd + sense + copy
+    return 2 * iref / mirror + BIAS_COPIES * iref + (target + stack) / fingers_cd + sense + copy
+
+
+def dumped_current(code, trim_lsb, iref, fingers_cs, codes=16):
+    """The trim bits that are off sink their copies to VSS, so the supply carries every code's copy."""
+    return (codes - 1 - code) * trim_lsb * iref / fingers_cs
 
 
 def operating_point(point, corner, code=None, cs_units=None, mirror=1.0):
@@ -503,7 +514,8 @@ def operating_point(point, corner, code=None, cs_units=None, mirror=1.0):
     # the PMOS copies feed the CS units and I_0 together
     grid, _, _, zero_factor = cs_factors(corner)
     fed = unit + point.cs_offset * iref / point.fingers_cs * float(np.interp(vgs_cs, grid, zero_factor))
-    power = corner.vdd * (stack + fed + bias_current(point.fingers_cd, iref, target, stack, sense, copy, mirror))
+    power = corner.vdd * (stack + fed + dumped_current(code, point.trim_lsb, iref, point.fingers_cs)
+                          + bias_current(point.fingers_cd, iref, target, stack, sense, copy, mirror))
     return {
         "iref": iref, "target": target, "stack": stack, "railed": railed, "vb_cd": vb_cd, "vx": vx, "vrxi": vrxi,
         "cs": cs, "cs_reference": reference, "vgs_cs": vgs_cs, "forward": -vsb_cg, "code": code,

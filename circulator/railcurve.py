@@ -84,14 +84,14 @@ def measure(folder, design_path, corner):
                                             "i(reference)"))
     except (RawError, KeyError) as error:
         raise CurveError(f"{folder}: the sweep wrote no curve ({error})") from None
-    # the engine's target: N replicas, each at set_units tenths of I_REF
-    target = design.bias["replica"] * design.bias["set_units"] / bias_block.REF_UNITS * reference
+    # the engine's target: N replicas, each at set_units copies of I_REF
+    target = design.bias["replica"] * design.bias["set_units"] * bias_block.SET_SHARE * reference
     return {"supply": supply, "headroom": supply - output, "stack": stack, "replica": replica, "set": current,
             "target": target}
 
 
 def shortfall(curve):
-    """The stack's shortfall from the engine's target (N set_units tenths of I_REF in R_B), and the headroom,
+    """The stack's shortfall from the engine's target (N set_units copies of I_REF in R_B), and the headroom,
     where the servo still holds (headroom above RAILED_V), in order of rising headroom."""
     holding = curve["headroom"] > RAILED_V
     if holding.sum() < 3:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed once before design work. Each finding below keeps its ID from that review. The last column names the test or run that covers it, or the step of the build order that will add one.
+The architecture was reviewed before design work, again after the first cut, and once more for the sign-off budget (the plan's design review). Each finding of those reviews keeps its ID here. The findings of the gm/ID tables (T) and of the sizing engine (E) came up while those steps were built. The last column names the test or run that covers each finding, or the step of the build order that will add one.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The architecture was reviewed once before design work. Each finding below keeps 
    * - R4
      - The calibration loop and the 16-code sweep can pick different codes.
      - serious
-     - One measure for both (least small-signal \|S31\| at the band centre), a magnitude detector, and ties to the lower code.
-     - ``trim_code_error`` of the sparam bench and the XSPICE and Icarus cases, which come with the calibration loop.
+     - One measure for both (least small-signal \|S31\| at the band centre), read by a detector of the tone's fundamental (E17). A tie goes to the lower code in the sweep and in the search, which climbs from code 8 and checks the carry (C3, C4).
+     - ``trim_code_error`` of the sparam bench at every locked corner and over the 40 mismatch samples, and the cases of ``tests/test_trimsearch.py`` in Python, XSPICE and Icarus, among them best codes 0 and 15 and exact ties met climbing up and climbing down.
    * - R5
      - RL2 and RL3 fail at the rppd extremes, because the reference holds gm R_B and not gm.
      - serious
@@ -40,13 +40,13 @@ The architecture was reviewed once before design work. Each finding below keeps 
    * - R6
      - A 1:1 CS mirror draws I_CS again from the bias budget.
      - serious
-     - A 1:M mirror. M_CS is drawn as eight units of one finger, and the bench feeds I_CS/8 into one such unit.
-     - The power bench at every corner. The common-centroid pair comes with the bias block.
+     - A 1:M mirror. M_CS is M fingers of 10 µm (nine in the present sizes), and the bias cell feeds the CS reference, I_CS/M, into M_CSD, one more finger of the same device.
+     - ``power_mw`` of the power bench at every locked corner with the bias cell. The layout places M_CSD beside M_CS, to the left of M_CS's gate feed, and not as a common-centroid pair.
    * - R7
      - The .sp after the calibration transient sees the reset code.
      - serious
-     - TRIM is read at the end of the transient and driven from parameter sources in every .sp.
-     - A case that forces the loop to code 11, which comes with the calibration loop.
+     - TRIM is read at the end of the transient. In the .ac runs, sources in series with the search's outputs carry the loop's code less the code of the search's first state (8).
+     - ``test_is31_at_the_loops_code_against_the_sweep`` forces the loop to end on code 11 and compares is31 at 2.4 GHz with the sweep's entry for code 11. Its forced comparator was written for the search that tried every code in turn and no longer matches the bench's, so the test fails (run on 2026-12-21) until it is rewritten for the climb.
    * - R8
      - A plain .noise bench counts the RX termination, so NF reads 10.8 dB even for a noiseless core.
      - serious
@@ -55,7 +55,7 @@ The architecture was reviewed once before design work. Each finding below keeps 
    * - R9
      - The NF and P1dB stretch rows are out of reach (about 10.6 dB and −10 dBm).
      - minor
-     - The rows stay as stretch goals, and the hand figures go in the datasheet as expected values.
+     - The rows stay as stretch goals, and the architecture's estimates go in the datasheet as expected values.
      - The noise and p1db benches at tt, which come with the benches step.
 
 Revision after the first cut
@@ -78,20 +78,20 @@ The first cut was measured on the schematic and the extracted view, and the plan
      - The servo may rail, and every binding row must hold at the railed current. The sizing engine and the bench stand-in took the stack current at VB_CD = VDD − 50 mV; since the bias block the engine takes the measured curve of the real servo (E14).
      - The real servo since the bias block, which rails within 2 mV of VDD (E14). ``tests/test_railed_bias.py`` runs the sparam bench with the free servo at ss_room and with M_CD's gate feed pinned at the engine's rail at tt and ss_room.
    * - L2
-     - Slow silicon at 27 °C and 1.14 V loses the most headroom, and no locked corner tested it.
+     - Slow silicon at 27 °C and 1.14 V loses the most headroom, and no locked corner tested it. On the first cut at ss_room with VB_CG at VSS and VB_CD at VDD − 50 mV, the stack carried 0.64 mA, RXI sat at 0.049 V with M_CS 130 mV short of saturation, and t21 and t32 read −8.62 dB and −10.66 dB on the schematic. IS31 stayed at 30.1 dB.
      - blocking
      - ss_room is a locked corner. The datasheet will state the lowest temperature at which slow silicon meets every row.
-     - ss_room runs in every sign-off run. ``test_railed_bias[ss_room]`` fails on the first cut (listed as ``tests:ss_room_railed_bias``). The study at ss and −40 °C has not run yet.
+     - ss_room runs in every sign-off run. ``tests/test_railed_bias.py`` runs the sparam bench at ss_room with the free servo, which must rail with every binding row held and M_CS 50 mV into saturation, and with M_CD's gate feed pinned at the engine's rail. The study at ss and −40 °C has not run yet.
    * - L3
-     - A start-up row judged against the run's own final value passes a reference that stays at zero current.
+     - A start-up row judged against the run's own final value passes a reference that stays at zero current. At ff_cold a weak start-up leaves the beta multiplier with leakage only.
      - serious
-     - A run that ends below half the predicted I_REF prints a startup_us longer than its transient, which fails the row.
+     - A run that ends below half the predicted I_REF prints a startup_us longer than its transient, which fails the row. The reference bench holds the reference off until VDD reaches 90 % (E13).
      - The reference bench's startup row at every locked corner, and the [[fault]] ``startup_removed`` (E13).
    * - L4
      - The extraction had no wire resistance, and Magic's IHP rules give n-wells no capacitance, so P_CG's well on X (about 35 to 40 fF) is missing from the extracted netlist.
      - serious
      - The cell is extracted with ``parasitics = "rc"``. ``make well`` measures the drawn well, computes its capacitance from the kit's junction data at each corner's V(X) and temperature, adds it to a copy of each corner's extracted run and runs the sparam bench again. A 'tool:' row in ``signoff/pending`` names the gap.
-     - ``tests/test_well.py`` (a hand value, and the kit's diode in an ngspice .ac at three temperatures), and ``make well`` in every CI run.
+     - ``tests/test_well.py`` (the junction formula written out for a 10 um by 10 um well, and the kit's diode in an ngspice .ac at three temperatures), and ``make well`` in every CI run.
    * - R10
      - A servo on VB_CG needs a decoupling cap at P_CG's gate, and only about 11 pF keeps t32 above −8 dB at ss_hot with bcs passives.
      - serious
@@ -101,11 +101,11 @@ The first cut was measured on the schematic and the extracted view, and the plan
      - A CS current that is a plain fraction of the stack lets RXI fall under M_CS's V_DSsat when the stack rails.
      - serious
      - The CS reference is f I_rep − I_0 plus the trim. The engine checks M_CS and the mirrors in saturation with 50 mV to spare at the railed current and at codes 0 and 15.
-     - The sizing engine's saturation report (issue 9). ``tests/test_railed_bias.py`` prints M_CS's V_DS − V_DSsat from the PSP model's ``vdss``.
+     - The sizing engine's saturation report. ``tests/test_railed_bias.py`` prints M_CS's V_DS − V_DSsat from the PSP model's ``vdss``.
    * - R12
      - Between the OTA's 10 mV floor and 40 mV above it the loop has little gain, so the current at the rail is optimistic.
      - serious
-     - The engine took the current at VDD − 50 mV until the bias bench measured the real curve. It now takes the measured curve: the OTA's output stage pulls to within 0.1 mV of VDD, and the stack holds within 1 to 3 % of its target down to about 2 mV of headroom (E14).
+     - The engine took the current at VDD − 50 mV until the bias bench measured the real curve. It now takes the curve measured on the bias cell (E14).
      - ``python -m circulator rail`` and ``design/qcirc_2g4_rail.toml`` (E14).
    * - R13
      - A 5 % window around the predicted current fails a working reference 7 % off, and a first entry into the window passes an overshoot.
@@ -115,8 +115,8 @@ The first cut was measured on the schematic and the extracted view, and the plan
    * - R14
      - Four locked corners push CI past 60 minutes once the calibration transient lands.
      - minor
-     - The budget is recounted, and the time is measured when the transient lands.
-     - The CI time with four corners and RC extraction is given in the closing note of issue 8. The transient is timed in issue 12.
+     - The budget was recounted once the transient landed (C2).
+     - The clean clone of 2026-12-21 with the bias, trim and calibration loop took 34 min 29 s and 159 CPU-minutes on 8 cores, most of it in the sparam bench's calibration transient on the extracted view. The revised budget is covered as C2.
 
 Findings of the gm/ID tables
 ----------------------------
@@ -133,7 +133,7 @@ Findings of the gm/ID tables
    * - T1
      - The kit's current per width depends on the finger width (at tt and VGS = VDS = 0.61 V, NMOS 32.6 µA/µm with 10 µm fingers and 27.6 µA/µm with 5 µm, PMOS 13.8 µA/µm with 10 µm and 7.0 µA/µm with 20 µm), so a table of one finger width misjudges a device drawn with another. The architecture's Headroom table matches 5 µm fingers and lies 6 % to 22 % below the 10 µm figures.
      - serious
-     - The tables hold 10 µm fingers, the finger of M_CD and P_CG, and refuse a lookup check for any other. The sizing engine must draw every device in 10 µm fingers, including M_CS, whose first cut has 5 µm fingers (issue 9).
+     - The tables hold 10 µm fingers, the finger of M_CD and P_CG, and refuse a lookup check for any other. The sizing engine draws every device of the core in 10 µm fingers, including M_CS, which had 5 µm fingers in the first cut.
      - ``test_table_holds_ten_micron_fingers_and_refuses_others``, ``test_stack_with_five_micron_fingers_carries_less`` and the headroom report of ``make tables``.
 
 Findings of the sizing engine
@@ -162,7 +162,7 @@ Findings of the sizing engine
      - M_CD's body at X needs an isolated p-well. A test cell passes the kit's DRC and signoff's LVS with the body as its own net, but Magic extracts no p-well or buried-layer junction, so the extracted view would miss their capacitance on X.
      - minor
      - The engine does not offer the tie yet. It needs the core drawn with the isolated p-well and a step like ``make well`` that adds both junctions.
-     - The test cell of ``circulator/isolated.py`` (doc/isolated_pwell.md), run by hand on 2026-12-20.
+     - The test cell of ``circulator/isolated.py``, run through signoff's DRC, LVS and extraction from a scratch copy of the project on 2026-12-20 (Isolated p-well for M_CD, section Results).
    * - E4
      - Wire resistance of the extracted view cost t32 0.5 dB beyond the model at ss_hot and ss_room, so t32 missed by up to 0.19 dB. Shorting the extracted resistors net by net at ss_room put 0.23 dB on X (2.1 ohm from the devices to C_ANT, most of it a 2.2 um Metal5 run) and 0.4 dB on the 50 ohm VB_CG track, which left P_CG's common gate short of an AC ground.
      - serious
@@ -197,27 +197,27 @@ Findings of the sizing engine
    * - E10
      - The kit's PSP cards do not scale a finger's current with its width. At L = 1 um, one PMOS finger of 39.25 um carried less current than one of 10 um, and one NMOS finger of 40 um 5.6 times as much. At L = 0.13 um a 5.77 um NMOS finger carried 0.37 times a 10 um finger's current instead of 0.58. A mirror drawn as a ratio of widths is therefore wrong by up to a factor of several.
      - serious
-     - Every ratio of the bias block is a count of equal fingers (1 um at L = 1 um, or the core's 10 um at L = 0.13 um). The replica's sink, which must carry M/N of a CS unit, is the one device of its own width, found by ngspice bisection at the typical corner for the CS unit's current and V(RXI) there (``bias.sink_width``).
-     - ``test_operating_point_against_ngspice`` (the replica and the stack against the engine) and the rail curve, whose stack-to-target ratio holds within 3 % at every locked corner.
+     - Every ratio of the bias block is a count of equal fingers. At L = 1 um the output mirror's unit is a 2 um PMOS finger of a fifth of I_REF, I_0 is counted in 1 um NMOS fingers of I_REF / 10, and the sense mirror in 4 um PMOS fingers. The reference's NMOS pair and the sense stack's NMOS diode and copy are 10 um fingers, and the core's ratios use its own 10 um fingers at L = 0.13 um. The replica's sink, which must carry M/N of a CS unit, is the one device of its own width, found by ngspice bisection at the typical corner for the CS unit's current and V(RXI) there (``bias.sink_width``).
+     - ``test_operating_point_against_ngspice`` (the replica and the stack against the engine) and the rail curve, whose stack-to-target ratio held within 3 % at every locked corner with the earlier bias cell of 1 um units.
    * - E11
      - The architecture's CS reference f I_rep - I_0 needs a copy of the replica's current, but the replica's drain is on VDD and its source feeds the RXI load copy, so no mirror can take its current without moving one of the voltages that make it a replica.
      - serious
-     - A second replica, the sense stack (one 10 um finger of M_CD and of P_CG at VB_CD, with P_CG's well tied as in the core), runs into an NMOS diode of four 10 um fingers 1 um long. A copy of the same size feeds a PMOS diode of 50 fingers, and a PMOS copy of a whole number of those fingers gives N f / M. The sizing engine models the sense stack from the tables (``model.sense_curve``), including the copy's drain at the PMOS diode's V_SG. The P_CG finger is the core's unit, not P_CG's width over N, so that the tables model it as drawn; with W_CG / N the engine's sense current was 9 % under ngspice's.
+     - A second replica, the sense stack (one 10 um finger of M_CD and of P_CG at VB_CD, with P_CG's well tied as in the core), runs into an NMOS diode of four 10 um fingers 1 um long. A copy of the same size feeds a PMOS diode of 12 fingers of 4 um (MP_SENSE), and a PMOS copy of a whole number of those fingers (MP_SHARE, 11 in the present sizes) gives N f / M. The sizing engine models the sense stack from the tables (``model.sense_curve``), including the copy's drain at the PMOS diode's V_SG. The P_CG finger is the core's unit, not P_CG's width over N, so that the tables model it as drawn; with W_CG / N the engine's sense current was 9 % under ngspice's.
      - ``test_operating_point_against_ngspice`` and the rows of the sparam bench with the real bias at every locked corner.
    * - E12
      - The beta multiplier with its PMOS mirror carried 21 % more than the engine's model of it, which held M2's drain at M1's gate. M2's drain sits at VDD - V_SG(M3) and M4's at M1's gate, and at L = 1 um the difference moves the current.
      - serious
      - The engine solves the reference with M3 and M4 (``model.reference_current``). The reference bench prints iref_error_pct against the engine's figure.
-     - ``iref_error_pct`` of the reference bench (0.7 % on the schematic at every locked corner) and ``test_operating_point_against_ngspice``.
+     - ``iref_error_pct`` of the reference bench (0.7 % on the schematic at every locked corner with the earlier mirror of 1 um fingers) and ``test_operating_point_against_ngspice``.
    * - E13
      - The simulated beta multiplier leaves its zero-current state by itself, because in weak inversion its loop gain there is K. Without its start-up device it still started within a few microseconds of a supply ramp on the schematic, so the startup row could not see a missing start-up device.
      - serious
-     - The reference bench holds the mirror's gate at VDD and M1's gate at VSS through 1 kohm until VDD reaches 90 %, as leakage and coupling can in silicon, and then releases them. The honest reference starts in at most 2.7 us, and without its start-up device it needs up to 15.5 us at ff_cold and 12.7 us at ss_room on the extracted view.
+     - The reference bench holds the mirror's gate at VDD and M1's gate at VSS through 1 kohm until VDD reaches 90 %, as leakage and coupling can in silicon, and then releases them. On the extracted view of the earlier bias cell (sign-off of 2026-12-21), the honest reference started in at most 2.7 us, and without its start-up device it needed up to 15.5 us at ff_cold and 12.7 us at ss_room.
      - The [[fault]] ``startup_removed`` and the startup row.
    * - E14
-     - The engine took the stack current on a railed servo at VB_CD = VDD - 50 mV. The OTA's PMOS load pulls its output to within 0.1 mV of VDD when it rails, and the servo holds the stack within 1 to 3 % of its target down to about 2 mV of headroom.
+     - The engine took the stack current on a railed servo at VB_CD = VDD - 50 mV. On the earlier bias cell, the OTA's PMOS load pulled its output to within 0.1 mV of VDD when it railed, and the servo held the stack within 1 to 3 % of its target down to about 2 mV of headroom.
      - minor
-     - ``python -m circulator rail`` sweeps VDD at every locked corner on the schematic and writes the stack's shortfall from the engine's target against the headroom (``design/qcirc_2g4_rail.toml``). The engine rails at the least headroom where the servo still holds and applies the measured shortfall where it holds.
+     - ``python -m circulator rail`` sweeps VDD at every locked corner on the schematic and writes the stack's shortfall from the engine's target against the headroom (``design/qcirc_2g4_rail.toml``). The engine rails at the least headroom where the servo still holds and applies the measured shortfall where it holds. The curve is written again for each sizes file, and ``test_committed_rail_curve_is_the_sizes_own`` holds it within 0.2 % of the target.
      - The rail curve, and ``test_operating_point_against_ngspice`` at ss_room, where the servo rails.
    * - E15
      - Where the servo rails, its loop is open and a loop-gain run measures no phase margin.
@@ -227,28 +227,28 @@ Findings of the sizing engine
    * - E16
      - The least-area sizes met is31 untrimmed with path B 3.4 dB under path A, so every corner's best trim code lay near code 55 of the 16 that the DAC has, and no trim range could cover the spread without taking M_CS out of saturation.
      - blocking
-     - The engine holds the code of least |S31| inside codes 0 to 15 with 3 sigma of mismatch to spare at every corner (``engine.trim_window``), and the block was sized again (12,302 µm², best codes 7 to 11).
+     - The engine holds the code of least \|S31\| inside codes 0 to 15 with 3 sigma of mismatch to spare at every corner (``engine.trim_window``), and the block was sized again (12,302 µm², best codes 7 to 11).
      - ``test_trim_window_*`` and ``test_trim_span_*``, and ``loop_code`` and ``sweep_code`` of the sparam bench at every corner.
    * - E17
      - An envelope detector reads the residual at RX up to 1.2 dB above its small-signal figure near the null, because the second harmonic is a third of the fundamental there.
      - serious
      - The detector multiplies v(RX) by a cosine and a sine at the tone and filters both, which reads the fundamental alone.
-     - ``test_loop_against_the_sweep_at_tt`` and ``test_detector_reads_the_tone_against_a_hand_value``.
+     - ``test_loop_against_the_sweep_at_tt`` and ``test_detector_reads_the_tone_against_a_hand_value``. The first still pairs one reading with each code, as the search that tried every code in turn gave them, and fails on the climb's readings (run on 2026-12-21).
    * - E18
      - A dac_bridge driving the extracted TRIM nets holds ngspice's time step under a picosecond, so one calibration transient would take hours.
      - serious
      - The search's outputs drive TRIM through VCVS buffers in the bench, and ``xtrtol=7`` keeps XSPICE from cutting the truncation tolerance.
      - The sparam bench's run time in the sign-off run.
    * - E19
-     - The loop's reading near the null differs from the small-signal |S31| by up to 0.3 dB, which moves the apparent best code by 0.03 to 0.04 codes, so a sample whose best code falls near halfway between two codes can end one code off.
+     - The loop's reading near the null differs from the small-signal \|S31\| by up to 0.3 dB, which moves the apparent best code by 0.03 to 0.04 codes, so a sample whose best code falls near halfway between two codes can end one code off.
      - minor
-     - None beyond the detector's accuracy: the run time of 44 runs in CI bounds the step and the settling time. The trim rows count every such miss.
+     - The tone is set under the band centre by tan(π/N)/(π/N), 5.5 % at the bench's N = 8 steps a cycle, because ngspice's trapezoidal rule at a fixed step answers the circuit at that factor times the tone's frequency, and xtrtol is raised to 40 so that the truncation error does not cut the step. At 16 steps a cycle the uncorrected tone read 0.34 dB above the .ac figure on the schematic at tt (2026-12-21), and the corrected one reads within 0.02 dB at 8 to 16 steps. Each code is held for 48 tone cycles, and each compared pair is decided on readings that each follow the other code (C4). The trim rows count any miss that remains.
      - ``trim_code_error`` at every corner and over the 40 samples.
 
-Second review of the plan
--------------------------
+Revision for the sign-off budget
+--------------------------------
 
-A second reading of the plan and the specification, without simulation, reported the cases below. Both held for the plan and are covered by the revision above.
+The Calibration loop, Bias and Budgets sections of the architecture were revised to cut the cost of a sign-off run once the calibration transient had landed (R14). These findings keep the IDs of that revision.
 
 .. list-table::
    :header-rows: 1
@@ -260,12 +260,22 @@ A second reading of the plan and the specification, without simulation, reported
      - Fix, or the reason for none
      - Test or run that covers it
    * - C1
-     - At ff_cold a weak start-up leaves the beta multiplier with leakage only, and a start-up row measured against the run's own final value still passes.
+     - One large mirror unit cannot also be the trim LSB. With 8 units in the diode at the nominal code, one LSB is 12.5 % of its current, one code restores IS31 with M_CS halved, and code 15 doubles the CS current and takes M_CS out of saturation.
      - serious
-     - As L3. The reference bench prints a start-up time longer than its transient for a run that ends below half the predicted I_REF, and it holds the reference off until VDD reaches 90 % (E13).
-     - The reference bench and the [[fault]] ``startup_removed``.
+     - Large units are used only where no fine ratio is needed. The output mirror's unit is a fifth of I_REF in a 2 um finger (M3 and M4 five fingers, MP_SET 19, MP_LOAD and MP_FEED five, MP_TAIL one), and the trim bits are 1, 2, 4 and 8 such fingers, so the LSB is one unit (0.2 I_REF into the diode unit, 1.8 I_REF at M_CS). I_0 stays in 1 um NMOS fingers of I_REF / 10 (MN_FEED ten, MN_OFFSET thirteen), and the sense mirror is counted in twelfths (MP_SENSE 12 fingers of 4 um, MP_SHARE 11). The OTA, its output device and MC_DEC are drawn in few wide fingers. The two schematics hold 59 + 141 = 200 transistor fingers, against 358 before, of which 299 were in the bias cell. The outcome of the halved M_CS fault is given under R3.
+     - The sizing engine's saturation check of M_CS and P_CG at codes 0 and 15 and its halved-M_CS prediction, both with the realised counts, and ``tests/test_bias.py``, in which the realised counts must give the sizes file's bias values back.
    * - C2
-     - Slow silicon at 27 °C with a railed bias carries too little stack current, RXI falls and M_CS leaves saturation, and no row or study case tested it.
+     - Cutting fingers alone cannot bring a sparam run down to 50 CPU-seconds. Of the 89 s transient, 44 s is not spent evaluating the bias cell's devices, and the rest of CI takes at least 28 CPU-minutes, which puts a budget of 80 CPU-minutes out of reach.
      - serious
-     - As L2. Measured on the first cut at ss_room with VB_CG at VSS and VB_CD at VDD − 50 mV: 0.64 mA of stack current, RXI at 0.049 V, M_CS 130 mV short of saturation, t21 −8.62 dB and t32 −10.66 dB on the schematic. IS31 stays at 30.1 dB, so the cancellation itself still meets its row.
-     - ``test_railed_bias[ss_room]``, listed as ``tests:ss_room_railed_bias`` until the sizing engine re-sizes the block (issue 9).
+     - The budget is counted as readings times period times the cost of a time point. One sparam run may take at most 70 CPU-seconds, and one block at most 100 CPU-minutes and 20 min on 8 cores. Three blocks join CI only after a measured run fits. The bias cell now holds 141 transistor fingers (C1), and the search holds each code for 48 tone cycles and takes 7 periods when it ends on code 8 and at most 27 for a monotonic DAC (Trim search, section Timing).
+     - The budget table of a clean-clone run in the project's top-level guide (qcirc: quasi-circulator sizing tool).
+   * - C3
+     - A DAC that steps backward at its 7-to-8 carry gives \|S31\| two minima. With code 8 at position 6.7, between 7 and 9, the sweep picks 9, while a bisection or a climb that compares neighbours alone ends on 7.
+     - medium
+     - The search climbs from code 8 and then compares a best code of 6, 7, 8 or 9 with its partner two codes away (6 with 8, 7 with 9). A partner that wins starts a new climb, so the search ends on the sweep's code for such a DAC. The search is written in Python (``circulator/trimsearch.py``), as a d_state table generated from it for XSPICE, and in Verilog.
+     - The C3 case of ``tests/test_trimsearch.py`` (readings 1.5, 0.5, 0.8, 0.2 and 1.2 at codes 6 to 10, which must end on 9) in XSPICE, Icarus and Python. In Python the search must also end on 9 from code 7, and on the sweep's code for every null of a DAC whose codes 8 to 15 step back by 0.3 to 1.9 codes.
+   * - C4
+     - A reading taken after a jump of J codes keeps J times the settling residue, and at a tie the residue favours the code read later for any period. A period set from the difference to resolve therefore has no finite answer. A null at 7.45 read after a jump from code 0 with a residue of 2 % ends on code 8.
+     - serious
+     - Each compared pair is decided on two readings, each taken right after the other code (the candidate after the best code, then the best code after the candidate). The residue moves both readings towards each other, and the sign of the settled difference holds while less than half of each jump remains. Each code is held for 48 tone cycles, and the first, the operating point's code, for half as long. A code step across the carry left 5 % of itself in the detector after 48 cycles at tt, and 25 % after 32 cycles on the schematic without the dump PMOS. With 32 cycles the loop ended one code off at ss_hot on the schematic (schematic at tt and ss_hot, 2026-12-21). While a trim bit is off, a PMOS with its gate on the bit's TRIM line (MP_DUMP<k>) sinks the bit's current to VSS. Its switch node then stays near VB_CS's voltage, and no charge is dumped into VB_CS when the bit turns on.
+     - The C4 case of ``tests/test_trimsearch.py`` (null at 7.45, each reading keeping 2 % of its jump, which must end on 7) in XSPICE, Icarus and Python, and in Python every null from 0 to 15 in steps of 0.01 code with that residue. The trim path's step response is measured with ``make settling`` at tt and ss_hot, and ``trim_code_error`` is judged at the four locked corners.

@@ -4,88 +4,112 @@
 
 module tb_trim_search;
 
-localparam HALF_PERIOD = 5;
-localparam CHARACTERS = 64;
+localparam PERIOD = 10.0;
+localparam CHARACTERS = 256;
 
 reg clk = 1'b0;
-reg rst = 1'b1;
+reg rst = 1'b0;
 reg beats = 1'b0;
+reg worse = 1'b0;
 wire [3:0] trim;
-wire load;
 wire done;
 
 reg [8 * CHARACTERS - 1:0] text;
-reg [15:0] decided;
-reg expected;
+reg [7:0] character;
+reg finished;
+reg [3:0] final_code;
 integer length;
 integer index;
-integer code;
 
 trim_search search (
     .clk(clk),
     .rst(rst),
     .beats(beats),
+    .worse(worse),
     .trim(trim),
-    .load(load),
     .done(done)
 );
 
+// check the outputs of a period
+task check_outputs;
+    begin
+        if ((^trim === 1'bx) || (done !== 1'b0 && done !== 1'b1)) begin
+            $display("ERROR: period %0d: trim = %b, done = %b", index, trim, done);
+            $fatal(1);
+        end
+        if (finished && (done !== 1'b1 || trim !== final_code)) begin
+            $display("ERROR: period %0d: trim = %0d, done = %b after DONE at code %0d", index, trim, done,
+                     final_code);
+            $fatal(1);
+        end
+        if (done === 1'b1 && !finished) begin
+            finished = 1'b1;
+            final_code = trim;
+        end
+    end
+endtask
+
 initial begin
-    // read the decisions for codes 1 to 15
+    // read the edges, one digit 2 * beats + worse for each rising edge of CLK
     text = 0;
-    if (!$value$plusargs("decisions=%s", text)) begin
-        $display("ERROR: no +decisions=<15 bits> given");
+    if (!$value$plusargs("edges=%s", text)) begin
+        $display("ERROR: no +edges=<digits 0 to 3> given");
         $fatal(1);
     end
     length = 0;
     while (length < CHARACTERS && text[8 * length +: 8] != 8'd0)
         length = length + 1;
-    if (length != 15) begin
-        $display("ERROR: +decisions has %0d characters, 15 expected", length);
+    if (length == 0) begin
+        $display("ERROR: +edges is empty");
         $fatal(1);
     end
-    decided = 16'd0;
-    for (index = 0; index < 15; index = index + 1) begin
-        case (text[8 * index +: 8])
-            "0": decided[15 - index] = 1'b0;
-            "1": decided[15 - index] = 1'b1;
-            default: begin
-                $display("ERROR: +decisions has '%s' at position %0d, only 0 and 1 are allowed",
-                         text[8 * index +: 8], 15 - index);
-                $fatal(1);
-            end
-        endcase
+    if (length == CHARACTERS) begin
+        $display("ERROR: +edges is longer than %0d characters", CHARACTERS - 1);
+        $fatal(1);
+    end
+    for (index = 0; index < length; index = index + 1) begin
+        character = text[8 * (length - 1 - index) +: 8];
+        if (character < "0" || character > "3") begin
+            $display("ERROR: +edges has '%s' at edge %0d, only 0 to 3 are allowed", character, index);
+            $fatal(1);
+        end
     end
 
-    // release the reset in the low phase
-    #(HALF_PERIOD) rst = 1'b0;
+    // reset early in the first period
+    finished = 1'b0;
+    final_code = 4'd0;
+    #(PERIOD / 20) rst = 1'b1;
+    #(PERIOD / 20) rst = 1'b0;
+    #(PERIOD * 3 / 4 - PERIOD / 10);
 
-    // apply one code a period and check the search on the way
-    for (code = 0; code < 16; code = code + 1) begin
-        beats = decided[code];
-        expected = (code == 0) | decided[code];
-        #(HALF_PERIOD / 2);
-        if (trim !== code || done !== 1'b0 || load !== 1'b0) begin
-            $display("ERROR: code %0d settling: trim = %0d, done = %b, load = %b", code, trim, done, load);
-            $fatal(1);
-        end
-        #(HALF_PERIOD - HALF_PERIOD / 2) clk = 1'b1;
-        #(HALF_PERIOD / 2);
-        if (load !== expected) begin
-            $display("ERROR: code %0d: load = %b after the rising edge, %b expected", code, load, expected);
-            $fatal(1);
-        end
-        #(HALF_PERIOD - HALF_PERIOD / 2) clk = 1'b0;
+    // apply each edge's decisions a quarter period before it
+    for (index = 0; index < length; index = index + 1) begin
+        check_outputs;
+        $display("period %0d: trim = %0d, done = %0d", index, trim, done);
+        character = text[8 * (length - 1 - index) +: 8];
+        beats = character[1];
+        worse = character[0];
+        #(PERIOD / 4) clk = 1'b1;
+        #(PERIOD / 2) clk = 1'b0;
+        #(PERIOD / 4);
+    end
+
+    // check the end and a reset without a clock
+    check_outputs;
+    if (done !== 1'b1) begin
+        $display("ERROR: the edges ran out after %0d periods before done", length);
+        $fatal(1);
+    end
+    rst = 1'b1;
+    #(PERIOD / 20);
+    if (trim !== 4'd8 || done !== 1'b0) begin
+        $display("ERROR: trim = %0d, done = %b in the reset, 8 and 0 expected", trim, done);
+        $fatal(1);
     end
 
     // report the code found
-    #(HALF_PERIOD / 2);
-    if (done !== 1'b1 || load !== 1'b0) begin
-        $display("ERROR: done = %b, load = %b after 16 periods", done, load);
-        $fatal(1);
-    end
-    $display("code = %0d", trim);
-    $display("done = %0d", done);
+    $display("code = %0d", final_code);
+    $display("done = %0d", finished);
     $finish;
 end
 

@@ -179,12 +179,15 @@ def test_bench_runner_against_the_tests_own_run(tmp_path):
 # towards SLSQP's last iterate from those cases. Those sizes files held no bias counts. Around the sizes that
 # the engine wrote with the bias block (8,049 um2), the same grid found no point of less area. Around the
 # sizes with the trim window (12,302 um2), it finds 12,295 um2 (grid_least.toml) with C_ANT 2 % smaller and
-# C_RX 2 % larger, a trade that the polish, which shrinks one cap at a time, does not make.
+# C_RX 2 % larger, a trade that the polish, which shrinks one cap at a time, does not make. With the bias
+# counted again in fewer fingers that case misses ss_room's t32 margin, and around the recounted sizes
+# (12,154 um2) the grid finds 12,141 um2 (grid_least_recount.toml) with C_ANT 2 % larger and C_RX 2 % smaller.
 ENGINE_PAST_GRID = pytest.mark.xfail(strict=True, raises=AssertionError,
                                      reason="listed in signoff/pending as tests:engine_beats_grid")
 
 
-@pytest.mark.parametrize("case", [pytest.param("grid_least.toml", marks=ENGINE_PAST_GRID)])
+@pytest.mark.parametrize("case", [pytest.param("grid_least.toml", marks=ENGINE_PAST_GRID),
+                                  pytest.param("grid_least_recount.toml", marks=ENGINE_PAST_GRID)])
 def test_engine_needs_no_more_area_than_the_grid_case(case):
     found = engine.point_from_sizes(sizes.load(ROOT / "tests/cases" / case))
     _, values = engine.constraints_at(spec(), found, corners(), engine.band(spec()))

@@ -30,20 +30,54 @@ def test_realised_counts_give_the_point_back():
 
 
 @pytest.mark.parametrize("share", [0.2, 0.33, 0.5, 0.8])
-def test_sense_gain_lands_within_a_per_cent(share):
+def test_sense_gain_lands_within_its_tolerance(share):
     point = model.Point(fingers_cd=20, fingers_cs=8, stack_ma=2.0, cs_share=share, cs_offset=10.0, trim_lsb=1.0)
     counts = bias.realise(point)
     print(f"share {share}: {counts['sense_copy']} of {model.SENSE_FINGERS} and {counts['sense_out']} of "
           f"{model.SENSE_MIRROR} give {counts['cs_share']:.4f}")
-    assert counts["cs_share"] == pytest.approx(share, rel=0.01)
+    assert counts["cs_share"] == pytest.approx(share, rel=bias.SENSE_TOLERANCE)
+    assert counts["cs_share"] == pytest.approx(share, abs=point.fingers_cs / point.fingers_cd / 2 / model.SENSE_MIRROR)
+
+
+def test_sense_gain_just_past_its_tolerance_fails():
+    # four twelfths are within 5 % of gains from 0.3175 to 0.3509, and each end is passed from outside
+    for wanted, fails in ((0.3170, True), (0.3180, False), (0.3500, False), (0.3520, True)):
+        point = model.Point(fingers_cd=10, fingers_cs=10, stack_ma=2.0, cs_share=wanted, cs_offset=10.0,
+                            trim_lsb=1.0)
+        print(f"sense gain {wanted}: {'must fail' if fails else 'must pass'}")
+        if fails:
+            with pytest.raises(bias.BiasError, match="sense gain"):
+                bias.realise(point)
+        else:
+            assert bias.realise(point)["cs_share"] == pytest.approx(4 / 12)
+
+
+@pytest.mark.parametrize("wanted", [0.01, 5.0])
+def test_sense_gain_that_no_count_reaches_fails(wanted):
+    point = model.Point(fingers_cd=10, fingers_cs=10, stack_ma=2.0, cs_share=wanted, cs_offset=10.0, trim_lsb=1.0)
+    with pytest.raises(bias.BiasError, match="sense gain"):
+        bias.realise(point)
+    print(f"a sense gain of {wanted} has no count of twelfths and fails")
 
 
 def test_set_current_fixes_i_ref():
     point = model.Point(fingers_cd=20, fingers_cs=8, stack_ma=2.121, cs_share=0.33, cs_offset=10.0, trim_lsb=1.0)
     counts = bias.realise(point)
-    print(f"{counts['set_units']} tenths of I_REF a replica: I_REF {counts['ref_ua']:.4f} uA")
-    assert counts["replica"] * counts["set_units"] * counts["ref_ua"] / 10 == pytest.approx(2121.0)
+    print(f"{counts['set_units']} fifths of I_REF a replica: I_REF {counts['ref_ua']:.4f} uA")
+    assert counts["replica"] * counts["set_units"] * counts["ref_ua"] * bias.SET_SHARE == pytest.approx(2121.0)
     assert abs(counts["ref_ua"] - model.REF_UA) <= model.REF_UA / (2 * counts["set_units"]) + 1e-9
+
+
+def test_trim_and_offset_counts_against_the_continuous_values():
+    # the LSB is counted in fifths of I_REF and I_0 in tenths, each in the diode unit's share
+    point = model.Point(fingers_cd=20, fingers_cs=9, stack_ma=2.0, cs_share=0.3, cs_offset=11.7, trim_lsb=1.8,
+                        ref_ua=20.0)
+    counts = bias.realise(point)
+    scale = point.ref_ua / counts["ref_ua"]
+    print(f"LSB {counts['lsb_units']} fifths ({counts['trim_lsb']:.3f} I_REF at M_CS), I_0 {counts['offset_units']} "
+          f"tenths ({counts['cs_offset']:.3f} I_REF), I_REF scaled by {scale:.4f}")
+    assert abs(counts["trim_lsb"] - point.trim_lsb * scale) <= point.fingers_cs / bias.FIFTHS / 2 + 1e-9
+    assert abs(counts["cs_offset"] - point.cs_offset * scale) <= point.fingers_cs / bias.TENTHS / 2 + 1e-9
 
 
 def test_unbuildable_counts_fail():

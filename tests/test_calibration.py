@@ -86,40 +86,43 @@ def test_sweep_fails_on_a_garbled_code(tmp_path):
 PERIOD = 40e-9
 
 
-def write_loop(folder, code, readings, done=SUPPLY, edges=16, last_level=None):
-    """A transient of the search: a clock that rises once per code, the detector holding each code's reading
-    over its period, and the DAC outputs at the final code."""
+def write_loop(folder, codes, readings, done=SUPPLY, last_level=None, clock=True):
+    """A transient of the search: a clock that rises at the end of each period, each period's code on the DAC
+    outputs and its sample on NOW, and DONE at the end."""
     rows = []
-    count = 20 * edges + 1
+    samples = 20
+    count = samples * len(codes) + 1
     for sample in range(count):
-        time = sample * PERIOD / 20
-        clock = SUPPLY if sample % 20 == 19 else 0.0
-        index = min(sample // 20, len(readings) - 1)
+        time = sample * PERIOD / samples
+        index = min(sample // samples, len(codes) - 1)
         final = sample == count - 1
-        bits = [(SUPPLY if code >> bit & 1 else 0.0) if final else 0.0 for bit in range(4)]
+        edge = clock and sample % samples == samples - 1
+        bits = [SUPPLY if codes[index] >> bit & 1 else 0.0 for bit in range(4)]
         if final and last_level is not None:
             bits[0] = last_level
-        rows.append((time, clock, done if final else 0.0, readings[index], *bits))
+        rows.append((time, SUPPLY if edge else 0.0, done if final else 0.0, readings[index], *bits))
     write_raw(folder / "loop.raw", "Transient Analysis",
-              ["time", "v(clk)", "v(done)", "v(detect)", "v(dt0)", "v(dt1)", "v(dt2)", "v(dt3)"], rows)
+              ["time", "v(clk)", "v(done)", "v(now)", "v(dt0)", "v(dt1)", "v(dt2)", "v(dt3)"], rows)
 
 
-def test_loop_reads_the_final_code_and_each_decision(tmp_path):
-    readings = [-20.0 - code for code in range(16)]
-    write_loop(tmp_path, 11, readings)
-    code, found = calibration.loop(tmp_path, SUPPLY)
-    print(f"loop code {code}, readings {found[:3]} ...")
-    assert code == 11
-    assert found == pytest.approx(readings, abs=1e-9)
+def test_loop_reads_the_final_code_and_each_period(tmp_path):
+    codes = [8, 9, 8, 7, 8, 6, 8, 8]
+    readings = [-30.0 - 0.1 * number for number in range(len(codes))]
+    write_loop(tmp_path, codes, readings)
+    code, periods = calibration.loop(tmp_path, SUPPLY)
+    print(f"loop code {code}, periods {periods}")
+    assert code == 8
+    assert [held for held, _ in periods] == codes
+    assert [reading for _, reading in periods] == pytest.approx(readings, abs=1e-9)
 
 
 @pytest.mark.parametrize("change, message", [
     ({"done": 0.0}, "had not ended"),
-    ({"edges": 15}, "15 decisions"),
+    ({"clock": False}, "never rises"),
     ({"last_level": 0.6}, "neither 0 nor 1"),
 ])
 def test_loop_fails_on_an_unfinished_or_undecided_search(tmp_path, change, message):
-    write_loop(tmp_path, 5, [-30.0] * 16, **change)
+    write_loop(tmp_path, [8, 9, 8, 8], [-30.0] * 4, **change)
     with pytest.raises(calibration.CalibrationError, match=message):
         calibration.loop(tmp_path, SUPPLY)
 
@@ -132,14 +135,17 @@ def test_loop_fails_without_its_file(tmp_path):
 # the detector and comparator of the bench, driven by a tone whose amplitude steps
 
 DETECTOR = re.compile(r"^\* detector:.*?(?=^\.csparam)", re.S | re.M)
+TIMING = re.compile(r"^\.param (steps|ftone|cycles|period|first|edge) = .*$", re.M)
 
 
 def detector_deck(reference_db, present_db):
-    """The bench's detector and comparator, with the hold loaded at the reference reading over the first
-    40 ns and the present reading applied after it."""
+    """The bench's detector and comparator, with RX carrying the reference reading in the first period and the
+    present reading in the second, both at the bench's tone."""
     text = spice.bench("sparam.sp", code=None)
     found = DETECTOR.search(text)
     assert found, "sparam.sp no longer has its detector section"
+    timing = [match.group(0) for match in TIMING.finditer(text)]
+    assert len(timing) == 6, "sparam.sp no longer sets its tone and clock with these parameters"
     tone = 20e-3
     first, second = (0.5 * tone * 10 ** (value / 20) for value in (reference_db, present_db))
     return "\n".join([
@@ -147,37 +153,44 @@ def detector_deck(reference_db, present_db):
         ".param vdd = 1.2 fstart = 2.3e9 fstop = 2.5e9",
         ".param fcal = {(fstart + fstop) / 2}",
         f".param tone = {tone}",
+        *timing,
         found.group(0),
-        f"BRX RX 0 V = (time < 40n ? {first} : {second}) * sin(wcal * time + 0.7)",
-        "VLOAD LOAD 0 pwl(0 0 30n 0 30.05n 1.2 40n 1.2 40.05n 0)",
+        f"BRX RX 0 V = (time < first ? {first} : {second}) * sin(wtone * time + 0.7)",
+        ".csparam first = {first}",
+        ".csparam period = {period}",
         ".control",
-        "tran 26p 80n",
-        "meas tran beats find v(beats) at=79n",
-        "meas tran reading find v(detect) at=79n",
+        "let decide = first + period - 50e-12",
+        "tran 26p $&decide",
+        "let last = length(time) - 1",
+        "let beats = v(beats)[last]",
+        "let worse = v(worse)[last]",
+        "let reading = v(now)[last]",
+        "print beats worse reading",
         ".endc", ".end", ""])
 
 
 def run_detector(tmp_path, reference_db, present_db):
     log = spice.run_deck(tmp_path, detector_deck(reference_db, present_db))
     values = {}
-    for name in ("beats", "reading"):
+    for name in ("beats", "worse", "reading"):
         found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
         assert len(found) == 1, f"no {name} in the run"
         values[name] = float(found[0])
     print(f"reference {reference_db} dB, present {present_db} dB: reading {values['reading']:.5f} dB, "
-          f"comparator input {values['beats'] * 1e3:+.3f} mdB")
+          f"BEATS {values['beats'] * 1e3:+.3f} mdB, WORSE {values['worse'] * 1e3:+.3f} mdB")
     return values
 
 
 def test_detector_reads_the_tone_against_a_hand_value(tmp_path):
     # a tone of 10^(-30/20) of the through path's half EMF reads -30 dB
-    values = run_detector(tmp_path, -30.0, -30.0)
+    values = run_detector(tmp_path, -20.0, -30.0)
     assert values["reading"] == pytest.approx(-30.0, abs=0.01)
 
 
-@pytest.mark.parametrize("better_mdb, beats", [(1.5, True), (0.5, False), (-0.5, False), (-1.5, False)])
-def test_comparator_just_past_its_threshold(tmp_path, better_mdb, beats):
-    # the threshold is 1 mdB: a present code better by 1.5 mdB beats the held one, one better by 0.5 mdB
-    # or worse does not
+@pytest.mark.parametrize("better_mdb, beats, worse", [(1.5, True, False), (0.5, False, False),
+                                                      (-0.5, False, False), (-1.5, False, True)])
+def test_comparator_just_past_its_threshold(tmp_path, better_mdb, beats, worse):
+    # the threshold is 1 mdB: a present reading lower by 1.5 mdB asserts BEATS, higher by 1.5 mdB WORSE, and
+    # one within 0.5 mdB neither
     values = run_detector(tmp_path, -30.0, -30.0 - better_mdb * 1e-3)
-    assert (values["beats"] > 0) == beats
+    assert (values["beats"] > 0, values["worse"] > 0) == (beats, worse)

@@ -292,7 +292,7 @@ def check_against_ngspice(predicted, measured, label):
     return misses
 
 
-# At ss_room the model's S31 at the nominal code sits 0.59 dB from ngspice's near -28 dB, which is 1 % of path A.
+# At ss_room the model's S31 at the nominal code sits 0.50 dB from ngspice's near -27.6 dB, which is 1 % of path A.
 MODEL_S31_SS_ROOM = pytest.mark.xfail(strict=True, raises=AssertionError,
                                       reason="listed in signoff/pending as tests:model_s31_ss_room")
 
@@ -446,8 +446,8 @@ def double_output_mirror(text):
     for line in text.splitlines():
         if line.split(" ", 1)[0] in OUTPUT_MIRROR:
             fields = dict(item.split("=") for item in line.split()[6:])
-            count = int(fields["ng"])
-            line = " ".join(line.split()[:6] + [f"w={2 * count}u", "l=1u", f"ng={2 * count}"])
+            width, count = float(fields["w"].rstrip("u")), int(fields["ng"])
+            line = " ".join(line.split()[:6] + [f"w={2 * width:g}u", f"l={fields['l']}", f"ng={2 * count}"])
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -738,7 +738,7 @@ def test_trim_window_without_a_slope_misses():
 @pytest.mark.parametrize("order", [1, -1])
 def test_trim_span_covers_every_corner_in_either_order(order):
     # corners that want codes 5 +- 1 and 12 +- 2 of an LSB of 1.8 I_REF; the span, 4 to 14, is 18 I_REF,
-    # over 15 codes 1.2, so two copies of 0.9 I_REF, with code 7.5 at the span's middle, code 9
+    # over 15 codes 1.2, so one copy of 1.8 I_REF, with code 7.5 at the span's middle, code 9
     point = model.Point(fingers_cs=9, trim_lsb=1.8, cs_offset=11.7)
     lsb, offset = engine.trim_span(point, [(5.0, 1.0), (12.0, 2.0)][::order])
     print(f"LSB {lsb:.3f} I_REF, I_0 {offset:.3f} I_REF")
@@ -747,12 +747,13 @@ def test_trim_span_covers_every_corner_in_either_order(order):
     assert 7.5 * lsb - offset == pytest.approx(middle)
 
 
-@pytest.mark.parametrize("span, copies", [(7.5 - 0.01, 1), (7.5 + 0.01, 2)])
+@pytest.mark.parametrize("span, copies", [(15 - 0.01, 1), (15 + 0.01, 2)])
 def test_trim_span_takes_a_copy_more_just_past_a_whole_one(span, copies):
-    # one copy is 0.9 I_REF, so 15 codes of it cover 13.5 I_REF, which is 7.5 codes of the point's 1.8
+    # one copy is a fifth of I_REF in each of 9 units, 1.8 I_REF, so 15 codes of it cover 27 I_REF, which is
+    # 15 codes of the point's 1.8
     point = model.Point(fingers_cs=9, trim_lsb=1.8, cs_offset=0.0)
     lsb, _ = engine.trim_span(point, [(8.0, span / 2)])
-    assert lsb == pytest.approx(0.9 * copies)
+    assert lsb == pytest.approx(1.8 * copies)
 
 
 def test_trim_span_refuses_no_corner():

@@ -4,6 +4,7 @@ import json
 import os
 import re
 import subprocess
+from collections import Counter
 
 import pytest
 
@@ -107,6 +108,27 @@ for index in first.layer_indexes():
         print(info.layer, info.datatype)
 """
 
+# every gate of a cell as its kind and its two sides in nm, the shorter first
+GATES = """
+import json, sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+
+def region(number):
+    index = layout.find_layer(number, 0)
+    return db.Region(top.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+gates, nwell = region(1) & region(5), region(31)
+found = []
+for kind, part in (("nmos", gates - nwell), ("pmos", gates & nwell)):
+    for polygon in part.each():
+        box = polygon.bbox()
+        found.append([kind, *sorted((box.width(), box.height()))])
+print(json.dumps(found))
+"""
+
 # the layout's own check of P_CG's well net, past the sizes reader
 UNTIED = """
 import sys
@@ -183,6 +205,34 @@ def test_bias_cell_ports_labelled_on_metal(gds):
     for port in ports(bias.render):
         print(f"port {port}: {'labelled' if port in labelled else 'missing'}")
     assert set(ports(bias.render)) == labelled == set(bias.PORTS)
+
+
+def schematic_fingers(rows):
+    """Every finger of a schematic's transistors as its kind and its two sides in nm, the shorter first."""
+    fingers = Counter()
+    for _, _, model, params in rows:
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        count = int(params["ng"])
+        width, length = (round(float(params[key].rstrip("u")) * 1000) for key in ("w", "l"))
+        fingers[(model.removeprefix("sg13_lv_"), *sorted((width // count, length)))] += count
+    return fingers
+
+
+def test_bias_cell_draws_the_schematic_fingers(gds):
+    cell = gds.with_name("qcirc_2g4_bias.gds")
+    print(f"measuring the gates of {cell.name}")
+    result = subprocess.run([PYTHON_EXE, "-c", GATES, str(cell)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    drawn = Counter(tuple(gate) for gate in json.loads(result.stdout))
+    wanted = schematic_fingers(bias.instances(sizes.load(DESIGN)))
+    print(f"schematic: {sum(wanted.values())} fingers, layout: {sum(drawn.values())} gates")
+    for finger in sorted(set(drawn) | set(wanted)):
+        if drawn[finger] != wanted[finger]:
+            print(f"{finger[0]} finger of {finger[1]} nm by {finger[2]} nm: {wanted[finger]} in the schematic, "
+                  f"{drawn[finger]} drawn")
+    assert sum(drawn.values()) == sum(wanted.values())
+    assert drawn == wanted
 
 
 def test_trim_ports_reach_the_left_edge(gds):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 import skrf
 
-from circulator import calibration, netlist, raw, sparams
+from circulator import calibration, netlist, raw, sparams, trimsearch
 
 from . import spice
 
@@ -155,44 +155,59 @@ def test_report_prints_every_figure(bench_runs, capsys):
     lines = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in lines if " = " in line]
     assert names == ["t21_db", "t32_db", "is31_db", "rl1_db", "rl2_db", "rl3_db", "is12_db", "is23_db", "is13_db",
-                     "loop_code", "sweep_code", "trim_code_error", "is31_pass"]
+                     "loop_code", "loop_periods", "sweep_code", "trim_code_error", "is31_pass"]
 
 
 def test_loop_against_the_sweep_at_tt(bench_runs):
-    # the loop's detector reads the tone's fundamental, which must follow the small-signal |S31| of every code
-    code, readings = calibration.loop(bench_runs, 1.2)
+    # The first period holds the operating point's code, so its reading has no residue of another code and
+    # must equal the small-signal |S31| of that code; the later readings keep a share of the code before.
+    code, periods = calibration.loop(bench_runs, 1.2)
     magnitudes = calibration.sweep(bench_runs)
-    for number, (reading, magnitude) in enumerate(zip(readings, magnitudes)):
-        print(f"code {number}: loop {reading:.3f} dB, sweep {20 * np.log10(magnitude):.3f} dB")
-    assert np.max(np.abs(np.array(readings) - 20 * np.log10(magnitudes))) < 0.5
+    for number, (held, reading) in enumerate(periods, start=1):
+        print(f"period {number}, code {held}: loop {reading:.4f} dB, sweep {20 * np.log10(magnitudes[held]):.4f} dB")
+    first, reading = periods[0]
+    assert reading == pytest.approx(20 * np.log10(magnitudes[first]), abs=0.05)
+    assert max(abs(reading - 20 * np.log10(magnitudes[held])) for held, reading in periods) < 1.0
     print(f"the loop ends on code {code}, the sweep's least |S31| is at code {calibration.least_code(magnitudes)}")
     assert code == calibration.least_code(magnitudes)
 
 
-def forced(text, bits):
-    """The bench with its comparator replaced by a source of the given decisions for codes 1 to 15."""
-    line = "BBEATS BEATS 0 V = v(HOLD) - v(DETECT) - threshold\n"
-    assert line in text
-    points = ["0 -1"]
-    for code, bit in enumerate(bits, start=1):
-        # each decision is set half a period before the clock edge that reads it
-        points.append(f"{{({code} + 1.5) * period}} {'1' if bit == '1' else '-1'}")
-        points.append(f"{{({code} + 1.5) * period + 10p}} {'1' if bit == '1' else '-1'}")
-    return text.replace(line, f"VBEATS BEATS 0 pwl({' '.join(points)})\n")
+COMPARATOR = ("BBEATS BEATS 0 V = v(BEFORE) - v(NOW) - threshold\n",
+              "BWORSE WORSE 0 V = v(NOW) - v(BEFORE) - threshold\n")
+
+
+def forced(text, edges):
+    """The bench with its comparator replaced by sources of the given (beats, worse) decisions, one for each
+    rising edge of the clock."""
+    for line in COMPARATOR:
+        assert line in text
+    for line, name, index in zip(COMPARATOR, ("BEATS", "WORSE"), (0, 1)):
+        points = ["0 -1"]
+        for number, edge in enumerate(edges):
+            # each decision is set a quarter period before the edge that reads it
+            level = "1" if edge[index] else "-1"
+            points.append(f"{{first + ({number} - 0.25) * period}} {level}")
+            points.append(f"{{first + ({number} - 0.25) * period + 10p}} {level}")
+        text = text.replace(line, f"V{name} {name} 0 pwl({' '.join(points)})\n")
+    return text
 
 
 def test_is31_at_the_loops_code_against_the_sweep(tmp_path):
-    # decisions that take code 11 last, so that the loop ends there whatever the tone reads
+    # decisions of a search whose readings are least at code 11, so that the loop ends there whatever the tone
+    # reads
+    search = trimsearch.simulate(lambda codes: abs(codes[-1] - 11.2) + 1.0)
+    assert search.code == 11
     folder = tmp_path / "forced"
-    text = forced(spice.bench("sparam.sp", code=None), "000000000010000")
+    text = forced(spice.bench("sparam.sp", code=None), search.edges)
     spice.run(folder, text.replace("\n", "\n" + spice.header("tt"), 1))
-    code, _ = calibration.loop(folder, 1.2)
+    code, periods = calibration.loop(folder, 1.2)
+    assert [held for held, _ in periods] == search.periods
     frequency, voltages = sparams.load(folder)
     centre = int(np.argmin(abs(frequency - 2.4e9)))
     band = -20 * np.log10(abs(sparams.s_matrix(voltages)[centre, 2, 0]))
     swept = -20 * np.log10(calibration.sweep(folder)[11])
-    print(f"the forced loop ends on code {code}; is31 at 2.4 GHz {band:.4f} dB from the band's run, "
-          f"{swept:.4f} dB from the sweep's entry for code 11")
+    print(f"the forced loop ends on code {code} after {len(periods)} periods; is31 at 2.4 GHz {band:.4f} dB from "
+          f"the band's run, {swept:.4f} dB from the sweep's entry for code 11")
     assert code == 11
     assert band == pytest.approx(swept, abs=1e-3)
     assert sparams.figures(sparams.s_matrix(voltages))["is31_db"] <= band + 1e-9

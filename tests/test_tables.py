@@ -209,6 +209,40 @@ def test_sweep_reads_back_as_the_stored_slice(tmp_path, monkeypatch):
         tables.read_sweep(folder, device)
 
 
+def test_tables_do_not_depend_on_the_worker_count(tmp_path, monkeypatch):
+    # Build two lengths only, to keep the test short. Every bias axis keeps its full grid, and the junction
+    # sweeps run as in the full build.
+    corner = "tt"
+    lengths = np.array([0.13, 1.0])
+    monkeypatch.setattr(tables, "GRID", dict(tables.GRID, l_um=lengths))
+
+    # build the corner with one and with two workers
+    built = {}
+    for workers in (1, 2):
+        print(f"building {corner} at L = {', '.join(f'{value:g}' for value in lengths)} um "
+              f"with {workers} worker(s)", flush=True)
+        path, = tables.generate(tmp_path / f"workers{workers}", LIMITS, names=[corner], workers=workers)
+        with np.load(path) as archive:
+            built[workers] = {key: archive[key] for key in archive.files}
+
+    # compare every array exactly
+    assert built[1].keys() == built[2].keys()
+    different = [key for key in built[1] if not np.array_equal(built[1][key], built[2][key])]
+    print(f"{len(built[1])} arrays compared, {len(different)} differ: {', '.join(different) or 'none'}")
+    assert not different
+
+    # compare the same slices of the stored table, which make builds with one worker a core
+    index = [list(table(corner).axes["l_um"]).index(value) for value in lengths]
+    with np.load(TABLES / f"{corner}.npz") as stored:
+        different = []
+        for key, value in built[1].items():
+            reference = stored[key][index] if key == "l_um" or stored[key].ndim == 4 else stored[key]
+            if not np.array_equal(reference, value):
+                different.append(key)
+    print(f"stored table of {corner}: {len(different)} arrays differ: {', '.join(different) or 'none'}")
+    assert not different
+
+
 # the edges of the grid
 
 OUTSIDE = [

@@ -10,8 +10,8 @@ You need two commands, run from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the gm/ID tables and the 2.4 GHz block (Python environment, netlist, layout, guard-ring check, well check) and runs `signoff run signoff/qcirc_2g4.toml` |
-| `make test` | the same build, the well check and the tests side by side, and the same sign-off run |
+| `make` | builds the gm/ID tables and the 2.4 GHz block (Python environment, netlist, layout, guard-ring check), runs `signoff run signoff/qcirc_2g4.toml`, and then the well check on the sign-off's own sparam runs |
+| `make test` | the same build, the sign-off run and the tests side by side, and then the same well check |
 
 Both set up everything they use: the first run creates a virtual environment in `build/venv` and installs numpy, scipy, scikit-rf and pytest from PyPI, all of which are served, so no package was replaced.
 
@@ -40,10 +40,12 @@ Each step reads files and writes files, so make rebuilds only what changed.
 | layout | `$PYTHON_EXE -m circulator layout` | `build/gds/qcirc_2g4.gds` and `build/gds/qcirc_2g4_bias.gds` |
 | servo curve | `python -m circulator rail` | `design/qcirc_2g4_rail.toml`, the stack current against the engine's target as the servo nears its rail, and `build/rail/curve.md` |
 | guard-ring check | `make ringcheck` | a pass or a list of gates outside a closed tap loop |
-| well check | `make well` | `build/well/added/report.md`, the sparam figures with P_CG's well capacitance added |
+| well check | `make well` | `build/well/added/report.md`, the sign-off's sparam figures with P_CG's well capacitance added |
+| step response | `make settling` (`python -m circulator.settling --run`) | `build/settling/report.md`, the detector's residue of a trim step at tt and ss_hot on the schematic and on the sign-off's extracted view; CI does not run it |
 | S-parameters | `python -m circulator sparams FOLDER [--vdd V]` | the figures of the sparam bench from its three .ac runs at the loop's code, then the loop's code, the sweep's code of least \|S31\|, `trim_code_error` and `is31_pass` |
 | trim search | `make rtl` | the trim search's Verilog in Icarus and its XSPICE model in ngspice, fed the same comparator decisions (`tests/test_trimsearch.py`) |
 | sizing | `make size` (`python -m circulator size`) | `design/qcirc_2g4.toml` with the predicted figures, and `build/size/report.md` |
+| bias counts | `python -m circulator size --start design/qcirc_2g4.toml --recount` | the same sizes with the bias drawn again as whole fingers, the caps and resistors settled around the counts where they cost a constraint, and the predicted figures |
 | wiring capacitance | `python -m circulator parasitics NETLIST` | the wiring capacitance by net of an extracted cell, in the form of the specification's `[parasitics]` table |
 | brute force | `python -m circulator grid [--cap-shares ...] [--finger-steps=...] [--out FILE]` | the least area of a grid around the sizes that meets every constraint of the engine's model; exits 1 when no grid point does |
 | benchmark | `make benchmark` (`python -m circulator benchmark`) | `build/benchmark/report.md`: the engine against two grids and an ngspice loop, timed; CI does not run it |
@@ -89,7 +91,7 @@ The table's gm at one point is 0.47 % above a central difference of ID (±2 mV),
 
 ### Generation time
 
-The tables are built from source in every CI run and are not committed, because each corner's file holds 33 MB. The sweeps took 273 s with two workers (4 min 35 s in all) and 92 s with eight on 2026-12-20. The tt and fs tables of the two runs were compared array by array and are identical.
+The tables are built from source in every CI run and are not committed, because each corner's file holds 33 MB. The sweeps took 273 s with two workers (4 min 35 s in all) and 92 s with eight on 2026-12-20. The tt and fs tables of those two runs were compared array by array and were identical, and that comparison was not kept. `test_tables_do_not_depend_on_the_worker_count` now builds the tt table at two lengths with one and with two workers and compares every array, and with the same slices of the `make tables` run.
 
 ### Headroom
 
@@ -103,7 +105,7 @@ The tables are built from source in every CI run and are not committed, because 
 | ss, −40 °C | 1.14 V | 0.43 / 0.11 | 0.4 / 0.1 | +7 / +14 % | 0.35 / 0.09 |
 | ss, 85 °C | 1.08 V | 0.88 / 0.40 | 0.8 / none | +10 % | not run |
 
-The tables give 6 % to 22 % more current than the architecture's table, and 14 of its 27 figures differ by more than 10 %. The direct ngspice stack with 10 µm fingers agrees with the tables to 0.01 mA and 1 mV at tt and ss_room (`test_headroom_against_the_stack_in_ngspice`). The same stack with 5 µm fingers (`test_stack_with_five_micron_fingers_carries_less`) comes within the rounding (0.05 mA) of seven of the eight figures it was run for, all but 1.34 mA against 1.4 mA at tt with VB_CG = 0.1 V, so that table was most likely taken with 5 µm fingers. The headroom is then a little better than the architecture states, by the finger width alone.
+The tables give 6 % to 17 % more current than the architecture's table, and 14 of its 27 figures differ by more than 10 %. The direct ngspice stack with 10 µm fingers agrees with the tables to 0.01 mA and 1 mV at tt and ss_room (`test_headroom_against_the_stack_in_ngspice`). The same stack with 5 µm fingers (`test_stack_with_five_micron_fingers_carries_less`) comes within the rounding (0.05 mA) of seven of the eight figures it was run for, all but 1.34 mA against 1.4 mA at tt with VB_CG = 0.1 V, so that table was most likely taken with 5 µm fingers. The headroom is then a little better than the architecture states, by the finger width alone.
 
 ## Sizing engine
 
@@ -133,18 +135,20 @@ SLSQP over the twelve variables ends in different local optima from nearby start
 
 ### Results
 
-The run of 2026-12-21 with the trim window (`make size --start` from the sizes of 8,049 µm², with the servo curve of its own first run, `design/qcirc_2g4_rail.toml`) reached 12,302 µm² of gate and MIM area, in the same cell of 186.6 µm square: M_CD 27, P_CG 22 and M_CS 9 fingers of 10 µm, P_CG's well on RXI, R_T 124.0 Ω, R_L 177.9 Ω, C_ANT 7.64 pF, C_RX 8.01 pF, C_TXD 1.78 pF, C_TXS 0.95 pF, a 2.10 mA stack target and R_B of 3,881.5 Ω for 19.92 µA. The LSB is two copies of I_REF / 10 in each CS unit (1.8 I_REF at M_CS, 36 µA). The servo curve of these sizes lies within 0.14 % of the one that sized them. The MIM grew from the 8,049 µm² sizes, because path B must now reach path A within the trim. The full report is `build/size/report.md`.
+The run of 2026-12-21 with the trim window (`python -m circulator size --start` from the sizes of 8,049 µm², with the servo curve of its own first run) reached 12,302 µm² of gate and MIM area, in the same cell of 186.6 µm square: M_CD 27, P_CG 22 and M_CS 9 fingers of 10 µm, P_CG's well on RXI, R_T 124.0 Ω, R_L 177.9 Ω, C_ANT 7.64 pF, C_RX 8.01 pF, C_TXD 1.78 pF, C_TXS 0.95 pF and a 2.10 mA stack target. The MIM grew from the 8,049 µm² sizes, because path B must now reach path A within the trim.
+
+When the bias cell was redrawn with fewer fingers, `size --recount` kept those sizes and drew the bias again: 19 fifths of I_REF a replica in the set copy, so I_REF is 20.45 µA with R_B of 3,800.8 Ω, I_0 thirteen tenths of I_REF and the LSB one fifth in each CS unit (1.8 I_REF at M_CS, 37 µA), and a sense gain of 11 twelfths. Realised, the point missed ss_room's t32 margin by 0.001 dB and its M_CS saturation margin by 0.6 mV, so the caps and R_L settled again and the cap polish then took the area to 12,154 µm² (C_ANT 7.27 pF, C_RX 8.23 pF, C_TXD 1.79 pF, C_TXS 0.88 pF, R_L 179.2 Ω), in the same cell. The servo curve was measured again on these sizes (`python -m circulator rail`) and the predictions made with it. The full report is `build/size/report.md`.
 
 | Corner | Path A | Path B | Apart | S31 at code 8 | Best code, is31 | M_CS halved, best code, is31 | Power at 1.2 V, output mirror doubled, code 15 |
 |---|---|---|---|---|---|---|---|
-| tt | −8.68 dB | −8.64 dB | 182.8° | −34.8 dB | 8, 34.8 dB | 15, 18.4 dB | 5.68 mW |
-| ss_hot | −8.95 dB | −8.80 dB | 183.6° | −32.7 dB | 7, 33.1 dB | 15, 19.1 dB | 4.52 mW |
-| ss_room | −10.34 dB | −11.37 dB | 184.2° | −27.9 dB | 11, 32.8 dB | 15, 19.0 dB | 3.62 mW |
-| ff_cold | −8.66 dB | −8.82 dB | 182.5° | −35.2 dB | 9, 35.8 dB | 15, 17.9 dB | 5.87 mW |
+| tt | −8.67 dB | −8.72 dB | 182.6° | −35.5 dB | 8, 35.5 dB | 15, 18.3 dB | 5.67 mW |
+| ss_hot | −8.96 dB | −8.89 dB | 183.4° | −33.4 dB | 8, 33.4 dB | 15, 19.1 dB | 4.51 mW |
+| ss_room | −10.35 dB | −11.47 dB | 184.0° | −27.6 dB | 12, 33.1 dB | 15, 19.0 dB | 3.61 mW |
+| ff_cold | −8.64 dB | −8.91 dB | 182.3° | −34.8 dB | 9, 36.5 dB | 15, 17.8 dB | 5.87 mW |
 
-Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. The best codes, 7 to 11, leave the trim room for mismatch on both sides. With M_CS halved the best code is 15 and gives 17.9 to 19.1 dB, above the is31 row, because the top codes make up part of the lost current, so the engine predicts that the fault "CS width halved" is not caught. With the output mirror doubled the power at code 15 stays under 6 mW (5.87 mW at ff_cold in the engine's model), because the stack rails at its headroom.
+Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. The best codes, 8 to 12, leave the trim room for mismatch on both sides. With M_CS halved the best code is 15 and gives 17.8 to 19.1 dB, above the is31 row, because the top codes make up part of the lost current, so the engine predicts that the fault "CS width halved" is not caught. With the output mirror doubled the power at code 15 stays under 6 mW (5.87 mW at ff_cold in the engine's model), because the stack rails at its headroom. The engine's power now also counts the trim bits that are off, whose dump PMOS sink their copies to VSS (0.03 mW at code 8), and the power bench runs at code 15, where none is off.
 
-At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.37 dB) with the stack railed at 1.05 mA. ff at 85 °C, sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with either resistor extreme meet every row.
+At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.38 dB) with the stack railed at 1.04 mA, and ff at 85 °C and tt with bcs resistors reach rl2 of 6.00 and 5.98 dB, which the cap polish of the recount gave up (6.02 and 6.00 dB before it). sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with wcs resistors meet every row. The corner study is still to be run.
 
 The engine's model is compared with the sparam bench on the written netlist in `tests/test_engine.py`, at tt, where the servo regulates, and at ss_room, where it rails. At every point of the band the transmission and return-loss entries of S must agree within 0.05 dB and the isolation entries within 0.5 dB. I_REF (as R_B's voltage) must agree within 2 %, the replica's current within 3 % and the stack current within 5 %, V(X) within 20 mV and V(RXI) within 30 mV, the transconductances within 3 % and the port impedances within 10 %. On the present sizes in ngspice on the schematic with the real bias (`bench.simulate`, 2026-12-21), every binding row lies within 0.04 dB of the engine's prediction at the four locked corners, is31 within 0.1 dB and the power within 0.03 mW. Each device's capacitance matrix is compared with an ngspice .ac of M_CD and P_CG at their tt operating points, entry by entry within 3 %, and a copy with the gate and drain rows swapped must fail that check.
 
@@ -225,17 +229,18 @@ The bias cell holds every bias of the core, and no ideal element.
 
 | Part | Devices | What it does |
 |---|---|---|
-| reference | M1 (one 10 µm finger, 1 µm long), M2 (four), R_B (rppd), PMOS mirror M3 and M4 (ten 1 µm fingers each) | a beta multiplier: I_REF in R_B holds the reference's gm R_B constant |
+| reference | M1 (one 10 µm finger, 1 µm long), M2 (four), R_B (rppd), PMOS mirror M3 and M4 (five 2 µm fingers each) | a beta multiplier: I_REF in R_B holds the reference's gm R_B constant |
 | start-up | MS_PULL, MS_SENSE, MS_KICK | while M1's gate is low, MS_KICK pulls the mirror's gate down into M1 |
-| output mirror | MP_SET, MP_TAIL, MP_LOAD, MP_FEED, MP_TRIM0 to MP_TRIM3 (1 µm fingers, ten to one I_REF) | copies of I_REF for the set current, the OTA, I_0 and the four trim bits |
-| trim DAC | MP_TRIM<k> (2^k LSB copies) in series with MN_TRIM<k> (2^k fingers of 2 µm, 0.13 µm long, gate on TRIM<k>) | adds code × LSB to the CS reference; every bit's switch carries its own weight, so each drops the same voltage |
+| output mirror | MP_SET (19 fingers), MP_TAIL (one), MP_LOAD and MP_FEED (five each), MP_TRIM0 to MP_TRIM3, all 2 µm fingers of a fifth of I_REF | copies of I_REF for the set current, the OTA, the feed of I_0 and the four trim bits |
+| I_0 | MN_FEED (ten 1 µm NMOS fingers) and MN_OFFSET (thirteen) | I_0 in tenths of I_REF |
+| trim DAC | MP_TRIM<k> (2^k fingers, one LSB each) in series with MN_TRIM<k> (one finger 2^k × 2 µm wide, 0.13 µm long, gate on TRIM<k>), and MP_DUMP<k> (a PMOS 2^k µm wide on the same gate, to VSS) | adds code × LSB to the CS reference; while a bit is off its dump PMOS sinks the bit's current, so its switch node stays near VB_CS and dumps no charge there when the bit turns on |
 | replica | MR_CD and PR_CG (one finger of M_CD and of P_CG), RR_L (N R_L) and MR_SINK | one N-th of the stack, with a copy of the RXI load, so that the replica's P_CG sits at the main one's V_SD and body bias |
 | set branch | MP_SET into RF_L and MF_SINK, the same load | the voltage that the replica's RXI must reach when it carries I_SET |
-| servo | a two-stage OTA (PMOS pair, NMOS mirror, NMOS second stage with MP_LOAD), Miller C_C with R_Z, and MC_DEC on its output | moves VB_CD until the replica's RXI equals the set branch's, so the stack carries N I_SET; its output pulls up to within 0.1 mV of VDD when it rails |
-| sense stack | MS_CD and PS_CG (one 10 µm finger each), MS_DIODE and MS_COPY (four 10 µm fingers, 1 µm long), MP_SENSE (50 fingers of 1 µm) and MP_SHARE | the share f of the stack's current that feeds the CS reference, which follows the stack when the servo rails |
+| servo | a two-stage OTA (PMOS pair of one 4 µm finger each, NMOS mirror of one 2 µm finger each, NMOS second stage of five 4 µm fingers with MP_LOAD), Miller C_C with R_Z, and MC_DEC (one 40 µm finger, 5 µm long) on its output | moves VB_CD until the replica's RXI equals the set branch's, so the stack carries N I_SET; its output pulls up to within 2 mV of VDD when it rails |
+| sense stack | MS_CD and PS_CG (one 10 µm finger each), MS_DIODE and MS_COPY (four 10 µm fingers, 1 µm long), MP_SENSE (12 fingers of 4 µm) and MP_SHARE | the share f of the stack's current that feeds the CS reference, which follows the stack when the servo rails |
 | CS reference | MP_SHARE + trim DAC − MN_OFFSET into M_CSD, one CS unit in the core | f I_rep − I_0 plus the trim, mirrored 1:M into M_CS |
 
-Every ratio is a count of equal fingers, because the kit's PSP cards do not scale a finger's current with its width (a 40 µm NMOS finger at L = 1 µm carries 5.6 times a 10 µm one). The replica's sink is the one device of its own width: it must carry M/N of a CS unit, and `bias.sink_width` finds that width by ngspice bisection at tt for the unit's current and V(RXI) there. The sizing engine writes the counts into the sizes file, solves the reference with its PMOS mirror, models the sense stack from the tables, and takes the stack current on the measured servo curve (`design/qcirc_2g4_rail.toml`): it rails at the least headroom at which the servo still holds, and where it holds the stack is short of its target by the measured shortfall. `python -m circulator rail` measures that curve on the schematic by sweeping VDD at every locked corner with 0 V sources in the drains of M_CD, the replica and MP_SET and in R_B.
+Every ratio is a count of equal fingers, because the kit's PSP cards do not scale a finger's current with its width (a 40 µm NMOS finger at L = 1 µm carries 5.6 times a 10 µm one). Each finger of the extracted view is a device of its own, and device evaluation is most of the sparam transient's cost, so each mirror's unit is the largest current its ratios allow. The output mirror's unit is the LSB, a fifth of I_REF, because the LSB must stay a small share of the CS reference for the trim to resolve the null and for a halved M_CS to fall outside its range (C1 in doc/design_review.rst). I_0 keeps tenths of I_REF. The OTA, its output device and the decoupling device need no fine ratio and are drawn in few wide fingers, whose offsets the measured servo curve takes in. `bias.realise` counts the set current in fifths of I_REF, I_0 in tenths and the LSB in fifths, and the sense gain in twelfths, which must land within 5 % of the engine's value. The two schematics hold 200 transistor fingers, 59 in the core and 141 in the bias cell (358 and 299 before this bias cell). The replica's sink is the one device of its own width: it must carry M/N of a CS unit, and `bias.sink_width` finds that width by ngspice bisection at tt for the unit's current and V(RXI) there. The sizing engine writes the counts into the sizes file, solves the reference with its PMOS mirror, models the sense stack from the tables, and takes the stack current on the measured servo curve (`design/qcirc_2g4_rail.toml`): it rails at the least headroom at which the servo still holds, and where it holds the stack is short of its target by the measured shortfall. `python -m circulator rail` measures that curve on the schematic by sweeping VDD at every locked corner with 0 V sources in the drains of M_CD, the replica and MP_SET and in R_B.
 
 ## Benches
 
@@ -260,37 +265,51 @@ TRIM0 to TRIM3 are ports of the block, 1.2 V CMOS inputs with TRIM0 the LSB. The
 
 | Part | In the bench | What it does |
 |---|---|---|
-| tone | 20 mV EMF at the band centre on TX, ANT and RX in 50 Ω | the residual at RX is S31 times half the EMF |
+| tone | 20 mV EMF on TX, 5.5 % under the band centre, with ANT and RX in 50 Ω | the residual at RX is S31 times half the EMF |
 | detector | products of v(RX) with a cosine and a sine at the tone, each through four 0.5 ns poles | 20 log10 \|S31\| of the tone's fundamental, in dB |
-| hold | an ideal switch onto 1 pF, closed while LOAD is high | the best code's reading so far |
-| comparator | `BEATS = HOLD − DETECT − 1 mdB` into the search's adc_bridge | a code beats the best only if it reads at least 1 mdB lower, so a tie keeps the lower code |
-| search | `benches/trim_search.inc`, d_state and d_dff, with a dac_bridge onto TRIM through unity-gain buffers | tries codes 0 to 15 in turn and ends on the best |
-| clock | 32 tone cycles a code (13.3 ns), the decision in the last three; code 0 has two periods | every decision falls at the same phase of the tone |
+| holds | an ideal switch onto 1 pF samples the detector over the tone cycle that ends 0.1 ns before each clock edge (NOW), and a second passes NOW on 0.1 ns after the edge (BEFORE) | the period's reading and the one before it |
+| comparator | `BEATS = BEFORE − NOW − 1 mdB` and `WORSE = NOW − BEFORE − 1 mdB` into the search's adc_bridges | whether the period's reading is lower or higher than the one before by more than 1 mdB |
+| search | `benches/trim_search.inc`, a d_state with a generated table, with a dac_bridge onto TRIM through unity-gain buffers | climbs from code 8 and ends on the best code (below) |
+| clock | 48 tone cycles a code (21.1 ns), the decision on the rising edge that ends the period; the first period, at the operating point's code, is half as long | every reading falls at the same phase of the tone |
 
-After the transient the deck reads the search's outputs, sets the four sources in series with TRIM to that code and runs the .ac runs, because XSPICE outputs return to code 0 in every operating point (the deck prints `trim_v`, the code that TRIM carries in the .ac runs' operating point). It then sets each of the 16 codes in turn and runs .ac at the band centre. The post script reads the loop's code from the transient, the sweep's code of least small-signal |S31| (the lower code on a tie), and prints `trim_code_error`, their distance, and `is31_pass`, whether is31 over the band at the loop's code meets the is31 row. It also prints the detector's reading at each decision beside the sweep's |S31|, which is the second method for the detector: on the schematic at tt the two agree within 0.3 dB at every code (`tests/test_sparams.py`). Near the null the readings sit up to 0.3 dB above the small-signal figure, and the least of a parabola through the three codes around the null moves by 0.03 to 0.04 codes between the two, so a corner whose best |S31| falls within about 0.04 codes of halfway between two codes can end one code off.
+The search compares the best code b with a neighbour n on two periods, n and then b, so that each of the two readings is taken after the other code. n wins when it reads lower, and also on a tie when it is the lower code, so a tie always goes to the lower code as in the sweep. A winner is read once more before the next comparison. The search climbs up from code 8 while the upper neighbour wins, or else down, and where it stops on a code from 6 to 9 it also compares the code two away across the 7-to-8 carry and climbs on from there if that wins, because a DAC that steps backward at the carry gives |S31| two minima. It asserts DONE at its end, and the transient stops there. A search that ends on code 8 takes 7 periods (137 ns), one that ends on 11 takes 12, and the longest path through the table is 72. `doc/trim_search.md` gives the table of phases.
 
-The search's RTL (`rtl/trim_search.v`) and its Icarus testbench follow the same rules as the XSPICE model, and `tests/test_trimsearch.py` feeds both the same comparator decisions, including a best code of 0, of 15, an exact tie and a sequence that ends at code 11. `doc/trim_search.md` gives its ports and timing.
+A reading keeps a share of the code before it, because a code step reaches M_CS's gate through R_GS, loaded by C_TXS and the gate. `make settling` steps TRIM in the sparam bench's tone and detector on the schematic and on the sign-off's extracted view, and reads the detector's unsettled share of the step (`build/settling/report.md`). On the schematic of 2026-12-21:
 
-Two simulator effects shaped the bench. A dac_bridge that drives the extracted TRIM nets itself cut ngspice's time step below a picosecond (1,145 time points in the first 0.5 ns against 63 with the buffers), so the outputs go through VCVS buffers. XSPICE also cuts the transient's truncation tolerance from 7 to 1 wherever a code model is present, which doubled the time points on the extracted cell, so `signoff/qcirc_2g4.toml` and the project's own runs set `xtrtol=7`. An envelope detector, v² + (v′/ω)², read the null up to 1.2 dB high, because the residual's second harmonic is a third of its fundamental near the null (20 mV tone), and the I/Q detector replaced it.
+| Step | tt, 32 cycles | tt, 48 cycles | ss_hot, 32 cycles | ss_hot, 48 cycles | Within 1 % after (tt, ss_hot) |
+|---|---|---|---|---|---|
+| 8 to 7, across the carry | 18.3 % | 4.6 % | 26.1 % | 9.4 % | 64, 75 cycles |
+| 8 to 9 | 9.9 % | 2.4 % | 15.9 % | 5.4 % | 58, 67 cycles |
+| the detector alone, its tone halved | | | | | 12 cycles |
+
+Before each trim bit had its dump PMOS, a bit that turned on dumped the charge of its switch node, held at VDD while the bit was off, into VB_CS. A step across the carry then left 24 % after 32 cycles at tt, and the servo's correction of the replica's load left a tail of −3.4 % of a step from 64 to 96 cycles, so no period short of about 150 cycles read a code free of the code before it. Reading the two codes of a pair each after the other makes their residues mirror each other about the pair's midpoint to first order, and the second-order part is about e² times the distance to the code read before the pair, where e is the residue at one period. At 32 cycles the loop ended one code off the sweep at ss_hot on the schematic (7 against 8, 0.18 dB apart in small-signal |S31|), with and without the dump PMOS, while 48 cycles end on the sweep's code at the four locked corners on both views and in all 40 mismatch samples.
+
+The transient's integrator sets the tone. ngspice's trapezoidal rule at a fixed step h answers a tone of angular frequency ω as the circuit answers (2/h) tan(ωh/2). At 16 steps a cycle that is 1.3 % higher, so a tone at the band centre read the circuit at 2.431 GHz and sat 0.34 dB above the small-signal |S31| of 2.4 GHz at code 8 on the schematic at tt (0.09 dB at 32 steps and 0.03 dB at 64). The tone is therefore set under the band centre by that factor and the step held at a fixed share of its cycle. The factor holds only while the step is fixed, so the truncation error must not cut it: XSPICE puts `xtrtol` in place of `trtol` wherever a code model is present, and the signoff configuration and the project's `.spiceinit` set it to 40, against ngspice's default trtol of 7. On the schematic at tt, a tone so set read code 8 within 0.003 dB and code 9 within 0.017 dB of the .ac figures at 8, 10, 12 and 16 steps a cycle alike, while at xtrtol 7 the truncation error cut the steps of 8 and 10 and code 9 read 0.32 and 0.06 dB low. The bench therefore runs 8 steps a cycle with the tone 5.5 % under the band centre. The first period's reading, which has no residue, equals the .ac figure of its code within 0.02 dB (`test_loop_against_the_sweep_at_tt`). The 0.017 dB left at code 9 does not shrink with the step, so it is most likely the 20 mV tone's own compression.
+
+After the transient the deck reads the search's outputs, sets the four sources in series with TRIM to that code and runs the .ac runs, because XSPICE outputs return to the search's first state, code 8, in every operating point; the sources carry the difference from that code (the deck prints `trim_v`, the code that TRIM carries in the .ac runs' operating point, in volts of code). It then sets each of the 16 codes in turn and runs .ac at the band centre. The post script reads the loop's code from the transient, the sweep's code of least small-signal |S31| (the lower code on a tie), and prints `trim_code_error`, their distance, `loop_periods`, and `is31_pass`, whether is31 over the band at the loop's code meets the is31 row. It also prints each period's code and reading beside the sweep's |S31| of that code. `test_is31_at_the_loops_code_against_the_sweep` forces the comparator's decisions of a search that ends on code 11 and checks is31 at 2.4 GHz against the sweep's entry for code 11.
+
+The search is written three times, in Python (`circulator/trimsearch.py`, which also writes the d_state table), as the XSPICE model and as hand-written Verilog (`rtl/trim_search.v`), and `tests/test_trimsearch.py` (`make rtl`) replays the same comparator decisions in all three. Its cases include a best code of 0 and of 15, exact ties, the backward DAC step of C3 (readings 1.5, 0.5, 0.8, 0.2, 1.2 at codes 6 to 10, which ends on 9) and the residue of C4 (a null at 7.45 read with 2 % of each jump, which ends on 7).
+
+Two more simulator effects shaped the bench. A dac_bridge that drives the extracted TRIM nets itself cut ngspice's time step below a picosecond (1,145 time points in the first 0.5 ns against 63 with the buffers), so the outputs go through VCVS buffers. Without `xtrtol`, XSPICE cuts the transient's truncation tolerance from 7 to 1 wherever a code model is present, which doubled the time points on the extracted cell. An envelope detector, v² + (v′/ω)², read the null up to 1.2 dB high, because the residual's second harmonic is a third of its fundamental near the null (20 mV tone), and the I/Q detector replaced it.
 
 ## Extraction and the well of P_CG
 
-The cell is extracted with wire resistance (`parasitics = "rc"`), because the gate feeds and the X and RXI straps are tens of micrometres long. Magic's IHP extraction rules give n-wells no capacitance to the substrate, so the well of P_CG, which sits on RXI, is missing from the extracted netlist. `make well` stands in for it, and CI runs it:
+The cell is extracted with wire resistance (`parasitics = "rc"`), because the gate feeds and the X and RXI straps are tens of micrometres long. Magic's IHP extraction rules give n-wells no capacitance to the substrate, so the well of P_CG, which sits on RXI, is missing from the extracted netlist. `make well` stands in for it, and CI runs it after the sign-off, on the sign-off's own runs:
 
 1. `$PYTHON_EXE -m circulator well-area` measures the merged NWell of the GDS, leaving out the bias cell (`--skip qcirc_2g4_bias`), whose PMOS wells sit on VDD, RXR and RXS. The step accepts exactly one well, P_CG's.
-2. `signoff sim ... sparam --samples 0` runs the sparam bench, with its calibration loop, on the extracted netlist at every locked corner.
+2. `signoff run` has already run the sparam bench, with its calibration loop, on the extracted netlist at every locked corner, and left each corner's deck, netlist and log in `build/signoff/qcirc_2g4/spec/sparam/CORNER`. The well step reads those, so it repeats neither the extraction nor those four runs.
 3. `python -m circulator well` computes the well's capacitance at each corner's voltage on the well's net (`vx_v` or `vrxi_v` of the bench) and temperature, adds it between P_CG's bulk net (of the PMOS wells off VDD, the one with the most PMOS width) and VSS in a copy of each run's netlist, runs ngspice again and judges the binding sparam rows. It fails on a missed row that is not in `signoff/pending`.
 
 The capacitance comes from the kit's n-well junction data in `diodes.lib`, the area, sidewall and corner terms of the isolation box's n-well (`ddnwpsub` at xd = 0), with SPICE's temperature update. The kit has no plain n-well diode with area and perimeter terms. The ESD cells' substrate diode gives about 0.4 times as much for the same well, so the figure errs high. `tests/test_well.py` compares the formula with a hand value and with an ngspice .ac of the kit's diode.
 
 | Corner | V(RXI) | Temperature | Well capacitance |
 |---|---|---|---|
-| tt | 0.265 V | 27 °C | 45.4 fF |
-| ss_hot | 0.273 V | 85 °C | 47.0 fF |
-| ss_room | 0.190 V | 27 °C | 46.9 fF |
-| ff_cold | 0.222 V | −40 °C | 41.5 fF |
+| tt | 0.261 V | 27 °C | 45.5 fF |
+| ss_hot | 0.271 V | 85 °C | 47.1 fF |
+| ss_room | 0.189 V | 27 °C | 47.0 fF |
+| ff_cold | 0.219 V | −40 °C | 41.5 fF |
 
-The well is 244.6 µm² with a perimeter of 62.6 µm (`make well` on 2026-12-21, sizes of 12,302 µm²). The reruns with the well repeat the calibration loop. With the well, every binding row still holds at the four locked corners and the loop still ends on the sweep's best code; it costs up to 0.06 dB of t32 and 0.29 dB of rl3, whose least figure is then 6.95 dB at ss_room.
+The well is 244.6 µm² with a perimeter of 62.6 µm (`make well` on the sign-off run of 2026-12-21, sizes of 12,154 µm²). The reruns with the well repeat the calibration loop. With the well, every binding row still holds at the four locked corners and the loop still ends on the sweep's best code; it costs up to 0.06 dB of t32, whose least figure is then −7.83 dB at ss_room, and 0.28 dB of rl3, whose least figure is then 6.93 dB at ss_room.
 
 ### Wire resistance
 
@@ -298,31 +317,31 @@ Shorting the extracted resistors net by net in copies of the ss_room run of 2026
 
 ## Status
 
-The figures below are on the sizes that `make size` wrote on 2026-12-21 with the trim window (`design/qcirc_2g4.toml`, 12,302 µm², see Results). Each cell gives the engine's prediction and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view with the block's own bias and the calibration loop, run on 2026-12-21. The engine predicts is31 at the nominal code 8 over the band, and the bench judges it over the band at the loop's code. The power row is judged at 1.2 V with TRIM at code 15 at every corner, while the engine predicts at the corner's own supply and code 8.
+The figures below are on the sizes of 2026-12-21 with the bias drawn in fewer fingers (`design/qcirc_2g4.toml`, 12,154 µm², see Results). Each cell gives the engine's prediction and the figure of `signoff run signoff/qcirc_2g4.toml` on the extracted view with the block's own bias and the calibration loop, run on 2026-12-21 (the sign-off run of the working tree before the commit that landed it, whose figures the clean-clone run below repeats). The engine predicts is31 at the nominal code 8 over the band, and the bench judges it over the band at the loop's code. The power row is judged at 1.2 V with TRIM at code 15 at every corner, while the engine predicts at the corner's own supply and code 8.
 
 | Figure | Limit | tt | ss_hot | ss_room | ff_cold |
 |---|---|---|---|---|---|
-| t21_db | ≥ −8 | −7.41 / −7.29 | −7.08 / −7.14 | −7.68 / −7.77 | −7.90 / −7.74 |
-| t32_db | ≥ −8 | −7.49 / −7.48 | −7.68 / −7.69 | −7.70 / −7.76 | −7.24 / −7.25 |
-| is31_db | ≥ 15 | 33.9 / 33.2 | 31.9 / 31.0 | 27.7 / 30.8 | 34.3 / 34.5 |
-| loop's code, sweep's best code | equal | 8 predicted / 8, 8 | 7 / 8, 8 | 11 / 12, 12 | 9 / 9, 9 |
+| t21_db | ≥ −8 | −7.41 / −7.31 | −7.08 / −7.16 | −7.69 / −7.79 | −7.90 / −7.76 |
+| t32_db | ≥ −8 | −7.49 / −7.49 | −7.68 / −7.69 | −7.70 / −7.77 | −7.25 / −7.26 |
+| is31_db | ≥ 15 | 34.5 / 33.5 | 32.6 / 31.2 | 27.4 / 31.2 | 34.0 / 35.0 |
+| loop's code, sweep's best code | equal | 8 predicted / 9, 9 | 8 / 8, 8 | 12 / 12, 12 | 9 / 10, 10 |
+| loop's periods | | / 8 | / 7 | / 15 | / 9 |
 | rl1_db | ≥ 6 | 6.88 / 6.63 | 6.30 / 6.10 | 6.90 / 6.66 | 7.51 / 7.23 |
-| rl2_db | ≥ 6 | 6.48 / 6.85 | 6.90 / 7.61 | 7.59 / 8.27 | 6.21 / 6.57 |
-| rl3_db | ≥ 6 | 7.73 / 8.10 | 7.20 / 7.34 | 6.86 / 7.19 | 8.13 / 8.54 |
-| power_mw | ≤ 6 | 3.19 / 3.14 | 3.00 / 3.25 | 2.26 / 2.93 | 3.17 / 2.89 |
-| startup_us, 1 µs and 100 µs ramps | ≤ 10 | / 0.07, 1.37 | / 0.09, 2.10 | / 0.09, 2.73 | / 0.06, 0.78 |
-| iref_error_pct (stretch) | ±10 | / −0.74 | / −0.89 | / −1.14 | / −0.64 |
-| servo_pm_deg (the project's own row) | ≥ 45 | / 61.8 | / 70.9 | / 67.9 | / 53.5 |
+| rl2_db | ≥ 6 | 6.45 / 6.84 | 6.89 / 7.64 | 7.57 / 8.27 | 6.18 / 6.55 |
+| rl3_db | ≥ 6 | 7.74 / 8.11 | 7.19 / 7.30 | 6.85 / 7.17 | 8.14 / 8.57 |
+| power_mw | ≤ 6 | 3.22 / 3.12 | 3.02 / 3.23 | 2.29 / 2.91 | 3.20 / 2.87 |
+| startup_us, 1 µs and 100 µs ramps | ≤ 10 | / 0.07, 1.52 | / 0.08, 2.14 | / 0.08, 2.77 | / 0.06, 1.03 |
+| iref_error_pct (stretch) | ±10 | / +1.11 | / +0.74 | / +0.75 | / +1.48 |
+| servo_pm_deg (the project's own row) | ≥ 45 | / 64.9 | / 72.7 | / 69.5 | / 57.4 |
 
-Every binding row holds at the four locked corners on the extracted view with the block's own bias, and the calibration loop ends on the sweep's best code at each of them (the trim row). The least margins are rl1 0.10 dB at ss_hot and t21 0.23 dB at ss_room. Over the 40 mismatch samples at tt the loop ends on codes 4 to 11 (most often 7 and 8), the trimmed is31 lies between 32.5 and 33.4 dB (mean 33.1 dB), and every sample meets the is31 row, so the yield stretch row reads 1.0. Three samples end one code off the sweep's best (the trim_mismatch row, below). The block is 186.6 µm square (34,834 µm², limit 40,000 µm²), and it and its bias cell pass DRC, LVS and extraction. The three layout faults are each caught by LVS, DRC and the guard-ring check, and the start-up device's removal by the startup row.
+Every binding row holds at the four locked corners on the extracted view with the block's own bias, and the calibration loop ends on the sweep's best code at each of them (the trim row). The least margins are rl1 0.10 dB at ss_hot, t21 0.21 dB and t32 0.23 dB at ss_room (0.10, 0.23 and 0.24 dB with the bias cell of 299 fingers). Over the 40 mismatch samples at tt the loop ends on the sweep's best code in every sample, so the trim_mismatch row is met. The loop's codes run from 5 to 11 (most often 8), in 7 to 14 periods, the trimmed is31 lies between 32.9 and 34.3 dB (mean 33.6 dB), and every sample meets the is31 row, so the yield stretch row reads 1.0. The block is 186.6 µm square (34,834 µm², limit 40,000 µm²), and it and its bias cell (52.1 µm by 55.1 µm) pass DRC, LVS and extraction. The three layout faults are each caught by LVS, DRC and the guard-ring check, and the start-up device's removal by the startup row.
 
 `tests/test_servo.py` compares the servo's phase margin at tt (64.3° from the loop gain, on the schematic) with the overshoot of the replica's RXI after a 1 µA step into the set branch (7.9 %, a second-order margin of 61.0°).
 
 The rows and faults that are still open are listed in `signoff/pending`:
 
-- trim_mismatch: 3 of the 40 samples end one code off the sweep's best (samples 12 and 40 at code 8 against 9, sample 26 at 9 against 10). In each the two best codes lie within 0.1 dB of each other in small-signal |S31|, and the loop's detector reads them up to 0.1 dB the other way (see Calibration loop).
-- The fault "CS width halved" (M_CS as nine fingers of 5 µm, M_CSD left at 10 µm) is built and not caught: the loop ends on code 15 at every locked corner, and the faulted extracted view gives a trimmed is31 of 16.7, 17.4, 17.3 and 16.3 dB over the band at tt, ss_hot, ss_room and ff_cold, against 18.4, 19.1, 19.0 and 17.9 dB that the engine predicts at the band centre. The top codes make up part of the halved current. The layout draws M_CSD's top level with M_CS's, so that a unit taller than M_CS's fingers stays clear of P_CG's well; before that, the faulted layout failed DRC and LVS.
-- The fault "reference mirror ratio doubled" is built and not caught: at 1.2 V and code 15 the engine predicts 5.68, 4.52, 3.62 and 5.87 mW at tt, ss_hot, ss_room and ff_cold, and the faulted extracted view measured 4.95, 3.96, 3.16 and 5.53 mW.
-- The p1db and nf stretch rows have no bench yet and are reported as not measured; each stands in `signoff/pending` as a benches: row. is23 misses its stretch limit (19.45 dB against 20 dB at ss_hot).
+- The fault "CS width halved" (M_CS as nine fingers of 5 µm, M_CSD left at 10 µm) is built and not caught: the loop ends on code 15 at every locked corner, and the faulted extracted view gives a trimmed is31 of 16.6, 17.4, 17.3 and 16.2 dB over the band at tt, ss_hot, ss_room and ff_cold, against 18.3, 19.1, 19.0 and 17.8 dB that the engine predicts at the band centre. The top codes make up part of the halved current. The layout draws M_CSD's top level with M_CS's, so that a unit taller than M_CS's fingers stays clear of P_CG's well; before that, the faulted layout failed DRC and LVS.
+- The fault "reference mirror ratio doubled" is built and not caught: at 1.2 V and code 15 the engine predicts 5.67, 4.51, 3.61 and 5.87 mW at tt, ss_hot, ss_room and ff_cold, and the faulted extracted view measured 4.91, 3.94, 3.14 and 5.48 mW.
+- The p1db and nf stretch rows have no bench yet and are reported as not measured; each stands in `signoff/pending` as a benches: row. is23 misses its stretch limit (19.46 dB against 20 dB at ss_hot).
 - `signoff sim` exits 1 whenever a row misses or is not measured, so `make schematic` stops after its first bench while a row is open, and CI does not run it.
 - The schematic view has no n-well capacitance either, because the kit's MOS model has none for the well to the substrate. The wells of the bias cell's replica and sense P_CG (on RXR and RXS) are missing from the extracted view as well, and `make well` adds only P_CG's.

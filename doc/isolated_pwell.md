@@ -38,13 +38,12 @@ The kit's rules for an NMOS in an isolated p-well are the nmosi rules of the max
 
 ## Running the test
 
-You write the GDS to `/tmp` and run signoff from a copy of the project, because a run empties `build/signoff` and the repository holds no configuration for this cell:
+You write the GDS to a scratch folder and run signoff from a copy of the project in that folder, because a run empties `build/signoff` and the repository holds no configuration for this cell. Below, `SCRATCH` stands for the scratch folder's absolute path, and the first two commands run from the project's root:
 
 ```
-cd /work/main
-$PYTHON_EXE -m circulator.isolated --out /tmp/isolated_nmos/isolated_nmos.gds
-rsync -a --exclude build /work/main/ /tmp/isowork/
-cd /tmp/isowork
+$PYTHON_EXE -m circulator.isolated --out SCRATCH/isolated_nmos/isolated_nmos.gds
+rsync -a --exclude build ./ SCRATCH/project/
+cd SCRATCH/project
 signoff validate signoff/isolated_nmos.toml
 signoff run signoff/isolated_nmos.toml --only drc,lvs -v
 signoff extract signoff/isolated_nmos.toml isolated_nmos
@@ -57,7 +56,7 @@ include = "signoff/isolated_nmos.limits.toml"
 
 [[cell]]
 name = "isolated_nmos"
-layout = "/tmp/isolated_nmos/isolated_nmos.gds"
+layout = "SCRATCH/isolated_nmos/isolated_nmos.gds"
 schematic = "tests/cases/isolated_nmos.spice"
 ports = "D G S B NISO VSS"
 ```
@@ -86,7 +85,7 @@ X1 S G D B sg13_lv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.13u pre_la
 .ends isolated_nmos
 ```
 
-The kit's KLayout deck compares ptap1 and ntap1 as tie devices, while signoff treats them as wires. The KLayout run therefore used a schematic of its own in `/tmp` with the three ties added, and that schematic is not kept.
+The kit's KLayout deck compares ptap1 and ntap1 as tie devices, while signoff treats them as wires. The KLayout run therefore used a schematic of its own in the scratch folder with the three ties added, and that schematic is not kept.
 
 ## Limitations
 
