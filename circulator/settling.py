@@ -198,6 +198,7 @@ def _tone(folder):
 
 
 def main(argv=None):
+    from . import bench
     parser = argparse.ArgumentParser(prog="python -m circulator.settling",
                                      description="residue of a trim step in the detector of the step bench")
     parser.add_argument("raw", type=Path, nargs="?")
@@ -218,7 +219,7 @@ def main(argv=None):
             if args.extracted:
                 if not args.extracted.is_file():
                     raise SettlingError(f"{args.extracted}: no extracted netlist; run the sign-off first")
-                lines += measure(args.run, (args.extracted,), "extracted")
+                lines += measure(args.run, (args.extracted.resolve(),), "extracted")
             (args.run / "report.md").write_text("\n".join(lines) + "\n")
             print(f"settling: wrote {args.run / 'report.md'}")
             return 0
@@ -227,6 +228,9 @@ def main(argv=None):
         lines = report(args.raw, args.step_ns * 1e-9, args.tone_hz, args.cycles, args.tolerance,
                        None if args.end_ns is None else args.end_ns * 1e-9)
     except SettlingError as error:
+        print(f"settling: {error}", file=sys.stderr)
+        return 1
+    except bench.BenchError as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -277,5 +277,5 @@ The Calibration loop, Bias and Budgets sections of the architecture were revised
    * - C4
      - A reading taken after a jump of J codes keeps J times the settling residue, and at a tie the residue favours the code read later for any period. A period set from the difference to resolve therefore has no finite answer. A null at 7.45 read after a jump from code 0 with a residue of 2 % ends on code 8.
      - serious
-     - Each compared pair is decided on two readings, each taken right after the other code (the candidate after the best code, then the best code after the candidate). The residue moves both readings towards each other, and the sign of the settled difference holds while less than half of each jump remains. Each code is held for 48 tone cycles, and the first, the operating point's code, for half as long. A code step across the carry left 5 % of itself in the detector after 48 cycles at tt, and 25 % after 32 cycles on the schematic without the dump PMOS. With 32 cycles the loop ended one code off at ss_hot on the schematic (schematic at tt and ss_hot, 2026-12-21). While a trim bit is off, a PMOS with its gate on the bit's TRIM line (MP_DUMP<k>) sinks the bit's current to VSS. Its switch node then stays near VB_CS's voltage, and no charge is dumped into VB_CS when the bit turns on.
-     - The C4 case of ``tests/test_trimsearch.py`` (null at 7.45, each reading keeping 2 % of its jump, which must end on 7) in XSPICE, Icarus and Python, and in Python every null from 0 to 15 in steps of 0.01 code with that residue. The trim path's step response is measured with ``make settling`` at tt and ss_hot, and ``trim_code_error`` is judged at the four locked corners.
+     - Each compared pair is decided on two readings, each taken right after the other code (the candidate after the best code, then the best code after the candidate). The residue moves both readings towards each other, and the sign of the settled difference holds while less than half of each jump remains. Each code is held for 48 tone cycles, and the first, the operating point's code, for half as long. A code step across the carry leaves 4.6 % of itself in the detector after 48 cycles at tt and 8.9 % at ss_hot on the schematic, and 7.8 % and 14.6 % on the extracted view (``make settling``, 2026-12-21); without the dump PMOS it left 24 % after 32 cycles at tt on the schematic. The part of the residue that does not mirror between the two readings is about the square of it. With 32 cycles the loop ended one code off at ss_hot on the schematic. While a trim bit is off, a PMOS with its gate on the bit's TRIM line (MP_DUMP<k>) sinks the bit's current to VSS. Its switch node then stays near VB_CS's voltage, and no charge is dumped into VB_CS when the bit turns on.
+     - The C4 case of ``tests/test_trimsearch.py`` (null at 7.45, each reading keeping 2 % of its jump, which must end on 7) in XSPICE, Icarus and Python, and in Python every null from 0 to 15 in steps of 0.01 code with that residue. The trim path's step response is measured with ``make settling`` at tt and ss_hot on both views, and ``trim_code_error`` is judged at the four locked corners and over the 40 mismatch samples, all of which ended on the sweep's code in the sign-off run of 2026-12-21.

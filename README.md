@@ -172,7 +172,7 @@ Values clipped to a bound merge, so an axis may hold fewer than six (C_TXS sits 
 | ss_room | −7.90 | −7.70 | 18.29 | 6.94 | 8.18 | 6.10 | 1.43 |
 | ff_cold | −7.90 | −7.31 | 27.13 | 7.51 | 6.21 | 8.04 | 2.31 |
 
-These agreed with the engine's predictions within 0.01 dB. The grid beat the engine twice before 2026-12-21: around the engine's sizes of 16,490 µm² the fine grid found 16,428 µm² with C_TXD 2 % smaller, which led to the cap polish, and around the polished 15,728 µm² it found 15,638 µm² by trading C_ANT against C_RX, which led to the segment search and the caps-only SLSQP (doc/design_review.rst, E6). Those sizes files held no bias counts. Around the sizes of 8,049 µm² the fine grid (0.94 to 1.04 in 2 % steps, fingers −3 to +2) found no point of less area than the engine's. Around the present sizes with the trim window (12,302 µm²) it finds 12,295 µm² (`tests/cases/grid_least.toml`, 2 min on 8 cores) with C_ANT 2 % smaller and C_RX 2 % larger, a trade that the polish, one cap at a time, does not make; the cell's side is the same for both, and the case stands in `signoff/pending` as tests:engine_beats_grid. Around two earlier sizings with the bias block, on 2026-12-21, it found points 0.7 % smaller (8,032 against 8,086 µm² and 7,984 against 8,039 µm²), so the eight starts do not always reach the least area; the sense mirror changed after those runs, and under the present model neither grid has a point that meets every constraint.
+These agreed with the engine's predictions within 0.01 dB. The grid beat the engine twice before 2026-12-21: around the engine's sizes of 16,490 µm² the fine grid found 16,428 µm² with C_TXD 2 % smaller, which led to the cap polish, and around the polished 15,728 µm² it found 15,638 µm² by trading C_ANT against C_RX, which led to the segment search and the caps-only SLSQP (doc/design_review.rst, E6). Those sizes files held no bias counts. Around the sizes of 8,049 µm² the fine grid (0.94 to 1.04 in 2 % steps, fingers −3 to +2) found no point of less area than the engine's. Around the sizes with the trim window (12,302 µm²) it found 12,295 µm² (`tests/cases/grid_least.toml`, 2 min on 8 cores) with C_ANT 2 % smaller and C_RX 2 % larger, a trade that the polish, one cap at a time, does not make; with the bias drawn in fewer fingers that case misses ss_room's t32 margin by 0.001 dB. Around the present sizes (12,154 µm²) it finds 12,141 µm² (`tests/cases/grid_least_recount.toml`, 81 s on 8 cores, 2026-12-21) with C_ANT 2 % larger and C_RX 2 % smaller. The cell's side is the same for all of them, and both cases stand in `signoff/pending` as tests:engine_beats_grid. Around two earlier sizings with the bias block, on 2026-12-21, it found points 0.7 % smaller (8,032 against 8,086 µm² and 7,984 against 8,039 µm²), so the eight starts do not always reach the least area; the sense mirror changed after those runs, and under the present model neither grid has a point that meets every constraint.
 
 **ngspice loop.** `circulator/loop.py` runs SLSQP over the same six variables (the finger counts continuous, the netlist's fingers rounded) with both benches at the four locked corners for every evaluation, on netlists with the specification's wiring caps and P_CG's well, one ngspice run a core at most and one thread a run. It judges the rows and the power with the specification's margins; the saturation and forward-bias constraints of the engine come from its model and have no bench yet. The engine and the loop start from the same point (the engine's, with C_ANT, C_TXD and C_TXS 20 % larger: 14,130 µm²), with the same SLSQP options and at most 30 iterations:
 
@@ -194,7 +194,7 @@ The loop never reached the engine's area, so its run that stops there went on to
 | | ss_room | −7.90 | −7.70 | 18.23 | 6.93 | 8.01 | 6.11 | 1.44 |
 | | ff_cold | −7.90 | −7.32 | 26.69 | 7.50 | 6.10 | 8.03 | 2.31 |
 
-Both race ends have continuous finger counts. The committed sizes (12,905 µm²) have whole fingers and the twelve variables of `make size`; the loop's end with whole fingers (`build/benchmark/loop.toml`, 12,768 µm²) misses ss_room's t32 margin by 0.026 dB on the model, and no single coupling cap 1 to 8 % larger mends it. The earlier loop case, `tests/cases/loop_least.toml` (13,596 µm², from an earlier loop of 2026-12-21 around the sizes of 15,472 µm²), now misses ff_cold's t21 margin by 0.011 dB in ngspice, so the test that held the engine to it no longer decides anything and stays listed as `tests:loop_beats_engine` (doc/design_review.rst, E7).
+Both race ends have continuous finger counts. The sizes committed at the time (12,905 µm², before the bias block) had whole fingers and the twelve variables of `make size`; the loop's end with whole fingers (`build/benchmark/loop.toml`, 12,768 µm²) misses ss_room's t32 margin by 0.026 dB on the model, and no single coupling cap 1 to 8 % larger mends it. The earlier loop case, `tests/cases/loop_least.toml` (13,596 µm², from an earlier loop of 2026-12-21 around the sizes of 15,472 µm²), now misses ff_cold's t21 margin by 0.011 dB in ngspice, so the test that held the engine to it no longer decides anything and stays listed as `tests:loop_beats_engine` (doc/design_review.rst, E7).
 
 **Scaling.** `make scaling` (`python -m circulator scaling`) times 5 SLSQP iterations of the engine from the common start in one process (last run of 2026-12-21, `build/benchmark/scaling.md`). Each Jacobian evaluates its point and its finite-difference steps at every corner together on arrays, so an evaluation here is one point of such a batch, and the first evaluation of a corner set also stacks that set's tables (about 40 ms for four corners). The 8-corner set adds the crossings ss_cold, ff_hot, sf and fs.
 
@@ -248,7 +248,7 @@ The benches in `benches/` are plain ngspice decks that `signoff` runs at every l
 
 | Bench | Cell | Figures |
 |---|---|---|
-| sparam | qcirc_2g4 | the calibration loop, then the S-parameter rows over the band at the loop's code, and |S31| at every code at the band centre: `loop_code`, `sweep_code`, `trim_code_error` and `is31_pass`; it prints `vb_cd_v`, `vb_cs_v`, `vx_v` and `vrxi_v` at the loop's code |
+| sparam | qcirc_2g4 | the calibration loop, then the S-parameter rows over the band at the loop's code, and |S31| at every code at the band centre: `loop_code`, `loop_periods`, `sweep_code`, `trim_code_error` and `is31_pass`; it prints `vb_cd_v`, `vb_cs_v`, `vx_v` and `vrxi_v` at the loop's code |
 | power | qcirc_2g4 | `power_mw` of the block with its own bias, at 1.2 V as the power row asks, with TRIM at code 15, whose copies draw the most |
 | reference | qcirc_2g4 | `startup_us` from VDD ramps of 1 µs and 100 µs, and `iref_error_pct` against the sizes file's prediction for the corner, at code 8 |
 | servo | qcirc_2g4_bias | `servo_pm_deg` and `servo_ugf_mhz` of the servo's loop, and the probe's `servo_offset_mv`, at code 8 |
@@ -274,15 +274,19 @@ TRIM0 to TRIM3 are ports of the block, 1.2 V CMOS inputs with TRIM0 the LSB. The
 
 The search compares the best code b with a neighbour n on two periods, n and then b, so that each of the two readings is taken after the other code. n wins when it reads lower, and also on a tie when it is the lower code, so a tie always goes to the lower code as in the sweep. A winner is read once more before the next comparison. The search climbs up from code 8 while the upper neighbour wins, or else down, and where it stops on a code from 6 to 9 it also compares the code two away across the 7-to-8 carry and climbs on from there if that wins, because a DAC that steps backward at the carry gives |S31| two minima. It asserts DONE at its end, and the transient stops there. A search that ends on code 8 takes 7 periods (137 ns), one that ends on 11 takes 12, and the longest path through the table is 72. `doc/trim_search.md` gives the table of phases.
 
-A reading keeps a share of the code before it, because a code step reaches M_CS's gate through R_GS, loaded by C_TXS and the gate. `make settling` steps TRIM in the sparam bench's tone and detector on the schematic and on the sign-off's extracted view, and reads the detector's unsettled share of the step (`build/settling/report.md`). On the schematic of 2026-12-21:
+A reading keeps a share of the code before it, because a code step reaches M_CS's gate through R_GS, loaded by C_TXS and the gate. `make settling` steps TRIM in the sparam bench's tone and detector on the schematic and on the sign-off's extracted view, and reads the detector's unsettled share of the step (`build/settling/report.md`, run of 2026-12-21 on the extracted view of the sign-off run in the Status section):
 
-| Step | tt, 32 cycles | tt, 48 cycles | ss_hot, 32 cycles | ss_hot, 48 cycles | Within 1 % after (tt, ss_hot) |
+| View, step | tt, 32 cycles | tt, 48 cycles | ss_hot, 32 cycles | ss_hot, 48 cycles | Within 1 % after (tt, ss_hot) |
 |---|---|---|---|---|---|
-| 8 to 7, across the carry | 18.3 % | 4.6 % | 26.1 % | 9.4 % | 64, 75 cycles |
-| 8 to 9 | 9.9 % | 2.4 % | 15.9 % | 5.4 % | 58, 67 cycles |
-| the detector alone, its tone halved | | | | | 12 cycles |
+| schematic, 8 to 7 across the carry | 18.2 % | 4.6 % | 24.3 % | 8.9 % | 64, 75 cycles |
+| schematic, 8 to 9 | 8.2 % | 1.7 % | 15.6 % | 5.4 % | 54, 67 cycles |
+| extracted, 8 to 7 across the carry | 27.7 % | 7.8 % | 37.9 % | 14.6 % | 147, 88 cycles |
+| extracted, 8 to 9 | 4.5 % | 1.0 % | 12.7 % | 4.8 % | 702, 70 cycles |
+| the detector alone, its tone halved | | | | | 12 cycles at tt |
 
-Before each trim bit had its dump PMOS, a bit that turned on dumped the charge of its switch node, held at VDD while the bit was off, into VB_CS. A step across the carry then left 24 % after 32 cycles at tt, and the servo's correction of the replica's load left a tail of −3.4 % of a step from 64 to 96 cycles, so no period short of about 150 cycles read a code free of the code before it. Reading the two codes of a pair each after the other makes their residues mirror each other about the pair's midpoint to first order, and the second-order part is about e² times the distance to the code read before the pair, where e is the residue at one period. At 32 cycles the loop ended one code off the sweep at ss_hot on the schematic (7 against 8, 0.18 dB apart in small-signal |S31|), with and without the dump PMOS, while 48 cycles end on the sweep's code at the four locked corners on both views and in all 40 mismatch samples.
+The step from 8 to 9 on the extracted view at tt settles to 1 % by 48 cycles and then drifts back to 2.4 % at 87 cycles before it settles, a slow tail that the schematic does not show; its cause was not isolated.
+
+Before each trim bit had its dump PMOS, a bit that turned on dumped the charge of its switch node, held at VDD while the bit was off, into VB_CS. A step across the carry then left 24 % after 32 cycles at tt, and the servo's correction of the replica's load left a tail of −3.4 % of a step from 64 to 96 cycles, so no period short of about 150 cycles read a code free of the code before it. Reading the two codes of a pair each after the other makes their residues mirror each other about the pair's midpoint to first order, and the second-order part is about e² times the distance to the code read before the pair, where e is the residue at one period. At 32 cycles the loop ended one code off the sweep at ss_hot on the schematic (7 against 8, 0.18 dB apart in small-signal |S31|), with and without the dump PMOS, while 48 cycles end on the sweep's code at the four locked corners on both views and in all 40 mismatch samples. Across the carry at ss_hot on the extracted view e is still 0.15 at 48 cycles, so a pair whose null lies within a few hundredths of a code of its midpoint can still be decided the other way, although every sample of this sign-off run ended on the sweep's code.
 
 The transient's integrator sets the tone. ngspice's trapezoidal rule at a fixed step h answers a tone of angular frequency ω as the circuit answers (2/h) tan(ωh/2). At 16 steps a cycle that is 1.3 % higher, so a tone at the band centre read the circuit at 2.431 GHz and sat 0.34 dB above the small-signal |S31| of 2.4 GHz at code 8 on the schematic at tt (0.09 dB at 32 steps and 0.03 dB at 64). The tone is therefore set under the band centre by that factor and the step held at a fixed share of its cycle. The factor holds only while the step is fixed, so the truncation error must not cut it: XSPICE puts `xtrtol` in place of `trtol` wherever a code model is present, and the signoff configuration and the project's `.spiceinit` set it to 40, against ngspice's default trtol of 7. On the schematic at tt, a tone so set read code 8 within 0.003 dB and code 9 within 0.017 dB of the .ac figures at 8, 10, 12 and 16 steps a cycle alike, while at xtrtol 7 the truncation error cut the steps of 8 and 10 and code 9 read 0.32 and 0.06 dB low. The bench therefore runs 8 steps a cycle with the tone 5.5 % under the band centre. The first period's reading, which has no residue, equals the .ac figure of its code within 0.02 dB (`test_loop_against_the_sweep_at_tt`). The 0.017 dB left at code 9 does not shrink with the step, so it is most likely the 20 mV tone's own compression.
 
@@ -314,6 +318,36 @@ The well is 244.6 µm² with a perimeter of 62.6 µm (`make well` on the sign-of
 ### Wire resistance
 
 Shorting the extracted resistors net by net in copies of the ss_room run of 2026-12-21 (on the sizes of 2026-12-20, before the fixes below) showed where the wire resistance went: X's resistors cost 0.23 dB of t32 (2.1 Ω from M_CD's and P_CG's sources to C_ANT, most of it in a 2.2 µm Metal5 run), and the 50 Ω VB_CG track cost 0.4 dB, because P_CG's common gate had no AC ground closer than the bench. Adding 10 to 20 fF to X cost at most 0.01 dB. The generator now drops vias from the length of M_CD's source bar to a Metal5 plane as wide as M_CD that runs on to C_ANT, and ties P_CG's gate to VSS inside the cell on a Metal4 strap to M_CS's VSS stack; the VB_CG port is gone. On the same sizes the extracted t32 at ss_room rose from −8.19 dB to −7.65 dB.
+
+## CI budget
+
+CI runs `make test` on a clean clone: the tables, the layout and the guard-ring check, then the sign-off and the tests side by side, then the well check on the sign-off's runs. The Makefile prints the wall and CPU seconds of each heavy step (`time:` lines). The figures below are from `time bash .ci/run` on a clean clone of the commit that cut the sign-off's cost (2026-12-21, 8 cores, empty HOME), beside those of the clean clone of 2026-12-21 before it (`.ci/run` on 138c0e4).
+
+| Step | Runs | Before: wall | After: wall | After: CPU seconds |
+|---|---|---|---|---|
+| gm/ID tables | 160 sweeps | | 63 s | 484 |
+| tests (`make pytest`, beside the sign-off after the change) | 538 tests, 5 of them listed misses | 140 s | 265 s | 248 |
+| sign-off, spec group | sparam 44 (4 corners, 40 samples), power 4, reference 4, servo 4 | 1,088 s | 422 s | about 3,060 as the sum of its runs |
+| sign-off, faults group | layout builds and checks 3, power 4, reference 4, sparam 4 | 596 s | 453 s | about 1,280 as the sum of its runs |
+| sign-off, DRC, LVS and extraction | 2 cells | | 32 s | |
+| sign-off in all | | | 876 s | 3,781 |
+| well check on the sign-off's runs | sparam 4 (8 before) | | 72 s | 215 |
+| the rest (environment, netlists, layout, ring check, views' diff) | | | | about 60 |
+| `.ci/run` in all | | 34 min 29 s, 159 CPU-minutes | 17 min 45 s | 4,789 (79.8 CPU-minutes) |
+
+One run of each bench on the extracted view, as the wall seconds of its single-thread ngspice run with eight at once, which bound its CPU seconds from above:
+
+| Bench | Runs in CI | Before | After |
+|---|---|---|---|
+| sparam, mean over the 40 samples | 52 (56 before) | about 140 s (transient 120 s) | 54.7 s (corners 43 to 80 s, by their periods) |
+| sparam with a halved M_CS, which climbs to code 15 in 22 periods | 4 | | 81 to 177 s |
+| reference, two VDD ramps | 8 | | 139 to 217 s |
+| servo | 4 | | 5 to 17 s |
+| power | 8 | | 2 to 6 s |
+
+The sparam run's cost fell for three reasons: the extracted view holds 200 transistor fingers instead of 358, the search reads 7 to 15 periods instead of 17, and the tone's correction for the trapezoidal rule lets the transient take 8 steps a cycle instead of 16 (the tt run's transient took 3,409 time points over its 8 periods, against 9,622 over 17 before, and a run that ends on code 8 takes 2,956; at 16 steps a cycle the same 8 periods took 6,420). The reference bench is now the longest single run.
+
+Three blocks would need about 3 × 3,800 CPU seconds of sign-off and 3 × 215 of well checks beside one set of tables and tests, about 210 CPU-minutes. At this run's use of the cores (56 %) that is about 47 minutes on 8 cores, inside the hour, and about 105 minutes on 2 cores, outside it, so three blocks on a 2-core machine still need a further cut. One block needs about 80 CPU-minutes, about 40 to 45 minutes on 2 cores.
 
 ## Status
 
