@@ -44,11 +44,11 @@ LOADS = ("RR_L", "RF_L", "R_B")
 STACKS = ("MR_CD", "PR_CG", "MR_SINK", "MF_SINK", "PS_CG", "MS_CD")
 ISLANDS = ("PR_CG", "PS_CG")
 SWITCHES = tuple(f"MN_TRIM{bit}" for bit in range(bias.TRIM_BITS))
-SHORT = (("MN_OUT",), ("MN_OFFSET",), ("MN_FEED",), ("MN_LSB",), ("MN_A", "MN_B"), ("MS_KICK",),
+SHORT = (("MN_OUT",), ("MN_OFFSET",), ("MN_FEED",), ("MN_A", "MN_B"), ("MS_KICK",),
          *((name,) for name in SWITCHES))
 ZERO = "R_Z"
 WELL = (("M3",), ("M4",), ("MP_LOAD",), ("MP_FEED",), ("MP_SET",), ("MP_SENSE",), ("MP_SHARE",), ("MP_A", "MP_B"),
-        ("MP_LSB",), ("MP_TAIL",), *((f"MP_TRIM{bit}",) for bit in range(bias.TRIM_BITS)), ("MS_PULL",))
+        ("MP_TAIL",), *((f"MP_TRIM{bit}",) for bit in range(bias.TRIM_BITS)), ("MS_PULL",))
 
 # The decoupler and every narrow device of one finger over 2 um wide stand taller than the rows they share, so
 # they are drawn turned a quarter, lying along the row with their gates joined at its right end.

@@ -113,7 +113,7 @@ STEPS = ((8, 7), (8, 9))
 
 def deck(header, start, end, detector_only=False):
     """A step bench after the corner's header: TRIM from code start to code end at STEP_S, or with
-    detector_only an ideal tone at RX whose amplitude steps by the same factor as the codes' readings would."""
+    detector_only an ideal tone at RX whose amplitude halves at STEP_S."""
     bench = (ROOT / "benches/sparam.sp").read_text()
     detector = bench[bench.index("* detector:"):bench.index("* comparator:")]
     tone = bench[bench.index(".param fcal ="):bench.index("V1 P1")]
