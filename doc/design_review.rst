@@ -81,7 +81,7 @@ The first cut was measured on the schematic and the extracted view, and the plan
      - Slow silicon at 27 °C and 1.14 V loses the most headroom, and no locked corner tested it. On the first cut at ss_room with VB_CG at VSS and VB_CD at VDD − 50 mV, the stack carried 0.64 mA, RXI sat at 0.049 V with M_CS 130 mV short of saturation, and t21 and t32 read −8.62 dB and −10.66 dB on the schematic. IS31 stayed at 30.1 dB.
      - blocking
      - ss_room is a locked corner. The datasheet will state the lowest temperature at which slow silicon meets every row.
-     - ss_room runs in every sign-off run. ``tests/test_railed_bias.py`` runs the sparam bench at ss_room with the free servo, which must rail with every binding row held and M_CS 50 mV into saturation, and with M_CD's gate feed pinned at the engine's rail. The study at ss and −40 °C has not run yet.
+     - ss_room runs in every sign-off run. ``tests/test_railed_bias.py`` runs the sparam bench at ss_room with the free servo, which must rail with every binding row held and M_CS 50 mV into saturation, and with M_CD's gate feed pinned at the engine's rail. The built block fails t21 at ss, −40 °C, 1.14 V with wcs and with bcs passives, listed as study:crossings.
    * - L3
      - A start-up row judged against the run's own final value passes a reference that stays at zero current. At ff_cold a weak start-up leaves the beta multiplier with leakage only.
      - serious

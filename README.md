@@ -148,7 +148,7 @@ When the bias cell was redrawn with fewer fingers, `size --recount` kept those s
 
 Path A is S31 with M_CS's transconductance cut, and path B is what M_CS adds, at 2.4 GHz. The best codes, 8 to 12, leave the trim room for mismatch on both sides. With M_CS halved the best code is 15 and gives 17.8 to 19.1 dB, above the is31 row, because the top codes make up part of the lost current, so the engine predicts that the fault "CS width halved" is not caught. With the output mirror doubled the power at code 15 stays under 6 mW (5.87 mW at ff_cold in the engine's model), because the stack rails at its headroom. The engine's power now also counts the trim bits that are off, whose dump PMOS sink their copies to VSS (0.03 mW at code 8), and the power bench runs at code 15, where none is off.
 
-At the crossings (predicted, without margin) ss at −40 °C misses t21 (−8.38 dB) with the stack railed at 1.04 mA, and ff at 85 °C and tt with bcs resistors reach rl2 of 6.00 and 5.98 dB, which the cap polish of the recount gave up (6.02 and 6.00 dB before it). sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with wcs resistors meet every row. The corner study is still to be run.
+At the crossings the engine predicts (without margin) that ss at −40 °C misses t21 (−8.38 dB) with the stack railed at 1.04 mA, that tt with bcs resistors misses rl2 (5.98 dB), and that ff at 85 °C with typical passives lies on rl2's limit (6.00 dB) with nothing in hand; the cap polish of the recount gave up 0.02 dB of each (6.02 and 6.00 dB before it). The built block fails t21 at ss, −40 °C, 1.14 V with wcs and with bcs passives, and fails rl2 at ff, 85 °C with bcs passives at 1.26 V and at 1.14 V, on the extracted view and on the schematic; `signoff/pending` lists these under study:crossings with their causes. The engine predicts that sf, fs, ss at 85 °C with bcs passives, ff at −40 °C with wcs passives and tt with wcs resistors meet every row; these crossings, tt with bcs resistors, ff at 85 °C with typical passives and the 500-sample Monte Carlo have not run on the built block.
 
 The engine's model is compared with the sparam bench on the written netlist in `tests/test_engine.py`, at tt, where the servo regulates, and at ss_room, where it rails. At every point of the band the transmission and return-loss entries of S must agree within 0.05 dB and the isolation entries within 0.5 dB. I_REF (as R_B's voltage) must agree within 2 %, the replica's current within 3 % and the stack current within 5 %, V(X) within 20 mV and V(RXI) within 30 mV, the transconductances within 3 % and the port impedances within 10 %. On the present sizes in ngspice on the schematic with the real bias (`bench.simulate`, 2026-12-21), every binding row lies within 0.04 dB of the engine's prediction at the four locked corners, is31 within 0.1 dB and the power within 0.03 mW. Each device's capacitance matrix is compared with an ngspice .ac of M_CD and P_CG at their tt operating points, entry by entry within 3 %, and a copy with the gate and drain rows swapped must fail that check.
 
@@ -221,6 +221,8 @@ The figures include the table stacking, which dominates the short 8-corner run w
 | VDD | supply | 1.2 V ± 5 % from a regulated rail |
 | VSS | supply | ground and substrate |
 
+The figures hold with VDD and VSS as ideal rails and with VSS common to the ports' ground, so a user keeps the supply's impedance low at 2.4 GHz: series inductance on VDD or VSS, as a package or a long strap adds, moves the transmission, isolation and return-loss rows. No package is specified, so the benches keep ideal rails.
+
 P_CG's gate is tied to VSS inside the cell, on a Metal4 strap to M_CS's VSS stack. The block instantiates its bias cell, `qcirc_2g4_bias`, which `signoff` also checks as a cell of its own, and joins the cell's replica gate VG to its servo output VB_CD.
 
 ## Bias
@@ -249,7 +251,7 @@ The benches in `benches/` are plain ngspice decks that `signoff` runs at every l
 | Bench | Cell | Figures |
 |---|---|---|
 | sparam | qcirc_2g4 | the calibration loop, then the S-parameter rows over the band at the loop's code, and |S31| at every code at the band centre: `loop_code`, `loop_periods`, `sweep_code`, `trim_code_error` and `is31_pass`; it prints `vb_cd_v`, `vb_cs_v`, `vx_v` and `vrxi_v` at the loop's code |
-| power | qcirc_2g4 | `power_mw` of the block with its own bias, at 1.2 V as the power row asks, with TRIM at code 15, whose copies draw the most |
+| power | qcirc_2g4 | `power_mw` of the block with its own bias, at 1.2 V as the power row asks, with TRIM at code 15, whose copies draw the most; it is drawn with no RF signal at any port, so it is the quiescent power, and the supply current rises with the drive at TX |
 | reference | qcirc_2g4 | `startup_us` from VDD ramps of 1 µs and 100 µs, and `iref_error_pct` against the sizes file's prediction for the corner, at code 8 |
 | servo | qcirc_2g4_bias | `servo_pm_deg` and `servo_ugf_mhz` of the servo's loop, and the probe's `servo_offset_mv`, at code 8 |
 
